@@ -1,0 +1,118 @@
+"""Transient measurements"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LSB_12BIT = 2.0 / 4096
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# wrdata reader
+def read_waveforms(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: cannot parse '{line.strip()}'") from error
+        if len(values) != 2 * count:
+            raise MeasureError(f"{path}:{number}: expected {2 * count} columns, found {len(values)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, [table[:, 2 * index + 1] for index in range(count)]
+
+
+# Last exit from the settling band
+def settle_time(time, value, start, final, fraction):
+    if not time[0] <= start < final <= time[-1]:
+        raise MeasureError(f"window {start:g} to {final:g} s lies outside the record")
+    target = np.interp(final, time, value)
+    band = fraction * abs(target)
+    if band <= 0:
+        raise MeasureError("final value is zero, so the band is empty")
+    window = (time >= start) & (time <= final)
+    outside = np.abs(value[window] - target) > band
+    if not outside.any():
+        return 0.0
+    times = time[window]
+    last = np.nonzero(outside)[0][-1]
+    if last + 1 >= len(times):
+        raise MeasureError("the signal is still outside the band at the final time")
+
+    # Interpolate the exit between the two samples
+    error_before = abs(value[window][last] - target) - band
+    error_after = abs(value[window][last + 1] - target) - band
+    share = error_before / (error_before - error_after)
+    return times[last] + share * (times[last + 1] - times[last]) - start
+
+
+# Values held at given instants
+def sample(time, value, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("a sampling instant lies outside the record")
+    return np.interp(instants, time, value)
+
+
+# Best-fit straight line and its worst residual
+def line_fit(inputs, outputs):
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if len(inputs) != len(outputs) or len(inputs) < 3:
+        raise MeasureError("a line fit needs at least three pairs of equal length")
+    if np.ptp(inputs) == 0:
+        raise MeasureError("a line fit needs at least two different inputs")
+    gain, offset = np.polyfit(inputs, outputs, 1)
+    residual = np.max(np.abs(outputs - (gain * inputs + offset)))
+    return gain, offset, residual
+
+
+def settle_command(arguments):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, (value,) = read_waveforms(folder / arguments.file, 1)
+    print(f"reading {arguments.file}, {len(time)} points", file=sys.stderr)
+    settle = settle_time(time, value, arguments.start, arguments.final, arguments.fraction)
+    final = np.interp(arguments.final, time, value)
+    print(f"final_v = {final:.6f}")
+    print(f"settle_ns = {settle * 1e9:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    settle = commands.add_parser("settle", help="settling time of a step")
+    settle.add_argument("--file", default="settle.txt")
+    settle.add_argument("--start", type=float, required=True)
+    settle.add_argument("--final", type=float, required=True)
+    settle.add_argument("--fraction", type=float, default=1.2e-4)
+    arguments = parser.parse_args(argv)
+    try:
+        settle_command(arguments)
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,17 @@
+* Gain-1 settling
+.include cells/pga.spice
+.include benches/include/pga_fixture.spice
+.param range_level=0 input_step=2.0
+.include benches/include/step_stimulus.spice
+
+.save v(voutp) v(voutn) v(xfix.xpga.gnp) v(xfix.xpga.gnn) v(xfix.xpga.gpp) v(xfix.xpga.gpn)
+
+.control
+set num_threads=1
+tran 0.1n 2595n 0 0.5n
+let output = v(voutp)-v(voutn)
+wrdata settle.txt output
+wrdata boosters.txt v(xfix.xpga.gnp) v(xfix.xpga.gnn) v(xfix.xpga.gpp) v(xfix.xpga.gpn)
+echo "simulated = 1"
+.endc
+.end

@@ -1,0 +1,48 @@
+* lipfold-pga top level
+.subckt pga VINP VINN VOUTP VOUTN VCMI VOCM IBIAS PHI1 PHI1E PHI2 RANGE RST_N VDDA VDDD VSSA
+
+* Phase logic
+xctrl PHI1 PHI1E PHI2 RANGE RST_N sample sample_early amplify amplify_g1 amplify_g4 preset VDDD VSSA pga_ctrl
+
+* Switch drivers
+xlss sample S1 S1B VDDD VDDA VSSA level_shift
+xlse sample_early S1E S1EB VDDD VDDA VSSA level_shift
+xlsa amplify S2 S2B VDDD VDDA VSSA level_shift
+xls1 amplify_g1 S2G1 S2G1B VDDD VDDA VSSA level_shift
+xls4 amplify_g4 S2G4 S2G4B VDDD VDDA VSSA level_shift
+xlsp preset PRESET PRESETB VDDD VDDA VSSA level_shift
+
+* Capacitor array
+* The P-side top plate feeds the OTA's inverting input, so C0 closes a negative loop to VOUTP.
+xarray VINP VINN TOPP TOPN VOUTP VOUTN VCMI S1 S1B S1E S2 S2B S2G1 S2G1B S2G4 S2G4B VDDA VSSA sc_array
+
+* Core
+xbias IBIAS VBN VBP VCN VCP VREFN VREFP VDDA VSSA bias_gen
+xota TOPN TOPP VOUTP VOUTN CTRL VBN VBP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA ota_main
+xbnp SNP VREFN GNP VBN VBP VCN VCP VDDA VSSA boost_n
+xbnn SNN VREFN GNN VBN VBP VCN VCP VDDA VSSA boost_n
+xbpp SPP VREFP GPP VBN VBP VCN VCP VDDA VSSA boost_p
+xbpn SPN VREFP GPN VBN VBP VCN VCP VDDA VSSA boost_p
+xcmfb VOUTP VOUTN CTRL VOCM VBN S1 S1B S2 S2B PRESET PRESETB VDDA VSSA cmfb_sc
+
+* Wire loads
+* Estimated from the floorplan, routed lengths of 30 to 200 um at about 0.1 fF/um with neighbours
+xwtp TOPP VSSA cparasitic c=20f
+xwtn TOPN VSSA cparasitic c=20f
+xwop VOUTP VSSA cparasitic c=40f
+xwon VOUTN VSSA cparasitic c=40f
+xwsnp SNP VSSA cparasitic c=10f
+xwsnn SNN VSSA cparasitic c=10f
+xwgnp GNP VSSA cparasitic c=8f
+xwgnn GNN VSSA cparasitic c=8f
+xwspp SPP VSSA cparasitic c=10f
+xwspn SPN VSSA cparasitic c=10f
+xwgpp GPP VSSA cparasitic c=8f
+xwgpn GPN VSSA cparasitic c=8f
+xwctl CTRL VSSA cparasitic c=10f
+xws1 S1 VSSA cparasitic c=30f
+xws1b S1B VSSA cparasitic c=30f
+xws1e S1E VSSA cparasitic c=20f
+xws2 S2 VSSA cparasitic c=30f
+xws2b S2B VSSA cparasitic c=30f
+.ends pga

@@ -1,0 +1,47 @@
+* switched-capacitor array
+
+.subckt sc_array VINP VINN TOPP TOPN OUTP OUTN VCMI S1 S1B S1E S2 S2B S2G1 S2G1B S2G4 S2G4B VDDA VSSA
+
+* unit capacitors P side
+* Each unit is 23.03 um square for 0.80 pF, and C1 to C3 share the bottom node BP1.
+XC0P TOPP BP0 cap_cmim w=23.03u l=23.03u mm_ok=1
+XC1P TOPP BP1 cap_cmim w=23.03u l=23.03u mm_ok=1
+XC2P TOPP BP1 cap_cmim w=23.03u l=23.03u mm_ok=1
+XC3P TOPP BP1 cap_cmim w=23.03u l=23.03u mm_ok=1
+
+* unit capacitors N side
+* Same 0.80 pF units, with C1 to C3 on the bottom node BN1.
+XC0N TOPN BN0 cap_cmim w=23.03u l=23.03u mm_ok=1
+XC1N TOPN BN1 cap_cmim w=23.03u l=23.03u mm_ok=1
+XC2N TOPN BN1 cap_cmim w=23.03u l=23.03u mm_ok=1
+XC3N TOPN BN1 cap_cmim w=23.03u l=23.03u mm_ok=1
+
+* top plate sampling
+* Use NMOS only, since a PMOS never conducts at VCMI, and keep 4 um so each drain adds under 3 fF to the input node.
+XTP TOPP S1E VCMI VSSA sg13_hv_nmos w=4u l=0.6u ng=1
+XTN TOPN S1E VCMI VSSA sg13_hv_nmos w=4u l=0.6u ng=1
+
+* bottom plate sampling
+* Widths follow the capacitance so every unit tracks with one time constant, under 1 ns at ss.
+XS0P VINP BP0 S1 S1B VDDA VSSA tgate wn=7u wp=20u
+XS1P VINP BP1 S1 S1B VDDA VSSA tgate wn=21u wp=60u
+XS0N VINN BN0 S1 S1B VDDA VSSA tgate wn=7u wp=20u
+XS1N VINN BN1 S1 S1B VDDA VSSA tgate wn=21u wp=60u
+
+* flip to output
+* Size the two flip switches of a side for 58 ohm in parallel at ss 3.0 V 125 C over VOCM +/- 0.55 V, since they sit in the gain-1 loop.
+* Widths follow the capacitance so C0 and C1 to C3 keep one time constant, and the PMOS alone sets the width at the top of the range.
+XF0P BP0 OUTP S2 S2B VDDA VSSA tgate wn=32u wp=80u
+XF1P BP1 OUTP S2G1 S2G1B VDDA VSSA tgate wn=96u wp=240u
+XF0N BN0 OUTN S2 S2B VDDA VSSA tgate wn=32u wp=80u
+XF1N BN1 OUTN S2G1 S2G1B VDDA VSSA tgate wn=96u wp=240u
+
+* gain-4 bottom plate short
+* The node sits near VOCM with no differential swing, so 300 ohm at ss keeps its time constant under 0.4 ns.
+XG4 BP1 BN1 S2G4 S2G4B VDDA VSSA tgate wn=30u wp=60u
+
+* output reset
+* About 700 ohm at ss equalises the outputs well within PHI1 at little cost to the S1 lines.
+XRO OUTP OUTN S1 S1B VDDA VSSA tgate wn=10u wp=30u
+
+.ends sc_array

@@ -1,0 +1,115 @@
+"""Transient measurement tests"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+TAU = 10e-9
+START = 100e-9
+FINAL = 1100e-9
+
+
+def exponential_step(sign=1.0):
+    time = np.linspace(0, 1200e-9, 120001)
+    rising = np.where(time < START, 0.0, 1.0 - np.exp(-(time - START) / TAU))
+    return time, sign * (0.2 + rising)
+
+
+def test_exponential_step_settles_at_known_time():
+    time, value = exponential_step()
+    expected = TAU * math.log(1.0 / (1.2e-4 * 1.2))
+    settle = measure.settle_time(time, value, START, FINAL, 1.2e-4)
+    assert settle == pytest.approx(expected, rel=0.01)
+    assert abs(settle - 2 * expected) > 0.3 * expected
+
+
+def test_falling_step_gives_the_same_time():
+    time, rising = exponential_step(1.0)
+    _, falling = exponential_step(-1.0)
+    assert measure.settle_time(time, falling, START, FINAL, 1.2e-4) == pytest.approx(
+        measure.settle_time(time, rising, START, FINAL, 1.2e-4), rel=1e-6)
+
+
+def test_last_exit_counts_not_first_entry():
+    time = np.linspace(0, 1e-6, 10001)
+    value = np.ones_like(time)
+    value[(time > 300e-9) & (time < 310e-9)] = 1.01
+    value[(time > 50e-9) & (time < 60e-9)] = 1.5
+    settle = measure.settle_time(time, value, 0.0, 900e-9, 1.2e-4)
+    assert settle == pytest.approx(310e-9, abs=0.2e-9)
+
+
+def test_signal_outside_band_at_the_end_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.where(time > 0.999e-6, 2.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 0.0, 1e-6 - 1e-12, 1.2e-4)
+
+
+def test_window_outside_record_fails():
+    time, value = exponential_step()
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, START, 2e-6, 1.2e-4)
+
+
+def test_line_fit_finds_gain_offset_and_worst_point():
+    inputs = np.array([-1.0, -0.5, 0.0, 0.5, 1.0])
+    outputs = 4.0 * inputs + 0.01
+    outputs[3] += 1e-3
+    gain, offset, residual = measure.line_fit(inputs, outputs)
+    assert gain == pytest.approx(4.0, rel=1e-3)
+    # leverage of the point at 0.5 is 0.3, so 70% of the step stays as residual
+    assert residual == pytest.approx(0.7e-3, rel=0.01)
+    _, _, reversed_residual = measure.line_fit(inputs[::-1], outputs[::-1])
+    assert reversed_residual == pytest.approx(residual)
+
+
+def test_line_fit_needs_spread_inputs():
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([1.0, 1.0, 1.0], [1.0, 2.0, 3.0])
+
+
+def write_table(path, rows):
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_reader_round_trip(tmp_path):
+    time, value = exponential_step()
+    write_table(tmp_path / "wave.txt", zip(time[::100], value[::100]))
+    read_time, (read_value,) = measure.read_waveforms(tmp_path / "wave.txt", 1)
+    assert np.allclose(read_value, value[::100], rtol=1e-8)
+    assert len(read_time) == len(time[::100])
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n1 2\nbad line\n" * 10, "0 nan\n" * 20])
+def test_reader_rejects_bad_files(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(path, 1)
+
+
+def test_reader_rejects_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(tmp_path / "absent.txt", 1)
+
+
+def test_command_prints_settle_and_fails_on_missing_file(tmp_path):
+    time, value = exponential_step()
+    write_table(tmp_path / "settle.txt", zip(time[::10], value[::10]))
+    command = [sys.executable, str(ROOT / "benches" / "measure.py"), "settle", "--start", str(START), "--final", str(FINAL)]
+    result = subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "settle_ns = " in result.stdout
+    (tmp_path / "settle.txt").unlink()
+    result = subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
