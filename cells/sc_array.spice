@@ -29,12 +29,13 @@ XS0N VINN BN0 S1 S1B VDDA VSSA tgate wn=7u wp=20u
 XS1N VINN BN1 S1 S1B VDDA VSSA tgate wn=21u wp=60u
 
 * flip to output
-* Size the two flip switches of a side for 58 ohm in parallel at ss 3.0 V 125 C over VOCM +/- 0.55 V, since they sit in the gain-1 loop.
-* Widths follow the capacitance so C0 and C1 to C3 keep one time constant, and the PMOS alone sets the width at the top of the range.
-XF0P BP0 OUTP S2 S2B VDDA VSSA tgate wn=32u wp=80u
-XF1P BP1 OUTP S2G1 S2G1B VDDA VSSA tgate wn=96u wp=240u
-XF0N BN0 OUTN S2 S2B VDDA VSSA tgate wn=32u wp=80u
-XF1N BN1 OUTN S2G1 S2G1B VDDA VSSA tgate wn=96u wp=240u
+* The two flip switches of a side give about 140 ohm in parallel at ss 3.0 V 125 C over VOCM +/- 0.55 V.
+* Wider switches lower that pole but load the outputs with their junctions, which cost more crossover than the pole costs phase.
+* Widths follow the capacitance so C0 and C1 to C3 keep one time constant.
+XF0P BP0 OUTP S2 S2B VDDA VSSA tgate wn=14u wp=34u
+XF1P BP1 OUTP S2G1 S2G1B VDDA VSSA tgate wn=40u wp=100u
+XF0N BN0 OUTN S2 S2B VDDA VSSA tgate wn=14u wp=34u
+XF1N BN1 OUTN S2G1 S2G1B VDDA VSSA tgate wn=40u wp=100u
 
 * gain-4 bottom plate short
 * The node sits near VOCM with no differential swing, so 300 ohm at ss keeps its time constant under 0.4 ns.

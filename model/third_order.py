@@ -229,6 +229,21 @@ def crossover(params, beta):
     return float(np.exp(optimize.brentq(loop_log, grid[k], grid[k + 1], maxiter=200)))
 
 
+# unity crossing of measured loop-gain data
+def measured_crossover(frequency_hz, response):
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    level = np.log(np.abs(np.asarray(response)))
+    falling = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
+    if len(falling) == 0:
+        raise ValueError("the measured loop gain never falls through one")
+
+    # Interpolate on log frequency at the highest crossing
+    k = falling[-1]
+    share = level[k] / (level[k] - level[k + 1])
+    log_frequency = np.log(frequency_hz[k]) + share * (np.log(frequency_hz[k + 1]) - np.log(frequency_hz[k]))
+    return 2 * np.pi * float(np.exp(log_frequency))
+
+
 # placement ratios
 def placement(params, beta_g1, beta_g4):
     crossover_g1 = crossover(params, beta_g1)
