@@ -97,6 +97,42 @@ def settle_command(arguments):
     print(f"settle_ns = {settle * 1e9:.2f}")
 
 
+# Sequence table
+def read_sequence(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or rows[0] != "sample_ns,range,input_v":
+        raise MeasureError(f"{path}: header 'sample_ns,range,input_v' missing")
+    table = []
+    for number, line in enumerate(rows[1:], start=2):
+        try:
+            instant, level, value = line.split(",")
+            table.append((float(instant) * 1e-9, int(level), float(value)))
+        except ValueError as error:
+            raise MeasureError(f"{path}: row {number} cannot be parsed: '{line}'") from error
+    return table
+
+
+def sequence_command(arguments):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, (value,) = read_waveforms(folder / arguments.file, 1)
+    table = read_sequence(arguments.table)
+    print(f"reading {arguments.file} and {len(table)} samples", file=sys.stderr)
+    held = sample(time, value, [instant for instant, _, _ in table])
+    worst = 0.0
+    for level, name in ((0, "g1"), (1, "g4")):
+        chosen = [index for index, (_, row_level, _) in enumerate(table) if row_level == level]
+        inputs = [table[index][2] for index in chosen]
+        gain, offset, residual = line_fit(inputs, held[chosen])
+        worst = max(worst, residual / LSB_12BIT)
+        print(f"gain_{name} = {gain:.6f}")
+        print(f"offset_{name}_mv = {offset * 1e3:.4f}")
+        print(f"residual_{name}_lsb = {residual / LSB_12BIT:.4f}")
+    print(f"residual_lsb = {worst:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -105,9 +141,12 @@ def main(argv=None):
     settle.add_argument("--start", type=float, required=True)
     settle.add_argument("--final", type=float, required=True)
     settle.add_argument("--fraction", type=float, default=1.2e-4)
+    sequence = commands.add_parser("sequence", help="gain and residual of a sample sequence")
+    sequence.add_argument("--file", default="sar.txt")
+    sequence.add_argument("--table", required=True)
     arguments = parser.parse_args(argv)
     try:
-        settle_command(arguments)
+        {"settle": settle_command, "sequence": sequence_command}[arguments.command](arguments)
     except MeasureError as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1

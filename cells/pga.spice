@@ -2,15 +2,16 @@
 .subckt pga VINP VINN VOUTP VOUTN VCMI VOCM IBIAS PHI1 PHI1E PHI2 RANGE RST_N VDDA VDDD VSSA
 
 * Phase logic
-xctrl PHI1 PHI1E PHI2 RANGE RST_N sample sample_early amplify amplify_g1 amplify_g4 preset VDDD VSSA pga_ctrl
+xctrl PHI1 PHI1E PHI2 RANGE RST_N logic_sample logic_early logic_amplify logic_g1 logic_g4 logic_preset VDDD VSSA pga_ctrl
 
 * Switch drivers
-xlss sample S1 S1B VDDD VDDA VSSA level_shift
-xlse sample_early S1E S1EB VDDD VDDA VSSA level_shift
-xlsa amplify S2 S2B VDDD VDDA VSSA level_shift
-xls1 amplify_g1 S2G1 S2G1B VDDD VDDA VSSA level_shift
-xls4 amplify_g4 S2G4 S2G4B VDDD VDDA VSSA level_shift
-xlsp preset PRESET PRESETB VDDD VDDA VSSA level_shift
+* SPICE names are case blind, so the logic nets carry a prefix to stay apart from the switch lines.
+xlss logic_sample S1 S1B VDDD VDDA VSSA level_shift
+xlse logic_early S1E S1EB VDDD VDDA VSSA level_shift
+xlsa logic_amplify S2 S2B VDDD VDDA VSSA level_shift
+xls1 logic_g1 S2G1 S2G1B VDDD VDDA VSSA level_shift
+xls4 logic_g4 S2G4 S2G4B VDDD VDDA VSSA level_shift
+xlsp logic_preset PRESET PRESETB VDDD VDDA VSSA level_shift
 
 * Capacitor array
 * The P-side top plate feeds the OTA's inverting input, so C0 closes a negative loop to VOUTP.

@@ -113,3 +113,31 @@ def test_command_prints_settle_and_fails_on_missing_file(tmp_path):
     (tmp_path / "settle.txt").unlink()
     result = subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_sequence_command_recovers_gain_and_residual(tmp_path):
+    table = tmp_path / "sequence.csv"
+    rows = [(1000 + 1000 * index, index // 4, value) for index, value in enumerate([-1, 1, 0.5, -0.5, -0.25, 0.25, 0.1, -0.1])]
+    table.write_text("# written by the test\nsample_ns,range,input_v\n" + "".join(f"{t},{r},{v}\n" for t, r, v in rows))
+    time = np.arange(0, 9000e-9, 1e-9)
+    value = np.zeros_like(time)
+    for instant, level, entry in rows:
+        gain = 4.0 if level else 1.0
+        value[np.abs(time - instant * 1e-9) < 400e-9] = gain * entry + 0.002
+    value[np.abs(time - 3000e-9) < 400e-9] += 2 * measure.LSB_12BIT
+    write_table(tmp_path / "sar.txt", zip(time, value))
+    command = [sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", "--table", str(table)]
+    result = subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_g1"]) == pytest.approx(1.0, abs=2e-3)
+    assert float(figures["gain_g4"]) == pytest.approx(4.0, abs=1e-6)
+    assert 1.0 < float(figures["residual_g1_lsb"]) < 2.0
+    assert float(figures["residual_g4_lsb"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_sequence_table_without_header_fails(tmp_path):
+    table = tmp_path / "sequence.csv"
+    table.write_text("1000,0,1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_sequence(table)

@@ -30,4 +30,6 @@ xsarswp VOUTP SARP SARG SARGB VDDA 0 tgate wn=20u wp=40u
 xsarswn VOUTN SARN SARG SARGB VDDA 0 tgate wn=20u wp=40u
 xsarcp SARP 0 cap_cmim w=36.45u l=36.45u
 xsarcn SARN 0 cap_cmim w=36.45u l=36.45u
+rsartp SARP VOCM 1e12
+rsartn SARN VOCM 1e12
 .ends pga_fixture

@@ -1,0 +1,44 @@
+# lipfold-pga build and test
+
+CONFIG := signoff/lipfold.toml
+CORNER ?= tt_3v3_27
+PYTHON ?= python3
+
+GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
+
+.PHONY: all build check-generated typ sim pytest signoff pending test clean
+
+all: build
+
+# Generated netlists and stimuli
+build:
+	$(PYTHON) scripts/synth_pga_ctrl.py
+	$(PYTHON) scripts/sequence_stimulus.py
+
+# Committed copies must equal what the generators write
+check-generated: build
+	@git diff --exit-code --stat -- $(GENERATED) || { echo "generated files differ from the committed ones"; exit 1; }
+	@echo "generated files match the committed ones"
+
+# Main job: the whole PGA at 27 C and 3.3 V in both ranges
+typ: build
+	signoff sim $(CONFIG) typ --corner tt_3v3_27
+
+# One bench at one corner, for example make sim BENCH=settle_g4 CORNER=ss_3v0_125
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: check-generated pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* Supply power in both ranges
+.include cells/pga.spice
+.include benches/include/pga_fixture.spice
+.include benches/include/power_stimulus.spice
+
+* Power needs no settling accuracy, so the looser tolerance saves time.
+.options reltol=1e-4
+
+.save v(voutp) v(voutn) i(vdda) i(vddd)
+
+.control
+set num_threads=1
+tran 0.1n 4100n 0 1n
+
+* Average over the second cycle of each range
+meas tran idda_g1 avg i(vdda) from=1100n to=2100n
+meas tran iddd_g1 avg i(vddd) from=1100n to=2100n
+meas tran idda_g4 avg i(vdda) from=3100n to=4100n
+meas tran iddd_g4 avg i(vddd) from=3100n to=4100n
+let power_g1 = -1e3*(idda_g1*v(vdda)[0]+iddd_g1*v(vddd)[0])
+let power_g4 = -1e3*(idda_g4*v(vdda)[0]+iddd_g4*v(vddd)[0])
+let vdda_ma_g1 = -1e3*idda_g1
+let vdda_ma_g4 = -1e3*idda_g4
+echo "power_g1_mw = $&power_g1"
+echo "power_g4_mw = $&power_g4"
+echo "vdda_g1_ma = $&vdda_ma_g1"
+echo "vdda_g4_ma = $&vdda_ma_g4"
+.endc
+.end
