@@ -3,15 +3,17 @@
 .include benches/include/pga_fixture.spice
 .include benches/include/gain_error_stimulus.spice
 
-.save v(sarp) v(sarn)
+.save v(voutp) v(voutn)
 
 .control
 set num_threads=1
 tran 0.1n 2100n 0 0.5n
 
-* Held SAR samples of both amplify phases
-meas tran plus find v(sarp,sarn) at=1094n
-meas tran minus find v(sarp,sarn) at=2094n
+* Outputs at the end of both amplify phases
+* Taken at the pins 2 ns before the SAR stand-in opens, so its own charge injection stays out of the PGA's gain.
+let output = v(voutp)-v(voutn)
+meas tran plus find output at=1090n
+meas tran minus find output at=2090n
 let gain = (plus-minus)/0.5
 let error_pct = 100*(gain/4-1)
 echo "gain = $&gain"

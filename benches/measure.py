@@ -142,7 +142,7 @@ def main(argv=None):
     settle.add_argument("--final", type=float, required=True)
     settle.add_argument("--fraction", type=float, default=1.2e-4)
     sequence = commands.add_parser("sequence", help="gain and residual of a sample sequence")
-    sequence.add_argument("--file", default="sar.txt")
+    sequence.add_argument("--file", default="output.txt")
     sequence.add_argument("--table", required=True)
     arguments = parser.parse_args(argv)
     try:

@@ -66,9 +66,12 @@ foreach target -1.1 -1.0 -0.5 -0.25 0 0.25 0.5 1.0 1.1
 end
 
 * Figures
-let inner = gains[1:7]
-echo "dc_gain_min_db = $&vecmin(gains)"
-echo "a0_1v_min_db = $&vecmin(inner)"
-echo "headroom_min_v = $&vecmin(margins)"
+let gain_least = vecmin(gains)
+let inner = gains[1,7]
+let inner_least = vecmin(inner)
+let margin_least = vecmin(margins)
+echo "dc_gain_min_db = $&gain_least"
+echo "a0_1v_min_db = $&inner_least"
+echo "headroom_min_v = $&margin_least"
 .endc
 .end

@@ -6,7 +6,7 @@
 * Power needs no settling accuracy, so the looser tolerance saves time.
 .options reltol=1e-4
 
-.save v(voutp) v(voutn) i(vdda) i(vddd)
+.save v(vdda) v(vddd) i(vdda) i(vddd)
 
 .control
 set num_threads=1

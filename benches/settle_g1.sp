@@ -12,6 +12,13 @@ tran 0.1n 2595n 0 0.5n
 let output = v(voutp)-v(voutn)
 wrdata settle.txt output
 wrdata boosters.txt v(xfix.xpga.gnp) v(xfix.xpga.gnn) v(xfix.xpga.gpp) v(xfix.xpga.gpn)
+
+* Booster outputs over the step
+* The rising side's NMOS cascode can cut off during the gain-1 slew, so its booster may rail and must recover.
+meas tran booster_n_low min v(xfix.xpga.gnp) from=1590n to=2587n
+meas tran booster_n_high max v(xfix.xpga.gnn) from=1590n to=2587n
+meas tran booster_p_low min v(xfix.xpga.gpp) from=1590n to=2587n
+meas tran booster_p_high max v(xfix.xpga.gpn) from=1590n to=2587n
 echo "simulated = 1"
 .endc
 .end

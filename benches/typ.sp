@@ -3,13 +3,13 @@
 .include benches/include/pga_fixture.spice
 .include benches/include/typ_stimulus.spice
 
-.save v(sarp) v(sarn) v(vdda) v(xfix.sarg) v(xfix.sargb) v(xfix.xpga.s1) v(xfix.xpga.s1b) v(xfix.xpga.s1e) v(xfix.xpga.s2) v(xfix.xpga.s2b) v(xfix.xpga.s2g1) v(xfix.xpga.s2g1b) v(xfix.xpga.s2g4) v(xfix.xpga.s2g4b) v(xfix.xpga.preset) v(xfix.xpga.presetb)
+.save v(voutp) v(voutn) v(vdda) v(xfix.sarg) v(xfix.sargb) v(xfix.xpga.s1) v(xfix.xpga.s1b) v(xfix.xpga.s1e) v(xfix.xpga.s2) v(xfix.xpga.s2b) v(xfix.xpga.s2g1) v(xfix.xpga.s2g1b) v(xfix.xpga.s2g4) v(xfix.xpga.s2g4b) v(xfix.xpga.preset) v(xfix.xpga.presetb)
 
 .control
 set num_threads=1
 tran 0.1n 16100n 0 0.5n
-let held = v(sarp)-v(sarn)
-wrdata sar.txt held
+let output = v(voutp)-v(voutn)
+wrdata output.txt output
 
 * Largest gate drive
 * The full rail-to-rail swing appears on the switch lines, so the widest span between them and the
@@ -31,8 +31,10 @@ echo "gate_voltage_max_v = $&gate_max"
 
 * SAR hold ahead of the flip switches
 * The SAR must stop tracking before the flip switches open, or it holds an output that the broken loop moves.
-meas tran sar_open when v(xfix.sarg,xfix.sargb)=0 fall=last
-meas tran flip_open when v(xfix.xpga.s2,xfix.xpga.s2b)=0 fall=last
+let sar_gate = v(xfix.sarg)-v(xfix.sargb)
+let flip_gate = v(xfix.xpga.s2)-v(xfix.xpga.s2b)
+meas tran sar_open when sar_gate=0 fall=last
+meas tran flip_open when flip_gate=0 fall=last
 let margin_ns = (flip_open-sar_open)*1e9
 echo "sar_hold_margin_ns = $&margin_ns"
 .endc

@@ -17,7 +17,7 @@ PHI2_FALL = 995.0
 SAR_FALL = 992.0
 INPUT_CHANGE = 700.0
 RANGE_CHANGE = 800.0
-SAMPLE_AT = 994.0
+SAMPLE_AT = 990.0
 
 # Sequences, as (range, differential input in V)
 SEQUENCES = {

@@ -125,7 +125,7 @@ def test_sequence_command_recovers_gain_and_residual(tmp_path):
         gain = 4.0 if level else 1.0
         value[np.abs(time - instant * 1e-9) < 400e-9] = gain * entry + 0.002
     value[np.abs(time - 3000e-9) < 400e-9] += 2 * measure.LSB_12BIT
-    write_table(tmp_path / "sar.txt", zip(time, value))
+    write_table(tmp_path / "output.txt", zip(time, value))
     command = [sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", "--table", str(table)]
     result = subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

@@ -1,0 +1,64 @@
+Design notes
+============
+
+These notes keep each design failure met while building the first cut, with its cause and its fix.
+Every figure is from a schematic simulation at tt_3v3_27 unless the note names another corner.
+
+Simulation cost
+---------------
+
+The whole PGA at reltol = 1e-5 costs 25 to 34 s of one core for each simulated microsecond. The
+gain-1 step deck (2.6 us) took 88 s and the gain-4 step deck took 64 s with ``signoff sim`` on one
+ngspice thread. The power deck runs at reltol = 1e-4, because a supply average needs no settling
+accuracy. The 16.1 us typ sequence therefore takes about 9 minutes, and the 40 gain-error samples of
+2.1 us each take about 50 core-minutes.
+
+Failures and fixes
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PMOS cascodes off, their source nodes at VDDA
+     - boost_p took IN on the mirror side, so it followed its input and the cascode loop was positive.
+       A cascode source follows its gate, so both boosters must invert.
+     - IN moved to the output side of boost_p.
+   * - VBN undriven in bias_gen
+     - The NMOS reference output was a mirror drain with no diode behind it.
+     - VBN now has its own diode fed from the PMOS reference.
+   * - CMFB control node at 1.29 V instead of VBN
+     - The sinks run at 0.6 V of VDS and the bias diode at 1.07 V, so channel-length modulation left
+       the fixed sinks 17% short of their current.
+     - Fixed sinks widened from 16 um to 21 um. The control node now sits within 6 mV of VBN.
+   * - Booster pair overdamped and far out (damping 1.55, real part 8 times the crossover)
+     - The pair's real part is half the folding-node pole, which the devices alone put near 1.1 GHz.
+     - MIM placement capacitors on the folding and PMOS source nodes, and on each booster output, set
+       the pair near 1.8 times the crossover with damping 0.70.
+   * - Placement referred to the wrong crossover
+     - The first fit took the crossover from the open-loop fixture (80 MHz). The real gain-1 loop with
+       the array crossed at 44 MHz, because flip switches of 96/240 um loaded the outputs.
+     - Flip switches reduced to 40/100 um and 14/34 um, which moved the crossover to 58 MHz. pole_zero
+       now reads both crossovers from the measured Middlebrook loop gain of the real network.
+   * - Third-order fit not trusted (residual 0.06 to 0.11)
+     - Above about 500 MHz the booster internal poles and the Cgd feedforward bend the response.
+     - The fit band ends at 500 MHz, where the residual is 0.02 (open loop) and 0.003 (impedance).
+   * - Transient operating point failed with NaN on every node
+     - At t = 0 every switch was open, so the top and bottom plates, the CMFB capacitors and the SAR
+       capacitors had no DC path.
+     - Each transient starts in PHI1 with RST_N low, and the SAR capacitors have 1 Tohm ties.
+   * - Output settled to 1.376 V for a 1 V step
+     - The step stimulus applied the whole differential step to each level, so the input was twice
+       full scale and the OTA saturated.
+     - Each level is now VOCM plus or minus a quarter of the step on each input.
+   * - Gain 0.90 at gain 1 and 2.94 at gain 4
+     - SPICE is case blind, so the logic net ``preset`` and the level-shifted ``PRESET`` were one net.
+       The preset switches held the outputs at VOCM and the CMFB node at VBN.
+     - The logic nets of pga.spice carry the prefix ``logic_``.
+   * - Gain-4 feedback factor read as 0.71
+     - Braces inside a .control block are not parameter expressions, so the gain-4 switch levels were
+       never set.
+     - pole_zero writes the supply value into the deck.

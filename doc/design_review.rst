@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second reading of the plan added one
+timing case. Each finding below is in the project's own words, with the fix, the bench that covers it
+and its result at tt_3v3_27 (schematic) where that bench has run. Figures come from
+``signoff sim signoff/lipfold.toml BENCH --corner tt_3v3_27`` unless a row says otherwise. Corner
+results come from the whole ``signoff run`` in CI and are listed in ``signoff/pending`` where they miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 14 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result at tt
+   * - R1
+     - The gain-1 crossover follows cap_cmim while the booster pair was expected to follow MOS
+       capacitance, so at ff_3v6_m40 the pair slides toward the crossover and the phase margin drops
+       below 60 degrees.
+     - serious
+     - Placement target np 1.7, damping 0.70, nz 2.0 at tt. The pair's real part is now set by MIM
+       placement capacitors on the folding and source nodes, and the booster bandwidth by MIM
+       capacitors on the booster outputs, so pair and crossover follow the same cap corner.
+     - pole_zero, loop_g1
+     - NMOS pair 1.83, 0.70, 1.90; PMOS pair 1.77, 0.69, 2.03; phase margin 92.1 degrees at a
+       58 MHz crossover
+   * - R2
+     - Gain-4 noise at 125 C with cap bcs reaches 0.364 mV rms with a 2.8 pF array.
+     - serious
+     - 0.80 pF units and sinks and sources near gm/ID 4.5 for a noise factor near 2.3.
+     - model bench (noise_g4)
+     - not run, the model is not built yet
+   * - R3
+     - With 0.70 pF units a fixed 40-sample estimate of the gain-error 3 sigma fails for about one
+       seed in four.
+     - serious
+     - 0.80 pF units with mm_ok=1 on every unit, and A0 far above 103 dB.
+     - gain_error, open_loop
+     - see the results table in the README
+   * - R4
+     - Set points of 0.4 V leave the sinks in triode at ss_3v0_125.
+     - serious
+     - Set points 0.6 V from each rail, from a triode replica at the unit density plus an rppd margin.
+     - open_loop (least VDS - VDSAT, dc_gain)
+     - VREFN 0.603 V, VDDA - VREFP 0.625 V, least margin 0.176 V, dc_gain 122.5 dB
+   * - R5
+     - In PHI1 the outputs carry only about 0.45 pF, so the common-mode crossover rises about six times.
+     - serious
+     - CMFB control part of the sinks limited to 50 uA a side, 0.15 pF sense capacitors.
+     - cm_loop
+     - not run, the cm_loop bench comes with the corner work
+   * - R6
+     - Capacitor-only nodes have no DC level in .op and .ac, and transients start with no CMFB charge.
+     - serious
+     - 1 Tohm ties and servos below 1 Hz in every .op and .ac bench, .ic on top plates and CMFB node,
+       and every transient starts in PHI1 with reset asserted so each switched node has a DC path.
+     - open_loop, loop_g1, pole_zero, all transients
+     - every operating point converged at tt
+   * - R7
+     - About 300 us of whole-PGA transient would not fit the CI time.
+     - serious
+     - Cost per simulated microsecond measured first (see the design notes), short gain-error runs of
+       two amplify phases.
+     - CI wall time
+     - recorded in the README after the first whole run
+   * - R8
+     - sg13_hv gates are rated for 3.3 V, and VDDA reaches 3.6 V. A top-plate PMOS never conducts at
+       VCMI = 1.0 V.
+     - serious, fixed in part
+     - Top-plate switches are NMOS only. Every rail-to-rail gate is at L of at least 0.6 um (NMOS) and
+       0.5 um (PMOS). The level-shifter pull-downs keep L = 0.45 um because their gates stay at VDDD,
+       though their drains see VDDA. Stacked drivers remain an open improvement.
+     - typ (gate_voltage_max_v), convert at every corner
+     - 3.50 V on the switch lines at VDDA = 3.3 V, from driver overshoot
+   * - R9
+     - A folded cascode slews at half the tail current per side, and at gain 1 the rising side's NMOS
+       cascode cuts off and its booster rails.
+     - minor
+     - settle_g1 records the booster outputs over the step.
+     - settle_g1
+     - 102.5 ns to 0.012%, booster outputs recorded
+   * - R10
+     - The CMFB sense capacitors start uncharged at power-up.
+     - minor
+     - They are preset to VOCM - VBN while RST_N is low.
+     - startup
+     - not run, the startup bench comes with the corner work
+   * - S1
+     - The SAR opens on the same PHI2 edge as the flip switches. A SAR that opens late holds an output
+       that the broken loop is already moving, at up to 4 LSB per ns.
+     - serious
+     - The SAR must stop tracking at least 3 ns before PHI2 falls at its pin. Every closed-loop bench
+       clocks the SAR stand-in at that latest edge, and typ measures the margin to the flip switches
+       as a goal of the configuration.
+     - typ (sar_hold_margin_ns), every closed-loop bench
+     - 4.0 ns margin in a 2.2 us trial of the typ deck
