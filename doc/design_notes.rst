@@ -62,3 +62,8 @@ Failures and fixes
      - Braces inside a .control block are not parameter expressions, so the gain-4 switch levels were
        never set.
      - pole_zero writes the supply value into the deck.
+   * - Gain 4.16 at gain 4 in the gain-error bench
+     - The bench read the SAR stand-in's held capacitors, and the stand-in's 20/40 um tgate injects
+       about 40 mV into its 2 pF as it opens, in proportion to the signal.
+     - Gain error and the typ sequence read the output pins 2 ns before the stand-in opens, where the
+       error at tt is below 0.001%.

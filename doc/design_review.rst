@@ -40,7 +40,7 @@ results come from the whole ``signoff run`` in CI and are listed in ``signoff/pe
      - serious
      - 0.80 pF units with mm_ok=1 on every unit, and A0 far above 103 dB.
      - gain_error, open_loop
-     - see the results table in the README
+     - 3 sigma band -0.077% to +0.081% over 40 samples
    * - R4
      - Set points of 0.4 V leave the sinks in triode at ss_3v0_125.
      - serious
@@ -97,4 +97,4 @@ results come from the whole ``signoff run`` in CI and are listed in ``signoff/pe
        clocks the SAR stand-in at that latest edge, and typ measures the margin to the flip switches
        as a goal of the configuration.
      - typ (sar_hold_margin_ns), every closed-loop bench
-     - 4.0 ns margin in a 2.2 us trial of the typ deck
+     - 4.0 ns margin

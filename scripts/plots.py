@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import third_order  # noqa: E402
+
+STEP_START = 1590.5e-9
+
+
+def step_plot(build, corner, output):
+    figure, (full, zoom) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for bench, label in (("settle_g1", "gain 1"), ("settle_g4", "gain 4")):
+        path = build / f"lipfold.sim.{bench}" / "spec" / bench / corner / "settle.txt"
+        print(f"reading {path}", file=sys.stderr)
+        data = np.loadtxt(path)
+        time = (data[:, 0] - STEP_START) * 1e9
+        value = data[:, 1]
+        final = value[-1]
+        window = (time > -20) & (time < 300)
+        full.plot(time[window], value[window], label=label)
+        error = 100 * (value - final) / abs(final)
+        zoom.plot(time[window], error[window], label=label)
+    full.set_xlabel("time from PHI2 (ns)")
+    full.set_ylabel("VOUTP - VOUTN (V)")
+    full.legend()
+    zoom.axhline(0.012, color="gray", linewidth=0.8)
+    zoom.axhline(-0.012, color="gray", linewidth=0.8)
+    zoom.set_ylim(-0.05, 0.05)
+    zoom.set_xlabel("time from PHI2 (ns)")
+    zoom.set_ylabel("error (% of final value)")
+    figure.suptitle(f"Full-scale step, schematic, {corner}")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}", file=sys.stderr)
+
+
+def loop_plot(build, corner, output):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for name, label in (("g1", "gain 1"), ("g4", "gain 4")):
+        path = build / "lipfold.sim.pole_zero" / "spec" / "pole_zero" / corner / f"loop_{name}.txt"
+        print(f"reading {path}", file=sys.stderr)
+        frequency, response = third_order.read_ac(path)
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(response)), label=label)
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(response))), label=label)
+    magnitude.axhline(0, color="gray", linewidth=0.8)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.set_ylim(-40, 140)
+    magnitude.legend()
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    figure.suptitle(f"Loop gain, schematic, {corner}")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}", file=sys.stderr)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default=str(ROOT / "build" / "signoff"))
+    parser.add_argument("--corner", default="tt_3v3_27")
+    arguments = parser.parse_args()
+    build = Path(arguments.build)
+    step_plot(build, arguments.corner, ROOT / "doc" / "step.png")
+    loop_plot(build, arguments.corner, ROOT / "doc" / "loop_gain.png")
+
+
+if __name__ == "__main__":
+    main()

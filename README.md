@@ -59,11 +59,11 @@ Every figure below is from the schematic with estimated wire loads, at tt_3v3_27
 | pz_n_damping, pz_n_real_g1, pz_n_zero_g1, pz_n_real_g4 | 0.6 to 0.9, 1.2 to 2.0, 1.5 to 2.5, at least 3 | 0.70, 1.83, 1.90, 8.0 | pole_zero |
 | pz_p_damping, pz_p_real_g1, pz_p_zero_g1, pz_p_real_g4 | same windows | 0.69, 1.77, 2.03, 7.7 | pole_zero |
 | power_g1, power_g4 | at most 12 mW | 2.99 mW, 2.98 mW | power |
-| gain_error_g4 | within +/-0.1% (3 sigma of 40 samples) | GAIN_ERROR | gain_error |
-| typ_residual | at most 0.5 LSB | TYP_RESIDUAL | typ |
-| typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | TYP_GAINS | typ |
+| gain_error_g4 | within +/-0.1% (3 sigma of 40 samples) | 3 sigma band -0.077% to +0.081% | gain_error |
+| typ_residual | at most 0.5 LSB | 0.007 LSB | typ |
+| typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.000009, 3.999995 | typ |
 
-The largest gate voltage on the switch lines in the typ sequence is GATE_MAX at VDDA = 3.3 V, and the SAR stand-in stops tracking SAR_MARGIN ahead of the flip switches.
+The largest gate voltage on the switch lines in the typ sequence is 3.50 V at VDDA = 3.3 V, and the SAR stand-in stops tracking 4.0 ns ahead of the flip switches. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens.
 
 ## Using it
 
