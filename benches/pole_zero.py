@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT / "model"))
 import third_order  # noqa: E402
 
 # Fit band
-# Above 500 MHz the booster internal poles and the Cgd feedforward bend the response away from the third-order form.
-FIT_MAX_HZ = 5e8
+# Five gain-1 crossovers hold the pair and the zero with room. Above that the booster internal
+# poles and the Cgd feedforward bend the response away from the third-order form.
+FIT_BAND_CROSSOVERS = 5.0
 
 IMPEDANCE_DECK = """* PMOS test currents to the output
 .include {header}
@@ -113,17 +114,22 @@ def main():
     crossover_g4 = crossovers["g4"]
     print(f"crossover_g1_mhz = {crossover_g1 / (2e6 * math.pi):.2f}")
     print(f"crossover_g4_mhz = {crossover_g4 / (2e6 * math.pi):.2f}")
+    fit_max_hz = FIT_BAND_CROSSOVERS * crossover_g1 / (2 * math.pi)
 
     # NMOS pair from the open loop
     run_deck("open_loop", OPEN_LOOP_DECK.format(**fields), folder)
     frequency, response = third_order.read_ac(folder / "open_loop.txt")
-    open_loop = third_order.fit(frequency, response, max_hz=FIT_MAX_HZ)
+    open_loop = third_order.fit(frequency, response, max_hz=fit_max_hz)
     print(f"a0_db = {20 * math.log10(open_loop.A0):.2f}")
 
     # PMOS pair from the test currents
     run_deck("impedance", IMPEDANCE_DECK.format(**fields), folder)
     frequency, response = third_order.read_ac(folder / "impedance.txt")
-    impedance = third_order.fit(frequency, response, max_hz=FIT_MAX_HZ)
+
+    # Scale the transimpedance to a DC value near an amplifier gain before fitting. The fit's start
+    # grid is built for gains of that order, and a constant scale moves no pole or zero.
+    scaled = response * (1e6 / abs(response[0]))
+    impedance = third_order.fit(frequency, scaled, max_hz=fit_max_hz)
 
     # Placement against the loop crossovers
     for prefix, pair in (("n", open_loop), ("p", impedance)):

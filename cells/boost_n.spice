@@ -29,5 +29,5 @@ xmcasb OUT VCP topb VDDA sg13_hv_pmos w=12.8u l=0.5u ng=2
 
 * Placement capacitor
 * Sets the booster unity-gain frequency that places the doublet for settling
-xcomp OUT VSSA cap_cmim w=10.5u l=10.5u
+xcomp OUT VSSA cap_cmim w=11.5u l=11.5u
 .ends boost_n

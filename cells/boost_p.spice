@@ -27,5 +27,5 @@ xmcasa mirror VCN bota VSSA sg13_hv_nmos w=4u l=0.5u ng=1
 xmcasb OUT VCN botb VSSA sg13_hv_nmos w=4u l=0.5u ng=1
 
 * Placement capacitor
-xcomp OUT VSSA cap_cmim w=10.5u l=10.5u
+xcomp OUT VSSA cap_cmim w=11u l=11u
 .ends boost_p

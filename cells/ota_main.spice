@@ -23,11 +23,11 @@ xcmp SNP CTRL VSSA VSSA sg13_hv_nmos w=4u l=1u ng=1
 xcmn SNN CTRL VSSA VSSA sg13_hv_nmos w=4u l=1u ng=1
 
 * Folding-node placement capacitors
-* The folding node pole sets twice the real part of the NMOS booster pair, so 0.57 pF on top of
+* The folding node pole sets twice the real part of the NMOS booster pair, so 0.55 pF on top of
 * the 0.33 pF of the devices and wiring puts the pair near 1.7 times the gain-1 crossover. Being MIM, it
 * follows the cap corner as the crossover does.
-xcfoldp SNP VSSA cap_cmim w=18.5u l=18.5u
-xcfoldn SNN VSSA cap_cmim w=18.5u l=18.5u
+xcfoldp SNP VSSA cap_cmim w=19.2u l=19.2u
+xcfoldn SNN VSSA cap_cmim w=19.2u l=19.2u
 
 * NMOS cascodes, gates from boost_n
 * 100 uA at gm/ID near 12, so 0.35 V of VDS is enough at ss_3v0_125
@@ -41,8 +41,8 @@ xcaspn OUTN GPN SPN VDDA sg13_hv_pmos w=64u l=0.5u ng=8
 
 * Source-node placement capacitors
 * The same placement for the PMOS booster pair, which shows in the output impedance
-xcsrcp SPP VDDA cap_cmim w=18.5u l=18.5u
-xcsrcn SPN VDDA cap_cmim w=18.5u l=18.5u
+xcsrcp SPP VDDA cap_cmim w=19.2u l=19.2u
+xcsrcn SPN VDDA cap_cmim w=19.2u l=19.2u
 
 * PMOS sources
 * 100 uA at 3.125 uA/um, VSD held at 0.6 V by boost_p

@@ -80,9 +80,6 @@ def write(name, sequence, folder):
         "",
         "* PGA and SAR stand-in",
         "xfix inp_src inn_src phi1_src phi1e_src phi2_src range_src rstn_src sar_src sarb_src voutp voutn sarp sarn vdda vddd pga_fixture",
-        "",
-        "* Start state",
-        ".ic v(xfix.xpga.topp)=1.0 v(xfix.xpga.topn)=1.0 v(xfix.xpga.ctrl)=1.07",
     ]
     stimulus = folder / f"{name}_stimulus.spice"
     stimulus.write_text("\n".join(lines) + "\n")

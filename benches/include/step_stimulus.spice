@@ -25,6 +25,3 @@ vinn inn_src 0 pwl(0 {vdd/2+input_step/4} 800n {vdd/2+input_step/4} 801n {vdd/2-
 
 * PGA and SAR stand-in
 xfix inp_src inn_src phi1_src phi1e_src phi2_src range_src rstn_src sar_src sarb_src voutp voutn sarp sarn vdda vddd pga_fixture
-
-* Start state
-.ic v(xfix.xpga.topp)=1.0 v(xfix.xpga.topn)=1.0 v(xfix.xpga.ctrl)=1.07
