@@ -1,38 +1,49 @@
 * Cascode bias generator
 .subckt bias_gen IBIAS VBN VBP VCN VCP VREFN VREFP VDDA VSSA
 
+* Unit fingers
+* Every current source is built of fingers as wide as its reference diode (0.8 um NMOS, 3.2 um
+* PMOS), because the narrow-width shift of the threshold otherwise moves the ratios by 20% and
+* more between corners.
+
 * Input diode
 xdin IBIAS IBIAS VSSA VSSA sg13_hv_nmos w=0.8u l=1u ng=1
 
-* PMOS source reference
-* 10 uA into W = 3.2 um sets 3.125 uA/um, the density of every PMOS source
-xmp VBP IBIAS VSSA VSSA sg13_hv_nmos w=0.8u l=1u ng=1
-xdp VBP VBP VDDA VDDA sg13_hv_pmos w=3.2u l=1u ng=1
+* PMOS cascode bias
+* Fed straight from the input mirror, so no reference below depends on a later one
+xmcp VCP IBIAS VSSA VSSA sg13_hv_nmos w=0.8u l=1u ng=1
+xdcp VCP VCP VDDA VDDA sg13_hv_pmos w=1.5u l=2.5u ng=1
 
-* NMOS sink reference
-* 10 uA into W = 0.8 um sets 12.5 uA/um, the density of every NMOS sink
-xmn VBN VBP VDDA VDDA sg13_hv_pmos w=3.2u l=1u ng=1
-xdn VBN VBN VSSA VSSA sg13_hv_nmos w=0.8u l=1u ng=1
+* PMOS source reference
+* 10 uA into W = 3.2 um sets 3.125 uA/um, the density of every PMOS source. The diode is cascoded
+* from VCP, so it sits near the 0.6 V of VSD that boost_p holds on the sources it mirrors to.
+xmp VBP IBIAS VSSA VSSA sg13_hv_nmos w=0.8u l=1u ng=1
+xcdp VBP VCP pdiode VDDA sg13_hv_pmos w=16u l=0.5u ng=2
+xdp pdiode VBP VDDA VDDA sg13_hv_pmos w=3.2u l=1u ng=1
 
 * Booster NMOS cascode bias
-* A long diode puts VCN near 1.45 V, inside the window of the wide-swing mirrors
+* A long diode puts VCN near 1.5 V, inside the window of the wide-swing mirrors
 xpcn VCN VBP VDDA VDDA sg13_hv_pmos w=3.2u l=1u ng=1
 xdcn VCN VCN VSSA VSSA sg13_hv_nmos w=0.5u l=2.5u ng=1
 
-* Booster PMOS cascode bias
-xncp VCP VBN VSSA VSSA sg13_hv_nmos w=0.8u l=1u ng=1
-xdcp VCP VCP VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1
+* NMOS sink reference
+* 10 uA into W = 0.8 um sets 12.5 uA/um, the density of every NMOS sink. The cascode from VCN
+* holds the diode near the 0.6 V of VDS that boost_n holds on the sinks, so the sinks carry the
+* PMOS-set current at every corner and the CMFB node stays near VBN.
+xmn VBN VBP VDDA VDDA sg13_hv_pmos w=3.2u l=1u ng=1
+xcdn VBN VCN ndiode VSSA sg13_hv_nmos w=4u l=0.5u ng=1
+xdn ndiode VBN VSSA VSSA sg13_hv_nmos w=0.8u l=1u ng=1
 
 * NMOS set point
 * A sink replica of twice the unit width runs in triode at the unit current, so its drain tracks
 * VDSAT. The rppd drop on top adds the margin that keeps the sinks saturated at ss_3v0_125.
 xprefn VREFN VBP VDDA VDDA sg13_hv_pmos w=3.2u l=1u ng=1
 xrrefn VREFN trin VSSA rppd w=0.5u l=87u
-xtrin trin VBN VSSA VSSA sg13_hv_nmos w=1.6u l=1u ng=1
+xtrin trin VBN VSSA VSSA sg13_hv_nmos w=1.6u l=1u ng=2
 
 * PMOS set point
 * The mirror image from VDDA, so VDDA - VREFP tracks the PMOS source VDSAT
-xtrip trip VBP VDDA VDDA sg13_hv_pmos w=6.4u l=1u ng=1
+xtrip trip VBP VDDA VDDA sg13_hv_pmos w=6.4u l=1u ng=2
 xrrefp trip VREFP VSSA rppd w=0.5u l=87u
 xnrefp VREFP VBN VSSA VSSA sg13_hv_nmos w=0.8u l=1u ng=1
 .ends bias_gen

@@ -3,7 +3,7 @@
 
 * Tail
 * 40 uA at the NMOS sink density
-xtail tail VBN VSSA VSSA sg13_hv_nmos w=3.2u l=1u ng=1
+xtail tail VBN VSSA VSSA sg13_hv_nmos w=3.2u l=1u ng=4
 
 * Input pair
 * IN drives the output side, so the booster inverts from IN to OUT as the cascode loop needs.
@@ -13,8 +13,8 @@ xinsig foldb IN tail VSSA sg13_hv_nmos w=6u l=0.5u ng=1
 
 * Folded sources
 * 40 uA each at the PMOS source density
-xsrca folda VBP VDDA VDDA sg13_hv_pmos w=12.8u l=1u ng=2
-xsrcb foldb VBP VDDA VDDA sg13_hv_pmos w=12.8u l=1u ng=2
+xsrca folda VBP VDDA VDDA sg13_hv_pmos w=12.8u l=1u ng=4
+xsrcb foldb VBP VDDA VDDA sg13_hv_pmos w=12.8u l=1u ng=4
 
 * PMOS cascodes
 xcasa mirror VCP folda VDDA sg13_hv_pmos w=12.8u l=0.5u ng=2
@@ -27,5 +27,5 @@ xmcasa mirror VCN bota VSSA sg13_hv_nmos w=4u l=0.5u ng=1
 xmcasb OUT VCN botb VSSA sg13_hv_nmos w=4u l=0.5u ng=1
 
 * Placement capacitor
-xcomp OUT VSSA cap_cmim w=11u l=11u
+xcomp OUT VSSA cap_cmim w=12u l=12u
 .ends boost_p

@@ -19,7 +19,7 @@ xarray VINP VINN TOPP TOPN VOUTP VOUTN VCMI S1 S1B S1E S2 S2B S2G1 S2G1B S2G4 S2
 
 * Core
 xbias IBIAS VBN VBP VCN VCP VREFN VREFP VDDA VSSA bias_gen
-xota TOPN TOPP VOUTP VOUTN CTRL VBN VBP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA ota_main
+xota TOPN TOPP VOUTP VOUTN CTRL VBN VBP VCP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA ota_main
 xbnp SNP VREFN GNP VBN VBP VCN VCP VDDA VSSA boost_n
 xbnn SNN VREFN GNN VBN VBP VCN VCP VDDA VSSA boost_n
 xbpp SPP VREFP GPP VBN VBP VCN VCP VDDA VSSA boost_p

@@ -45,7 +45,8 @@ Failures and fixes
        now reads both crossovers from the measured Middlebrook loop gain of the real network.
    * - Third-order fit not trusted (residual 0.06 to 0.11)
      - Above about 500 MHz the booster internal poles and the Cgd feedforward bend the response.
-     - The fit band ends at 500 MHz, where the residual is 0.02 (open loop) and 0.003 (impedance).
+     - The fit band first ended at 500 MHz. It now ends at five gain-1 crossovers (see below), where
+       the residual is 0.011 (open loop) and 0.001 (impedance) at tt.
    * - Transient operating point failed with NaN on every node
      - At t = 0 every switch was open, so the top and bottom plates, the CMFB capacitors and the SAR
        capacitors had no DC path.
@@ -67,3 +68,18 @@ Failures and fixes
        about 40 mV into its 2 pF as it opens, in proportion to the signal.
      - Gain error and the typ sequence read the output pins 2 ns before the stand-in opens, where the
        error at tt is below 0.001%.
+   * - Transient operating point failed at ff_3v6_m40
+     - The .ic lines on the top plates and the CMFB node fought the switches that already held those
+       nodes in PHI1 with reset asserted, and the latches had no preferred state.
+     - The .ic lines were dropped, since the start in PHI1 gives every switched node a DC path, and
+       the transient decks set a 1 Tohm shunt on every node.
+   * - Node shunts halved the servo levels in the .ac benches
+     - A global 1 Tohm shunt formed a divider with the 1 Tohm servo ties, so the top plates sat at
+       half of VCMI and the crossover moved by 10%.
+     - The shunt option lives in the transient fixture only.
+   * - PMOS pair fit diverged at ss_3v0_125
+     - The transimpedance has a DC value near 1e9 ohm, far from the gains the fit's start grid is
+       built for.
+     - The response is scaled to a DC value of 1e6 before the fit, and the fit band is five gain-1
+       crossovers at every corner.
+

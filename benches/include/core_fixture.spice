@@ -3,7 +3,7 @@
 
 * Core
 xbias IBIAS VBN VBP VCN VCP VREFN VREFP VDDA VSSA bias_gen
-xota INP INN OUTP OUTN CTRL VBN VBP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA ota_main
+xota INP INN OUTP OUTN CTRL VBN VBP VCP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA ota_main
 xbnp SNP VREFN GNP VBN VBP VCN VCP VDDA VSSA boost_n
 xbnn SNN VREFN GNN VBN VBP VCN VCP VDDA VSSA boost_n
 xbpp SPP VREFP GPP VBN VBP VCN VCP VDDA VSSA boost_p

@@ -23,7 +23,7 @@ vpreb presetb 0 {vdd}
 * Injection sources sit between each top plate (A side) and its OTA input (B side).
 xarray vocm vocm topp topn outp outn vcmi s1 s1b s1e s2 s2b s2g1 s2g1b s2g4 s2g4b vdda 0 sc_array
 xbias ibias vbn vbp vcn vcp vrefn vrefp vdda 0 bias_gen
-xota gatep gaten outp outn ctrl vbn vbp gnp gnn snp snn gpp gpn spp spn vdda 0 ota_main
+xota gatep gaten outp outn ctrl vbn vbp vcp gnp gnn snp snn gpp gpn spp spn vdda 0 ota_main
 xbnp snp vrefn gnp vbn vbp vcn vcp vdda 0 boost_n
 xbnn snn vrefn gnn vbn vbp vcn vcp vdda 0 boost_n
 xbpp spp vrefp gpp vbn vbp vcn vcp vdda 0 boost_p
