@@ -82,4 +82,12 @@ Failures and fixes
        built for.
      - The response is scaled to a DC value of 1e6 before the fit, and the fit band is five gain-1
        crossovers at every corner.
+   * - Output common mode 0.5 V low at ss_3v0_125, gain 4 short by 2.9%
+     - The CMFB sets the output common mode to VOCM plus the offset of its control node from VBN.
+       The sinks were built of 8 um fingers against a 0.8 um bias diode, and the narrow-width
+       threshold shift, different at each corner, left the control node 0.33 V below VBN there. The
+       NMOS cascode then lost its headroom.
+     - Every current source now uses fingers as wide as its reference diode, and both reference
+       diodes and the OTA tail are cascoded so they sit at the VDS of the devices they mirror to. The
+       control node now stays within 30 mV of VBN at all four corners (open-loop bench with servos).
 
