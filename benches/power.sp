@@ -10,15 +10,16 @@
 
 .control
 set num_threads=1
-tran 0.1n 4100n 0 1n
+tran 0.1n 4400n 0 1n uic
 
 * Average over the second cycle of each range
-meas tran idda_g1 avg i(vdda) from=1100n to=2100n
-meas tran iddd_g1 avg i(vddd) from=1100n to=2100n
-meas tran idda_g4 avg i(vdda) from=3100n to=4100n
-meas tran iddd_g4 avg i(vddd) from=3100n to=4100n
-let power_g1 = -1e3*(idda_g1*v(vdda)[0]+iddd_g1*v(vddd)[0])
-let power_g4 = -1e3*(idda_g4*v(vdda)[0]+iddd_g4*v(vddd)[0])
+meas tran idda_g1 avg i(vdda) from=1400n to=2400n
+meas tran iddd_g1 avg i(vddd) from=1400n to=2400n
+meas tran idda_g4 avg i(vdda) from=3400n to=4400n
+meas tran iddd_g4 avg i(vddd) from=3400n to=4400n
+let last = length(v(vdda))-1
+let power_g1 = -1e3*(idda_g1*v(vdda)[last]+iddd_g1*v(vddd)[last])
+let power_g4 = -1e3*(idda_g4*v(vdda)[last]+iddd_g4*v(vddd)[last])
 let vdda_ma_g1 = -1e3*idda_g1
 let vdda_ma_g4 = -1e3*idda_g4
 echo "power_g1_mw = $&power_g1"

@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-tran 0.1n 16100n 0 0.5n
+tran 0.1n 16400n 0 0.5n uic
 let output = v(voutp)-v(voutn)
 wrdata output.txt output
 

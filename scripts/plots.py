@@ -22,7 +22,7 @@ STEP_START = 1590.5e-9
 def step_plot(build, corner, output):
     figure, (full, zoom) = plt.subplots(1, 2, figsize=(8, 3.2))
     for bench, label in (("settle_g1", "gain 1"), ("settle_g4", "gain 4")):
-        path = build / f"lipfold.sim.{bench}" / "spec" / bench / corner / "settle.txt"
+        path = build / bench / corner / "settle.txt"
         print(f"reading {path}", file=sys.stderr)
         data = np.loadtxt(path)
         time = (data[:, 0] - STEP_START) * 1e9
@@ -49,7 +49,7 @@ def step_plot(build, corner, output):
 def loop_plot(build, corner, output):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for name, label in (("g1", "gain 1"), ("g4", "gain 4")):
-        path = build / "lipfold.sim.pole_zero" / "spec" / "pole_zero" / corner / f"loop_{name}.txt"
+        path = build / "pole_zero" / corner / f"loop_{name}.txt"
         print(f"reading {path}", file=sys.stderr)
         frequency, response = third_order.read_ac(path)
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(response)), label=label)
@@ -68,7 +68,8 @@ def loop_plot(build, corner, output):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--build", default=str(ROOT / "build" / "signoff"))
+    parser.add_argument("--build", default=str(ROOT / "build" / "signoff" / "lipfold" / "spec"),
+                        help="run folders of a whole signoff run")
     parser.add_argument("--corner", default="tt_3v3_27")
     arguments = parser.parse_args()
     build = Path(arguments.build)

@@ -74,6 +74,21 @@ def test_crossover_of_one_pole():
         assert found == pytest.approx(beta * params.GBW, rel=0.01)
 
 
+def test_measured_crossover_of_sampled_loop():
+    frequency = np.logspace(1, 10, 721)
+    for unity in (2 * np.pi * 40e6, 2 * np.pi * 90e6):
+        loop = 1e6 / (1 + 1j * 2 * np.pi * frequency * 1e6 / unity)
+        found = third_order.measured_crossover(frequency, loop)
+        assert found == pytest.approx(unity, rel=0.01)
+        assert abs(found - 2 * unity) > 0.5 * unity
+
+
+def test_measured_crossover_needs_a_crossing():
+    frequency = np.logspace(1, 10, 100)
+    with pytest.raises(ValueError):
+        third_order.measured_crossover(frequency, 0.5 * np.ones_like(frequency))
+
+
 def test_placement_ratios():
     params = third_order.ThirdOrder(**ZERO_ABOVE_REAL)
     ratios = third_order.placement(params, 0.5, 0.2)

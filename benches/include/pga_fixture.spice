@@ -1,10 +1,5 @@
 * PGA with its SAR stand-in and sources
 
-* Node shunts
-* A 1 Tohm shunt on every node lets the transient operating point converge at ff_3v6_m40, and
-* moves a floating top plate by under 1 uV in a microsecond.
-.options rshunt=1e12
-
 .subckt pga_fixture INP_SRC INN_SRC PHI1_SRC PHI1E_SRC PHI2_SRC RANGE_SRC RSTN_SRC SAR_SRC SARB_SRC VOUTP VOUTN SARP SARN VDDA VDDD
 
 * References
