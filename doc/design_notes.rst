@@ -7,11 +7,12 @@ Every figure is from a schematic simulation at tt_3v3_27 unless the note names a
 Simulation cost
 ---------------
 
-The whole PGA at reltol = 1e-5 costs 25 to 34 s of one core for each simulated microsecond. The
+The whole PGA at reltol = 1e-5 costs 25 to 35 s of one core for each simulated microsecond. The
 gain-1 step deck (2.6 us) took 88 s and the gain-4 step deck took 64 s with ``signoff sim`` on one
-ngspice thread. The power deck runs at reltol = 1e-4, because a supply average needs no settling
-accuracy. The 16.1 us typ sequence therefore takes about 9 minutes, and the 40 gain-error samples of
-2.1 us each take about 50 core-minutes.
+ngspice thread, and the 16.4 us typ sequence took about 9.5 minutes. The power deck runs at
+reltol = 1e-4, because a supply average needs no settling accuracy. A whole ``signoff run`` on
+8 cores took 12 minutes of wall time and 59 core-minutes, most of them in the 40 gain-error
+samples of 2.4 us each and in the typ sequence.
 
 Failures and fixes
 ------------------
@@ -50,7 +51,8 @@ Failures and fixes
    * - Transient operating point failed with NaN on every node
      - At t = 0 every switch was open, so the top and bottom plates, the CMFB capacitors and the SAR
        capacitors had no DC path.
-     - Each transient starts in PHI1 with RST_N low, and the SAR capacitors have 1 Tohm ties.
+     - Each transient starts in PHI1 with RST_N low, and the SAR capacitors have 1 Tohm ties. The
+       power-up start described below replaced this.
    * - Output settled to 1.376 V for a 1 V step
      - The step stimulus applied the whole differential step to each level, so the input was twice
        full scale and the OTA saturated.
@@ -68,15 +70,14 @@ Failures and fixes
        about 40 mV into its 2 pF as it opens, in proportion to the signal.
      - Gain error and the typ sequence read the output pins 2 ns before the stand-in opens, where the
        error at tt is below 0.001%.
-   * - Transient operating point failed at ff_3v6_m40
-     - The .ic lines on the top plates and the CMFB node fought the switches that already held those
-       nodes in PHI1 with reset asserted, and the latches had no preferred state.
-     - The .ic lines were dropped, since the start in PHI1 gives every switched node a DC path, and
-       the transient decks set a 1 Tohm shunt on every node.
-   * - Node shunts halved the servo levels in the .ac benches
-     - A global 1 Tohm shunt formed a divider with the 1 Tohm servo ties, so the top plates sat at
-       half of VCMI and the crossover moved by 10%.
-     - The shunt option lives in the transient fixture only.
+   * - Transient operating point failed at ff_3v6_m40, and in 35 of 40 mismatch samples
+     - The whole PGA has latches, high-gain local loops and switched nodes, and ngspice's gmin and
+       source stepping ended on NaN. The .ic lines on the top plates and the CMFB node also fought the
+       switches that held those nodes, and a 1 Tohm shunt on every node helped one corner but not
+       the samples, while in the .ac benches it halved the servo levels.
+     - Every transient now starts from a 20 ns supply ramp with ``uic``, RST_N low until 350 ns and
+       PHI1 high, so no operating point is solved. The biases settle within about 250 ns and the
+       first sample starts at 400 ns. The .ic lines and the shunt were removed.
    * - PMOS pair fit diverged at ss_3v0_125
      - The transimpedance has a DC value near 1e9 ohm, far from the gains the fit's start grid is
        built for.
@@ -90,4 +91,11 @@ Failures and fixes
      - Every current source now uses fingers as wide as its reference diode, and both reference
        diodes and the OTA tail are cascoded so they sit at the VDS of the devices they mirror to. The
        control node now stays within 30 mV of VBN at all four corners (open-loop bench with servos).
+   * - First sample after power-up 16.8 mV off at gain 1
+     - The SAR stand-in capacitors started at 0 V, so the first amplify phase pulled the output
+       common mode down by about 1.6 V. The top plates followed below ground, and the top-plate
+       switch junctions took charge from them.
+     - The stand-in tracks the preset outputs during reset, so its capacitors start at VOCM. In
+       operation a SAR holds a sample near VOCM, and the startup row covers the first samples after
+       a real power-up.
 

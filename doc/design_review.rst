@@ -56,10 +56,11 @@ results come from the whole ``signoff run`` in CI and are listed in ``signoff/pe
    * - R6
      - Capacitor-only nodes have no DC level in .op and .ac, and transients start with no CMFB charge.
      - serious
-     - 1 Tohm ties and servos below 1 Hz in every .op and .ac bench, .ic on top plates and CMFB node,
-       and every transient starts in PHI1 with reset asserted so each switched node has a DC path.
+     - 1 Tohm ties and servos below 1 Hz in every .op and .ac bench. Transients use no .ic and no
+       operating point. They start from a supply ramp with RST_N low and PHI1 high, so the CMFB is
+       preset and every switched node is driven before the first sample.
      - open_loop, loop_g1, pole_zero, all transients
-     - every operating point converged at tt
+     - every bench ran at the four corners in the whole run
    * - R7
      - About 300 us of whole-PGA transient would not fit the CI time.
      - serious

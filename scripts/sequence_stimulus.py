@@ -17,6 +17,11 @@ PREAMBLE_PHI1_FALL = 360.0
 PREAMBLE_PHI1E_FALL = 357.0
 START = 400.0
 
+# The SAR stand-in tracks the preset outputs during reset, so its capacitors start at VOCM. Left
+# at zero, they would kick the output common mode at the first amplify phase hard enough to pull
+# the top plates below ground.
+PREAMBLE_SAR_FALL = 340.0
+
 # Phase edges within a cycle, ns
 PHI1_FALL = 485.0
 PHI1E_FALL = 482.0
@@ -73,7 +78,7 @@ def write(name, sequence, long_last, folder):
     phi2_fall = LONG_PHI2_FALL if long_last else PHI2_FALL
     amplify = windows(count, PHI2_RISE, PHI2_FALL, phi2_fall)
     tracking = [(rise, fall - SAR_EARLY) for rise, fall in amplify]
-    sar_points = pulse_points(tracking, "{vdd}")
+    sar_points = pulse_points(tracking, "{vdd}", PREAMBLE_SAR_FALL)
     ranges = [f"{{{level}*vddd}}" for level, _ in sequence]
     positive = [f"{{vdd/2+({value / 2:g})}}" for _, value in sequence]
     negative = [f"{{vdd/2-({value / 2:g})}}" for _, value in sequence]
