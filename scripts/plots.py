@@ -19,6 +19,13 @@ import third_order  # noqa: E402
 STEP_START = 1590.5e-9
 
 
+def finish(figure, title, output):
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}", file=sys.stderr)
+
+
 def step_plot(build, corner, output):
     figure, (full, zoom) = plt.subplots(1, 2, figsize=(8, 3.2))
     for bench, label in (("settle_g1", "gain 1"), ("settle_g4", "gain 4")):
@@ -40,10 +47,7 @@ def step_plot(build, corner, output):
     zoom.set_ylim(-0.05, 0.05)
     zoom.set_xlabel("time from PHI2 (ns)")
     zoom.set_ylabel("error (% of final value)")
-    figure.suptitle(f"Full-scale step, schematic, {corner}")
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
-    print(f"wrote {output}", file=sys.stderr)
+    finish(figure, f"Full-scale step, schematic, {corner}", output)
 
 
 def loop_plot(build, corner, output):
@@ -60,10 +64,7 @@ def loop_plot(build, corner, output):
     magnitude.legend()
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    figure.suptitle(f"Loop gain, schematic, {corner}")
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
-    print(f"wrote {output}", file=sys.stderr)
+    finish(figure, f"Loop gain, schematic, {corner}", output)
 
 
 def main():
