@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
 
-.PHONY: all build check-generated typ sim pytest signoff pending test clean
+.PHONY: all build check-generated typ sim pytest signoff plots pending test clean
 
 all: build
 
@@ -33,6 +33,10 @@ pytest:
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Step and loop-gain plots from the last whole run
+plots:
+	$(PYTHON) scripts/plots.py
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second reading of the plan added one
 timing case. Each finding below is in the project's own words, with the fix, the bench that covers it
-and its result at tt_3v3_27 (schematic) where that bench has run. Figures come from
-``signoff sim signoff/lipfold.toml BENCH --corner tt_3v3_27`` unless a row says otherwise. Corner
-results come from the whole ``signoff run`` in CI and are listed in ``signoff/pending`` where they miss.
+and its result at tt_3v3_27 (schematic) where that bench has run. Figures come from the whole
+``signoff run signoff/lipfold.toml`` that ``.ci/run`` started on a clean clone of revision e672a9f.
+The corner figures of that run are in the README, and whatever misses is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,9 @@ results come from the whole ``signoff run`` in CI and are listed in ``signoff/pe
        placement capacitors on the folding and source nodes, and the booster bandwidth by MIM
        capacitors on the booster outputs, so pair and crossover follow the same cap corner.
      - pole_zero, loop_g1
-     - NMOS pair 1.83, 0.70, 1.90; PMOS pair 1.77, 0.69, 2.03; phase margin 92.1 degrees at a
-       58 MHz crossover
+     - NMOS pair 1.70, 0.68, 2.02 and PMOS pair 1.68, 0.70, 1.91 at tt. Phase margin 88.5 degrees
+       at a 60.1 MHz crossover. At the four corners every pair stays inside its window and the
+       phase margin is at least 87.0 degrees (ff_3v6_m40).
    * - R2
      - Gain-4 noise at 125 C with cap bcs reaches 0.364 mV rms with a 2.8 pF array.
      - serious
@@ -46,7 +48,8 @@ results come from the whole ``signoff run`` in CI and are listed in ``signoff/pe
      - serious
      - Set points 0.6 V from each rail, from a triode replica at the unit density plus an rppd margin.
      - open_loop (least VDS - VDSAT, dc_gain)
-     - VREFN 0.603 V, VDDA - VREFP 0.625 V, least margin 0.176 V, dc_gain 122.5 dB
+     - Least VDS - VDSAT 0.244 V at tt and 0.207 V at ss_3v0_125, dc_gain 115.3 dB at tt and
+       112.0 dB at ss_3v0_125
    * - R5
      - In PHI1 the outputs carry only about 0.45 pF, so the common-mode crossover rises about six times.
      - serious
@@ -67,7 +70,7 @@ results come from the whole ``signoff run`` in CI and are listed in ``signoff/pe
      - Cost per simulated microsecond measured first (see the design notes), short gain-error runs of
        two amplify phases.
      - CI wall time
-     - recorded in the README after the first whole run
+     - about 7 minutes of wall time for the whole ``.ci/run`` on 8 cores
    * - R8
      - sg13_hv gates are rated for 3.3 V, and VDDA reaches 3.6 V. A top-plate PMOS never conducts at
        VCMI = 1.0 V.
@@ -83,7 +86,8 @@ results come from the whole ``signoff run`` in CI and are listed in ``signoff/pe
      - minor
      - settle_g1 records the booster outputs over the step.
      - settle_g1
-     - 102.5 ns to 0.012%, booster outputs recorded
+     - 90.3 ns to 0.012%. The NMOS-cascode booster output runs from 1.75 V down to 5 mV during
+       the step, so it rails as expected and recovers within the settling time.
    * - R10
      - The CMFB sense capacitors start uncharged at power-up.
      - minor
@@ -98,4 +102,4 @@ results come from the whole ``signoff run`` in CI and are listed in ``signoff/pe
        clocks the SAR stand-in at that latest edge, and typ measures the margin to the flip switches
        as a goal of the configuration.
      - typ (sar_hold_margin_ns), every closed-loop bench
-     - 4.0 ns margin
+     - 4.02 ns margin

@@ -2,7 +2,9 @@
 """Datasheet plots"""
 
 import argparse
+import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -16,7 +18,17 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import third_order  # noqa: E402
 
-STEP_START = 1590.5e-9
+
+
+def step_window(bench):
+    configuration = tomllib.loads((ROOT / "signoff" / "lipfold.toml").read_text())
+    for entry in configuration["bench"]:
+        if entry["name"] == bench:
+            words = shlex.split(entry["post"])
+            start = float(words[words.index("--start") + 1])
+            final = float(words[words.index("--final") + 1])
+            return start, final
+    raise SystemExit(f"no settle window for {bench} in signoff/lipfold.toml")
 
 
 def finish(figure, title, output):
@@ -32,9 +44,10 @@ def step_plot(build, corner, output):
         path = build / bench / corner / "settle.txt"
         print(f"reading {path}", file=sys.stderr)
         data = np.loadtxt(path)
-        time = (data[:, 0] - STEP_START) * 1e9
+        start, end = step_window(bench)
+        time = (data[:, 0] - start) * 1e9
         value = data[:, 1]
-        final = value[-1]
+        final = np.interp(end, data[:, 0], value)
         window = (time > -20) & (time < 300)
         full.plot(time[window], value[window], label=label)
         error = 100 * (value - final) / abs(final)

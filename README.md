@@ -47,23 +47,33 @@ At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, at tt_3v3_27 (tt, 3.3 V, 27 C), made by `signoff sim signoff/lipfold.toml BENCH --corner tt_3v3_27` on this revision. The other corners run in CI, and what they miss is listed in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads, none from a drawn or extracted layout. They were made by one whole `signoff run signoff/lipfold.toml`, started by `.ci/run` on a clean clone of revision e672a9f, whose circuits and benches are those of this revision. The transistor benches ran at tt_3v3_27, ss_3v0_125, ss_3v0_m40 and ff_3v6_m40, and the table gives the typical figure and the worst one with its corner. Rows that run only at tt_3v3_27 say so. What is missed or not built yet is listed in `signoff/pending`.
 
-| Row | Limit | Figure | Bench |
-|---|---|---|---|
-| settle_g1 | at most 250 ns | 102.5 ns | settle_g1 |
-| settle_g4 | at most 250 ns | 102.9 ns | settle_g4 |
-| settle_g4_fast (stretch) | at most 125 ns | 102.9 ns | settle_g4 |
-| dc_gain | at least 84 dB | 122.5 dB | open_loop |
-| phase_margin_g1 | at least 60 deg | 92.1 deg at 58 MHz | loop_g1 |
-| pz_n_damping, pz_n_real_g1, pz_n_zero_g1, pz_n_real_g4 | 0.6 to 0.9, 1.2 to 2.0, 1.5 to 2.5, at least 3 | 0.70, 1.83, 1.90, 8.0 | pole_zero |
-| pz_p_damping, pz_p_real_g1, pz_p_zero_g1, pz_p_real_g4 | same windows | 0.69, 1.77, 2.03, 7.7 | pole_zero |
-| power_g1, power_g4 | at most 12 mW | 2.99 mW, 2.98 mW | power |
-| gain_error_g4 | within +/-0.1% (3 sigma of 40 samples) | 3 sigma band -0.077% to +0.081% | gain_error |
-| typ_residual | at most 0.5 LSB | 0.007 LSB | typ |
-| typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.000009, 3.999995 | typ |
+| Row | Limit | tt_3v3_27 | Worst, corner | Bench |
+|---|---|---|---|---|
+| settle_g4 | at most 250 ns | 107.5 ns | 146.8 ns, ss_3v0_125 | settle_g4 |
+| settle_g4_fast (stretch) | at most 125 ns | 107.5 ns | 146.8 ns, ss_3v0_125 (missed) | settle_g4 |
+| settle_g1 | at most 250 ns | 90.3 ns | 104.3 ns, ss_3v0_125 | settle_g1 |
+| dc_gain | at least 84 dB | 115.3 dB | 112.0 dB, ss_3v0_125 | open_loop |
+| phase_margin_g1 | at least 60 deg | 88.5 deg at 60.1 MHz | 87.0 deg, ff_3v6_m40 | loop_g1 |
+| pz_n_damping | 0.6 to 0.9 | 0.68 | 0.66, ff_3v6_m40 | pole_zero |
+| pz_n_real_g1 | 1.2 to 2.0 | 1.70 | 1.63 to 1.73 over the corners | pole_zero |
+| pz_n_zero_g1 | 1.5 to 2.5 | 2.02 | 2.21, ff_3v6_m40 | pole_zero |
+| pz_n_real_g4 | at least 3 | 7.5 | 7.3, ff_3v6_m40 | pole_zero |
+| pz_p_damping | 0.6 to 0.9 | 0.70 | 0.65, ff_3v6_m40 | pole_zero |
+| pz_p_real_g1 | 1.2 to 2.0 | 1.68 | 1.61 to 1.70 over the corners | pole_zero |
+| pz_p_zero_g1 | 1.5 to 2.5 | 1.91 | 1.62, ss_3v0_125 | pole_zero |
+| pz_p_real_g4 | at least 3 | 7.4 | 7.0, ff_3v6_m40 | pole_zero |
+| gain_error_g4 | within +/-0.1% (3 sigma of 40 samples) | -0.077% to +0.081% | tt_3v3_27 only | gain_error |
+| power_g1, power_g4 | at most 12 mW | 3.15 mW, 3.15 mW | tt_3v3_27 only | power |
+| typ_residual | at most 0.5 LSB | 0.007 LSB | tt_3v3_27 only | typ |
+| typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.000008, 3.999985 | tt_3v3_27 only | typ |
 
-The largest gate voltage on the switch lines in the typ sequence is 3.50 V at VDDA = 3.3 V, and the SAR stand-in stops tracking 4.0 ns ahead of the flip switches. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens.
+The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 60.0 MHz at tt_3v3_27, and 13.6 MHz at gain 4. The least VDS - VDSAT of any current source in the OTA is 0.244 V at tt_3v3_27 and 0.207 V at ss_3v0_125. In the typ sequence the largest gate voltage on the switch lines is 3.50 V at VDDA = 3.3 V, and the SAR stand-in stops tracking 4.02 ns ahead of the flip switches. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The whole run took 7 minutes of wall time on 8 cores, and the spec check took 434 s of it.
+
+![Full-scale step at tt_3v3_27, schematic](doc/step.png)
+
+![Loop gain at tt_3v3_27, schematic](doc/loop_gain.png)
 
 ## Using it
 
@@ -76,7 +86,7 @@ On a fresh machine, `.ci/run` installs the Python packages and then runs the tes
 | `make typ` | runs the whole PGA at 27 C and 3.3 V in both ranges, driven at 1 MS/s by full-scale and small steps with a RANGE change during PHI2 |
 | `make test` | checks that the generated files match their generators, runs pytest, runs `signoff run signoff/lipfold.toml` whole and prints `signoff/pending` |
 
-`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work.
+`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`, and needs matplotlib besides.
 
 ## Documents
 
