@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second reading of the plan added one
-timing case. Each finding below is in the project's own words, with the fix, the bench that covers it
+The design review of the plan found ten faults before any circuit was drawn, and a second
+reading of the plan added one timing case. Each finding below is in the project's own words, with the fix, the bench that covers it
 and its result at tt_3v3_27 (schematic) where that bench has run. Figures come from the whole
 ``signoff run signoff/lipfold.toml`` that ``.ci/run`` started on a clean clone of revision e672a9f.
 The corner figures of that run are in the README, and whatever misses is listed in
