@@ -4,7 +4,6 @@ import math
 import os
 import subprocess
 import sys
-import warnings
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +16,10 @@ import third_order  # noqa: E402
 # poles and the Cgd feedforward bend the response away from the third-order form.
 FIT_BAND_CROSSOVERS = 5.0
 
-IMPEDANCE_DECK = """* PMOS test currents to the output
+# Core response
+# One deck serves both fits. The open loop drives the inputs, and the impedance drives antiphase
+# test currents into the PMOS cascode sources.
+CORE_DECK = """* Core response, {name}
 .include {header}
 .include {netlist}
 .include {root}/benches/include/core_fixture.spice
@@ -42,51 +44,34 @@ ccm cmfilt 0 1e3
 ectrl ctrl 0 vol='1.0+100*v(cmfilt)'
 
 * Device under test
-xdut inp inn outp outn ctrl spp spn ibias vdda 0 core_fixture
-itestp spp 0 dc 0 ac 1
-itestn spn 0 dc 0 ac -1
+vacp inpa inp dc 0 ac {input_ac}
+vacn inna inn dc 0 ac {input_ac_negative}
+xdut inpa inna outp outn ctrl spp spn ibias vdda 0 core_fixture
+itestp spp 0 dc 0 ac {current_ac}
+itestn spn 0 dc 0 ac {current_ac_negative}
 
 .control
 set num_threads=1
 op
 ac dec 40 10 3g
 let response = v(outp)-v(outn)
-wrdata impedance.txt response
+wrdata {name}.txt response
 .endc
 .end
 """
 
-OPEN_LOOP_DECK = IMPEDANCE_DECK.replace(
-    "itestp spp 0 dc 0 ac 1\nitestn spn 0 dc 0 ac -1",
-    "itestp spp 0 dc 0\nitestn spn 0 dc 0\nvacp inpa inp dc 0 ac 0.5\nvacn inna inn dc 0 ac -0.5",
-).replace("xdut inp inn outp", "xdut inpa inna outp").replace("impedance.txt", "open_loop.txt")
-
-LOOP_DECK = """* Loop gain in one range
+LOOP_DECK = """* Loop gain, {name}
 .include {header}
 .include {netlist}
 .param gain4={gain4}
 .include {root}/benches/include/loop_network.spice
-
-.control
-set num_threads=1
-op
-
-* Voltage injection
-ac dec 40 10 3g
-let voltage_ratio = -(v(topn)-v(topp))/(v(gatep)-v(gaten))
-
-* Current injection
-alter vzp ac = 0
-alter vzn ac = 0
-alter izp ac = 0.5
-alter izn ac = -0.5
-ac dec 40 10 3g
-let current_ratio = (i(vmap)-i(vman))/(i(vzn)-i(vzp))
-let loop = (ac1.voltage_ratio*current_ratio-1)/(ac1.voltage_ratio+current_ratio+2)
-wrdata loop_{name}.txt loop
-.endc
 .end
 """
+
+
+def core_deck(name, input_ac, current_ac, fields):
+    return CORE_DECK.format(name=name, input_ac=input_ac, input_ac_negative=-input_ac,
+                            current_ac=current_ac, current_ac_negative=-current_ac, **fields)
 
 
 def run_deck(name, text, folder):
@@ -108,6 +93,7 @@ def main():
     crossovers = {}
     for name, gain4 in (("g1", 0), ("g4", 1)):
         run_deck(f"loop_{name}", LOOP_DECK.format(gain4=gain4, name=name, **fields), folder)
+        (folder / "loop.txt").replace(folder / f"loop_{name}.txt")
         frequency, response = third_order.read_ac(folder / f"loop_{name}.txt")
         crossovers[name] = third_order.measured_crossover(frequency, response)
     crossover_g1 = crossovers["g1"]
@@ -117,13 +103,13 @@ def main():
     fit_max_hz = FIT_BAND_CROSSOVERS * crossover_g1 / (2 * math.pi)
 
     # NMOS pair from the open loop
-    run_deck("open_loop", OPEN_LOOP_DECK.format(**fields), folder)
+    run_deck("open_loop", core_deck("open_loop", 0.5, 0, fields), folder)
     frequency, response = third_order.read_ac(folder / "open_loop.txt")
     open_loop = third_order.fit(frequency, response, max_hz=fit_max_hz)
     print(f"a0_db = {20 * math.log10(open_loop.A0):.2f}")
 
     # PMOS pair from the test currents
-    run_deck("impedance", IMPEDANCE_DECK.format(**fields), folder)
+    run_deck("impedance", core_deck("impedance", 0, 1, fields), folder)
     frequency, response = third_order.read_ac(folder / "impedance.txt")
 
     # Scale the transimpedance to a DC value near an amplifier gain before fitting. The fit's start
@@ -143,8 +129,6 @@ def main():
 
 
 if __name__ == "__main__":
-    # Trial points of the fit overflow harmlessly, and their warnings would read as figures.
-    warnings.simplefilter("ignore", RuntimeWarning)
     try:
         main()
     except (RuntimeError, ValueError, KeyError, OSError) as error:

@@ -143,8 +143,10 @@ def fit(frequency_hz, response, max_hz=None, max_residual=MAX_RESIDUAL):
     weight = np.sqrt(spacing / spacing.mean())
     measured = _log_unwrapped(response)
 
+    # Trial points far from the answer overflow or divide by zero, and the optimiser steps away from them.
     def residual(x):
-        error = weight * (_log_unwrapped(open_loop(s, *np.exp(x))) - measured)
+        with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
+            error = weight * (_log_unwrapped(open_loop(s, *np.exp(x))) - measured)
         return np.concatenate([error.real, error.imag])
 
     def rms(x):

@@ -1,4 +1,4 @@
-* Loop-gain network
+* Loop-gain network and analysis
 * Supplies and references
 vdda vdda 0 {vdd}
 ibias vdda ibias 10u
@@ -74,3 +74,24 @@ rcm cmerr cmfilt 1e9
 ccm cmfilt 0 1e3
 ectl ctlservo 0 vol='1.07+100*v(cmfilt)'
 rctl ctrl ctlservo 1e12
+
+* Middlebrook analysis
+* Leaves the loop gain in the vector loop of the last plot and writes it to loop.txt.
+.control
+set num_threads=1
+op
+
+* Voltage injection
+ac dec 40 10 3g
+let voltage_ratio = -(v(topn)-v(topp))/(v(gatep)-v(gaten))
+
+* Current injection
+alter vzp ac = 0
+alter vzn ac = 0
+alter izp ac = 0.5
+alter izn ac = -0.5
+ac dec 40 10 3g
+let current_ratio = (i(vmap)-i(vman))/(i(vzn)-i(vzp))
+let loop = (ac1.voltage_ratio*current_ratio-1)/(ac1.voltage_ratio+current_ratio+2)
+wrdata loop.txt loop
+.endc
