@@ -13,7 +13,7 @@ ngspice thread, and the 16.4 us typ sequence took about 9.5 minutes. The power d
 reltol = 1e-4, because a supply average needs no settling accuracy. A whole ``signoff run`` on
 8 cores took 12 minutes of wall time and 59 core-minutes at revision 3cf36d0, most of them in the
 40 gain-error samples of 2.4 us each and in the typ sequence. The whole ``.ci/run`` at revision
-e672a9f took about 7 minutes of wall time, 434 s of it in the spec check.
+147a148 took about 7 minutes of wall time, 426 s of it in the spec check.
 
 Failures and fixes
 ------------------

@@ -4,7 +4,7 @@ Design review
 The design review of the plan found ten faults before any circuit was drawn, and a second
 reading of the plan added one timing case. Each finding below is in the project's own words, with the fix, the bench that covers it
 and its result at tt_3v3_27 (schematic) where that bench has run. Figures come from the whole
-``signoff run signoff/lipfold.toml`` that ``.ci/run`` started on a clean clone of revision e672a9f.
+``signoff run signoff/lipfold.toml`` that ``.ci/run`` started on a clean clone of revision 147a148.
 The corner figures of that run are in the README, and whatever misses is listed in
 ``signoff/pending``.
 
@@ -27,9 +27,9 @@ The corner figures of that run are in the README, and whatever misses is listed 
        placement capacitors on the folding and source nodes, and the booster bandwidth by MIM
        capacitors on the booster outputs, so pair and crossover follow the same cap corner.
      - pole_zero, loop_g1
-     - NMOS pair 1.70, 0.68, 2.02 and PMOS pair 1.68, 0.70, 1.91 at tt. Phase margin 88.5 degrees
-       at a 60.1 MHz crossover. At the four corners every pair stays inside its window and the
-       phase margin is at least 87.0 degrees (ff_3v6_m40).
+     - NMOS pair 1.70, 0.68, 2.02 and PMOS pair 1.68, 0.70, 1.91 at tt. Phase margin 88.6 degrees
+       at a 60.0 MHz crossover. At the four corners every pair stays inside its window and the
+       phase margin is at least 87.1 degrees (ff_3v6_m40).
    * - R2
      - Gain-4 noise at 125 C with cap bcs reaches 0.364 mV rms with a 2.8 pF array.
      - serious

@@ -47,7 +47,7 @@ At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, none from a drawn or extracted layout. They were made by one whole `signoff run signoff/lipfold.toml`, started by `.ci/run` on a clean clone of revision e672a9f, whose circuits and benches are those of this revision. The transistor benches ran at tt_3v3_27, ss_3v0_125, ss_3v0_m40 and ff_3v6_m40, and the table gives the typical figure and the worst one with its corner. Rows that run only at tt_3v3_27 say so. What is missed or not built yet is listed in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads, none from a drawn or extracted layout. They were made by one whole `signoff run signoff/lipfold.toml`, started by `.ci/run` on a clean clone of revision 147a148, whose circuits and benches are those of this revision. The transistor benches ran at tt_3v3_27, ss_3v0_125, ss_3v0_m40 and ff_3v6_m40, and the table gives the typical figure and the worst one with its corner. Rows that run only at tt_3v3_27 say so. What is missed or not built yet is listed in `signoff/pending`.
 
 | Row | Limit | tt_3v3_27 | Worst, corner | Bench |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ Every figure below comes from the schematic with estimated wire loads, none from
 | settle_g4_fast (stretch) | at most 125 ns | 107.5 ns | 146.8 ns, ss_3v0_125 (missed) | settle_g4 |
 | settle_g1 | at most 250 ns | 90.3 ns | 104.3 ns, ss_3v0_125 | settle_g1 |
 | dc_gain | at least 84 dB | 115.3 dB | 112.0 dB, ss_3v0_125 | open_loop |
-| phase_margin_g1 | at least 60 deg | 88.5 deg at 60.1 MHz | 87.0 deg, ff_3v6_m40 | loop_g1 |
+| phase_margin_g1 | at least 60 deg | 88.6 deg at 60.0 MHz | 87.1 deg, ff_3v6_m40 | loop_g1 |
 | pz_n_damping | 0.6 to 0.9 | 0.68 | 0.66, ff_3v6_m40 | pole_zero |
 | pz_n_real_g1 | 1.2 to 2.0 | 1.70 | 1.63 to 1.73 over the corners | pole_zero |
 | pz_n_zero_g1 | 1.5 to 2.5 | 2.02 | 2.21, ff_3v6_m40 | pole_zero |
@@ -69,7 +69,7 @@ Every figure below comes from the schematic with estimated wire loads, none from
 | typ_residual | at most 0.5 LSB | 0.007 LSB | tt_3v3_27 only | typ |
 | typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.000008, 3.999985 | tt_3v3_27 only | typ |
 
-The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 60.0 MHz at tt_3v3_27, and 13.6 MHz at gain 4. The least VDS - VDSAT of any current source in the OTA is 0.244 V at tt_3v3_27 and 0.207 V at ss_3v0_125. In the typ sequence the largest gate voltage on the switch lines is 3.50 V at VDDA = 3.3 V, and the SAR stand-in stops tracking 4.02 ns ahead of the flip switches. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The whole run took 7 minutes of wall time on 8 cores, and the spec check took 434 s of it.
+The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 60.0 MHz at tt_3v3_27, and 13.6 MHz at gain 4. The least VDS - VDSAT of any current source in the OTA is 0.244 V at tt_3v3_27 and 0.207 V at ss_3v0_125. In the typ sequence the largest gate voltage on the switch lines is 3.50 V at VDDA = 3.3 V, and the SAR stand-in stops tracking 4.02 ns ahead of the flip switches. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The whole run took 7 minutes of wall time on 8 cores, and the spec check took 426 s of it.
 
 ![Full-scale step at tt_3v3_27, schematic](doc/step.png)
 
