@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
 
-.PHONY: all build check-generated typ sim boost-sweep boost-sweep-plot noise-estimate crossings pytest signoff plots pending test clean
+.PHONY: all build layout lvs pex layout-picture check-generated typ sim boost-sweep boost-sweep-plot noise-estimate crossings pytest signoff plots pending test clean
 
 all: build
 
@@ -14,6 +14,28 @@ all: build
 build:
 	$(PYTHON) scripts/synth_pga_ctrl.py
 	$(PYTHON) scripts/sequence_stimulus.py
+
+# Drawn core
+# Magic runs the layout script and writes build/layout/ota_core.gds. A Tcl error leaves no GDS,
+# so the target fails.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/ota_core.gds
+layout: $(CORE_GDS)
+$(CORE_GDS): $(wildcard layout/*.tcl)
+	rm -f $@
+	$(MAGIC) layout/ota_core.tcl </dev/null
+	test -s $@
+
+# Layout checks of the drawn core, and its extracted netlist
+lvs: layout
+	signoff run signoff/ota_core.toml --only drc,lvs
+
+pex: layout
+	signoff extract signoff/ota_core.toml ota_core
+
+# Small picture of the drawn core for the documents
+layout-picture: layout
+	$(PYTHON) scripts/layout_png.py $(CORE_GDS) doc/ota_core_layout.png
 
 # Committed copies must equal what the generators write
 check-generated: build

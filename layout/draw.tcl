@@ -1,0 +1,265 @@
+# Drawing steps for the core
+# Shared by the block scripts. Every device comes from the kit's generators. A row holds devices
+# of one type and width side by side, and each net of the row gets one Metal3 rail across it. The
+# rails end on Metal4 trunks in a channel at the right of the block, one trunk per net.
+
+# Grid
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# Rectangle on one layer
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Port label on metal
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Block state
+# Each block starts with the x of its trunk channel. Nets in order take the first trunks in that
+# order, and other nets follow in the order they appear.
+proc block_start {name channel_x {order {}}} {
+    global block
+    array unset block
+    set block(name) $name
+    set block(channel) $channel_x
+    set block(next) 0
+    set block(nets) {}
+    set block(count) 0
+    set block(cursor) 0
+    set block(metal5) {}
+    set block(left) 0
+    load $name -silent
+    box 0 0 0 0
+    foreach net $order {
+        trunk_x $net
+    }
+}
+
+# Trunk of a net
+proc trunk_x {net} {
+    global block
+    if {![info exists block(x,$net)]} {
+        set block(x,$net) [expr {$block(channel) + $block(next) * 1.2}]
+        set block(y,$net) {}
+        incr block(next)
+        lappend block(nets) $net
+    }
+    return $block(x,$net)
+}
+
+# Rail from a left end to its trunk
+# The rail runs on Metal3 and drops onto the trunk through Via3.
+proc rail {net x_left y height} {
+    global block
+    set x [trunk_x $net]
+    set half [expr {$height / 2.0}]
+    rect metal3 $x_left [expr {$y - $half}] [expr {$x + 0.35}] [expr {$y + $half}]
+    rect via3 [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
+    lappend block(y,$net) $y
+}
+
+# Finished trunks
+# Each trunk runs on Metal4 from its lowest rail to its highest. The trunks of the block's ports
+# are kept, with their spans, for the level above.
+proc block_finish {ports} {
+    global block pins
+    set pins($block(name)) {}
+    foreach net $block(nets) {
+        if {[llength $block(y,$net)] == 0} {
+            error "$block(name): net $net has no rail"
+        }
+        set x $block(x,$net)
+        set low [expr {[tcl::mathfunc::min {*}$block(y,$net)] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$block(y,$net)] + 0.3}]
+        rect metal4 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+        if {$net in $ports} {
+            lappend pins($block(name)) [list $net $x $low $high]
+        }
+    }
+    foreach net $ports {
+        if {$net ni $block(nets)} {
+            error "$block(name): port $net has no trunk"
+        }
+    }
+    set pins($block(name),metal5) $block(metal5)
+    select top cell
+    set pins($block(name),box) [box values]
+    save $block(name)
+}
+
+# One generated device
+# The generator draws a device centred on its origin, with its fingers across x and its guard
+# ring around it. Gate contacts at both ends keep it symmetric about its centre line. With the
+# lower contacts left out, the generator draws the ring too near the gate ends for pSD.j.
+proc device {type w l nf x y} {
+    global block
+    incr block(count)
+    set cell [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf $nf \
+        guard 1 topc 1 botc 1]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    identify device$block(count)
+}
+
+# One row of devices
+# Each entry of devices is {x nf columns gates}: the device's centre, its fingers, the net of
+# each source or drain column from left to right, and the net of each finger's gate. All
+# devices of a row have one type, width, length and bulk net. Returns the row's height.
+proc row {y type w l bulk devices} {
+    global block
+    set pitch [expr {$l + 0.38}]
+
+    # Nets of the columns and gates
+    set column_nets {}
+    set gate_nets {}
+    foreach entry $devices {
+        lassign $entry x nf columns gates
+        foreach net $columns {
+            if {$net ni $column_nets} {lappend column_nets $net}
+        }
+        foreach net $gates {
+            if {$net ni $gate_nets} {lappend gate_nets $net}
+        }
+    }
+
+    # Rail slots over the diffusion
+    # The columns' Metal2 spans the width less 0.03 um at each end.
+    set span [expr {$w - 0.2}]
+    set middle $y
+    set slots [llength $column_nets]
+    set slot_pitch [expr {$span / $slots}]
+    set rail_height [expr {min(1.0, $slot_pitch - 0.25)}]
+    if {$rail_height < 0.2} {
+        error "row at $y: [llength $column_nets] nets do not fit across $w um"
+    }
+
+    # Devices and their columns
+    set left 1e9
+    foreach entry $devices {
+        lassign $entry x nf
+        set left [expr {min($left, $x - $nf * $pitch / 2.0 - 0.39)}]
+    }
+    foreach entry $devices {
+        lassign $entry x nf columns gates
+        if {[llength $columns] != $nf + 1 || [llength $gates] != $nf} {
+            error "row at $y: device at $x needs [expr {$nf + 1}] columns and $nf gates"
+        }
+        device $type $w $l $nf $x $y
+
+        # Columns onto their rails
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $columns $k]
+            set slot [lsearch $column_nets $net]
+            set cx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+            set cy [expr {$middle - $span / 2.0 + ($slot + 0.5) * $slot_pitch}]
+            rect via2 [expr {$cx - 0.1}] [expr {$cy - $rail_height / 2.0}] \
+                [expr {$cx + 0.1}] [expr {$cy + $rail_height / 2.0}]
+        }
+
+        # Gates up to their rails
+        # Each top gate contact is carried up on Metal2 past the guard ring.
+        set half_pad [expr {max(0.14, ($l - 0.22) / 2.0)}]
+        for {set j 0} {$j < $nf} {incr j} {
+            set net [lindex $gates $j]
+            set slot [lsearch $gate_nets $net]
+            set gx [expr {$x + ($j + 0.5 - $nf / 2.0) * $pitch}]
+            set pad_y [expr {$middle + $w / 2.0 + 0.075}]
+            set gy [expr {$y + $w / 2.0 + 1.3 + $slot * 0.6}]
+            rect metal2 [expr {$gx - $half_pad}] $pad_y [expr {$gx + $half_pad}] [expr {$gy + 0.15}]
+            rect via2 [expr {$gx - 0.1}] [expr {$gy - 0.15}] [expr {$gx + 0.1}] [expr {$gy + 0.15}]
+        }
+
+        # Lower gate contacts
+        # They join nothing, so each gets more Metal2 for the minimum area (M2.d).
+        for {set j 0} {$j < $nf} {incr j} {
+            set gx [expr {$x + ($j + 0.5 - $nf / 2.0) * $pitch}]
+            set pad_y [expr {$middle - $w / 2.0 - 0.075}]
+            rect metal2 [expr {$gx - $half_pad}] [expr {$pad_y - 0.6}] [expr {$gx + $half_pad}] $pad_y
+        }
+
+        # Guard ring onto the bulk rail
+        # Two short Metal1 tabs below the ring's corners carry the vias. A tab along the whole
+        # ring would make it a wide line, which then needs 0.22 um to the gate contacts (M1.e).
+        set ring_x [expr {$nf * $pitch / 2.0 + 0.59}]
+        set ring_y [expr {$y - $w / 2.0 - 0.51}]
+        foreach side {-1 1} {
+            set outer [expr {$x + $side * $ring_x}]
+            set inner [expr {$outer - $side * 0.5}]
+            rect metal1 $outer [expr {$ring_y - 0.9}] $inner $ring_y
+            rect via1 [expr {$outer - $side * 0.05}] [expr {$ring_y - 0.85}] \
+                [expr {$inner + $side * 0.05}] [expr {$ring_y - 0.45}]
+            rect via2 [expr {$outer - $side * 0.05}] [expr {$ring_y - 0.85}] \
+                [expr {$inner + $side * 0.05}] [expr {$ring_y - 0.45}]
+        }
+    }
+
+    set block(left) [expr {min($block(left), $left - 0.4)}]
+
+    # Rails
+    set index 0
+    foreach net $column_nets {
+        set cy [expr {$middle - $span / 2.0 + ($index + 0.5) * $slot_pitch}]
+        rail $net $left $cy $rail_height
+        incr index
+    }
+    set index 0
+    foreach net $gate_nets {
+        rail $net $left [expr {$y + $w / 2.0 + 1.3 + $index * 0.6}] 0.3
+        incr index
+    }
+    rail $bulk $left [expr {$y - $w / 2.0 - 1.16}] 0.4
+
+    # Height above and below the centre
+    return [list [expr {$w / 2.0 + 1.3 + [llength $gate_nets] * 0.6}] [expr {$w / 2.0 + 1.5}]]
+}
+
+# Rows stacked upwards
+# Returns the row's centre.
+proc next_row {type w l bulk devices} {
+    global block
+    set y [expr {$block(cursor) + $w / 2.0 + 1.5}]
+    lassign [row $y $type $w $l $bulk $devices] above below
+    set block(cursor) [expr {$y + $above + 2.5}]
+    return $y
+}
+
+# MIM capacitor
+# Centred on x and y. The top plate leaves on TopMetal1 and the bottom plate on Metal5, each to
+# its own trunk, and both may cross the rows.
+proc capacitor {size x y top bottom} {
+    global block
+    incr block(count)
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    identify capacitor$block(count)
+
+    # Top plate
+    set tx [trunk_x $top]
+    set ty [expr {$y + $size / 2.0 - 1.2}]
+    rect metal6 $x [expr {$ty - 1.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
+    rect metal5 [expr {$tx - 1.0}] [expr {$ty - 1.0}] [expr {$tx + 1.0}] [expr {$ty + 1.0}]
+    lappend block(metal5) [expr {$ty - 1.0}] [expr {$ty + 1.0}]
+    rect via5 [expr {$tx - 0.6}] [expr {$ty - 0.6}] [expr {$tx + 0.6}] [expr {$ty + 0.6}]
+    rect via4 [expr {$tx - 0.2}] [expr {$ty - 0.6}] [expr {$tx + 0.2}] [expr {$ty + 0.6}]
+    lappend block(y,$top) $ty
+
+    # Bottom plate
+    set bx [trunk_x $bottom]
+    set by [expr {$y - $size / 2.0}]
+    rect metal5 $x [expr {$by - 0.5}] [expr {$bx + 0.5}] [expr {$by + 0.5}]
+    lappend block(metal5) [expr {$by - 0.5}] [expr {$by + 0.5}]
+    rect via4 [expr {$bx - 0.2}] [expr {$by - 0.4}] [expr {$bx + 0.2}] [expr {$by + 0.4}]
+    lappend block(y,$bottom) $by
+}
