@@ -1,7 +1,8 @@
 * Current-source headroom
-* Device probes need the schematic cells, because extraction renumbers every MOS.
+* Device probes need the schematic cells, because extraction renumbers every MOS, so this bench
+* takes the schematic fixture, which instances ota_main and the boosters directly.
 .include cells/pga.spice
-.include benches/include/core_fixture.spice
+.include benches/include/schematic_core_fixture.spice
 .param input_ac=0 current_ac=0
 .include benches/include/open_loop_network.spice
 

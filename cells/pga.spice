@@ -19,11 +19,13 @@ xarray VINP VINN TOPP TOPN VOUTP VOUTN VCMI S1 S1B S1E S2 S2B S2G1 S2G1B S2G4 S2
 
 * Core
 xbias IBIAS VBN VBP VCN VCP VREFN VREFP VDDA VSSA bias_gen
-xota TOPN TOPP VOUTP VOUTN CTRL VBN VBP VCP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA ota_main
-xbnp SNP VREFN GNP VBN VBP VCN VCP VDDA VSSA boost_n
-xbnn SNN VREFN GNN VBN VBP VCN VCP VDDA VSSA boost_n
-xbpp SPP VREFP GPP VBN VBP VCN VCP VDDA VSSA boost_p
-xbpn SPN VREFP GPN VBN VBP VCN VCP VDDA VSSA boost_p
+
+* OTA with its boosters
+* Each booster output joins the cascode gate it drives here, one net on both pins.
+xcore TOPN TOPP VOUTP VOUTN CTRL VBN VBP VCN VCP VREFN VREFP GNP GNN GPP GPN GNP GNN GPP GPN
++ SNP SNN SPP SPN VDDA VSSA ota_core
+
+* Common-mode feedback
 xcmfb VOUTP VOUTN CTRL VOCM VBN S1 S1B S2 S2B PRESET PRESETB VDDA VSSA cmfb_sc
 
 * Wire loads
@@ -32,6 +34,9 @@ xwtp TOPP VSSA cparasitic c=20f
 xwtn TOPN VSSA cparasitic c=20f
 xwop VOUTP VSSA cparasitic c=40f
 xwon VOUTN VSSA cparasitic c=40f
+
+* Wire loads inside the core
+* Estimated as above. These nets are wired inside ota_core, so they go once its extraction is simulated.
 xwsnp SNP VSSA cparasitic c=10f
 xwsnn SNN VSSA cparasitic c=10f
 xwgnp GNP VSSA cparasitic c=8f
@@ -40,6 +45,8 @@ xwspp SPP VSSA cparasitic c=10f
 xwspn SPN VSSA cparasitic c=10f
 xwgpp GPP VSSA cparasitic c=8f
 xwgpn GPN VSSA cparasitic c=8f
+
+* Wire loads of the control and switch lines
 xwctl CTRL VSSA cparasitic c=10f
 xws1 S1 VSSA cparasitic c=30f
 xws1b S1B VSSA cparasitic c=30f

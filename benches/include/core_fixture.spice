@@ -2,14 +2,12 @@
 .subckt core_fixture INP INN OUTP OUTN CTRL SPP SPN IBIAS VDDA VSSA
 
 * Core
+* Each booster output joins the cascode gate it drives here, as in the top level.
 xbias IBIAS VBN VBP VCN VCP VREFN VREFP VDDA VSSA bias_gen
-xota INP INN OUTP OUTN CTRL VBN VBP VCP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA ota_main
-xbnp SNP VREFN GNP VBN VBP VCN VCP VDDA VSSA boost_n
-xbnn SNN VREFN GNN VBN VBP VCN VCP VDDA VSSA boost_n
-xbpp SPP VREFP GPP VBN VBP VCN VCP VDDA VSSA boost_p
-xbpn SPN VREFP GPN VBN VBP VCN VCP VDDA VSSA boost_p
+xcore INP INN OUTP OUTN CTRL VBN VBP VCN VCP VREFN VREFP GNP GNN GPP GPN GNP GNN GPP GPN
++ SNP SNN SPP SPN VDDA VSSA ota_core
 
-* Wire loads as in the top level
+* Wire loads inside the core, as in the top level
 xwsnp SNP VSSA cparasitic c=10f
 xwsnn SNN VSSA cparasitic c=10f
 xwgnp GNP VSSA cparasitic c=8f
@@ -18,6 +16,8 @@ xwspp SPP VSSA cparasitic c=10f
 xwspn SPN VSSA cparasitic c=10f
 xwgpp GPP VSSA cparasitic c=8f
 xwgpn GPN VSSA cparasitic c=8f
+
+* Output wire loads as in the top level
 xwop OUTP VSSA cparasitic c=40f
 xwon OUTN VSSA cparasitic c=40f
 

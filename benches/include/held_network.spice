@@ -25,11 +25,8 @@ vsargb sargb 0 {vdd*sample}
 * Every loop that a bench may open has a break between its driving side and its driven side.
 xarray vocm vocm topp topn outp outn vcmi s1 s1b s1e s2 s2b s2g1 s2g1b s2g4 s2g4b vdda 0 sc_array
 xbias ibias vbn vbp vcn vcp vrefn vrefp vdda 0 bias_gen
-xota gatep gaten outp outn ctrl vbn vbp vcp gnp gnn snp snn gpp gpn spp spn vdda 0 ota_main
-xbnp snp vrefn drive_gnp vbn vbp vcn vcp vdda 0 boost_n
-xbnn snn vrefn drive_gnn vbn vbp vcn vcp vdda 0 boost_n
-xbpp spp vrefp drive_gpp vbn vbp vcn vcp vdda 0 boost_p
-xbpn spn vrefp drive_gpn vbn vbp vcn vcp vdda 0 boost_p
+xcore gatep gaten outp outn ctrl vbn vbp vcn vcp vrefn vrefp drive_gnp drive_gnn drive_gpp drive_gpn
++ gnp gnn gpp gpn snp snn spp spn vdda 0 ota_core
 xcmfb outp outn drive_ctrl vocm vbn s1 s1b s2 s2b preset presetb vdda 0 cmfb_sc
 
 * Wire loads as in the top level
@@ -37,6 +34,8 @@ xwtp topp 0 cparasitic c=20f
 xwtn topn 0 cparasitic c=20f
 xwop outp 0 cparasitic c=40f
 xwon outn 0 cparasitic c=40f
+
+* Wire loads inside the core, as in the top level
 xwsnp snp 0 cparasitic c=10f
 xwsnn snn 0 cparasitic c=10f
 xwgnp gnp 0 cparasitic c=8f
@@ -45,6 +44,8 @@ xwspp spp 0 cparasitic c=10f
 xwspn spn 0 cparasitic c=10f
 xwgpp gpp 0 cparasitic c=8f
 xwgpn gpn 0 cparasitic c=8f
+
+* Wire load of the control line, as in the top level
 xwctl ctrl 0 cparasitic c=10f
 
 * SAR stand-in, tracking in PHI2
