@@ -35,8 +35,9 @@ noise-estimate: build
 
 # Booster bias sweep at one corner, kept out of the whole run, for example make boost-sweep CORNER=ss_3v0_125
 # One corner at a time, as the bench already runs two simulations at once.
+# The sweep scales the booster cells inside the core, so it takes the schematic even once the core is drawn.
 boost-sweep: build
-	signoff sim benches/boost_sweep.toml boost_sweep --corner $(CORNER) -j 1 --out build/boost_sweep/$(CORNER)
+	signoff sim benches/boost_sweep.toml boost_sweep --corner $(CORNER) -j 1 --schematic --out build/boost_sweep/$(CORNER)
 	@cat build/boost_sweep/$(CORNER)/spec/boost_sweep/$(CORNER)/boost_sweep.txt
 
 # Settling against placement, from the tables in the booster bias sweep document

@@ -52,30 +52,88 @@ class SweepError(ValueError):
     pass
 
 
+# Core that the sweep reaches
+# The sweep scales boost_n and boost_p where they are defined, which reaches the PGA only while
+# ota_core instances them. Magic's flat extraction of a drawn core holds neither, so the run needs
+# the schematic (signoff sim --schematic), and any other netlist is an error.
+CORE = "ota_core"
+
+
+def require_schematic_core(text):
+
+    # Continuation lines joined
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    # Subcircuits instanced in each definition of the core
+    definitions = []
+    inside = False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == CORE
+            if inside:
+                definitions.append(set())
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("x"):
+            names = [field for field in fields[1:] if "=" not in field]
+            if names:
+                definitions[-1].add(names[-1].lower())
+
+    # Both boosters inside every definition
+    if not definitions:
+        raise SweepError(f"{CORE}: found 0 definitions in the netlist, need at least one")
+    for instanced in definitions:
+        missing = sorted(set(SOURCES) - instanced)
+        if missing:
+            raise SweepError(f"{CORE} in the netlist instances no {', '.join(missing)}, so it is not the schematic "
+                             "and the sweep would move nothing: run it with signoff sim --schematic")
+
+
 # Netlist copy with one booster's sources scaled
+# signoff writes a listed cell's subcells into its block as well, so the netlist holds a copy of
+# each booster inside ota_core and one of its own. Every copy must be the same, and all are scaled.
 def scale_cell(text, cell, devices, scale):
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines)
               if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell]
-    if len(starts) != 1:
-        raise SweepError(f"{cell}: found {len(starts)} definitions in the netlist, need exactly one")
+    if not starts:
+        raise SweepError(f"{cell}: found 0 definitions in the netlist, need at least one")
 
-    found = set()
-    index = starts[0] + 1
-    while index < len(lines) and not lines[index].lower().startswith(".ends"):
-        fields = lines[index].split()
-        if fields and fields[0].lower() in devices:
-            name = fields[0].lower()
-            if name in found:
-                raise SweepError(f"{cell}: device {name} appears twice")
-            found.add(name)
-            lines[index] = scale_device(lines[index], cell, scale)
-        index += 1
-    if index == len(lines):
-        raise SweepError(f"{cell}: no .ends")
-    missing = sorted(set(devices) - found)
-    if missing:
-        raise SweepError(f"{cell}: devices {', '.join(missing)} not found")
+    # Each definition's body
+    bodies = []
+    for start in starts:
+        index = start + 1
+        while index < len(lines) and not lines[index].lower().startswith(".ends"):
+            index += 1
+        if index == len(lines):
+            raise SweepError(f"{cell}: no .ends")
+        bodies.append((start, index))
+    if len({tuple(lines[start:end]) for start, end in bodies}) != 1:
+        raise SweepError(f"{cell}: found {len(starts)} definitions in the netlist that differ, need one or copies of one")
+
+    # Swept devices in every copy
+    for start, end in bodies:
+        found = set()
+        for index in range(start + 1, end):
+            fields = lines[index].split()
+            if fields and fields[0].lower() in devices:
+                name = fields[0].lower()
+                if name in found:
+                    raise SweepError(f"{cell}: device {name} appears twice")
+                found.add(name)
+                lines[index] = scale_device(lines[index], cell, scale)
+        missing = sorted(set(devices) - found)
+        if missing:
+            raise SweepError(f"{cell}: devices {', '.join(missing)} not found")
     return "\n".join(lines) + "\n"
 
 
@@ -249,6 +307,7 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     corner = os.environ["SIGNOFF_CORNER"]
     base = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    require_schematic_core(base)
 
     # Nominal point runs once and serves both boosters
     points = [("boost_n", 1.0)] + [(booster, scale) for booster in SOURCES for scale in SCALES if scale != 1.0]

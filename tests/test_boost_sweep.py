@@ -79,12 +79,23 @@ def test_missing_device_fails():
         boost_sweep.scale_cell(text, "boost_n", DEVICES, 1.5)
 
 
-def test_missing_or_repeated_cell_fails():
+def test_missing_cell_fails():
     with pytest.raises(boost_sweep.SweepError, match="0 definitions"):
         boost_sweep.scale_cell(NETLIST, "boost_x", DEVICES, 1.5)
-    twice = NETLIST + NETLIST.split(".subckt boost_p")[0].replace("* cells\n", "")
-    with pytest.raises(boost_sweep.SweepError, match="2 definitions"):
-        boost_sweep.scale_cell(twice, "boost_n", DEVICES, 1.5)
+
+
+def test_every_copy_of_a_cell_scales():
+    copy = NETLIST.split(".subckt boost_p")[0].replace("* cells\n", "")
+    scaled = boost_sweep.scale_cell(copy + NETLIST, "boost_n", DEVICES, 1.5)
+    tails = [line for line in scaled.splitlines() if line.startswith("xtail tail VBP")]
+    assert len(tails) == 2
+    assert all("ng=6" in line and "w=19.2u" in line for line in tails)
+
+
+def test_copies_that_differ_fail():
+    copy = NETLIST.split(".subckt boost_p")[0].replace("* cells\n", "").replace("l=0.5u", "l=0.6u")
+    with pytest.raises(boost_sweep.SweepError, match="2 definitions in the netlist that differ"):
+        boost_sweep.scale_cell(copy + NETLIST, "boost_n", DEVICES, 1.5)
 
 
 def test_unreadable_width_fails():
@@ -105,6 +116,50 @@ def test_settle_deck_takes_the_netlist_copy():
     assert includes
     for include in includes:
         assert Path(include).is_absolute() and Path(include).is_file()
+
+
+# Core guard
+SCHEMATIC_CORE = """.subckt ota_core INP INN OUTP OUTN CTRL VBN VBP VCN VCP VREFN VREFP
++ DRIVE_GNP DRIVE_GNN DRIVE_GPP DRIVE_GPN GNP GNN GPP GPN SNP SNN SPP SPN VDDA VSSA
+xota INP INN OUTP OUTN CTRL VBN VBP VCP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA ota_main
+xbnp SNP VREFN DRIVE_GNP VBN VBP VCN VCP VDDA VSSA
++ boost_n
+xbpp SPP VREFP DRIVE_GPP VBN VBP VCN VCP VDDA VSSA boost_p
+.ends ota_core
+"""
+
+EXTRACTED_CORE = """.subckt ota_core INP INN OUTP OUTN CTRL VBN VBP VCN VCP VREFN VREFP
++ DRIVE_GNP DRIVE_GNN DRIVE_GPP DRIVE_GPN GNP GNN GPP GPN SNP SNN SPP SPN VDDA VSSA
+X0 xbnp_tail VBP VDDA VDDA sg13_hv_pmos w=12.8u l=1u ng=4
+X1 SNP VBN VSSA VSSA sg13_hv_nmos w=40u l=2u ng=25
+C0 SNP VSSA 12.1f
+.ends ota_core
+"""
+
+
+def test_schematic_core_passes():
+    boost_sweep.require_schematic_core(NETLIST + SCHEMATIC_CORE)
+
+
+def test_extracted_core_fails():
+    with pytest.raises(boost_sweep.SweepError, match="--schematic"):
+        boost_sweep.require_schematic_core(NETLIST + EXTRACTED_CORE)
+
+
+def test_core_with_one_booster_fails():
+    text = NETLIST + SCHEMATIC_CORE.replace(" boost_p\n", " boost_x\n")
+    with pytest.raises(boost_sweep.SweepError, match="instances no boost_p"):
+        boost_sweep.require_schematic_core(text)
+
+
+def test_missing_core_fails():
+    with pytest.raises(boost_sweep.SweepError, match="0 definitions"):
+        boost_sweep.require_schematic_core(NETLIST)
+
+
+def test_any_extracted_copy_of_the_core_fails():
+    with pytest.raises(boost_sweep.SweepError, match="--schematic"):
+        boost_sweep.require_schematic_core(NETLIST + SCHEMATIC_CORE + EXTRACTED_CORE)
 
 
 # Table reader
