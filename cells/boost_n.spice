@@ -12,9 +12,11 @@ xinref folda REF tail tail sg13_hv_pmos w=19u l=0.5u ng=2
 xinsig foldb IN tail tail sg13_hv_pmos w=19u l=0.5u ng=2
 
 * Folded sinks
-* 40 uA each, 20 uA from the pair and 20 uA for the cascode branch
-xsinka folda VBN VSSA VSSA sg13_hv_nmos w=6.4u l=2u ng=4
-xsinkb foldb VBN VSSA VSSA sg13_hv_nmos w=6.4u l=2u ng=4
+* 50 uA each, 20 uA from the pair and 30 uA for the cascode branch. The branch had 20 uA until
+* the drawn core's wiring on the folding and mirror nodes took 2 degrees of booster margin at
+* ff_3v6_m40. More current in the same cascode and mirror devices moves those poles out.
+xsinka folda VBN VSSA VSSA sg13_hv_nmos w=8u l=2u ng=5
+xsinkb foldb VBN VSSA VSSA sg13_hv_nmos w=8u l=2u ng=5
 
 * NMOS cascodes
 xcasa mirror VCN folda VSSA sg13_hv_nmos w=4u l=0.5u ng=1
@@ -32,5 +34,5 @@ xmcasb OUT VCP topb VDDA sg13_hv_pmos w=12.8u l=0.5u ng=2
 * 0.16 pF, down from 0.20 pF with the faster gain-1 crossover, keeps the zero near twice it. At
 * 0.15 pF the booster loop kept only 44.6 degrees of margin at ff_3v6_m40 once the NMOS set point
 * tracked VDSAT.
-xcomp OUT VSSA cap_cmim w=10.3u l=10.3u
+xcomp OUT VSSA cap_cmim w=9.25u l=9.25u
 .ends boost_n

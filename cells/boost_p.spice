@@ -28,5 +28,5 @@ xmcasb OUT VCN botb VSSA sg13_hv_nmos w=4u l=0.5u ng=1
 
 * Placement capacitor
 * 0.15 pF, down from 0.22 pF with the faster gain-1 crossover
-xcomp OUT VSSA cap_cmim w=10u l=10u
+xcomp OUT VSSA cap_cmim w=9.2u l=9.2u
 .ends boost_p

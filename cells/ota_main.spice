@@ -36,8 +36,8 @@ xcmn SNN CTRL VSSA VSSA sg13_hv_nmos w=8u l=2u ng=5
 * the devices and wiring puts the pair near 1.7 times the gain-1 crossover. Being MIM, it follows
 * the cap corner as the crossover does. It was 0.60 pF until the larger pair moved the gain-1
 * crossover at tt from 57.6 to 74.9 MHz.
-xcfoldp SNP VSSA cap_cmim w=15.8u l=15.8u
-xcfoldn SNN VSSA cap_cmim w=15.8u l=15.8u
+xcfoldp SNP VSSA cap_cmim w=13.05u l=13.05u
+xcfoldn SNN VSSA cap_cmim w=13.05u l=13.05u
 
 * NMOS cascodes, gates from boost_n
 * 100 uA at gm/ID near 12, so 0.35 V of VDS is enough at ss_3v0_125
@@ -52,8 +52,8 @@ xcaspn OUTN GPN SPN VDDA sg13_hv_pmos w=64u l=0.5u ng=8
 * Source-node placement capacitors
 * The same placement for the PMOS booster pair, which shows in the output impedance, 0.38 pF
 * where 0.57 pF served the slower crossover
-xcsrcp SPP VDDA cap_cmim w=16u l=16u
-xcsrcn SPN VDDA cap_cmim w=16u l=16u
+xcsrcp SPP VDDA cap_cmim w=15u l=15u
+xcsrcn SPN VDDA cap_cmim w=15u l=15u
 
 * PMOS sources
 * 100 uA at 3.125 uA/um, VSD held at 0.6 V by boost_p

@@ -35,16 +35,13 @@ xwtn TOPN VSSA cparasitic c=20f
 xwop VOUTP VSSA cparasitic c=40f
 xwon VOUTN VSSA cparasitic c=40f
 
-* Wire loads inside the core
-* Estimated as above. These nets are wired inside ota_core, so they go once its extraction is simulated.
-xwsnp SNP VSSA cparasitic c=10f
-xwsnn SNN VSSA cparasitic c=10f
-xwgnp GNP VSSA cparasitic c=8f
-xwgnn GNN VSSA cparasitic c=8f
-xwspp SPP VSSA cparasitic c=10f
-xwspn SPN VSSA cparasitic c=10f
-xwgpp GPP VSSA cparasitic c=8f
-xwgpn GPN VSSA cparasitic c=8f
+* Booster joins
+* Each booster output meets the cascode gate it drives outside the drawn core, across about
+* 50 um of Metal5 between their pins.
+xwgnp GNP VSSA cparasitic c=5f
+xwgnn GNN VSSA cparasitic c=5f
+xwgpp GPP VSSA cparasitic c=5f
+xwgpn GPN VSSA cparasitic c=5f
 
 * Wire loads of the control and switch lines
 xwctl CTRL VSSA cparasitic c=10f

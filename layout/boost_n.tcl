@@ -1,7 +1,7 @@
 # NMOS cascode booster
 # Rows are stacked so that each internal node spans as few rows as it can. The two halves of
 # every matched pair are interleaved or mirrored about the row's centre line.
-block_start boost_n 14 {VBN VBP VCN VCP VDDA VSSA REF IN OUT}
+block_start boost_n 11.5 {folda foldb mirror tail topa topb VBN VBP VCN VCP VDDA VSSA REF IN OUT}
 
 # Tail
 next_row pmos 3.2 1 VDDA {
@@ -15,8 +15,9 @@ next_row pmos 9.5 0.5 tail {
 }
 
 # Folded sinks
+# Five fingers each, drains first, ABAB on shared sources
 next_row nmos 1.6 2 VSSA {
-    {0 8 {VSSA folda VSSA foldb VSSA foldb VSSA folda VSSA} {VBN VBN VBN VBN VBN VBN VBN VBN}}
+    {0 10 {folda VSSA foldb VSSA folda VSSA foldb VSSA folda VSSA foldb} {VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN}}
 }
 
 # Cascodes
@@ -38,5 +39,5 @@ next_row pmos 6.4 1 VDDA {
 
 # Placement capacitor
 # Beside the output rows, on the far side from the trunks
-capacitor 10.3 [expr {$block(left) - 8.2}] [expr {$output_y + 4}] OUT VSSA
+capacitor 9.25 [expr {$block(left) - 7.7}] [expr {$output_y + 4}] OUT VSSA
 block_finish {IN REF OUT VBN VBP VCN VCP VDDA VSSA}

@@ -1,7 +1,7 @@
 # PMOS cascode booster
 # Rows are stacked so that each internal node spans as few rows as it can. The two halves of
 # every matched pair are interleaved or mirrored about the row's centre line.
-block_start boost_p 14 {VBN VBP VCN VCP VDDA VSSA REF IN OUT}
+block_start boost_p 11.5 {folda foldb mirror tail bota botb VBN VBP VCN VCP VDDA VSSA REF IN OUT}
 
 # Tail
 next_row nmos 1.6 2 VSSA {
@@ -38,5 +38,5 @@ next_row nmos 1.6 1 VSSA {
 
 # Placement capacitor
 # Beside the output rows, on the far side from the trunks
-capacitor 10 [expr {$block(left) - 8}] [expr {$output_y + 4}] OUT VSSA
+capacitor 9.2 [expr {$block(left) - 7.4}] [expr {$output_y + 4}] OUT VSSA
 block_finish {IN REF OUT VBN VBP VCN VCP VDDA VSSA}

@@ -50,7 +50,7 @@ proc block_start {name channel_x {order {}}} {
 proc trunk_x {net} {
     global block
     if {![info exists block(x,$net)]} {
-        set block(x,$net) [expr {$block(channel) + $block(next) * 1.2}]
+        set block(x,$net) [expr {$block(channel) + $block(next) * 1.6}]
         set block(y,$net) {}
         incr block(next)
         lappend block(nets) $net
@@ -82,7 +82,7 @@ proc block_finish {ports} {
         set x $block(x,$net)
         set low [expr {[tcl::mathfunc::min {*}$block(y,$net)] - 0.3}]
         set high [expr {[tcl::mathfunc::max {*}$block(y,$net)] + 0.3}]
-        rect metal4 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+        rect metal4 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
         if {$net in $ports} {
             lappend pins($block(name)) [list $net $x $low $high]
         }
@@ -133,13 +133,32 @@ proc row {y type w l bulk devices} {
         }
     }
 
+    # Rail order
+    # The net with the most columns, the shared source, takes the middle slot, so that it stands
+    # between two drains that would otherwise couple.
+    set counts {}
+    foreach net $column_nets {
+        set count 0
+        foreach entry $devices {
+            foreach column [lindex $entry 2] {
+                if {$column eq $net} {incr count}
+            }
+        }
+        lappend counts [list $net $count]
+    }
+    set shared [lindex [lsort -integer -decreasing -index 1 $counts] 0 0]
+    set others [lsearch -all -inline -not -exact $column_nets $shared]
+    set middle_slot [expr {[llength $others] / 2}]
+    set column_nets [linsert $others $middle_slot $shared]
+
     # Rail slots over the diffusion
-    # The columns' Metal2 spans the width less 0.03 um at each end.
+    # The columns' Metal2 spans the width less 0.03 um at each end. Rails are kept thin so that
+    # neighbours stand apart.
     set span [expr {$w - 0.2}]
     set middle $y
     set slots [llength $column_nets]
     set slot_pitch [expr {$span / $slots}]
-    set rail_height [expr {min(1.0, $slot_pitch - 0.25)}]
+    set rail_height [expr {min(0.4, $slot_pitch - 0.25)}]
     if {$rail_height < 0.2} {
         error "row at $y: [llength $column_nets] nets do not fit across $w um"
     }
@@ -162,6 +181,7 @@ proc row {y type w l bulk devices} {
             set net [lindex $columns $k]
             set slot [lsearch $column_nets $net]
             set cx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+            if {![info exists start($net)] || $cx - 0.2 < $start($net)} {set start($net) [expr {$cx - 0.2}]}
             set cy [expr {$middle - $span / 2.0 + ($slot + 0.5) * $slot_pitch}]
             rect via2 [expr {$cx - 0.1}] [expr {$cy - $rail_height / 2.0}] \
                 [expr {$cx + 0.1}] [expr {$cy + $rail_height / 2.0}]
@@ -174,8 +194,9 @@ proc row {y type w l bulk devices} {
             set net [lindex $gates $j]
             set slot [lsearch $gate_nets $net]
             set gx [expr {$x + ($j + 0.5 - $nf / 2.0) * $pitch}]
+            if {![info exists gate_start($net)] || $gx - 0.2 < $gate_start($net)} {set gate_start($net) [expr {$gx - 0.2}]}
             set pad_y [expr {$middle + $w / 2.0 + 0.075}]
-            set gy [expr {$y + $w / 2.0 + 1.3 + $slot * 0.6}]
+            set gy [expr {$y + $w / 2.0 + 1.3 + $slot * 1.0}]
             rect metal2 [expr {$gx - $half_pad}] $pad_y [expr {$gx + $half_pad}] [expr {$gy + 0.15}]
             rect via2 [expr {$gx - 0.1}] [expr {$gy - 0.15}] [expr {$gx + 0.1}] [expr {$gy + 0.15}]
         }
@@ -207,21 +228,22 @@ proc row {y type w l bulk devices} {
     set block(left) [expr {min($block(left), $left - 0.4)}]
 
     # Rails
+    # Each rail starts at its net's first column or gate, and the bulk rail at the row's start.
     set index 0
     foreach net $column_nets {
         set cy [expr {$middle - $span / 2.0 + ($index + 0.5) * $slot_pitch}]
-        rail $net $left $cy $rail_height
+        rail $net $start($net) $cy $rail_height
         incr index
     }
     set index 0
     foreach net $gate_nets {
-        rail $net $left [expr {$y + $w / 2.0 + 1.3 + $index * 0.6}] 0.3
+        rail $net $gate_start($net) [expr {$y + $w / 2.0 + 1.3 + $index * 1.0}] 0.3
         incr index
     }
     rail $bulk $left [expr {$y - $w / 2.0 - 1.16}] 0.4
 
     # Height above and below the centre
-    return [list [expr {$w / 2.0 + 1.3 + [llength $gate_nets] * 0.6}] [expr {$w / 2.0 + 1.5}]]
+    return [list [expr {$w / 2.0 + 1.3 + [llength $gate_nets] * 1.0}] [expr {$w / 2.0 + 1.5}]]
 }
 
 # Rows stacked upwards

@@ -4,6 +4,12 @@
 set here [file normalize [file dirname [info script]]]
 file mkdir build/layout
 cd build/layout
+
+# Fresh start
+# Magic's load reads a cell saved by an earlier run, which would then be drawn over.
+foreach old [glob -nocomplain *.mag] {
+    file delete $old
+}
 source $here/draw.tcl
 
 # Blocks

@@ -3,7 +3,7 @@
 # nodes span as few rows as they can. The plus and minus halves of every pair are interleaved in
 # one device or mirrored about the block's centre line. The nets shared with the boosters take
 # the trunks nearest them.
-block_start ota_main 36 {tail tailtop INP INN CTRL OUTP OUTN GNP GNN GPP GPN SPP SPN SNP SNN
+block_start ota_main 32 {tail tailtop INP INN CTRL OUTP OUTN GNP GNN GPP GPN SPP SPN SNP SNN
     VBN VBP VCP VDDA VSSA}
 
 # Interleaved drains
@@ -84,8 +84,8 @@ next_row pmos 3.2 1 VDDA [list [list 0 40 [interleave VDDA {tailtop} [repeat x 2
 # Placement capacitors
 # At the left of the rows they serve, folding nodes to VSSA and PMOS source nodes to VDDA
 set x [expr {$block(left) - 11}]
-capacitor 15.8 $x [expr {$sink_y + 8}] SNP VSSA
-capacitor 15.8 $x [expr {$sink_y + 28}] SNN VSSA
-capacitor 16 $x [expr {$source_y - 12}] SPP VDDA
-capacitor 16 $x [expr {$source_y + 8}] SPN VDDA
+capacitor 13.05 $x [expr {$sink_y + 8}] SNP VSSA
+capacitor 13.05 $x [expr {$sink_y + 28}] SNN VSSA
+capacitor 15 $x [expr {$source_y - 12}] SPP VDDA
+capacitor 15 $x [expr {$source_y + 8}] SPN VDDA
 block_finish {INP INN OUTP OUTN CTRL VBN VBP VCP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA}

@@ -7,15 +7,13 @@ xbias IBIAS VBN VBP VCN VCP VREFN VREFP VDDA VSSA bias_gen
 xcore INP INN OUTP OUTN CTRL VBN VBP VCN VCP VREFN VREFP GNP GNN GPP GPN GNP GNN GPP GPN
 + SNP SNN SPP SPN VDDA VSSA ota_core
 
-* Wire loads inside the core, as in the top level
-xwsnp SNP VSSA cparasitic c=10f
-xwsnn SNN VSSA cparasitic c=10f
-xwgnp GNP VSSA cparasitic c=8f
-xwgnn GNN VSSA cparasitic c=8f
-xwspp SPP VSSA cparasitic c=10f
-xwspn SPN VSSA cparasitic c=10f
-xwgpp GPP VSSA cparasitic c=8f
-xwgpn GPN VSSA cparasitic c=8f
+* Booster joins
+* Each booster output meets the cascode gate it drives outside the drawn core, as in the top
+* level, across about 50 um of Metal5 between their pins.
+xwgnp GNP VSSA cparasitic c=5f
+xwgnn GNN VSSA cparasitic c=5f
+xwgpp GPP VSSA cparasitic c=5f
+xwgpn GPN VSSA cparasitic c=5f
 
 * Output wire loads as in the top level
 xwop OUTP VSSA cparasitic c=40f

@@ -35,15 +35,13 @@ xwtn topn 0 cparasitic c=20f
 xwop outp 0 cparasitic c=40f
 xwon outn 0 cparasitic c=40f
 
-* Wire loads inside the core, as in the top level
-xwsnp snp 0 cparasitic c=10f
-xwsnn snn 0 cparasitic c=10f
-xwgnp gnp 0 cparasitic c=8f
-xwgnn gnn 0 cparasitic c=8f
-xwspp spp 0 cparasitic c=10f
-xwspn spn 0 cparasitic c=10f
-xwgpp gpp 0 cparasitic c=8f
-xwgpn gpn 0 cparasitic c=8f
+* Booster joins
+* Each booster output meets the cascode gate it drives outside the drawn core, as in the top
+* level, across about 50 um of Metal5 between their pins.
+xwgnp gnp 0 cparasitic c=5f
+xwgnn gnn 0 cparasitic c=5f
+xwgpp gpp 0 cparasitic c=5f
+xwgpn gpn 0 cparasitic c=5f
 
 * Wire load of the control line, as in the top level
 xwctl ctrl 0 cparasitic c=10f
