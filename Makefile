@@ -77,7 +77,9 @@ crossings: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+# Sign-off of the drawn core, then of the whole PGA
+signoff: build layout
+	signoff run signoff/ota_core.toml
 	signoff run $(CONFIG)
 
 # Step and loop-gain plots from the last whole run
@@ -88,7 +90,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: check-generated pytest signoff pending
+test: check-generated pytest layout signoff pending
 
 clean:
 	rm -rf build

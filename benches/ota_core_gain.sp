@@ -1,9 +1,35 @@
 * Open-loop gain of the core alone
-* The method of the open-loop gain bench, on the core fixture only. It reads node voltages only,
-* so it runs on schematic and extracted cells alike.
-.include benches/include/core_fixture.spice
-.param input_ac=0.5 current_ac=0
-.include benches/include/open_loop_network.spice
+* The method of the open-loop gain bench, on the core alone with a bias fixture of ideal
+* currents and kit devices. It reads node voltages only, so it runs on schematic and extracted
+* cells alike.
+.include benches/include/core_alone_fixture.spice
+
+* Supplies and references
+vdda vdda 0 {vdd}
+ibias vdda ibias 10u
+vcmi vcmi 0 1.0
+vocm vocm 0 {vdd/2}
+vtarget target 0 0
+
+* Differential servo
+* As in the open-loop gain bench, with its drive limited to 50 mV. With the ideal bias, Newton
+* otherwise finds a solution with the inputs hundreds of volts apart and the outputs at the rails.
+eservo sdiff 0 vol='v(outp)-v(outn)-v(target)'
+rservo sdiff sfilt 1e9
+cservo sfilt 0 1e3
+einp inp vcmi vol='-0.05*tanh(10000*v(sfilt))'
+einn inn vcmi vol='0.05*tanh(10000*v(sfilt))'
+
+* Common-mode servo
+ecm cmerr 0 vol='(v(outp)+v(outn))/2-v(vocm)'
+rcm cmerr cmfilt 1e9
+ccm cmfilt 0 1e3
+ectrl ctrl 0 vol='1.0+100*v(cmfilt)'
+
+* Core alone
+vacp inpa inp dc 0 ac 0.5
+vacn inna inn dc 0 ac -0.5
+xdut inpa inna outp outn ctrl spp spn ibias vdda 0 core_fixture
 
 .control
 set num_threads=1

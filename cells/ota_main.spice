@@ -32,10 +32,10 @@ xcmp SNP CTRL VSSA VSSA sg13_hv_nmos w=8u l=2u ng=5
 xcmn SNN CTRL VSSA VSSA sg13_hv_nmos w=8u l=2u ng=5
 
 * Folding-node placement capacitors
-* The folding node pole sets twice the real part of the NMOS booster pair, so 0.37 pF on top of
-* the devices and wiring puts the pair near 1.7 times the gain-1 crossover. Being MIM, it follows
-* the cap corner as the crossover does. It was 0.60 pF until the larger pair moved the gain-1
-* crossover at tt from 57.6 to 74.9 MHz.
+* The folding node pole sets twice the real part of the NMOS booster pair, so 0.26 pF on top of
+* the devices and the 0.12 pF of drawn wiring puts the pair near 1.85 times the gain-1 crossover.
+* Being MIM, it follows the cap corner as the crossover does. It was 0.37 pF over an estimated
+* 10 fF of wiring until the core was drawn, and 0.60 pF before the larger pair.
 xcfoldp SNP VSSA cap_cmim w=13.05u l=13.05u
 xcfoldn SNN VSSA cap_cmim w=13.05u l=13.05u
 
@@ -50,8 +50,8 @@ xcaspp OUTP GPP SPP VDDA sg13_hv_pmos w=64u l=0.5u ng=8
 xcaspn OUTN GPN SPN VDDA sg13_hv_pmos w=64u l=0.5u ng=8
 
 * Source-node placement capacitors
-* The same placement for the PMOS booster pair, which shows in the output impedance, 0.38 pF
-* where 0.57 pF served the slower crossover
+* The same placement for the PMOS booster pair, which shows in the output impedance. 0.35 pF
+* over 56 fF of drawn wiring, where 0.38 pF served an estimated 10 fF.
 xcsrcp SPP VDDA cap_cmim w=15u l=15u
 xcsrcn SPN VDDA cap_cmim w=15u l=15u
 
