@@ -27,8 +27,8 @@ xmcasa mirror VCN bota VSSA sg13_hv_nmos w=4u l=0.5u ng=1
 xmcasb OUT VCN botb VSSA sg13_hv_nmos w=4u l=0.5u ng=1
 
 * Placement capacitor
-* 0.135 pF over the 35 fF of drawn wiring on the output and the cascode gate, with 5 fF for the
-* join. It was 0.15 pF over an estimated 8 fF before the core was drawn, and the pair's damping
-* fell to 0.60 at ff_3v6_m40 at 0.12 pF.
-xcomp OUT VSSA cap_cmim w=9.2u l=9.2u
+* 0.13 pF over the 35 fF of drawn wiring on the output and the cascode gate, with 5 fF for the
+* join, keeps the zero above 1.5 crossovers at ss_bcs_3v0_125. It was 0.15 pF over an estimated
+* 8 fF before the core was drawn.
+xcomp OUT VSSA cap_cmim w=9.0u l=9.0u
 .ends boost_p

@@ -50,10 +50,11 @@ xcaspp OUTP GPP SPP VDDA sg13_hv_pmos w=64u l=0.5u ng=8
 xcaspn OUTN GPN SPN VDDA sg13_hv_pmos w=64u l=0.5u ng=8
 
 * Source-node placement capacitors
-* The same placement for the PMOS booster pair, which shows in the output impedance. 0.35 pF
-* over 56 fF of drawn wiring, where 0.38 pF served an estimated 10 fF.
-xcsrcp SPP VDDA cap_cmim w=15u l=15u
-xcsrcn SPN VDDA cap_cmim w=15u l=15u
+* The same placement for the PMOS booster pair, which shows in the output impedance. 0.32 pF
+* over 56 fF of drawn wiring, where 0.38 pF served an estimated 10 fF. The pair's real part near
+* 1.7 crossovers keeps its damping above 0.62 at ff_3v6_m40.
+xcsrcp SPP VDDA cap_cmim w=14.4u l=14.4u
+xcsrcn SPN VDDA cap_cmim w=14.4u l=14.4u
 
 * PMOS sources
 * 100 uA at 3.125 uA/um, VSD held at 0.6 V by boost_p

@@ -202,6 +202,59 @@ Failures and fixes
        whole run with the goals.
      - The offset is the row offset_g4, a stretch row with no bound, which records it and binds
        nothing. startup_tied is a project row of its own with the startup row's 20 us.
+   * - Wiring order changed the raw loop gain by 8.3e-6 relative when the core became one cell
+     - Moving one wire-load line in held_network changed ngspice's rounding, although every printed
+       figure matched.
+     - Every wire-load line stays in its old order. With that, each output file of open_loop,
+       headroom, boost_loops, cm_loop, settle_g4 and pole_zero at tt_3v3_27 matched the earlier
+       revision byte for byte, so the extra level of hierarchy changes nothing.
+   * - The booster sweep failed 12 of its 13 points once ota_core was listed
+     - signoff writes a copy of ota_main, boost_n and boost_p into ota_core's netlist as well as each
+       cell's own, so the sweep found two definitions of each booster.
+     - The sweep scales every copy and refuses copies that differ, or a core that does not instance
+       both boosters as an extracted one would not. ``make boost-sweep`` runs it with ``--schematic``.
+   * - Dummy fingers of the input pair failed LVS
+     - Each row of the quad ends in a dummy finger. With its gate on VDDA and both sides on the
+       tail it is a real device that the schematic lacks.
+     - The dummy's gate is on the tail too, so it is off and shorted, and LVS drops it.
+   * - Gate contacts at the top only failed pSD.j, and at both ends failed M2.d and M1.e
+     - Without the lower contacts the generator draws the guard ring too near the gate ends. With
+       them, the lower contacts join nothing and have too little Metal2, and a Metal1 tab along the
+       whole guard ring made it a wide line beside 2 um gate contacts.
+     - Contacts at both ends, 0.6 um more Metal2 on each lower one, and the ring tied to its rail
+       by two short tabs at its corners.
+   * - A second layout run drew over the first
+     - Magic's load reads a cell saved by an earlier run, so each block was drawn over its old
+       self and the core held each booster twice.
+     - The layout script deletes the saved cells before it draws, and ``make layout`` removes the
+       GDS first and fails when the script leaves none.
+   * - Drawn wiring took the pair placement off its targets (pz_n_zero_g1 1.11, NMOS booster
+       margin 41.8 degrees at ff_3v6_m40)
+     - The first drawing put 158 fF of wiring on each folding node, 130 fF on each PMOS source
+       node and about 95 fF on each booster output and cascode gate, against the 8 to 10 fF
+       estimated, and 30 to 40 fF on the booster inner nodes, where the schematic had none. Long
+       trunks to a joining band above the blocks and wide rails side by side made most of it.
+     - The boosters now stand in a column beside the main OTA's trunks, rows are ordered so that
+       each inner node spans few rows, rails are 0.4 um at most with the shared source between two
+       drains, and each rail starts at its net's first column. That left 122 fF on a folding node,
+       56 fF on a PMOS source node, 29 to 35 fF on a booster output with its gate and 12 to 19 fF on a
+       booster inner node. The placement capacitors then took the rest back, the folding ones
+       from 0.37 to 0.26 pF, the source ones from 0.38 to 0.32 pF and the booster ones from 0.16
+       and 0.15 pF to 0.135 and 0.13 pF.
+   * - NMOS booster margin 44.1 degrees at ff_3v6_m40 with pz_n_zero_g1 1.50 at ss_3v0_125 on the
+       extracted core
+     - The inner nodes' wiring lowered the booster's second poles. A larger booster capacitor gave
+       back margin only by moving the zero below 1.5 crossovers at ss_3v0_125, and a smaller
+       folding capacitor gave back 0.2 degrees.
+     - The NMOS booster's sinks went from 40 to 50 uA, so its cascode branch carries 30 uA in the
+       same cascode and mirror devices. That moved their poles out, to 46.9 degrees at ff_3v6_m40
+       with the zero at 1.60 crossovers at ss_3v0_125, for 40 uA more supply current.
+   * - The core-alone gain bench found saturated operating points
+     - Its ideal bias fixture let Newton settle, from some starts, on a solution with the inputs
+       hundreds of volts apart and both outputs at the rails, which the servo's unlimited drive
+       allows.
+     - The bench's servo drive is limited to 50 mV by a tanh. Every output point then converges
+       at every corner.
 
 The PHI2 start at gain 4, ff_3v6_m40, step from -1 V to +1 V, from ``signoff sim`` of a probe deck on
 the settle_g4 stimulus (schematic). PHI1 falls at 1885.5 ns and PHI2 rises at 1890.5 ns. Voltages are

@@ -127,7 +127,7 @@ Second review
 
 The second review read the corner work and the plan for drawing the core. Its findings stand in
 the table below. R11 and R15 concern the model and the planted faults, which are not built yet,
-and R14 concerns the drawn core, so their results wait for that work.
+so their results wait for that work. R12 to R14 are done, and the core is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,9 @@ and R14 concerns the drawn core, so their results wait for that work.
      - open_loop reads dc_gain from node voltages only. The headroom bench instances ota_main,
        boost_n and boost_p directly, lists no layout key and says that it is schematic.
      - open_loop, headroom
-     - both run at the four corners, headroom also with 10 mismatch samples at tt
+     - both run at the four corners, headroom also with 10 mismatch samples at tt. Since the core
+       was drawn, open_loop runs on its extraction, and headroom takes a fixture of its own,
+       benches/include/schematic_core_fixture.spice, which instances the three schematic cells.
    * - R13
      - A core drawn before the corner work would be drawn twice, because any change of the input
        pair moves the crossover and every placement capacitor.
@@ -166,7 +168,8 @@ and R14 concerns the drawn core, so their results wait for that work.
      - order of the work
      - the corner work landed before any drawing, with the 1.00 pF array, the L = 2 um sinks, the
        400 uA tail with a third more input-pair gm, the re-placed boosters and the mended NMOS set
-       point
+       point. The ports were frozen next, then the core was drawn. The drawn wiring then moved the
+       placement capacitors and the NMOS booster's branch current, which the design notes give.
    * - R14
      - Middlebrook injection needs a break between a booster output and its cascode gate, and the
        impedance fit drives the PMOS cascode sources. In one flat extracted cell those are single
@@ -175,7 +178,12 @@ and R14 concerns the drawn core, so their results wait for that work.
      - Those nodes become pins of ota_core, with each booster output and its cascode gate as
        separate pins joined in pga.spice, or the two benches stay on the schematic and say why.
      - boost_loops, pole_zero
-     - not built yet, it comes with the drawn core
+     - ota_core has each booster output (DRIVE_GNP and its kin) apart from the cascode gate it
+       drives (GNP and its kin), and the cascode source nodes SNP, SNN, SPP and SPN as pins.
+       pga.spice joins each pair with an estimated 5 fF for the wire between the two pins.
+       boost_loops breaks each DRIVE pin from its gate pin and pole_zero drives SPP and SPN, both
+       on the extracted core at the four corners. Before the drawing, every figure of open_loop,
+       headroom, boost_loops, cm_loop, settle_g4 and pole_zero at tt was unchanged by the new cell.
    * - R15
      - The model bench has no mismatch, so it sees only the systematic offset, while the kit's
        mismatch gives millivolts. Signoff's own table calls a bench with any undrawn block

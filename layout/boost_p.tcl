@@ -38,5 +38,5 @@ next_row nmos 1.6 1 VSSA {
 
 # Placement capacitor
 # Beside the output rows, on the far side from the trunks
-capacitor 9.2 [expr {$block(left) - 7.4}] [expr {$output_y + 4}] OUT VSSA
+capacitor 9.0 [expr {$block(left) - 7.4}] [expr {$output_y + 4}] OUT VSSA
 block_finish {IN REF OUT VBN VBP VCN VCP VDDA VSSA}

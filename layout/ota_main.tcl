@@ -86,6 +86,6 @@ next_row pmos 3.2 1 VDDA [list [list 0 40 [interleave VDDA {tailtop} [repeat x 2
 set x [expr {$block(left) - 11}]
 capacitor 13.05 $x [expr {$sink_y + 8}] SNP VSSA
 capacitor 13.05 $x [expr {$sink_y + 28}] SNN VSSA
-capacitor 15 $x [expr {$source_y - 12}] SPP VDDA
-capacitor 15 $x [expr {$source_y + 8}] SPN VDDA
+capacitor 14.4 $x [expr {$source_y - 12}] SPP VDDA
+capacitor 14.4 $x [expr {$source_y + 8}] SPN VDDA
 block_finish {INP INN OUTP OUTN CTRL VBN VBP VCP GNP GNN SNP SNN GPP GPN SPP SPN VDDA VSSA}
