@@ -3,13 +3,23 @@ Booster bias sweep
 
 This sweep shows how each booster's bias moves the placement of its pole pair and zero, and what
 that does to gain-4 settling. It runs outside the whole run and outside CI. Every figure here is
-from the schematic.
+from the schematic with estimated wire loads, on revision 91233cd, before the core was drawn.
+
+The sweep scales the booster cells inside the core's schematic, so it cannot run on the drawn
+core's extraction, and ``make boost-sweep`` runs it with ``--schematic``. Since the drawing, the
+placement capacitors are sized for the drawn wiring, which the schematic lacks, and the NMOS
+booster's cascode branch carries 30 uA instead of 20 uA. A sweep on the schematic of this revision
+would therefore show a misplaced pair, and it was not rerun. The sweep also refuses the NMOS
+booster as it stands, because its sinks now have five fingers against the tail's four, and most
+scales give no whole number of fingers for both. The tables below keep the trends of
+bias against placement and settling at the sizes before the drawing. The drawn core's placement
+at every corner is in the pole_zero figures of the README and of the crossings page.
 
 Running it
 ----------
 
 You start it for one corner with ``make boost-sweep CORNER=ss_3v0_125``. The target runs
-``signoff sim benches/boost_sweep.toml boost_sweep --corner ss_3v0_125 -j 1 --out
+``signoff sim benches/boost_sweep.toml boost_sweep --corner ss_3v0_125 -j 1 --schematic --out
 build/boost_sweep/ss_3v0_125`` and then prints the table, which the run folder also keeps as
 ``boost_sweep.txt`` and ``boost_sweep.csv``. The configuration includes the project's own and adds
 only this bench, so nothing else runs. One corner takes about nine minutes on two cores.

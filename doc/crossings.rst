@@ -4,7 +4,8 @@ Crossing corners
 The configuration's four corners pair slow transistors with slow passives at 3.0 V and fast
 transistors with fast passives at 3.6 V and -40 C. This page gives the shortest bench of each block
 at three crossings of the specification's ranges, which CI does not run. Every figure here comes
-from the schematic with estimated wire loads, because no layout is drawn yet.
+from the extracted netlist of the drawn core with the other blocks at the schematic level, except
+headroom, which runs on the schematic cells of the core.
 
 The corners
 -----------
@@ -97,7 +98,8 @@ It runs the command below, on two cores unless you set ``CROSSINGS_JOBS``.
        settle_g1 settle_g4 convert --corner ff_3v0_125,ss_bcs_3v0_125,ff_wcs_3v0_125 \
        --samples 0 -j 2 --out build/crossings
 
-The benches are open_loop and headroom (ota_main, boosters, bias_gen), pole_zero, loop_g1 and
+The benches are open_loop (the drawn ota_core and bias_gen) and headroom (ota_main, the boosters
+and bias_gen, schematic), pole_zero, loop_g1 and
 boost_loops (booster placement and stability), cm_loop (cmfb_sc), settle_g1 and settle_g4 (the
 whole PGA with sc_array), and convert (level_shift, pga_ctrl and the switch lines, both ranges).
 ``--samples 0`` leaves out the mismatch row, which the configuration holds at tt_3v3_27 only. The
@@ -107,23 +109,24 @@ and log are beside them.
 
 You get the configuration's corners and the crossings in one run with ``make crossings
 CROSSINGS_CORNERS=tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40,ff_3v0_125,ss_bcs_3v0_125,ff_wcs_3v0_125
-CROSSINGS_OUT=build/crossings_all CROSSINGS_JOBS=8``, which took 4.9 minutes of wall time on
-8 cores. After a circuit change you rerun it and copy the figures from ``values.csv`` into the
+CROSSINGS_OUT=build/crossings_all CROSSINGS_JOBS=8``, which took 10.2 minutes of wall time on
+8 cores with the extracted core. After a circuit change you rerun it and copy the figures from ``values.csv`` into the
 table below.
 
 What was not run
 ----------------
 
 The typ, gain_error, power, startup and startup_tied benches were not run here, since their rows
-hold at tt_3v3_27 only or take ten minutes a corner. No mismatch sample, noise estimate or
-extracted netlist was run at these corners.
+hold at tt_3v3_27 only or take ten minutes a corner. No mismatch sample or noise estimate was
+run at these corners.
 
 Results
 -------
 
-These figures come from the seven-corner command above on revision 92865c3, whose circuits,
+These figures come from the seven-corner command above on revision 41fb1e1, whose circuits,
 benches and configuration are those of this revision. Each is the figure that binds the row, from
-the schematic, and every row is met at every corner. settle_g4_fast is a stretch row and gates
+the extracted core, and every row is met at every corner. signoff's own table calls them
+schematic, because each bench also holds undrawn blocks. settle_g4_fast is a stretch row and gates
 nothing. The first four columns are the configuration's corners, which CI also runs.
 
 .. list-table::
@@ -140,165 +143,165 @@ nothing. The first four columns are the configuration's corners, which CI also r
      - ff_wcs_3v0_125
    * - settle_g4
      - at most 250 ns
-     - 71.88
-     - 108.60
-     - 77.04
-     - 50.06
-     - 86.76
-     - 90.53
-     - 103.69
+     - 75.73
+     - 110.51
+     - 67.79
+     - 54.60
+     - 87.91
+     - 91.54
+     - 105.72
    * - settle_g4_fast
      - at most 125 ns (stretch)
-     - 71.88
-     - 108.60
-     - 77.04
-     - 50.06
-     - 86.76
-     - 90.53
-     - 103.69
+     - 75.73
+     - 110.51
+     - 67.79
+     - 54.60
+     - 87.91
+     - 91.54
+     - 105.72
    * - settle_g1
      - at most 250 ns
-     - 89.97
-     - 94.78
-     - 80.32
-     - 70.93
-     - 91.42
-     - 90.07
-     - 95.95
+     - 90.67
+     - 93.02
+     - 79.88
+     - 70.63
+     - 90.48
+     - 90.53
+     - 94.14
    * - dc_gain
      - at least 84 dB
-     - 124.85
-     - 120.34
-     - 126.77
-     - 126.33
-     - 118.66
-     - 119.08
-     - 120.52
+     - 122.09
+     - 118.11
+     - 123.87
+     - 123.35
+     - 116.98
+     - 116.89
+     - 118.71
    * - headroom
      - at least 0.1 V
      - 0.1602
      - 0.1733
-     - 0.1487
-     - 0.1424
+     - 0.1148
+     - 0.1327
      - 0.1248
-     - 0.1180
-     - 0.1794
+     - 0.1179
+     - 0.1793
    * - phase_margin_g1
      - at least 60 deg
-     - 89.63
-     - 92.70
-     - 93.10
-     - 87.69
-     - 88.76
-     - 90.96
-     - 90.13
+     - 90.79
+     - 94.17
+     - 94.57
+     - 88.66
+     - 89.87
+     - 92.04
+     - 91.56
    * - boost_n_phase_margin
      - at least 45 deg
-     - 48.79
-     - 51.42
-     - 51.09
-     - 46.14
-     - 47.22
-     - 48.58
-     - 49.93
+     - 49.06
+     - 51.34
+     - 51.12
+     - 46.91
+     - 47.95
+     - 48.83
+     - 50.37
    * - boost_p_phase_margin
      - at least 45 deg
-     - 56.57
-     - 59.42
-     - 56.72
-     - 54.45
-     - 57.76
-     - 58.76
-     - 58.39
+     - 51.97
+     - 55.10
+     - 51.44
+     - 49.02
+     - 53.28
+     - 54.03
+     - 54.35
    * - cm_phase_margin
      - at least 45 deg
-     - 74.43
-     - 73.42
-     - 72.57
-     - 75.79
-     - 75.65
-     - 75.95
-     - 72.89
+     - 77.30
+     - 76.40
+     - 75.97
+     - 78.34
+     - 77.90
+     - 77.91
+     - 76.27
    * - pz_n_damping
      - 0.6 to 0.9
-     - 0.7149
-     - 0.7490
-     - 0.7186
-     - 0.6936
-     - 0.7447
-     - 0.7502
-     - 0.7428
+     - 0.7444
+     - 0.7811
+     - 0.7524
+     - 0.7223
+     - 0.7638
+     - 0.7802
+     - 0.7654
    * - pz_n_real_g1
      - 1.2 to 2.0
-     - 1.7604
-     - 1.6832
-     - 1.7531
-     - 1.7803
-     - 1.7211
-     - 1.6884
-     - 1.7226
+     - 1.8831
+     - 1.8300
+     - 1.8921
+     - 1.8740
+     - 1.8021
+     - 1.7581
+     - 1.8821
    * - pz_n_zero_g1
      - 1.5 to 2.5
-     - 1.8741
-     - 1.6224
-     - 1.8341
-     - 2.0139
-     - 1.6914
-     - 1.6372
-     - 1.6873
+     - 1.8153
+     - 1.5973
+     - 1.7723
+     - 1.9155
+     - 1.6627
+     - 1.5490
+     - 1.7171
    * - pz_n_real_g4
      - at least 3
-     - 7.7599
-     - 7.9685
-     - 8.2836
-     - 7.4687
-     - 7.4097
-     - 7.5478
-     - 7.8216
+     - 8.3201
+     - 8.6469
+     - 8.8296
+     - 7.9132
+     - 7.8034
+     - 7.9147
+     - 8.5273
    * - pz_p_damping
      - 0.6 to 0.9
-     - 0.6911
-     - 0.7450
-     - 0.6791
-     - 0.6562
-     - 0.7335
-     - 0.7515
-     - 0.7268
+     - 0.6850
+     - 0.7710
+     - 0.6444
+     - 0.6229
+     - 0.7636
+     - 0.7911
+     - 0.7449
    * - pz_p_real_g1
      - 1.2 to 2.0
-     - 1.6908
-     - 1.6853
-     - 1.6190
-     - 1.6747
-     - 1.7581
-     - 1.7348
-     - 1.7131
+     - 1.7717
+     - 1.8158
+     - 1.6805
+     - 1.7015
+     - 1.8445
+     - 1.8230
+     - 1.8423
    * - pz_p_zero_g1
      - 1.5 to 2.5
-     - 1.9747
-     - 1.6597
-     - 1.9507
-     - 2.2129
-     - 1.8236
-     - 1.7007
-     - 1.7860
+     - 2.0152
+     - 1.6022
+     - 2.1678
+     - 2.3772
+     - 1.6762
+     - 1.5346
+     - 1.7518
    * - pz_p_real_g4
      - at least 3
-     - 7.4533
-     - 7.9781
-     - 7.6504
-     - 7.0254
-     - 7.5688
-     - 7.7554
-     - 7.7784
+     - 7.8280
+     - 8.5798
+     - 7.8423
+     - 7.1846
+     - 7.9870
+     - 8.2069
+     - 8.3467
    * - convert_residual
      - at most 0.5 LSB
-     - 0.0030
-     - 0.0043
-     - 0.0070
-     - 0.0114
+     - 0.0031
+     - 0.0044
+     - 0.0071
+     - 0.0117
      - 0.0018
-     - 0.0051
+     - 0.0053
      - 0.0015
    * - convert_gain_g1
      - 0.99 to 1.01
@@ -311,13 +314,13 @@ nothing. The first four columns are the configuration's corners, which CI also r
      - 1.0000
    * - convert_gain_g4
      - 3.96 to 4.04
-     - 4.0000
-     - 4.0000
-     - 4.0000
-     - 3.9999
-     - 4.0000
-     - 4.0000
-     - 4.0000
+     - 3.9993
+     - 3.9994
+     - 3.9993
+     - 3.9991
+     - 3.9992
+     - 3.9992
+     - 3.9994
    * - switch_excursion
      - at most 0.1 V
      - 0.0513
@@ -353,7 +356,9 @@ The design notes keep the change with the other failures.
 Close calls
 -----------
 
-boost_n_phase_margin is lowest at ff_3v6_m40 with 46.1 degrees against 45. pz_n_zero_g1 is
-lowest at ss_3v0_125 with 1.62 against 1.5, because the larger booster capacitor brings the zero
-down. settle_g4 is slowest at ss_3v0_125 (108.6 ns), and ff_wcs_3v0_125 follows with 103.7 ns.
-The least headroom is 0.118 V, at ss_bcs_3v0_125.
+boost_n_phase_margin is lowest at ff_3v6_m40 with 46.9 degrees against 45. pz_p_zero_g1 is lowest
+at ss_bcs_3v0_125 with 1.53 against 1.5, and pz_n_zero_g1 at 1.55 there. pz_p_damping is lowest
+at ff_3v6_m40 with 0.62 against 0.6. settle_g4 is slowest at ss_3v0_125 (110.5 ns), and
+ff_wcs_3v0_125 follows with 105.7 ns. The least headroom is 0.115 V, at ss_3v0_m40, where it was
+0.149 V before the NMOS booster's cascode branch went from 20 to 30 uA. Of the changes since the
+previous table, that is the only one the headroom bench, on the schematic cells, can see.
