@@ -10,9 +10,10 @@
 set num_threads=1
 
 * Run length
-* The released and tied cases are two benches, so they run side by side. Each took 9 to 10.6 minutes
-* of one core at the four corners, and one deck with both would take the sum. Both keep all 24
-* cycles, so a start up to the specification's 20 us can still be judged, and a later one fails.
+* The released and tied cases are two benches, so they run side by side, and one deck with both
+* would take the sum. Both keep eight cycles, which judge a start up to about 5.5 us, so a later
+* start fails the bench although the row allows 20 us. With 24 cycles each run took 17 to 20
+* minutes on the extracted core under the whole run's load.
 
 * RST_N released after the supplies
 tran 0.1n $&stop_time 0 0.5n uic

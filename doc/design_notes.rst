@@ -14,8 +14,10 @@ reltol = 1e-4, because a supply average needs no settling accuracy. A whole ``si
 8 cores took 12 minutes of wall time and 59 core-minutes at revision 3cf36d0, most of them in the
 40 gain-error samples of 2.4 us each and in the typ sequence. The whole ``.ci/run`` at revision
 147a148 took about 7 minutes of wall time, 426 s of it in the spec check. Each startup case
-(25.4 us, 24 cycles) takes 8.6 to 10.6 minutes of one core, so the released and the tied case are
-two benches that run side by side. The CI time of the corner work is in the section on CI time at the end of these notes.
+(25.4 us, 24 cycles) took 8.6 to 10.6 minutes of one core on the schematic, so the released and the
+tied case are two benches that run side by side. The extracted core, with a device for every
+finger, makes each simulation of the whole PGA about 1.7 times slower, and the startup records
+now have eight cycles. The CI time is in the section on CI time at the end of these notes.
 
 Failures and fixes
 ------------------
@@ -249,6 +251,15 @@ Failures and fixes
      - The NMOS booster's sinks went from 40 to 50 uA, so its cascode branch carries 30 uA in the
        same cascode and mirror devices. That moved their poles out, to 46.9 degrees at ff_3v6_m40
        with the zero at 1.60 crossovers at ss_3v0_125, for 40 uA more supply current.
+   * - CI took 46 minutes on the drawn core, against its 30
+     - The extracted core made every simulation of the whole PGA slower, and the two startup benches
+       of 24 cycles took 17 to 20 minutes a run under the whole run's load, half of its 16,700
+       core-seconds. The spec check alone took 2654 s. This was the ``.ci/run`` of revision bd2ecdf,
+       whose verdict was SIGNOFF OPEN with every failing item on the pending list. Neither a
+       maximum step of 2 ns nor reltol = 1e-4 in the startup decks made a run much shorter.
+     - The startup records keep eight cycles, which judge a start up to about 5.5 us. A later
+       start now fails the bench, so the bench is stricter than the row's 20 us. The PGA starts at
+       the first sample, 1.49 us, at every corner.
    * - The core-alone gain bench found saturated operating points
      - Its ideal bias fixture let Newton settle, from some starts, on a solution with the inputs
        hundreds of volts apart and both outputs at the rails, which the servo's unlimited drive
@@ -403,6 +414,55 @@ samples are within 0.002 LSB from the first sample at every corner. These figure
 ``signoff sim signoff/lipfold.toml startup startup_tied`` at the four corners on revision fdf26d7
 (schematic). On revision 92865c3 both benches give 1.49 us at ss_3v0_125 and ff_3v6_m40, which is
 the bench's first sample.
+
+Drawn core
+----------
+
+The core was drawn once its sizes and ports were frozen. The first drawing passed the kit's DRC
+and LVS, but its wiring took the booster placement off its targets, and the notes above give the
+steps that brought it back. The settling figures below compare the schematic of revision 3e113a1,
+with its estimated wire loads, against the extracted core of revision 41fb1e1 with the other
+blocks at the schematic level, both from the settle benches at the configuration's corners. The
+schematic figures come from the whole run on a clean clone of 3e113a1, the extracted ones from
+the seven-corner ``make crossings`` on 41fb1e1, whose settle benches are the configuration's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_g4, schematic
+     - settle_g4, extracted
+     - settle_g1, schematic
+     - settle_g1, extracted
+   * - tt_3v3_27
+     - 71.88 ns
+     - 75.73 ns
+     - 89.97 ns
+     - 90.67 ns
+   * - ss_3v0_125
+     - 108.60 ns
+     - 110.51 ns
+     - 94.78 ns
+     - 93.02 ns
+   * - ss_3v0_m40
+     - 77.04 ns
+     - 67.79 ns
+     - 80.32 ns
+     - 79.88 ns
+   * - ff_3v6_m40
+     - 50.06 ns
+     - 54.60 ns
+     - 70.93 ns
+     - 70.63 ns
+
+The gain-4 step is 2 to 5 ns slower at three corners and 9 ns faster at ss_3v0_m40, where the
+NMOS pair's real part is now 1.89 crossovers against 1.75 on the schematic. Every settling row keeps its limit
+of 250 ns, and settle_g4_fast its stretch limit of 125 ns, with 110.5 ns at ss_3v0_125.
+
+The placement rows on the extracted core, from ``make crossings`` at all seven corners on
+revision 41fb1e1, lie within their bounds everywhere. The closest are pz_p_zero_g1 at 1.53 and
+pz_n_zero_g1 at 1.55 (ss_bcs_3v0_125), pz_p_damping at 0.62 and boost_n_phase_margin at 46.9
+degrees (ff_3v6_m40). The crossings page keeps the whole table.
 
 CI time
 -------

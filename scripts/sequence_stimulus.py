@@ -58,11 +58,13 @@ SAMPLE_BEFORE_SAR = 2.0
 LONG_PHI2_FALL = PHI2_RISE + 1000.0
 
 # Startup cycles
-# Full scale at gain 1, alternating, with RST_N released and tied high. The startup row allows
-# 20 us from VDDA at 90%, so each record must still judge a run of three samples that begins after
-# that, at 21.39 us, and hold a later reading of each input as its settled value. That takes
-# 24 cycles.
-STARTUP_CYCLES = 24
+# Full scale at gain 1, alternating, with RST_N released and tied high. Each record must judge a
+# run of three samples and hold two later readings of each input as its settled value. Eight
+# cycles judge a start up to about 5.5 us from VDDA at 90%, and a later start fails the bench,
+# although the startup row allows 20 us. The records had 24 cycles, which judged up to 20 us, until
+# the drawn core's extraction made each of the eight runs take 17 to 20 minutes and CI passed its
+# 30 minutes.
+STARTUP_CYCLES = 8
 
 # Sequences, as (range, differential input in V), and whether the last amplify phase is lengthened
 # Only the typ, convert and both startup sequences are read back from a sample table, by benches/measure.py.

@@ -48,48 +48,50 @@ At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, none from a drawn or extracted layout. The rows at four corners come from one run of the seven-corner crossings command (see `doc/crossings.rst`) on revision 92865c3, which ran the configuration's benches at tt_3v3_27, ss_3v0_125, ss_3v0_m40 and ff_3v6_m40 and at three crossings. The rows held at tt_3v3_27 only come from `signoff sim signoff/lipfold.toml BENCH --corner tt_3v3_27` on the same revision. The startup figures come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision 4a3cbaf, whose circuits are those of 92865c3. That run gave every other figure of the table as well, and it took 23 minutes of wall time on 8 cores with the verdict SIGNOFF OPEN. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. What is missed or not built yet is listed in `signoff/pending`.
+The figures below come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision bd2ecdf, with the verdict SIGNOFF OPEN. Every bench that instances the core simulates the extracted netlist of the drawn core, with the other blocks at the schematic level. signoff's own table calls such a figure schematic, because its bench also holds undrawn blocks. The headroom rows run on the schematic cells of the core, because they read device probes that extraction renumbers, and own_lu_b and own_wide_space measure the core's GDS. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. What is missed or not built yet is listed in `signoff/pending`.
 
-| Row | Limit | tt_3v3_27 | Worst, corner | Bench |
-|---|---|---|---|---|
-| settle_g4 | at most 250 ns | 71.9 ns | 108.6 ns, ss_3v0_125 | settle_g4 |
-| settle_g4_fast (stretch) | at most 125 ns | 71.9 ns | 108.6 ns, ss_3v0_125 | settle_g4 |
-| settle_g1 | at most 250 ns | 90.0 ns | 94.8 ns, ss_3v0_125 | settle_g1 |
-| dc_gain | at least 84 dB | 124.9 dB | 120.3 dB, ss_3v0_125 | open_loop |
-| headroom | at least 0.1 V | 0.160 V | 0.142 V, ff_3v6_m40 | headroom |
-| headroom_mismatch | at least 0.1 V, 10 samples | 0.138 V least of 10 | tt_3v3_27 only | headroom |
-| phase_margin_g1 | at least 60 deg | 89.6 deg at 74.9 MHz | 87.7 deg, ff_3v6_m40 | loop_g1 |
-| boost_n_phase_margin | at least 45 deg | 48.8 deg | 46.1 deg, ff_3v6_m40 | boost_loops |
-| boost_p_phase_margin | at least 45 deg | 56.6 deg | 54.4 deg, ff_3v6_m40 | boost_loops |
-| cm_phase_margin | at least 45 deg | 74.4 deg (PHI1), 90.2 deg (PHI2) | 72.6 deg, ss_3v0_m40 | cm_loop |
-| pz_n_damping | 0.6 to 0.9 | 0.71 | 0.69 to 0.75 over the corners | pole_zero |
-| pz_n_real_g1 | 1.2 to 2.0 | 1.76 | 1.68 to 1.78 over the corners | pole_zero |
-| pz_n_zero_g1 | 1.5 to 2.5 | 1.87 | 1.62, ss_3v0_125 | pole_zero |
-| pz_n_real_g4 | at least 3 | 7.8 | 7.5, ff_3v6_m40 | pole_zero |
-| pz_p_damping | 0.6 to 0.9 | 0.69 | 0.66 to 0.75 over the corners | pole_zero |
-| pz_p_real_g1 | 1.2 to 2.0 | 1.69 | 1.62 to 1.69 over the corners | pole_zero |
-| pz_p_zero_g1 | 1.5 to 2.5 | 1.97 | 1.66, ss_3v0_125 | pole_zero |
-| pz_p_real_g4 | at least 3 | 7.5 | 7.0, ff_3v6_m40 | pole_zero |
-| convert_residual | at most 0.5 LSB | 0.003 LSB | 0.011 LSB, ff_3v6_m40 | convert |
-| convert_gain_g1, convert_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.000001, 3.999979 | 0.999991 (ss_3v0_m40), 3.999911 (ff_3v6_m40) | convert |
-| switch_excursion | at most 0.1 V | 0.051 V | 0.055 V, ff_3v6_m40 | convert |
-| startup | at most 20 us | 1.49 us | 1.49 us at every corner | startup |
-| startup_tied (project row, RST_N tied high) | at most 20 us | 1.49 us | 1.49 us at every corner | startup_tied |
-| gain_error_g4 | within +/-0.1% (3 sigma of 40 samples) | -0.069% to +0.072% | tt_3v3_27 only | gain_error |
-| power_g1, power_g4 | at most 12 mW | 3.86 mW, 3.86 mW | tt_3v3_27 only | power |
-| typ_residual | at most 0.5 LSB | 0.004 LSB | tt_3v3_27 only | typ |
-| typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.000001, 3.999979 | tt_3v3_27 only | typ |
-| sar_hold_margin | at least 0 ns | 4.23 ns | tt_3v3_27 only | typ |
+| Row | Limit | tt_3v3_27 | Worst, corner | Bench | Netlist |
+|---|---|---|---|---|---|
+| settle_g4 | at most 250 ns | 75.7 ns | 110.5 ns, ss_3v0_125 | settle_g4 | extracted core |
+| settle_g4_fast (stretch) | at most 125 ns | 75.7 ns | 110.5 ns, ss_3v0_125 | settle_g4 | extracted core |
+| settle_g1 | at most 250 ns | 90.7 ns | 93.0 ns, ss_3v0_125 | settle_g1 | extracted core |
+| dc_gain | at least 84 dB | 122.1 dB | 118.1 dB, ss_3v0_125 | open_loop | extracted core |
+| headroom | at least 0.1 V | 0.160 V | 0.115 V, ss_3v0_m40 | headroom | schematic |
+| headroom_mismatch | at least 0.1 V, 10 samples | 0.132 V least of 10 | tt_3v3_27 only | headroom | schematic |
+| phase_margin_g1 | at least 60 deg | 90.8 deg at 75.4 MHz | 88.7 deg, ff_3v6_m40 | loop_g1 | extracted core |
+| boost_n_phase_margin | at least 45 deg | 49.1 deg | 46.9 deg, ff_3v6_m40 | boost_loops | extracted core |
+| boost_p_phase_margin | at least 45 deg | 52.0 deg | 49.0 deg, ff_3v6_m40 | boost_loops | extracted core |
+| cm_phase_margin | at least 45 deg | 77.3 deg (PHI1), 90.3 deg (PHI2) | 76.0 deg, ss_3v0_m40 | cm_loop | extracted core |
+| pz_n_damping | 0.6 to 0.9 | 0.74 | 0.72 to 0.78 over the corners | pole_zero | extracted core |
+| pz_n_real_g1 | 1.2 to 2.0 | 1.88 | 1.83 to 1.89 over the corners | pole_zero | extracted core |
+| pz_n_zero_g1 | 1.5 to 2.5 | 1.82 | 1.60, ss_3v0_125 | pole_zero | extracted core |
+| pz_n_real_g4 | at least 3 | 8.3 | 7.9, ff_3v6_m40 | pole_zero | extracted core |
+| pz_p_damping | 0.6 to 0.9 | 0.69 | 0.62, ff_3v6_m40 | pole_zero | extracted core |
+| pz_p_real_g1 | 1.2 to 2.0 | 1.77 | 1.68 to 1.82 over the corners | pole_zero | extracted core |
+| pz_p_zero_g1 | 1.5 to 2.5 | 2.02 | 1.60, ss_3v0_125 | pole_zero | extracted core |
+| pz_p_real_g4 | at least 3 | 7.8 | 7.2, ff_3v6_m40 | pole_zero | extracted core |
+| convert_residual | at most 0.5 LSB | 0.003 LSB | 0.012 LSB, ff_3v6_m40 | convert | extracted core |
+| convert_gain_g1, convert_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 0.999957, 3.99927 | 0.99995 (ss_3v0_m40), 3.99913 (ff_3v6_m40) | convert | extracted core |
+| switch_excursion | at most 0.1 V | 0.051 V | 0.055 V, ff_3v6_m40 | convert | extracted core |
+| startup | at most 20 us | 1.49 us | 1.49 us at every corner | startup | extracted core |
+| startup_tied (project row, RST_N tied high) | at most 20 us | 1.49 us | 1.49 us at every corner | startup_tied | extracted core |
+| gain_error_g4 | within +/-0.1% (3 sigma of 40 samples) | -0.087% to +0.054% | tt_3v3_27 only | gain_error | extracted core |
+| power_g1, power_g4 | at most 12 mW | 4.00 mW, 4.00 mW | tt_3v3_27 only | power | extracted core |
+| typ_residual | at most 0.5 LSB | 0.004 LSB | tt_3v3_27 only | typ | extracted core |
+| typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 0.999957, 3.99927 | tt_3v3_27 only | typ | extracted core |
+| sar_hold_margin | at least 0 ns | 4.23 ns | tt_3v3_27 only | typ | extracted core |
+| own_lu_b, own_wide_space | 0 | 0, 0 | tt_3v3_27 only | own_rules | drawn core's GDS |
+| ota_core_dc_gain (signoff/ota_core.toml) | at least 84 dB | 124.6 dB | 117.7 dB, ss_3v0_125 | ota_core_gain | extracted core alone |
 
-The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 74.9 MHz at tt_3v3_27, and 17.0 MHz at gain 4. With RST_N tied high from power-up, so that the CMFB preset never happens, the PGA starts as fast as with the reset released, and the project's row startup_tied holds it to the same 20 us. Both startup figures are the bench's first sample, 1.49 us after VDDA reaches 90%, so the PGA is settled before the bench first looks. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The untrimmed output offset of the 40 gain-error samples, (plus + minus)/2 at gain 4, is -26.9 to +21.3 mV with a sigma of 10.3 mV. The row offset_g4 records it and binds nothing. The estimated gain-4 noise at 125 C is 0.322 mV rms at ff_3v6_m40 against the 0.35 mV of the noise_g4 row, from `make noise-estimate` (one .noise run and hand arithmetic, see `doc/design_notes.rst`). That row itself waits for the model. The largest switch-line voltage is 3.69 V at VDDA = 3.6 V, above the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5), which stays a known exception on the pending list.
+The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 75.4 MHz at tt_3v3_27, and 17.1 MHz at gain 4. The design notes compare the settling figures with those of the schematic at each corner. With RST_N tied high from power-up, so that the CMFB preset never happens, the PGA starts as fast as with the reset released. Both startup figures are the bench's first sample, 1.49 us after VDDA reaches 90%, so the PGA is settled before the bench first looks. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The untrimmed output offset of the 40 gain-error samples, (plus + minus)/2 at gain 4, is -11.6 to +14.1 mV with a sigma of 5.5 mV, which the row offset_g4 records without a bound. On the schematic it was -26.9 to +21.3 mV with a sigma of 10.3 mV. The extraction makes every finger a device with its own mismatch draw, and why the schematic's multi-finger devices gave more spread was not checked. The estimated gain-4 noise at 125 C is 0.322 mV rms at ff_3v6_m40 against the 0.35 mV of the noise_g4 row, from `make noise-estimate` on the schematic before the drawing (one .noise run and hand arithmetic, see `doc/design_notes.rst`), and it was not rerun on the extracted core. That row itself waits for the model. The largest switch-line voltage is 3.69 V at VDDA = 3.6 V, above the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5), which stays a known exception on the pending list.
 
-At the three crossings, ff at 3.0 V and 125 C, ss transistors with bcs passives and ff transistors with wcs passives, every row of those benches is met as well, and the least headroom is 0.118 V (ss_bcs_3v0_125).
+At the three crossings, ff at 3.0 V and 125 C, ss transistors with bcs passives and ff transistors with wcs passives, every row of those benches is met on the extracted core as well (see `doc/crossings.rst`). The closest are pz_p_zero_g1 at 1.53 and the least dc_gain, 116.9 dB, both at ss_bcs_3v0_125.
 
 ![Full-scale step at tt_3v3_27, schematic](doc/step.png)
 
 ![Loop gain at tt_3v3_27, schematic](doc/loop_gain.png)
 
-The two plots were drawn by `make plots` from an earlier whole run, on the first cut's sizes, and are not redrawn yet.
+The two plots were drawn by `make plots` from an earlier whole run, on the first cut's schematic, and are not redrawn yet.
 
 ## Drawn core
 
