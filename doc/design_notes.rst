@@ -467,8 +467,16 @@ degrees (ff_3v6_m40). The crossings page keeps the whole table.
 CI time
 -------
 
-The whole ``.ci/run`` on a clean clone of revision 4a3cbaf, with an empty HOME, took 23 minutes
-8 seconds of wall time and 144 core-minutes on 8 cores, against the 30 minutes that CI allows. The
-spec check took 1378 s of it. Its verdict was SIGNOFF OPEN, with every failing item on the pending
-list. The four startup_tied runs, about ten minutes each, were the last to finish, so a bench
-added later will lengthen the run unless it is short.
+The whole ``.ci/run`` on a clean clone of revision acc1ba4, with an empty HOME, took 29 minutes
+40 seconds of wall time on 8 cores, against the 30 minutes that CI allows. It runs
+``signoff run signoff/ota_core.toml`` first, which took about 2.5 minutes and ended SIGNOFF PASS,
+then ``signoff run signoff/lipfold.toml``, whose spec check took 1629 s and whose verdict was
+SIGNOFF OPEN, with every failing item on the pending list. The 40 gain-error samples of about
+100 s each and the typ sequence of about 10 minutes are the largest parts. The typ run and the
+last startup_tied run, which start 16 and 21 minutes into the spec check, finish last, so the run
+has almost no room for another bench on the extracted core. Drawing the core with fewer, wider
+fingers would cut the number of extracted devices, which sets the cost of every simulation, but it
+would also change the finger width that the current mirrors share with bias_gen.
+
+The run before it, on revision bd2ecdf with 24-cycle startup records, took 46 minutes 12 seconds,
+and the corner work's run on revision 4a3cbaf, all schematic, took 23 minutes 8 seconds.

@@ -181,7 +181,9 @@ proc row {y type w l bulk devices} {
             set net [lindex $columns $k]
             set slot [lsearch $column_nets $net]
             set cx [expr {$x + ($k - $nf / 2.0) * $pitch}]
-            if {![info exists start($net)] || $cx - 0.2 < $start($net)} {set start($net) [expr {$cx - 0.2}]}
+            if {![info exists start($net)] || $cx - 0.2 < $start($net)} {
+                set start($net) [expr {$cx - 0.2}]
+            }
             set cy [expr {$middle - $span / 2.0 + ($slot + 0.5) * $slot_pitch}]
             rect via2 [expr {$cx - 0.1}] [expr {$cy - $rail_height / 2.0}] \
                 [expr {$cx + 0.1}] [expr {$cy + $rail_height / 2.0}]
@@ -194,7 +196,9 @@ proc row {y type w l bulk devices} {
             set net [lindex $gates $j]
             set slot [lsearch $gate_nets $net]
             set gx [expr {$x + ($j + 0.5 - $nf / 2.0) * $pitch}]
-            if {![info exists gate_start($net)] || $gx - 0.2 < $gate_start($net)} {set gate_start($net) [expr {$gx - 0.2}]}
+            if {![info exists gate_start($net)] || $gx - 0.2 < $gate_start($net)} {
+                set gate_start($net) [expr {$gx - 0.2}]
+            }
             set pad_y [expr {$middle + $w / 2.0 + 0.075}]
             set gy [expr {$y + $w / 2.0 + 1.3 + $slot * 1.0}]
             rect metal2 [expr {$gx - $half_pad}] $pad_y [expr {$gx + $half_pad}] [expr {$gy + 0.15}]

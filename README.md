@@ -48,7 +48,7 @@ At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision bd2ecdf, with the verdict SIGNOFF OPEN. Every bench that instances the core simulates the extracted netlist of the drawn core, with the other blocks at the schematic level. signoff's own table calls such a figure schematic, because its bench also holds undrawn blocks. The headroom rows run on the schematic cells of the core, because they read device probes that extraction renumbers, and own_lu_b and own_wide_space measure the core's GDS. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. What is missed or not built yet is listed in `signoff/pending`.
+The figures below come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision acc1ba4, with the verdict SIGNOFF OPEN. That `.ci/run` took 29 minutes 40 seconds of wall time on 8 cores, and its `signoff run signoff/ota_core.toml` ended SIGNOFF PASS. Every bench that instances the core simulates the extracted netlist of the drawn core, with the other blocks at the schematic level. signoff's own table calls such a figure schematic, because its bench also holds undrawn blocks. The headroom rows run on the schematic cells of the core, because they read device probes that extraction renumbers, and own_lu_b and own_wide_space measure the core's GDS. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. What is missed or not built yet is listed in `signoff/pending`.
 
 | Row | Limit | tt_3v3_27 | Worst, corner | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The figures below come from the whole `signoff run signoff/lipfold.toml` that `.
 | own_lu_b, own_wide_space | 0 | 0, 0 | tt_3v3_27 only | own_rules | drawn core's GDS |
 | ota_core_dc_gain (signoff/ota_core.toml) | at least 84 dB | 124.6 dB | 117.7 dB, ss_3v0_125 | ota_core_gain | extracted core alone |
 
-The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 75.4 MHz at tt_3v3_27, and 17.1 MHz at gain 4. The design notes compare the settling figures with those of the schematic at each corner. With RST_N tied high from power-up, so that the CMFB preset never happens, the PGA starts as fast as with the reset released. Both startup figures are the bench's first sample, 1.49 us after VDDA reaches 90%, so the PGA is settled before the bench first looks. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The untrimmed output offset of the 40 gain-error samples, (plus + minus)/2 at gain 4, is -11.6 to +14.1 mV with a sigma of 5.5 mV, which the row offset_g4 records without a bound. On the schematic it was -26.9 to +21.3 mV with a sigma of 10.3 mV. The extraction makes every finger a device with its own mismatch draw, and why the schematic's multi-finger devices gave more spread was not checked. The estimated gain-4 noise at 125 C is 0.322 mV rms at ff_3v6_m40 against the 0.35 mV of the noise_g4 row, from `make noise-estimate` on the schematic before the drawing (one .noise run and hand arithmetic, see `doc/design_notes.rst`), and it was not rerun on the extracted core. That row itself waits for the model. The largest switch-line voltage is 3.69 V at VDDA = 3.6 V, above the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5), which stays a known exception on the pending list.
+The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 75.4 MHz at tt_3v3_27, and 17.1 MHz at gain 4. The design notes compare the settling figures with those of the schematic at each corner. With RST_N tied high from power-up, so that the CMFB preset never happens, the PGA starts as fast as with the reset released. Both startup figures are the bench's first sample, 1.49 us after VDDA reaches 90%, so the PGA is settled before the bench first looks. The startup records have eight cycles, which judge a start up to about 5.5 us, so a later start would fail the bench although the row allows 20 us. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The untrimmed output offset of the 40 gain-error samples, (plus + minus)/2 at gain 4, is -11.6 to +14.1 mV with a sigma of 5.5 mV, which the row offset_g4 records without a bound. On the schematic it was -26.9 to +21.3 mV with a sigma of 10.3 mV. The extraction makes every finger a device with its own mismatch draw, and why the schematic's multi-finger devices gave more spread was not checked. The estimated gain-4 noise at 125 C is 0.322 mV rms at ff_3v6_m40 against the 0.35 mV of the noise_g4 row, from `make noise-estimate` on the schematic before the drawing (one .noise run and hand arithmetic, see `doc/design_notes.rst`), and it was not rerun on the extracted core. That row itself waits for the model. The largest switch-line voltage is 3.69 V at VDDA = 3.6 V, above the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5), which stays a known exception on the pending list.
 
 At the three crossings, ff at 3.0 V and 125 C, ss transistors with bcs passives and ff transistors with wcs passives, every row of those benches is met on the extracted core as well (see `doc/crossings.rst`). The closest are pz_p_zero_g1 at 1.53 and the least dc_gain, 116.9 dB, both at ss_bcs_3v0_125.
 
@@ -112,7 +112,7 @@ The picture comes from `make layout-picture`. You get the GDS only by running `m
 | SNP, SNN, SPP, SPN | cascode source nodes, where the boosters sense |
 | VDDA, VSSA | supply and ground, VSSA also the substrate |
 
-A bench opens a booster loop between a DRIVE pin and its gate pin, and the impedance fit of pole_zero drives SPP and SPN. `signoff run signoff/ota_core.toml` on revision 41fb1e1 gave the figures below, with the verdict SIGNOFF PASS.
+A bench opens a booster loop between a DRIVE pin and its gate pin, and the impedance fit of pole_zero drives SPP and SPN. `signoff run signoff/ota_core.toml` on revision 41fb1e1 gave the figures below, with the verdict SIGNOFF PASS, and the run in `.ci/run` on revision acc1ba4 gave the same.
 
 | Check | Result |
 |---|---|
