@@ -8,9 +8,14 @@
 
 .save v(voutp) v(voutn)
 
+* Solver
+* KLU, with the 2 ns step ceiling below, takes a third less time than Sparse with 0.5 ns (design
+* notes, section CI time).
+.options klu
+
 .control
 set num_threads=1
-tran 0.1n $&stop_time 0 0.5n uic
+tran 0.1n $&stop_time 0 2n uic
 
 * Outputs at the end of both amplify phases
 * Taken at the pins 2 ns before the SAR stand-in opens, so its own charge injection stays out of the PGA's gain.

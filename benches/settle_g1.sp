@@ -8,9 +8,14 @@
 
 .save v(voutp) v(voutn) v(xfix.xpga.gnp) v(xfix.xpga.gnn) v(xfix.xpga.gpp) v(xfix.xpga.gpn)
 
+* Solver
+* KLU, with the 2 ns step ceiling below, takes a third less time than Sparse with 0.5 ns (design
+* notes, section CI time).
+.options klu
+
 .control
 set num_threads=1
-tran 0.1n $&stop_time 0 0.5n uic
+tran 0.1n $&stop_time 0 2n uic
 let output = v(voutp)-v(voutn)
 wrdata settle.txt output
 wrdata boosters.txt v(xfix.xpga.gnp) v(xfix.xpga.gnn) v(xfix.xpga.gpp) v(xfix.xpga.gpn)

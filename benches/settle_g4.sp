@@ -6,9 +6,14 @@
 
 .save v(voutp) v(voutn)
 
+* Solver
+* KLU, with the 2 ns step ceiling below, takes a third less time than Sparse with 0.5 ns (design
+* notes, section CI time).
+.options klu
+
 .control
 set num_threads=1
-tran 0.1n $&stop_time 0 0.5n uic
+tran 0.1n $&stop_time 0 2n uic
 let output = v(voutp)-v(voutn)
 wrdata settle.txt output
 echo "simulated = 1"

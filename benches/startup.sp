@@ -6,6 +6,11 @@
 
 .save v(voutp) v(voutn) v(vdda) v(xfix.xpga.ctrl) v(xfix.xpga.vbn)
 
+* Solver
+* KLU, with the 2 ns step ceiling below, takes a third less time than Sparse with 0.5 ns (design
+* notes, section CI time).
+.options klu
+
 .control
 set num_threads=1
 
@@ -16,7 +21,7 @@ set num_threads=1
 * minutes on the extracted core under the whole run's load.
 
 * RST_N released after the supplies
-tran 0.1n $&stop_time 0 0.5n uic
+tran 0.1n $&stop_time 0 2n uic
 let output = v(voutp)-v(voutn)
 wrdata startup.txt output v(vdda)
 

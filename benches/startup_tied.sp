@@ -6,6 +6,11 @@
 
 .save v(voutp) v(voutn) v(vdda) v(xfix.xpga.ctrl) v(xfix.xpga.vbn)
 
+* Solver
+* KLU, with the 2 ns step ceiling below, takes a third less time than Sparse with 0.5 ns (design
+* notes, section CI time).
+.options klu
+
 .control
 set num_threads=1
 
@@ -17,7 +22,7 @@ set num_threads=1
 
 * RST_N high from power-up
 * With no reset the CMFB preset never happens, so the loop starts from uncharged sense capacitors.
-tran 0.1n $&stop_time 0 0.5n uic
+tran 0.1n $&stop_time 0 2n uic
 let output = v(voutp)-v(voutn)
 wrdata startup.txt output v(vdda)
 

@@ -3,9 +3,14 @@
 .csparam cycle_1={cycle_1}
 .save v(voutp) v(voutn) v(vdda) v(xfix.sarg) v(xfix.sargb) v(xfix.xpga.s1) v(xfix.xpga.s1b) v(xfix.xpga.s1e) v(xfix.xpga.s1eb) v(xfix.xpga.s2) v(xfix.xpga.s2b) v(xfix.xpga.s2g1) v(xfix.xpga.s2g1b) v(xfix.xpga.s2g4) v(xfix.xpga.s2g4b) v(xfix.xpga.preset) v(xfix.xpga.presetb)
 
+* Solver
+* KLU, with the 2 ns step ceiling below, takes a third less time than Sparse with 0.5 ns (design
+* notes, section CI time).
+.options klu
+
 .control
 set num_threads=1
-tran 0.1n $&stop_time 0 0.5n uic
+tran 0.1n $&stop_time 0 2n uic
 let output = v(voutp)-v(voutn)
 wrdata output.txt output
 
