@@ -1,0 +1,6 @@
+# Global routing of pga_ctrl
+# A layer adjustment of 0.3 keeps the global router's demand near what the detailed router can
+# place on the cells' grid.
+
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
