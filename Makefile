@@ -94,3 +94,13 @@ test: check-generated pytest layout signoff pending
 
 clean:
 	rm -rf build
+
+.PHONY: logic flow
+
+# Self-checking bench and reset test of the phase control, on its RTL and netlist
+logic:
+	signoff sim $(CONFIG) logic --corner tt_3v3_27 --out build/logic
+
+# Phase control through the stock OpenROAD flow, with its slacks and route violations
+flow:
+	signoff sim $(CONFIG) flow --corner tt_3v3_27 --out build/flow
