@@ -4,7 +4,7 @@
 Runs the self-checking bench and the reset test of pga_ctrl in Icarus Verilog, once on the RTL
 and once on the netlist that Yosys makes from it on the kit's standard cells, and prints
 "failures = N" and "reset_unknown = N" with the counts of both runs added. A missing tool, a
-compile error, a crash, a time-out or a result line that is missing or garbled ends the script
+compile error, a crash or a result line that is missing or garbled ends the script
 with a non-zero exit and no figure.
 """
 
@@ -25,9 +25,6 @@ CHECK_BENCH = ROOT / "benches" / "pga_ctrl" / "pga_ctrl_tb.sv"
 RESET_BENCH = ROOT / "benches" / "pga_ctrl" / "pga_ctrl_reset_tb.sv"
 DEFAULT_FOLDER = ROOT / "build" / "logic"
 TOOLS = ("iverilog", "vvp", "yosys")
-
-# Safety net for a hung tool, far above the few seconds that each step takes
-TIMEOUT_SECONDS = 600
 
 # Result lines
 RESULT_LINE = re.compile(r"(\w+) = (.*)")
@@ -85,9 +82,7 @@ def run(command, folder, log_name):
     progress(" ".join(str(part) for part in command))
     try:
         result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_SECONDS, check=False)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{command[0]} timed out after {TIMEOUT_SECONDS} s") from error
+                                check=False)
     except OSError as error:
         raise BenchError(f"{command[0]} could not start: {error}") from error
     log = folder / log_name

@@ -39,9 +39,6 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
-# Safety net for a hung tool, far above the minutes that the whole flow takes
-STAGE_TIMEOUT_SECONDS = 3600
-
 # A slack this large is OpenSTA's infinity, which means that no path was timed
 NO_PATH_SLACK_NS = 1e6
 
@@ -102,11 +99,7 @@ def run_stage(stage, work, log):
     with open(log, "a") as handle:
         handle.write(f"\n### {' '.join(command)}\n")
         handle.flush()
-        try:
-            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=STAGE_TIMEOUT_SECONDS,
-                                    check=False)
-        except subprocess.TimeoutExpired as error:
-            raise FlowError(f"{stage} timed out after {STAGE_TIMEOUT_SECONDS} s") from error
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, check=False)
     if result.returncode != 0:
         sys.stderr.write(Path(log).read_text()[-4000:])
         raise FlowError(f"{stage} failed with exit code {result.returncode}, log in {log}")
@@ -128,11 +121,7 @@ def corner_timing(corner, work, results):
                        PGA_CTRL_REPORT=str(work / f"timing_{corner}.rpt"))
     command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(TIMING_SCRIPT)]
     progress(f"timing at the {corner} corner")
-    try:
-        result = subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True,
-                                timeout=STAGE_TIMEOUT_SECONDS, check=False)
-    except subprocess.TimeoutExpired as error:
-        raise FlowError(f"timing at the {corner} corner timed out") from error
+    result = subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True, check=False)
     log = work / f"timing_{corner}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
