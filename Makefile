@@ -6,12 +6,23 @@ PYTHON ?= python3
 
 GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
 
-.PHONY: all build layout lvs pex layout-picture check-generated typ sim boost-sweep boost-sweep-plot noise-estimate crossings pytest signoff plots pending test clean
+.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot noise-estimate crossings pytest signoff plots datasheet pending test clean
 
 all: build
 
+# Python packages
+# pip installs requirements.txt into the interpreter that runs the scripts and the benches' post
+# commands, once a clone, and the stamp records it. Nothing goes to HOME, so an empty one is fine.
+PACKAGES := build/packages.stamp
+packages: $(PACKAGES)
+$(PACKAGES): requirements.txt
+	@echo "Installing the Python packages of requirements.txt with pip"
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@)
+	@touch $@
+
 # Generated netlists and stimuli
-build:
+build: $(PACKAGES)
 	$(PYTHON) scripts/synth_pga_ctrl.py
 	$(PYTHON) scripts/sequence_stimulus.py
 
@@ -34,7 +45,7 @@ pex: layout
 	signoff extract signoff/ota_core.toml ota_core
 
 # Small picture of the drawn core for the documents
-layout-picture: layout
+layout-picture: layout $(PACKAGES)
 	$(PYTHON) scripts/layout_png.py $(CORE_GDS) doc/ota_core_layout.png
 
 # Committed copies must equal what the generators write
@@ -50,6 +61,13 @@ typ: build
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Settling of both ranges on the schematic core, for the datasheet's comparison with the extracted core
+# The revision is recorded with any uncommitted change to the simulated files, since signoff sim keeps none.
+SETTLE_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
+settle-schematic: build
+	signoff sim $(CONFIG) settle_g4 settle_g1 --corner $(SETTLE_CORNERS) --schematic -j 2 --out build/settle_schematic
+	{ git rev-parse --short HEAD; git status --porcelain -- cells benches signoff layout rtl; } > build/settle_schematic/revision.txt
+
 # Gain-4 noise estimate at 125 C, outside the whole run
 NOISE_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
 noise-estimate: build
@@ -63,7 +81,7 @@ boost-sweep: build
 	@cat build/boost_sweep/$(CORNER)/spec/boost_sweep/$(CORNER)/boost_sweep.txt
 
 # Settling against placement, from the tables in the booster bias sweep document
-boost-sweep-plot:
+boost-sweep-plot: $(PACKAGES)
 	$(PYTHON) scripts/boost_sweep_plot.py
 
 # Shortest bench of each block at the crossing corners, outside the whole run
@@ -74,7 +92,7 @@ CROSSINGS_JOBS ?= 2
 crossings: build
 	signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of the drawn core, then of the whole PGA
@@ -83,8 +101,12 @@ signoff: build layout
 	signoff run $(CONFIG)
 
 # Step and loop-gain plots from the last whole run
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) scripts/plots.py
+
+# Datasheet from the last whole run and the schematic settling run
+datasheet: $(PACKAGES)
+	$(PYTHON) scripts/datasheet.py
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,0 +1,3 @@
+* Drawn core alone
+XDUT in out vdd 0 CORE
+.end
