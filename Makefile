@@ -54,11 +54,12 @@ check-generated: build
 	@echo "generated files match the committed ones"
 
 # Main job: the whole PGA at 27 C and 3.3 V in both ranges
-typ: build
+# Every bench that instances ota_core simulates its extraction, so the GDS comes first.
+typ: build layout
 	signoff sim $(CONFIG) typ --corner tt_3v3_27
 
 # One bench at one corner, for example make sim BENCH=settle_g4 CORNER=ss_3v0_125
-sim: build
+sim: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Settling of both ranges on the schematic core, for the datasheet's comparison with the extracted core
@@ -70,7 +71,7 @@ settle-schematic: build
 
 # Gain-4 noise estimate at 125 C, outside the whole run
 NOISE_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
-noise-estimate: build
+noise-estimate: build layout
 	signoff sim benches/estimates.toml noise_estimate --corner $(NOISE_CORNERS) --at temp=125 --out build/noise_estimate
 
 # Booster bias sweep at one corner, kept out of the whole run, for example make boost-sweep CORNER=ss_3v0_125
@@ -89,7 +90,7 @@ CROSSINGS_BENCHES ?= open_loop headroom pole_zero loop_g1 boost_loops cm_loop se
 CROSSINGS_CORNERS ?= ff_3v0_125,ss_bcs_3v0_125,ff_wcs_3v0_125
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
-crossings: build
+crossings: build layout
 	signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 
 pytest: $(PACKAGES)
