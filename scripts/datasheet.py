@@ -539,14 +539,15 @@ def run_revision(report, root=ROOT):
         return None, f"Its recorded input files match {where}, so its revision is not known."
     newest_short = git("rev-parse", "--short", newest, root=root).strip()
     oldest_short = git("rev-parse", "--short", oldest, root=root).strip()
-    text = f"Its recorded input files are those of revision {newest_short}"
-    if oldest != newest:
-        text += f", unchanged since revision {oldest_short}"
+    if oldest == newest:
+        text = f"Its recorded input files are those of revision {newest_short}"
+    else:
+        text = f"Its recorded input files are those of every revision from {oldest_short} to {newest_short}"
     if newest_short != head:
         text += f", and not those of the current revision {head}, so the run does not describe it"
     elif not working:
         text += ", but the working tree has changed them since"
-    return newest_short, text + "."
+    return oldest_short, text + f", and this page names the run by {oldest_short}."
 
 
 # Settling comparison
@@ -741,7 +742,7 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
     head = git("rev-parse", "--short", "HEAD", root=root).strip()
     dirty = bool(git("status", "--porcelain", "--untracked-files=no", root=root).strip())
     revision, revision_text = run_revision(inputs.report, root)
-    run_name = f"`{WHOLE_RUN_COMMAND}` on revision {revision}" if revision else f"`{WHOLE_RUN_COMMAND}`"
+    run_name = f"`{WHOLE_RUN_COMMAND}` on the inputs of {revision}" if revision else f"`{WHOLE_RUN_COMMAND}`"
     verdict = f"SIGNOFF {inputs.report['verdict']}"
     corners = [corner["name"] for corner in config.corners]
     step, loop = write_plots(inputs, run_folder, output_folder, run_name, sources)

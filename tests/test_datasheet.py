@@ -1,6 +1,7 @@
 """Datasheet writer tests"""
 
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -201,3 +202,19 @@ def test_pending_line_without_reason_fails(tmp_path):
     path.write_text("gate_rating known exception\n")
     with pytest.raises(datasheet.DatasheetError, match="no reason"):
         datasheet.read_pending(path)
+
+
+def test_run_revision_is_the_first_with_the_recorded_files():
+    content = subprocess.run(["git", "show", "HEAD:README.md"], cwd=ROOT, capture_output=True, check=True).stdout
+    first = datasheet.git("log", "-1", "--format=%h", "--", "README.md").strip()
+    digest = datasheet.hashlib.sha256(content).hexdigest()
+    print(f"README.md last changed at {first}", file=sys.stderr)
+    revision, text = datasheet.run_revision({"inputs": {"README.md": digest, "build/layout/core.gds": "0" * 64}})
+    assert revision == first
+    assert f"names the run by {first}" in text
+
+
+def test_run_revision_of_unknown_files_is_not_known():
+    revision, text = datasheet.run_revision({"inputs": {"README.md": "0" * 64}})
+    assert revision is None
+    assert "not known" in text
