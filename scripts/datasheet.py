@@ -393,6 +393,10 @@ def figure(value, spec=None):
     return text.rstrip("0").rstrip(".") if "." in text else text
 
 
+def listed(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def with_unit(value, unit, spec=None):
     return f"{figure(value, spec)} {unit}".strip()
 
@@ -855,7 +859,7 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
             continue
         entries = [entry for entry in inputs.entries if entry.row == name]
         if entries:
-            values = ", ".join(f"{with_unit(entry.value, entry.unit)} at {entry.where}" for entry in entries)
+            values = listed([f"{with_unit(entry.value, entry.unit)} at {entry.where}" for entry in entries])
             lines.append(f"{what} is {values}, against {limit_text(spec)}, from {run_name} "
                          f"({row_source(spec, sources)}).")
         else:
@@ -937,8 +941,21 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
         seen = f"up to {found.group(1)} at VDDA = {found.group(2)}" if found else "more than the rating"
         lines += [f"The gate rating is a known exception and is not fixed. The level-shifter and driver stages "
                   f"that swing a gate rail to rail see {seen}, above the kit's 3.3 V gate rating for thick-oxide "
-                  "devices, as the item above gives.", ""]
+                  "devices, as the item above gives. " + swing_text(run_folder, config, run_name, sources), ""]
     return "\n".join(lines)
+
+
+# Largest switch-line swing that the convert bench prints at each corner
+def swing_text(run_folder, config, run_name, sources):
+    folder = run_folder / "spec" / "convert"
+    swings = [(corner["name"], printed_figures(folder / corner["name"]).get("gate_voltage_max_v"))
+              for corner in config.corners]
+    swings = [(corner, value) for corner, value in swings if value is not None]
+    if not swings:
+        return f"The convert bench's largest switch-line swing is {NOT_IN_RUN}."
+    values = listed([f"{figure(value)} V at {corner}" for corner, value in swings])
+    return (f"The largest swing of any switch line, gate_voltage_max_v of the convert bench in {run_name} "
+            f"({sources.get('convert', NO_BENCH)}), is {values}.")
 
 
 def main(argv=None):
