@@ -811,8 +811,8 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
     limited = [spec for spec in config.specs if "corners" in spec]
     if limited:
         lines += ["These rows run at fewer corners than the others.", "", "| Row | Corners | Reason |", "|---|---|---|"]
-        lines += [f"| {spec['name']} | {', '.join(spec['corners'])} | {spec.get('reason', 'the configuration gives none')} |"
-                  for spec in limited]
+        lines += [f"| {spec['name']} | {', '.join(spec['corners'])} | "
+                  f"{spec.get('reason', 'the configuration gives none')} |" for spec in limited]
         lines.append("")
 
     # Settling
