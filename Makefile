@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
 
-.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot noise-estimate crossings pytest signoff plots datasheet pending test clean
+.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot noise-estimate crossings pytest signoff plots datasheet pending test clean logic flow
 
 all: build
 
@@ -56,11 +56,12 @@ check-generated: build
 # Main job: the whole PGA at 27 C and 3.3 V in both ranges
 # Every bench that instances ota_core simulates its extraction, so the GDS comes first.
 typ: build layout
-	signoff sim $(CONFIG) typ --corner tt_3v3_27
+	signoff sim $(CONFIG) typ --corner tt_3v3_27 --out build/typ
 
 # One bench at one corner, for example make sim BENCH=settle_g4 CORNER=ss_3v0_125
+# Its own folder keeps the last whole run, which the datasheet reads.
 sim: build layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim
 
 # Settling of both ranges on the schematic core, for the datasheet's comparison with the extracted core
 # The revision is recorded with any uncommitted change to the simulated files, since signoff sim keeps none.
@@ -117,8 +118,6 @@ test: check-generated pytest layout signoff pending
 
 clean:
 	rm -rf build
-
-.PHONY: logic flow
 
 # Self-checking bench and reset test of the phase control, on its RTL and netlist
 logic:
