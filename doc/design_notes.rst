@@ -266,6 +266,46 @@ Failures and fixes
        allows.
      - The bench's servo drive is limited to 50 mV by a tanh. Every output point then converges
        at every corner.
+   * - The whole run had no room for the model, logic and flow benches within CI's 30 minutes
+     - Every long transient ran on ngspice's Sparse solver with a 0.5 ns step ceiling. One
+       gain-error sample at tt_3v3_27 (2.4 us) took 113 s for 9820 time points, about half of them
+       forced by the ceiling.
+     - The long transients run on KLU with a 2 ns ceiling. The same sample took 76 s for 6740 time
+       points with the same gain to six digits, and a startup run at tt_3v3_27 went from 424 to
+       261 s. At tt_3v3_27 and ff_3v6_m40 the settling times moved by at most 0.13 ns and the
+       sequence residuals by at most 0.0002 LSB, while sar_hold_margin, switch_excursion and the
+       largest gate voltage kept their figures. A 5 ns ceiling was no faster and stopped a startup
+       run with "timestep too small".
+   * - ``make typ`` failed in a fresh clone
+     - Every bench that instances ota_core needs the drawn core's GDS, and a fresh clone has none.
+     - typ, sim, noise-estimate and crossings draw the core first.
+   * - Icarus stopped on the kit's standard-cell models with "sorry: ifnone with an edge-sensitive
+       path is not supported"
+     - Several cells of the kit's Verilog library have ifnone edge paths in their specify blocks,
+       which Icarus 13 cannot compile, so the whole file fails.
+     - The logic bench copies, at run time, the unchanged models of only the cells that the netlist
+       uses into its work folder.
+   * - The netlist run of the logic bench counted 4 failures where the RTL counted none, with RST_N
+       released in the same time step as the PHI1 rise
+     - In the zero-delay netlist the reset reaches the flip-flop through one more gate than the
+       clock, so the edge still sees the reset. A release on the clock edge breaks the recovery time,
+       and silicon can give either outcome too.
+     - The bench keeps RST_N changes at least 5 ns from the PHI1 rise, and the flow holds the case
+       with the recovery and removal checks of rst_n.
+   * - The flow's floorplan stopped with PDN-0185, insufficient width for the TopMetal1 straps
+     - The platform's power grid needs a core about 54 um wide, and the first core was 50 um.
+     - The core of pga_ctrl is 70 by 70 um in a die of 110 by 110 um.
+   * - A CMFB sense capacitor on the other output escaped every short row
+     - With both sense capacitors on OUTP the common-mode loop keeps its gain in .ac, so cm_loop
+       gave 77.2 degrees, and the differential signal on the control node only slowed the gain-4
+       step to 124.7 ns at tt_3v3_27, inside 250 ns.
+     - That slip was not planted. The planted CMFB fault returns both sense capacitors to VBN, which
+       leaves the amplify phase with no common-mode loop, and cm_loop fails.
+   * - The set-point resistor at a quarter of its length kept dc_gain above its limit
+     - VREFN falls by about 0.2 V, the sinks leave saturation and the open-loop gain falls from 122
+       to 108 dB at tt_3v3_27 and to 106 dB at ss_3v0_125, still above 84 dB.
+     - The fault is aimed at the headroom row, which it fails at every corner it was run at
+       (-0.077 V at tt_3v3_27, -0.102 V at ss_3v0_125).
 
 The PHI2 start at gain 4, ff_3v6_m40, step from -1 V to +1 V, from ``signoff sim`` of a probe deck on
 the settle_g4 stimulus (schematic). PHI1 falls at 1885.5 ns and PHI2 rises at 1890.5 ns. Voltages are
