@@ -299,8 +299,11 @@ Failures and fixes
      - With both sense capacitors on OUTP the common-mode loop keeps its gain in .ac, so cm_loop
        gave 77.2 degrees, and the differential signal on the control node only slowed the gain-4
        step to 124.7 ns at tt_3v3_27, inside 250 ns.
-     - That slip was not planted. The planted CMFB fault returns both sense capacitors to VBN, which
-       leaves the amplify phase with no common-mode loop, and cm_loop fails.
+     - That slip was not planted. Nor was the next, both sense capacitors returned to VBN, because
+       it leaves the amplify phase with no common-mode loop at all, so cm_loop stops with an error
+       and gives no figure, which is no catch. The planted CMFB fault draws both sense capacitors
+       ten times too wide. The gain-1 crossover falls from 75.4 to 51.3 MHz at tt_3v3_27 and
+       pz_n_real_g1 reads 2.70 against its 2.0 (``signoff sim`` of pole_zero with the patch).
    * - The set-point resistor at a quarter of its length kept dc_gain above its limit
      - VREFN falls by about 0.2 V, the sinks leave saturation and the open-loop gain falls from 122
        to 108 dB at tt_3v3_27 and to 106 dB at ss_3v0_125, still above 84 dB.
