@@ -301,7 +301,7 @@ Failures and fixes
        step to 124.7 ns at tt_3v3_27, inside 250 ns.
      - That slip was not planted. Nor was the next, both sense capacitors returned to VBN, because
        it leaves the amplify phase with no common-mode loop at all, so cm_loop stops with an error
-       and gives no figure, which is no catch. The planted CMFB fault draws both sense capacitors
+       and gives no figure rather than a missed row. The planted CMFB fault draws both sense capacitors
        ten times too wide. The gain-1 crossover falls from 75.4 to 51.3 MHz at tt_3v3_27 and
        pz_n_real_g1 reads 2.70 against its 2.0 (``signoff sim`` of pole_zero with the patch).
    * - The set-point resistor at a quarter of its length kept dc_gain above its limit
