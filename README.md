@@ -136,22 +136,23 @@ The core alone gets its bias from ideal currents into diode-connected devices an
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic with the kit's magicrc, Yosys with read_slang, Python 3.11 with numpy, scipy, control and klayout, and the project's sign-off tool `signoff`, which checks the drawn core and runs the benches at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which `make test` prints. There are two configurations. `signoff/ota_core.toml` holds the drawn core alone to the kit's DRC and LVS, its own gain row and its layout fault. `signoff/lipfold.toml` holds the whole PGA to the specification, with the core's extracted netlist in every bench that instances it.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic with the kit's magicrc and netgen, Yosys with read_slang, Icarus Verilog, OpenROAD with the kit's stock OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3.11 with pip, and the project's sign-off tool `signoff`, which checks the drawn core and runs the benches at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which `make test` prints. There are two configurations. `signoff/ota_core.toml` holds the drawn core alone to the kit's DRC and LVS, its own gain row and its layout fault. `signoff/lipfold.toml` holds the whole PGA to the specification, with the core's extracted netlist in every bench that instances it.
 
-On a fresh machine, `.ci/run` installs the Python packages and then runs the tests. After that, two commands cover the work:
+The Python packages are listed in `requirements.txt`. make installs them with pip before the first target that needs them and says so, so in a new clone `make typ` and `make test` each work with nothing run before them. Every target whose benches instance the core draws it first. `.ci/run` installs the same list and the system packages it needs, and then runs `make test`. Two commands cover the work:
 
 | Command | What it does |
 |---|---|
 | `make typ` | runs the whole PGA at 27 C and 3.3 V in both ranges, driven at 1 MS/s by full-scale and small steps with a RANGE change during PHI2 |
 | `make test` | checks that the generated files match their generators, runs pytest, draws the core, runs `signoff run signoff/ota_core.toml` and `signoff run signoff/lipfold.toml` whole and prints `signoff/pending` |
 
-`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work. `make layout` draws the core into `build/layout/ota_core.gds`, `make lvs` runs the kit's DRC and LVS on it, `make pex` writes its extracted netlist to `build/extracted/ota_core.spice` with `signoff extract`, and `make layout-picture` redraws `doc/ota_core_layout.png`. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`, and needs matplotlib besides. Three more targets run outside the whole run and outside CI.
+`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work, into `build/sim`, and `make typ` writes into `build/typ`, so neither overwrites the last whole run. `make layout` draws the core into `build/layout/ota_core.gds`, `make lvs` runs the kit's DRC and LVS on it, `make pex` writes its extracted netlist to `build/extracted/ota_core.spice` with `signoff extract`, and `make layout-picture` redraws `doc/ota_core_layout.png`. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`. `make logic` and `make flow` run the logic benches and the OpenROAD flow of pga_ctrl alone, and `make datasheet` writes the datasheet. Four more targets run outside the whole run and outside CI.
 
 | Command | What it does | Results |
 |---|---|---|
 | `make noise-estimate` | estimates the gain-4 output noise at 125 C at the four corners, from sampled kT/C and one .noise run of the amplify phase | `doc/design_notes.rst` |
 | `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal and prints its pair placement and the gain-4 settling, about nine minutes a corner on two cores | `doc/boost_sweep.rst` |
 | `make crossings` | runs the shortest bench of each block at the three crossing corners of `benches/crossings.toml`, on two cores unless you set `CROSSINGS_JOBS` | `doc/crossings.rst` |
+| `make settle-schematic` | runs settle_g4 and settle_g1 at the four corners on the schematic core, about five minutes on two cores | `doc/datasheet.md` |
 
 ## Own layout rules
 
@@ -164,9 +165,41 @@ Besides the kit's DRC, `scripts/own_rules.py` measures two rules of the specific
 
 Its tests draw small layouts with known answers at test time. The bench own_rules runs it on the drawn core's GDS, and the rows own_lu_b and own_wide_space hold both figures to 0.
 
+## Phase control logic and flow
+
+pga_ctrl is checked three ways outside the analog benches. The bench `logic` runs a self-checking SystemVerilog bench against a reference model of pga_ctrl, and a reset test that counts unknown outputs, both in Icarus Verilog (`iverilog -g2012`). Each runs on the RTL and on the netlist that Yosys makes on the kit's standard cells, and the counts of both are added. The self-checking bench checks every output just after each change and just before the next, in every phase. It changes RANGE before, during and exactly on the PHI1 rise, asserts and releases RST_N in each phase, and runs seeded random cycles. The bench `flow` takes `rtl/pga_ctrl.sv` through the kit's stock OpenROAD flow with `scripts/flow_pga_ctrl.py` and the design folder `flow/pga_ctrl`, on one thread. It then reads the final timing at the slow corner (1.08 V, 125 C) and at the fast corner (1.32 V, -40 C) one at a time, each with a 5% derate. The constraints hold the phase paths through pga_ctrl to 2 ns, which leaves the level shifters 1 ns of the 3 ns that the phase path may take.
+
+| Row | Limit | Figure | From |
+|---|---|---|---|
+| logic_bench | 0 failures | 0 of 48,554 checks on each netlist | RTL and netlist of kit cells, zero delay |
+| logic_reset | 0 unknown outputs | 0 | RTL and netlist of kit cells, zero delay |
+| flow_setup_slack | at least 0 ns | 1.137 ns, slow corner | routed layout with extracted parasitics |
+| flow_hold_slack | at least 0 ns | 5.040 ns, fast corner | routed layout with extracted parasitics |
+| flow_route | 0 violations | 0 | detailed router |
+
+These figures come from `signoff sim signoff/lipfold.toml logic --corner tt_3v3_27` and the same command for flow, on the revision that added them. The flow takes about a minute. Its own `make lvs` fails as installed and is not run. The layout of the flow is a check of the logic's timing and routing only. The simulated netlist `cells/pga_ctrl.spice` comes from `scripts/synth_pga_ctrl.py`, which buffers every output with sg13g2_buf_2, while the flow leaves sample_early as a wire from its pin and uses its own port buffers.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row that it names, which must then fail.
+
+| Fault | Block | Row that catches it | Result with the patch |
+|---|---|---|---|
+| One input-pair finger drawn on the wrong side of the common-centroid quad | drawn core, layout script | LVS, in `signoff/ota_core.toml` | LVS fails |
+| Set-point resistor of the NMOS boosters at a quarter of its length | bias_gen | headroom | -0.10 to -0.06 V at the four corners, against at least 0.1 V |
+| CMFB sense capacitors ten times too wide | cmfb_sc | pz_n_real_g1 | 2.70 at tt_3v3_27, against at most 2.0 |
+| Range register clocked on the falling edge of PHI1 | pga_ctrl | logic_bench | 31,384 failures |
+
+The circuit faults sit in blocks that stay schematic, so every bench simulates them. The set-point fault moves the open-loop gain that the model fits, from 122 to 108 dB at tt_3v3_27, although dc_gain stays above its 84 dB. The headroom and logic figures come from `signoff run signoff/lipfold.toml --only faults`, stopped once the three fault runs had ended, and the pz figure from `signoff sim` of pole_zero at tt_3v3_27 with the patch applied.
+
+## Datasheet
+
+`make datasheet` writes `doc/datasheet.md` and its plots from the last whole run that `make test` left in `build/`, and from the schematic settling run of `make settle-schematic`. Run both first, and `make datasheet` says which one is missing. Each row gives its limit, its conditions, the typical figure, the worst figure with its corner, and which netlist made it, taken from the configuration, since signoff's own table calls every bench that holds an undrawn block schematic. A figure that the run does not hold says so.
+
 ## Documents
 
 - `doc/design_review.rst` keeps the review findings with their fixes and results.
 - `doc/design_notes.rst` keeps the design failures met so far, with their causes and fixes, the gain-4 settling attempt, the noise estimate and the simulation cost.
+- `doc/datasheet.md` is the datasheet, written by `make datasheet`.
 - `doc/crossings.rst` gives every row of the block benches at the crossing corners.
 - `doc/boost_sweep.rst` gives the booster bias sweep with its plot.
