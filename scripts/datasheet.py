@@ -40,7 +40,7 @@ MODEL_SCHEMATIC = "model, fitted to the schematic"
 NO_BENCH = "no bench in the configuration"
 
 # Benches that hold no netlist of the PGA
-NAMED_SOURCES = {"logic": "RTL, Icarus", "flow": "routed standard cells, OpenROAD"}
+NAMED_SOURCES = {"logic": "RTL and kit-cell netlist, Icarus", "flow": "routed standard cells, OpenROAD"}
 
 # Model figures, in the order the model section lists them
 MODEL_FIGURES = ["settle_model_ns", "settle_transistor_ns", "settle_error_pct", "a0_db", "gbw_mhz", "z1_mhz",

@@ -55,7 +55,7 @@ def test_labels_follow_the_netlist_of_each_bench():
         "partial": datasheet.SCHEMATIC,
         "rules": datasheet.DRAWN_GDS,
         "model": datasheet.MODEL_EXTRACTED,
-        "logic": "RTL, Icarus",
+        "logic": "RTL and kit-cell netlist, Icarus",
     }
     assert datasheet.row_source(row("flow_slack"), sources) == datasheet.NO_BENCH
 
