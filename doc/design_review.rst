@@ -126,8 +126,8 @@ Second review
 -------------
 
 The second review read the corner work and the plan for drawing the core. Its findings stand in
-the table below. R11 and R15 concern the model and the planted faults, which are not built yet,
-so their results wait for that work. R12 to R14 are done, and the core is drawn.
+the table below. R12 to R14 were done before the core was drawn, and R11 and R15 with the
+planted faults and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,12 @@ so their results wait for that work. R12 to R14 are done, and the core is drawn.
        layout script and the schematic together with a redraw, and aims at a short row. The
        model's fitted parameters are printed as figures.
      - the circuit faults
-     - not built yet, the faults come with the model
+     - both circuit faults sit in blocks that stay schematic. The NMOS set-point resistor of
+       bias_gen at a quarter of its length fails headroom at every corner (-0.10 to -0.06 V, from
+       ``signoff run signoff/lipfold.toml --only faults``) and lowers the open-loop gain that the
+       model fits from 122 to 108 dB at tt_3v3_27 (open_loop with the patch). The CMFB sense
+       capacitors ten times too wide fail pz_n_real_g1 (2.70 at tt_3v3_27). The whole run's faults
+       check passed, 3 of 3, on revision 599ffe2.
    * - R12
      - Device probes such as ``@n.x...[vds]`` fail on an extracted core, whose devices are renumbered,
        and would void the open_loop run.
@@ -193,8 +198,10 @@ so their results wait for that work. R12 to R14 are done, and the core is drawn.
        from the configuration.
      - gain_error, datasheet
      - gain_error prints the output offset of each of its 40 samples, from -26.9 to +21.3 mV with
-       a sigma of 10.3 mV at the gain-4 output at tt, recorded by the row offset_g4, which binds
-       nothing. The datasheet is not built yet.
+       a sigma of 10.3 mV at the gain-4 output at tt on the schematic, and from -11.6 to +14.1 mV
+       with a sigma of 5.5 mV on the extracted core, recorded by the row offset_g4, which binds
+       nothing. ``make datasheet`` labels each row from the configuration, so a bench that holds
+       the drawn core reads "extracted core, other blocks schematic".
 
 Repairs of the first cut
 ------------------------
