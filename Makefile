@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
 
-.PHONY: all build layout lvs pex layout-picture check-generated typ sim boost-sweep boost-sweep-plot noise-estimate crossings pytest signoff plots pending test clean
+.PHONY: all build layout lvs pex layout-picture check-generated typ sim boost-sweep boost-sweep-plot noise-estimate model crossings pytest signoff plots pending test clean
 
 all: build
 
@@ -54,6 +54,16 @@ sim: build
 NOISE_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
 noise-estimate: build
 	signoff sim benches/estimates.toml noise_estimate --corner $(NOISE_CORNERS) --at temp=125 --out build/noise_estimate
+
+# Settling and noise model at the four corners, each also at 125 C for the noise_g4 row, outside the
+# whole run, and its page in doc/model.rst with doc/model_step.png
+MODEL_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
+MODEL_OUT ?= build/model
+# The page is written even when a row misses, and the target then fails with signoff's status.
+model: build layout
+	rm -rf $(MODEL_OUT)
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_OUT); status=$$?; \
+	$(PYTHON) scripts/model_report.py $(MODEL_OUT) && exit $$status
 
 # Booster bias sweep at one corner, kept out of the whole run, for example make boost-sweep CORNER=ss_3v0_125
 # One corner at a time, as the bench already runs two simulations at once.

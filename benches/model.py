@@ -1,0 +1,611 @@
+"""Settling and noise model bench"""
+
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import pga_model  # noqa: E402
+import pole_zero  # noqa: E402
+import third_order  # noqa: E402
+
+STIMULUS = ROOT / "benches" / "include" / "settle_g4_stimulus.spice"
+SETTLE_FRACTION = 1.2e-4
+GAIN = 4
+
+# Output points of the finite-gain curve, over the open_loop bench's range
+GAIN_POINTS_V = (-1.1, -0.5, 0.0, 0.5, 1.1)
+
+# Slew step
+# Half a volt on each input steers the pair fully, and the slope is read where the gain-4 step
+# passes.
+SLEW_INPUT_V = 0.5
+SLEW_LEVELS_V = (0.2, 0.8)
+
+# Fit bands
+# The open-loop fit runs to 20 gain-4 crossovers, about the five gain-1 crossovers of pole_zero,
+# which hold the pair and the zero with room. The gain-bandwidth fit covers the gain-4 crossover.
+OPEN_LOOP_BAND_CROSSOVERS = 20.0
+LOOP_BAND_CROSSOVERS = (0.1, 3.0)
+
+# SAR stand-in, as in the fixtures
+SAR_SIDE_UM = 36.45
+
+# Amplify window at 1 MS/s
+# PHI2 rises at 490 ns and the SAR may stop tracking 3 ns before PHI2 falls at 995 ns.
+AMPLIFY_WINDOW_S = 992e-9 - 490.5e-9
+
+# Coherent record
+RECORD_SAMPLES = 4096
+RECORD_CYCLES = 1021
+FULL_SCALE_V = 1.0
+RECORD_STEP_S = 0.1e-9
+
+# Array units
+UNIT_SIDE_UM = 25.75
+UNITS = 4
+
+# Devices whose thermal noise must show
+# Each switch that conducts in its phase is named by its instance, and each of its transistors
+# must give channel noise at the output of that phase's run. The CMFB switches that meet only the
+# control node carry common-mode noise, which no differential output sees, so they are not held to
+# it. Both rppd resistors are read at the booster set points on bias_gen alone, because in the PGA
+# their noise is common mode too.
+NOISY = {
+    "amplify": ("xarray.xf0p", "xarray.xf0n", "xarray.xg4", "xsarswp", "xsarswn"),
+    "sample": ("xarray.xtp", "xarray.xtn", "xarray.xs0p", "xarray.xs1p", "xarray.xs0n", "xarray.xs1n"),
+    "bias": ("xbias.xrrefn", "xbias.xrrefp"),
+}
+THERMAL_PARTS = {"nsg13_hv_nmos": "idid", "nsg13_hv_pmos": "idid", "nr1": "body thermal noise"}
+SAR_SWITCHES = ("xsarswp", "xsarswn")
+
+# Open-loop response, gain across the output range and systematic offset
+# The response starts at 1 Hz, so its first point is the gain at the middle of the range.
+OPEN_LOOP_DECK = """* Open-loop response, model
+.include {header}
+.include {netlist}
+.include {root}/benches/include/core_fixture.spice
+.param input_ac=0.5 current_ac=0
+.include {root}/benches/include/open_loop_network.spice
+
+.control
+set num_threads=1
+op
+let offset = v(inpa)-v(inna)
+echo "model_offset_v $&offset"
+ac dec 40 1 3g
+let response = v(outp)-v(outn)
+wrdata open_loop.txt response
+setplot const
+
+* Gain at the other output points
+foreach target {points}
+  alter vtarget dc = $target
+  op
+  if abs(v(outp)-v(outn)-$target) > 1e-3
+    echo "error = servo missed the output point $target"
+    quit 1
+  end
+  ac lin 1 1 1
+  let gain = db(v(outp)-v(outn))
+  echo "model_gain_point $target $&gain"
+  setplot const
+end
+.endc
+.end
+"""
+
+# Large step on the core, and its release
+# The inputs step from the balanced state, as the array's inputs do when PHI2 begins, with the
+# open loop's polarity, so that the output rises. They return to balance after the release time,
+# and the output then runs on while the stopped branch recovers.
+SLEW_DECK = """* Slew, model
+.include {header}
+.include {netlist}
+.include {root}/benches/include/core_fixture.spice
+.param input_ac=0 current_ac=0
+.include {root}/benches/include/open_loop_network.spice
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+alter @vacp[pwl] = [ 0 0 1n 0 1.1n {step} 12n {step} 12.1n 0 ]
+alter @vacn[pwl] = [ 0 0 1n 0 1.1n {negative} 12n {negative} 12.1n 0 ]
+tran 0.02n 35n
+let output = v(outp)-v(outn)
+wrdata slew.txt output
+.endc
+.end
+"""
+SLEW_STEP_S = 1.05e-9
+SLEW_RELEASE_S = 12.05e-9
+HOLD_WINDOW_S = (3e-9, 6e-9)
+
+# Delay from the PHI2 pin to the amplify switch lines
+# The switch lines carry every gate they drive in the array, with all other nodes held at their
+# amplify-phase levels. The supplies ramp from zero, because the latches in the level shifters and
+# the range register give the operating point no unique answer. The CMFB switches are left off the
+# lines, because their floating refresh capacitors stalled the ramp at 125 C, and their gates are
+# under 2% of the load.
+DELAY_DECK = """* Switch delay, model
+.include {header}
+.include {netlist}
+
+* Supplies and levels
+vdda vdda 0 pwl(0 0 5n {{vdd}})
+vddd vddd 0 pwl(0 0 5n {{vddd}})
+vhigh high 0 pwl(0 0 5n {{vdd}})
+vocm vocm 0 {{vdd/2}}
+vcmi vcmi 0 1.0
+vlow low 0 0
+
+* Pins through the fixture's 100 ohm, with its 1 ns edges
+vrstn rstn_src 0 pwl(0 0 8n 0 9n {{vddd}})
+vrange range_src 0 pwl(0 0 5n {{vddd}})
+vphi1 phi1_src 0 pwl(0 0 10n 0 11n {{vddd}} 20n {{vddd}} 21n 0)
+vphi1e phi1e_src 0 pwl(0 0 10n 0 11n {{vddd}} 17n {{vddd}} 18n 0)
+vphi2 phi2_src 0 pwl(0 0 25n 0 26n {{vddd}})
+rrstn rstn_src rst_n 100
+rrange range_src range 100
+rphi1 phi1_src phi1 100
+rphi1e phi1e_src phi1e 100
+rphi2 phi2_src phi2 100
+
+* Logic and drivers as in the top level
+xctrl phi1 phi1e phi2 range rst_n logic_sample logic_early logic_amplify logic_g1 logic_g4 logic_preset vddd 0 pga_ctrl
+xlsa logic_amplify s2 s2b vddd vdda 0 level_shift
+xls4 logic_g4 s2g4 s2g4b vddd vdda 0 level_shift
+xws2 s2 0 cparasitic c=30f
+xws2b s2b 0 cparasitic c=30f
+
+* Gate loads
+xarray vocm vocm vcmi vcmi vocm vocm vcmi low high low s2 s2b low high s2g4 s2g4b vdda 0 sc_array
+.save v(phi2) v(s2) v(vddd) v(vdda)
+
+.control
+set num_threads=1
+tran 0.05n 30n 0 0.05n uic
+wrdata delay.txt v(phi2) v(s2) v(vddd) v(vdda)
+.endc
+.end
+"""
+
+# Noise of the sampling switches and the bias resistors, and the reset and SAR switch resistance
+# The sampling switches are checked at the top plates in PHI1 on the array alone, and both rppd
+# resistors at the two booster set points on bias_gen alone, because their noise is common mode
+# in the PGA and a differential output sees next to nothing of it.
+DEVICE_NOISE_DECK = """* Switch and resistor noise, model
+.include {header}
+.include {netlist}
+
+* Supplies, references and PHI1 switch levels
+vdda vdda 0 {{vdd}}
+ibias vdda ibias 10u
+vcmi vcmi 0 1.0
+vocm vocm 0 dc {{vdd/2}} ac 0
+vhigh high 0 {{vdd}}
+vlow low 0 0
+
+* Array in PHI1 and bias generator
+xarray vocm vocm topp topn outp outn vcmi high low high low high low high low high vdda 0 sc_array
+xbias ibias vbn vbp vcn vcp vrefn vrefp vdda 0 bias_gen
+rtiep outp vocm 1e12
+rtien outn vocm 1e12
+
+* Reset and SAR switch resistance probes
+xsarswitch vocm sarswitch high low vdda 0 tgate wn=20u wp=40u
+isarswitch 0 sarswitch dc 0 ac 0
+ioutp 0 outp dc 0 ac 0
+ioutn 0 outn dc 0 ac 0
+
+* Die temperature in kelvin
+btemperature kelvin 0 v=temper+273.15
+
+.control
+set num_threads=1
+op
+let kelvin_value = v(kelvin)
+echo "model_kelvin $&kelvin_value"
+
+noise v(topp,topn) vocm dec 10 1k 10g 1
+print all > sample_noise.txt
+
+noise v(vrefn,vrefp) vocm dec 10 1k 10g 1
+print all > bias_noise.txt
+
+* Reset switch between the outputs, and the SAR stand-in's switch
+alter ioutp ac = 0.5
+alter ioutn ac = -0.5
+alter isarswitch ac = 1
+ac lin 1 1meg 1meg
+let reset = 2*abs(v(outp)-v(outn))
+let sar_switch = abs(v(sarswitch))
+echo "model_reset_ohm $&reset"
+echo "model_sar_switch_ohm $&sar_switch"
+.endc
+.end
+"""
+
+# Capacitances and noise with the switches held
+# The output capacitance run grounds both OTA inputs through 1 F, which is open at DC and takes the
+# OTA out of the loop, so the outputs see their load with the top plates held.
+HELD_DECK = """* Held network, model
+.include {header}
+.include {netlist}
+.param sample=1 gain4=1
+.include {root}/benches/include/held_network.spice
+
+* Output and SAR probes
+cgroundp gatep 0 1e-30
+cgroundn gaten 0 1e-30
+ioutp 0 outp dc 0 ac 0
+ioutn 0 outn dc 0 ac 0
+xsarprobe sarprobe 0 cap_cmim w={sar_side}u l={sar_side}u
+isarprobe 0 sarprobe dc 0 ac 1
+rsarprobe sarprobe 0 1e12
+
+* No .save line, because .noise gives no output with one.
+.control
+set num_threads=1
+
+* Plate capacitance at the sampling instant
+* The top-plate switches open while the bottom plates still hold the input, so the charge on each
+* top plate freezes with kT/C of everything on that node.
+alter vs1e dc = 0
+alter iz_inp ac = 0.5
+alter iz_inn ac = -0.5
+ac lin 1 1meg 1meg
+let plate = v(junction_inp)-v(junction_inn)
+let plate_f = 1/(2*pi*1e6*abs(plate))
+let sar_f = 1/(2*pi*1e6*abs(v(sarprobe)))
+echo "model_plate_f $&plate_f"
+echo "model_sar_f $&sar_f"
+
+* Feedback capacitance at gain 4
+* Charge put on the plates ends on the feedback capacitors, so 1 A at 1 kHz gives 1/(w Cf).
+alterparam sample = 0
+reset
+alter iz_inp ac = 0.5
+alter iz_inn ac = -0.5
+ac lin 1 1k 1k
+let feedback = v(sarp)-v(sarn)
+let feedback_f = 1/(2*pi*1e3*abs(feedback))
+echo "model_feedback_f $&feedback_f"
+
+* Output capacitance with the top plates held
+alter iz_inp ac = 0
+alter iz_inn ac = 0
+alter cgroundp = 1
+alter cgroundn = 1
+alter ioutp ac = 0.5
+alter ioutn ac = -0.5
+ac lin 1 1meg 1meg
+let output = v(outp)-v(outn)
+let output_f = 1/(2*pi*1e6*abs(output))
+echo "model_output_f $&output_f"
+alter cgroundp = 1e-30
+alter cgroundn = 1e-30
+alter ioutp ac = 0
+alter ioutn ac = 0
+
+* Amplify-phase noise at the SAR capacitors
+noise v(sarp,sarn) vz_inp dec 20 10 10g 1
+print all > amplify_noise.txt
+.endc
+.end
+"""
+
+# Gain-4 step of the whole PGA, as in the settle_g4 bench
+STEP_DECK = """* Gain-4 step, model
+.include {header}
+.include {netlist}
+.include {root}/cells/pga.spice
+.include {root}/benches/include/pga_fixture.spice
+.include {root}/benches/include/settle_g4_stimulus.spice
+.csparam stop_time={{stop_time}}
+.save v(voutp) v(voutn)
+
+.control
+set num_threads=1
+tran 0.1n $&stop_time 0 0.5n uic
+let output = v(voutp)-v(voutn)
+wrdata step.txt output
+.endc
+.end
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Deck runner with a clock
+def run(name, text, folder, clock):
+    started = time.monotonic()
+    pole_zero.run_deck(name, text, folder)
+    clock[name] = time.monotonic() - started
+    print(f"{name} took {clock[name]:.1f} s", file=sys.stderr, flush=True)
+
+
+# Tagged lines of a deck's log
+def tagged(path, tag, count):
+    rows = []
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error})") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            try:
+                rows.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise BenchError(f"{path}: cannot parse '{line.strip()}'") from None
+    if len(rows) != count:
+        raise BenchError(f"{path}: {len(rows)} lines of {tag}, expected {count}")
+    return rows
+
+
+def single(path, tag):
+    return tagged(path, tag, 1)[0][0]
+
+
+# Interpolated crossing of a level
+def crossing(time_s, value, level, rising=True, after=None):
+    if rising:
+        found = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    else:
+        found = np.nonzero((value[:-1] > level) & (value[1:] <= level))[0]
+    if after is not None:
+        found = found[time_s[found] >= after]
+    if not len(found):
+        raise BenchError(f"the record never {'rises' if rising else 'falls'} through {level:g} V")
+    k = found[0]
+    return time_s[k] + (level - value[k]) / (value[k + 1] - value[k]) * (time_s[k + 1] - time_s[k])
+
+
+# Differential input levels of the gain-4 step, before and after
+def stimulus_levels(path):
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("vinp "):
+            levels = [float(value) for value in re.findall(r"\{vdd/2\+\(([-+0-9.eE]+)\)\}", line)]
+            if len(levels) >= 2 and len(set(levels)) == 2 and levels[0] != levels[-1]:
+                return 2 * levels[0], 2 * levels[-1]
+    raise BenchError(f"{path}: no vinp line with two input levels")
+
+
+def simulate(folder, fields):
+    clock = {}
+
+    # Loop gain at gain 4
+    run("loop_g4", pole_zero.LOOP_DECK.format(gain4=1, name="g4", **fields), folder, clock)
+    (folder / "loop.txt").replace(folder / "loop_g4.txt")
+
+    # Open loop, with the slew step polarised to raise the output
+    points = " ".join(f"{point:g}" for point in GAIN_POINTS_V if point != 0)
+    run("open_loop", OPEN_LOOP_DECK.format(points=points, **fields), folder, clock)
+    _, response = third_order.read_ac(folder / "open_loop.txt")
+    polarity = 1 if response[0].real > 0 else -1
+    run("slew", SLEW_DECK.format(step=polarity * SLEW_INPUT_V, negative=-polarity * SLEW_INPUT_V, **fields),
+        folder, clock)
+
+    # Switches, noise and capacitances
+    run("delay", DELAY_DECK.format(**fields), folder, clock)
+    run("device_noise", DEVICE_NOISE_DECK.format(**fields), folder, clock)
+    run("held", HELD_DECK.format(sar_side=SAR_SIDE_UM, **fields), folder, clock)
+
+    # Whole PGA
+    run("step", STEP_DECK.format(**fields), folder, clock)
+    (folder / "clock.json").write_text(json.dumps(clock, indent=1))
+    return clock
+
+
+# Every reading of a finished run, from its files
+def read_run(folder):
+    folder = Path(folder)
+    data = {}
+    data["open_loop"] = third_order.read_ac(folder / "open_loop.txt")
+    data["loop_g4"] = third_order.read_ac(folder / "loop_g4.txt")
+    data["gain_points"] = tagged(folder / "open_loop.log", "model_gain_point", len(GAIN_POINTS_V) - 1)
+    data["offset_v"] = single(folder / "open_loop.log", "model_offset_v")
+    data["slew"] = measure.read_waveforms(folder / "slew.txt", 1)
+    data["delay"] = measure.read_waveforms(folder / "delay.txt", 4)
+    data["kelvin"] = single(folder / "device_noise.log", "model_kelvin")
+    for tag in ("reset_ohm", "sar_switch_ohm"):
+        data[tag] = single(folder / "device_noise.log", f"model_{tag}")
+    for tag in ("plate_f", "sar_f", "feedback_f", "output_f"):
+        data[tag] = single(folder / "held.log", f"model_{tag}")
+    for name in NOISY:
+        data[f"noise_{name}"] = pga_model.read_noise(folder / f"{name}_noise.txt")
+    data["step"] = measure.read_waveforms(folder / "step.txt", 1)
+    return data
+
+
+# Thermal part of every device that must be noisy, in V rms at the run's output
+def thermal_noise(devices, instances):
+    found = {}
+    for instance in instances:
+        prefix = f"n.{instance}."
+        mine = {name: parts for name, parts in devices.items() if name.startswith(prefix)}
+        if not mine:
+            raise BenchError(f"no noise figure for any device of {instance}")
+        for name, parts in mine.items():
+            kind = name.rsplit(".", 1)[-1]
+            if kind not in THERMAL_PARTS or THERMAL_PARTS[kind] not in parts:
+                raise BenchError(f"{name}: no {THERMAL_PARTS.get(kind, 'thermal')} part in the noise summary")
+            found[name] = parts[THERMAL_PARTS[kind]]
+    silent = [name for name, value in found.items() if not (math.isfinite(value) and value > 0)]
+    if silent:
+        raise BenchError("no thermal noise from " + ", ".join(f"{name} ({found[name]:g} V)" for name in silent))
+    return found
+
+
+# Model of the run
+def predict(data, law="tanh", discharge=True, branches=True, record=True):
+    figures = {}
+    megahertz = 2e6 * math.pi
+
+    # Gain-4 crossover, measured, and the open-loop fit over its band
+    frequency_g4, loop_g4 = data["loop_g4"]
+    crossover = third_order.measured_crossover(frequency_g4, loop_g4)
+    frequency, response = data["open_loop"]
+    amplifier = third_order.fit(frequency, response, max_hz=OPEN_LOOP_BAND_CROSSOVERS * crossover / (2 * math.pi))
+    figures.update(a0_db=20 * math.log10(amplifier.A0), gbw_mhz=amplifier.GBW / megahertz,
+                   z1_mhz=amplifier.z1 / megahertz, real_mhz=amplifier.Re / megahertz, damping=amplifier.zeta,
+                   fit_residual=amplifier.residual)
+
+    # Feedback factor from the capacitances, gain-bandwidth at the gain-4 load from the loop gain
+    beta = data["feedback_f"] / data["plate_f"]
+    band = tuple(ratio * crossover / (2 * math.pi) for ratio in LOOP_BAND_CROSSOVERS)
+    gbw_g4, loop_residual = pga_model.fit_gain_bandwidth(frequency_g4, loop_g4, amplifier, beta, band)
+    load_g4 = data["output_f"] - beta * data["feedback_f"]
+    figures.update(beta_g4=beta, gbw_g4_mhz=gbw_g4 / megahertz, loop_residual=loop_residual,
+                   crossover_g4_measured_mhz=crossover / megahertz, load_g4_pf=load_g4 * 1e12,
+                   plate_pf=data["plate_f"] * 1e12, feedback_pf=data["feedback_f"] * 1e12,
+                   sar_pf=data["sar_f"] * 1e12)
+
+    # Slew of the core, carried to the gain-4 load
+    # The slew current over gm is the input at which the stage saturates, and it does not depend on
+    # the load, so the gain-4 slew is that input times GBW4.
+    time_s, (output,) = data["slew"]
+    low, high = SLEW_LEVELS_V
+    if crossing(time_s, output, high) > SLEW_RELEASE_S:
+        raise BenchError("the slew step was released before the output reached its upper level")
+    slew_core = (high - low) / (crossing(time_s, output, high) - crossing(time_s, output, low))
+    slew_g4 = slew_core / amplifier.GBW * gbw_g4
+    figures.update(slew_core_v_per_us=slew_core * 1e-6, slew_v_per_us=slew_g4 * 1e-6)
+
+    # Stopped branch after the release
+    # While the branch is stopped with the pair balanced, its output gets the branch current alone,
+    # a fraction cutoff/(1 + cutoff) of the slew current. It stops until the folding node has lost
+    # the charge of (1 - cutoff)/cutoff times the steered time, and the rest of the run-on is the
+    # booster's recovery.
+    first, last = (SLEW_RELEASE_S + offset for offset in HOLD_WINDOW_S)
+    run_on = (np.interp(last, time_s, output) - np.interp(first, time_s, output)) / (last - first)
+    share = run_on / slew_core
+    if not 0.05 < share < 0.7:
+        raise BenchError(f"the output runs on at {share:.3g} of the slew rate after the release")
+    cutoff = share / (1 - share)
+    later = time_s > first
+    hold = time_s[later][np.argmax(output[later])] - SLEW_RELEASE_S
+    recovery = max(hold - (SLEW_RELEASE_S - SLEW_STEP_S) * (1 - cutoff) / cutoff, 0.0)
+    figures.update(cutoff=cutoff, hold_ns=hold * 1e9, recovery_ns=recovery * 1e9)
+
+    # Delay from the PHI2 pin to the amplify switch lines at mid-rail
+    # The switch lines may pass mid-rail while the supplies ramp, so only a crossing after the pin's counts.
+    time_s, (phi2, line, vddd, vdda) = data["delay"]
+    pin = crossing(time_s, phi2, vddd[-1] / 2)
+    delay = crossing(time_s, line, vdda[-1] / 2, after=pin) - pin
+    figures["delay_ns"] = delay * 1e9
+
+    # Charge of the SAR capacitor on the outputs when the loop closes
+    # The SAR switch closes at the PHI2 pin while the reset switch still shorts the outputs, so the
+    # shared charge decays through both switches until the reset opens with the switch lines.
+    node = data["output_f"] - data["sar_f"] - data["feedback_f"]
+    carry = data["sar_f"] / load_g4
+    if discharge:
+        resistance = data["reset_ohm"] / 2 + data["sar_switch_ohm"]
+        carry = data["sar_f"] / (data["sar_f"] + node) * math.exp(-delay / (resistance * (data["sar_f"] + node)))
+    figures["carry"] = carry
+
+    # Finite gain across the output range
+    points = {round(level, 6): 10 ** (gain / 20) for level, gain in data["gain_points"]}
+    points[0.0] = abs(response[0])
+    levels = sorted(points)
+    static = pga_model.static_curve(levels, [points[level] for level in levels])
+
+    loop = pga_model.Loop(amplifier.A0, gbw_g4, amplifier.z1, amplifier.Re, amplifier.zeta, beta, slew_g4,
+                          delay=delay, carry=carry, static=static, law=law,
+                          cutoff=cutoff if branches else None, recovery=recovery)
+    figures["crossover_g4_mhz"] = loop.crossover() / megahertz
+
+    # Gain-4 step, transistors and model over the same window
+    start, final = measure.last_window(measure.read_timing(STIMULUS), STIMULUS)
+    time_s, (output,) = data["step"]
+    transistor = measure.settle_time(time_s, output, start, final, SETTLE_FRACTION)
+    before, after = stimulus_levels(STIMULUS)
+    model, times, trajectory = pga_model.settle(loop, GAIN * before, GAIN * after, final - start, SETTLE_FRACTION)
+    figures.update(settle_model_ns=model * 1e9, settle_transistor_ns=transistor * 1e9,
+                   settle_error_pct=100 * abs(model - transistor) / transistor,
+                   settle_error_signed_pct=100 * (model - transistor) / transistor)
+
+    # Noise at the SAR capacitors
+    ktc = pga_model.sampled_noise(data["kelvin"], data["plate_f"], data["feedback_f"])
+    amplify, devices = data["noise_amplify"]
+    sar_switch = math.sqrt(sum(pga_model.device_noise(parts) ** 2 for name, parts in devices.items()
+                               if any(name.startswith(f"n.{switch}.") for switch in SAR_SWITCHES)))
+    figures.update(kelvin=data["kelvin"], ktc_mv=ktc * 1e3, amplify_mv=amplify * 1e3,
+                   amplify_sar_switch_mv=sar_switch * 1e3, noise_g4_mv=pga_model.total_noise(ktc, amplify) * 1e3)
+
+    # Gain error from capacitor mismatch, and the systematic offset
+    figures["gain_sigma_pct"] = 100 * pga_model.gain_sigma(UNIT_SIDE_UM**2, UNITS)
+    figures["offset_systematic_mv"] = 1e3 * data["offset_v"] / beta
+
+    # Long coherent record at full scale
+    if record:
+        targets = pga_model.coherent_sine(RECORD_SAMPLES, RECORD_CYCLES, FULL_SCALE_V)
+        samples = pga_model.record(loop, targets, AMPLIFY_WINDOW_S, RECORD_STEP_S)
+        figures["sfdr_g4_db"] = pga_model.sfdr_db(samples, RECORD_CYCLES)
+    return figures, loop, (times, trajectory, time_s - start, output)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    fields = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+    clock = simulate(folder, fields)
+    data = read_run(folder)
+
+    # Noisy devices
+    least = {}
+    for name, instances in NOISY.items():
+        _, devices = data[f"noise_{name}"]
+        thermal = thermal_noise(devices, instances)
+        least[name] = min(thermal.values())
+        for device, value in sorted(thermal.items()):
+            print(f"{name} run: {device} thermal {value * 1e6:.4g} uV rms", file=sys.stderr)
+
+    # Contributions to the amplify-phase noise
+    total, devices = data["noise_amplify"]
+    ranked = sorted(((pga_model.device_noise(parts), name) for name, parts in devices.items()), reverse=True)
+    with open(folder / "noise_devices.txt", "w") as table:
+        table.write(f"# amplify-phase noise at the SAR capacitors, total {total * 1e6:.4g} uV rms\n")
+        for value, name in ranked:
+            table.write(f"{name} {value * 1e6:.6g}\n")
+
+    started = time.monotonic()
+    figures, loop, (times, trajectory, step_time, step_output) = predict(data)
+    clock["model"] = time.monotonic() - started
+    print(f"model took {clock['model']:.1f} s", file=sys.stderr)
+
+    # Both steps for the plot
+    keep = (step_time >= 0) & (step_time <= times[-1])
+    np.savetxt(folder / "model_step.txt", np.column_stack([times, trajectory]), fmt="%.6e",
+               header="time_s model_v, from the PHI2 pin edge")
+    np.savetxt(folder / "transistor_step.txt", np.column_stack([step_time[keep], step_output[keep]]), fmt="%.6e",
+               header="time_s transistor_v, from the PHI2 pin edge")
+
+    figures["switch_noise_min_uv"] = min(least["amplify"], least["sample"]) * 1e6
+    figures["rppd_noise_min_uv"] = least["bias"] * 1e6
+    figures["deck_seconds"] = sum(value for key, value in clock.items() if key not in ("step", "model"))
+    figures["step_seconds"] = clock["step"]
+    figures["model_seconds"] = clock["model"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

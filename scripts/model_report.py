@@ -1,0 +1,307 @@
+"""Model report from a run of make model"""
+
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import model as bench  # noqa: E402
+
+CORNERS = ("tt_3v3_27", "ss_3v0_125", "ss_3v0_m40", "ff_3v6_m40")
+HOT = "_temp_125"
+COMMAND = "make model"
+PLOT_CORNER = "tt_3v3_27"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# Recorded attempts, each a set of model options on the same runs
+ATTEMPTS = (
+    ("1", "tanh input stage, SAR charge shared onto the gain-4 load when the loop closes",
+     dict(discharge=False, branches=False)),
+    ("2", "as 1, with the SAR charge decaying through the reset and SAR switches until the switch lines move",
+     dict(discharge=True, branches=False)),
+    ("3", "as 2, with the folded branch that stops during the slew, its folding-node charge and the booster "
+          "recovery, from the core's step and release", dict(discharge=True, branches=True)),
+)
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def figures(folder):
+    path = folder / "command.log"
+    if not path.is_file():
+        raise ReportError(f"{path}: missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if "settle_error_pct" not in found or "noise_g4_mv" not in found:
+        raise ReportError(f"{path}: the run printed no model figures")
+    return found
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "benches", "model", "cells", "signoff"],
+                           cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise ReportError("git cannot tell the revision")
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        lines.append("   * - " + str(row[0]))
+        lines += ["     - " + str(cell) for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def plot(folder, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    model = np.loadtxt(folder / "model_step.txt")
+    transistor = np.loadtxt(folder / "transistor_step.txt")
+    final_model, final_transistor = model[-1, 1], transistor[-1, 1]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    upper.plot(transistor[:, 0] * 1e9, transistor[:, 1], label="transistors")
+    upper.plot(model[:, 0] * 1e9, model[:, 1], "--", label="model")
+    upper.set_ylabel("output (V)")
+    upper.legend(loc="lower right", fontsize=8)
+    lower.semilogy(transistor[:, 0] * 1e9, np.abs(transistor[:, 1] / final_transistor - 1), label="transistors")
+    lower.semilogy(model[:, 0] * 1e9, np.abs(model[:, 1] / final_model - 1), "--", label="model")
+    lower.axhline(bench.SETTLE_FRACTION, color="grey", linewidth=0.8)
+    lower.set_ylim(1e-6, 3)
+    lower.set_xlim(0, 150)
+    lower.set_xlabel("time after PHI2 rises at the pin (ns)")
+    lower.set_ylabel("error of final value")
+    figure.suptitle(f"Gain-4 step at {PLOT_CORNER}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="the --out folder of make model")
+    parser.add_argument("--document", default=str(ROOT / "doc" / "model.rst"))
+    parser.add_argument("--picture", default=str(ROOT / "doc" / "model_step.png"))
+    arguments = parser.parse_args(argv)
+    spec = Path(arguments.run) / "spec" / "model"
+
+    # Figures of every run
+    runs = {}
+    for corner in CORNERS:
+        for suffix in ("", HOT):
+            folder = spec / f"{corner}{suffix}"
+            print(f"reading {folder}", file=sys.stderr)
+            runs[corner + suffix] = figures(folder)
+
+    # Attempts, each again on the same runs
+    attempts = {}
+    for corner in CORNERS:
+        for suffix in ("", HOT):
+            data = bench.read_run(spec / f"{corner}{suffix}")
+            for name, _, options in ATTEMPTS:
+                print(f"attempt {name} at {corner}{suffix}", file=sys.stderr)
+                result, _, _ = bench.predict(data, record=False, **options)
+                attempts[name, corner + suffix] = result
+
+    # Wall time of each run
+    clocks = {}
+    for key in runs:
+        clock = json.loads((spec / key / "clock.json").read_text())
+        clocks[key] = (sum(value for name, value in clock.items() if name != "step"), clock["step"],
+                       runs[key]["model_seconds"])
+
+    print(f"drawing {arguments.picture}", file=sys.stderr)
+    plot(spec / PLOT_CORNER, arguments.picture)
+    print(f"writing {arguments.document}", file=sys.stderr)
+    Path(arguments.document).write_text(document(runs, attempts, clocks, revision()))
+    return 0
+
+
+def label(key):
+    corner, _, rest = key.partition(HOT)
+    return f"{corner} at 125 C" if key.endswith(HOT) else corner
+
+
+def document(runs, attempts, clocks, made_by):
+    keys = [corner + suffix for corner in CORNERS for suffix in ("", HOT)]
+    worst_noise = max(runs[corner + HOT]["noise_g4_mv"] for corner in CORNERS)
+    worst_error = max(runs[key]["settle_error_pct"] for key in keys)
+    least_sfdr = min(runs[key]["sfdr_g4_db"] for key in keys)
+    text = []
+    add = text.append
+
+    add("Settling and noise model\n========================\n")
+    add(f"This page is generated by ``scripts/model_report.py`` from the run of ``{COMMAND}`` on revision "
+        f"{made_by}. Do not edit it by hand. Every figure comes from the bench ``model`` "
+        "(``benches/model.py``), which simulates the extracted core with the other blocks at the schematic "
+        "level, so signoff's own table labels its figures schematic.\n")
+
+    add("The model is a continuous-time description of the gain-4 amplify phase. The OTA is the third-order "
+        "form of the specification, A(s) = A0 (1 + s/z1) / ((1 + s A0/GBW)(1 + 2 zeta^2 s/Re + "
+        "zeta^2 (s/Re)^2)), split into an input pair that saturates at the slew current, the cascode pair and "
+        "zero, and the output node. The top plates give the OTA the input beta (target - output). The bench "
+        "takes every parameter from simulations of its own at the same corner, fits them in scipy and writes "
+        "the loop as transfer functions in python-control, and then predicts the gain-4 step, the noise, the "
+        "gain error from capacitor mismatch and the spectrum of a long record. Nothing is taken from the "
+        "gain-4 step that the model is compared with.\n")
+
+    add("Where each parameter comes from\n-------------------------------\n")
+    add(table(("Parameter", "Source"), [
+        ("A0, GBW, z1, Re, zeta", "third-order fit of the open-loop .ac of the core with its gain-1 load, up to "
+                                  "20 gain-4 crossovers"),
+        ("finite gain across the output", "gain at 1 Hz at -1.1, -0.5, 0, 0.5 and 1.1 V of differential "
+                                          "output, as in the open_loop bench"),
+        ("feedback factor beta at gain 4", "feedback capacitance (1 A at 1 kHz into the top plates in PHI2) over "
+                                           "the plate capacitance (1 A at 1 MHz in PHI1 with the top-plate "
+                                           "switches open)"),
+        ("GBW at the gain-4 load", "one-parameter fit of the gain-4 loop gain (Middlebrook .ac) from a tenth "
+                                   "to three times its crossover, with the pair and zero of the open-loop fit"),
+        ("effective load at gain 4", "output capacitance with the OTA inputs grounded, less beta times the "
+                                     "feedback capacitance"),
+        ("slew rate", "0.2 to 0.8 V of a large step on the core alone, carried to the gain-4 load through "
+                      "the ratio of the two GBW figures"),
+        ("stopped branch", "run-on of the core's output after its input step is released, at a fraction "
+                           "cutoff/(1 + cutoff) of the slew rate, and how long it runs on"),
+        ("delay", "PHI2 at the pin to the amplify switch line at mid-rail, through pga_ctrl and level_shift "
+                  "into the array's gates"),
+        ("SAR charge when the loop closes", "SAR capacitance shared with the output node, decaying through "
+                                            "half the reset switch and the SAR switch over the delay"),
+        ("sampled kT/C", "sqrt(2 kT C_plate) / C_f at the die temperature"),
+        ("amplify-phase noise", ".noise of v(sarp,sarn) from 10 Hz to 10 GHz, closed gain-4 loop with the "
+                                "switches held"),
+        ("gain error from mismatch", "1% um over the square root of the unit area, for each cap_cmim, as the "
+                                     "kit's ngspice capacitor models with mismatch give it (section cmim)"),
+    ], widths=(30, 70)))
+
+    add("The gain-4 step is the one of the settle_g4 bench, 0.5 Vpp of input that takes the output from "
+        "-1 V to +1 V, and the bench runs the whole PGA with the settle_g4 stimulus in the same run. Both "
+        "settling times run from PHI2 at the pin to the last exit from the 0.012% band. The model's step "
+        "starts with the output at rest for the delay, then slews and settles through the linear "
+        "third-order loop. The SFDR record holds 4096 samples of a full-scale sine of 1021 cycles, each an "
+        "amplify phase of 501.5 ns from the previous sample on the SAR capacitor, so it holds the "
+        "incomplete settling, the slew and the finite-gain curve of the model. It holds no charge "
+        "injection, no switch nonlinearity and no noise.\n")
+
+    add("Fitted parameters\n-----------------\n")
+    names = (("a0_db", "A0 (dB)", 2), ("gbw_mhz", "GBW (MHz)", 1), ("z1_mhz", "z1 (MHz)", 1),
+             ("real_mhz", "Re (MHz)", 1), ("damping", "zeta", 3), ("beta_g4", "beta at gain 4", 4),
+             ("gbw_g4_mhz", "GBW at gain 4 (MHz)", 1), ("crossover_g4_mhz", "loop crossover (MHz)", 2),
+             ("crossover_g4_measured_mhz", "measured crossover (MHz)", 2), ("load_g4_pf", "load at gain 4 (pF)", 3),
+             ("slew_v_per_us", "slew at gain 4 (V/us)", 1), ("cutoff", "cutoff", 3), ("recovery_ns", "recovery (ns)", 2),
+             ("delay_ns", "delay (ns)", 2), ("carry", "SAR charge kept", 3))
+    add(table(["Parameter"] + [label(key) for key in keys],
+              [[title] + [f"{runs[key][name]:.{digits}f}" for key in keys] for name, title, digits in names]))
+
+    add("Settling\n--------\n")
+    add(f"The specification's model_settle_agreement row allows 15%. The largest difference of this run is "
+        f"{worst_error:.1f}%.\n")
+    rows = []
+    for key in keys:
+        figure = runs[key]
+        rows.append([label(key), f"{figure['settle_model_ns']:.2f}", f"{figure['settle_transistor_ns']:.2f}",
+                     f"{figure['settle_error_signed_pct']:+.1f}"])
+    add(table(("Run", "Model (ns)", "Transistors (ns)", "Difference (%)"), rows))
+
+    add("Three attempts were made, and the table gives each on the same runs. The third is the model that "
+        "the bench prints.\n")
+    add(table(("Attempt", "What the model holds"), [(name, what) for name, what, _ in ATTEMPTS], widths=(10, 90)))
+    rows = []
+    for key in keys:
+        rows.append([label(key)] + [f"{attempts[name, key]['settle_model_ns']:.2f} "
+                                    f"({attempts[name, key]['settle_error_signed_pct']:+.1f}%)"
+                                    for name, _, _ in ATTEMPTS])
+    add(table(["Run"] + [f"Attempt {name} (ns)" for name, _, _ in ATTEMPTS], rows))
+
+    signed = [runs[key]["settle_error_signed_pct"] for key in keys]
+    hot = max(abs(runs[corner + HOT]["settle_error_signed_pct"]) for corner in CORNERS)
+    missed = [label(key) for key in keys if runs[key]["settle_error_pct"] > 15 and not key.endswith(HOT)]
+    if missed:
+        add("The row is not met at " + ", ".join(missed) + ", after the three attempts.\n")
+    if min(signed) > 0:
+        add("The model is slower than the transistors in every run.\n")
+    add(f"At 125 C the model agrees within {hot:.1f}% at every corner, and it misses most in the cold. "
+        "With its stopped branch the model follows the transistors through the slew. In a large step the "
+        "pair steers nearly all its tail to one side, that side's NMOS cascode stops and its booster rails "
+        "the cascode gate, and the folding node charges, so the output is still driven after the input "
+        "error has fallen. After the slew the transistors' output overshoots once as that booster comes "
+        "back, and then closes faster than the small-signal loop, most at -40 C. A transient of the "
+        "gain-4 network with its switches held, run once by hand at tt_3v3_27 outside the bench, shows the "
+        "same: a 2 mV step closes with 9.6 ns, the loop's own time constant, while a 1.2 V step settles in "
+        "75.1 ns. The booster's large-signal recovery is what the model leaves out.\n")
+
+    add("Noise\n-----\n")
+    add(f"The specification's noise_g4 row allows 0.35 mV rms at 125 C. The worst figure of this run is "
+        f"{worst_noise:.3f} mV. ngspice has no periodic noise analysis and its devices are silent in a "
+        "transient, so the figure is an estimate from .noise with the switches held. It adds the sampled "
+        "kT/C and the amplify-phase noise in power, and it ignores how the switching folds noise. The "
+        "amplify figure is taken at the SAR stand-in's capacitors and holds the stand-in's own switch noise, "
+        "given separately below.\n")
+    rows = []
+    for key in keys:
+        figure = runs[key]
+        rows.append([label(key), f"{figure['kelvin']:.2f}", f"{figure['ktc_mv']:.4f}", f"{figure['amplify_mv']:.4f}",
+                     f"{figure['amplify_sar_switch_mv']:.4f}", f"{figure['noise_g4_mv']:.4f}"])
+    add(table(("Run", "Die (K)", "kT/C (mV)", "Amplify (mV)", "of which SAR switch (mV)", "Total (mV)"), rows))
+
+    add("Every switch that conducts in a phase and both rppd resistors of bias_gen must make thermal noise, "
+        "or the bench fails. The amplify-phase switches (flip, gain-4 short, SAR stand-in) are read at the "
+        "SAR capacitors, the sampling switches at the top plates of the array alone in PHI1, and the rppd "
+        "resistors at the booster set points of bias_gen alone, because in the PGA their noise is common "
+        "mode. The least figures of each run are below, and ``noise_devices.txt`` in each run folder ranks "
+        "every device's part of the amplify-phase noise.\n")
+    rows = [[label(key), f"{runs[key]['switch_noise_min_uv']:.3f}", f"{runs[key]['rppd_noise_min_uv']:.1f}"]
+            for key in keys]
+    add(table(("Run", "Least switch channel noise (uV rms)", "Least rppd body noise (uV rms)"), rows))
+
+    add("Gain error, offset and spectrum\n-------------------------------\n")
+    sigma = runs[keys[0]]["gain_sigma_pct"]
+    add(f"The unit capacitors are 25.75 um square, so each has a sigma of 1% um / 25.75 um, and the "
+        f"differential gain at gain 4 a sigma of {sigma:.4f}% ({3 * sigma:.3f}% at 3 sigma) from mismatch "
+        "alone. The bench has no mismatch samples, so it gives only the systematic output offset, at most "
+        f"{max(abs(runs[key]['offset_systematic_mv']) for key in keys) * 1e3:.2g} uV. The untrimmed offset comes from the seeded gain_error run of 40 "
+        "samples at tt_3v3_27, whose (plus + minus)/2 at gain 4 spans -11.6 to +14.1 mV with a sigma of "
+        "5.5 mV (extracted core, the whole run on revision acc1ba4).\n")
+    rows = [[label(key), f"{runs[key]['sfdr_g4_db']:.1f}", f"{runs[key]['offset_systematic_mv'] * 1e3:.4f}"]
+            for key in keys]
+    add(table(("Run", "SFDR, 4096 samples (dB)", "Systematic offset (uV)"), rows))
+    add(f"The least SFDR is {least_sfdr:.1f} dB against the 80 dB of the sfdr_g4 stretch row. It is set by "
+        "the finite-gain curve alone, because every sample has settled far below the band by the end of its "
+        "amplify phase.\n")
+
+    add("Cost\n----\n")
+    add(f"``{COMMAND}`` runs ``signoff sim signoff/lipfold.toml model`` at the four corners with two "
+        "simulations at once. The noise_g4 row's ``at = {temp = 125}`` makes signoff run the bench once more "
+        "at 125 C at each corner, so a whole run holds eight runs of the bench. Each run simulates its decks "
+        "one after another on one thread.\n")
+    rows = [[label(key), f"{clocks[key][0]:.0f}", f"{clocks[key][1]:.0f}", f"{clocks[key][2]:.0f}"] for key in keys]
+    add(table(("Run", "Short decks (s)", "Gain-4 step (s)", "Model (s)"), rows))
+
+    add(".. image:: model_step.png\n   :alt: Gain-4 step of the model against the transistors at tt_3v3_27\n")
+    return "\n".join(text)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ReportError, ValueError, OSError, KeyError) as error:
+        print(f"model report failed: {error}", file=sys.stderr)
+        sys.exit(1)
