@@ -61,7 +61,8 @@ MODEL_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
 MODEL_OUT ?= build/model
 # The page is written even when a row misses, and the target then fails with signoff's status.
 model: build layout
-	rm -rf $(MODEL_OUT)
+	rm -rf $(MODEL_OUT) && mkdir -p $(MODEL_OUT)
+	git describe --always --dirty > $(MODEL_OUT)/revision.txt
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_OUT); status=$$?; \
 	$(PYTHON) scripts/model_report.py $(MODEL_OUT) && exit $$status
 

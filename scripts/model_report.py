@@ -49,13 +49,25 @@ def figures(folder):
     return found
 
 
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "benches", "model", "cells", "signoff"],
-                           cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise ReportError("git cannot tell the revision")
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+# Revision that make model recorded before its run
+def revision(run):
+    path = Path(run) / "revision.txt"
+    if not path.is_file():
+        raise ReportError(f"{path}: missing, so the run's revision is unknown")
+    text = path.read_text().strip()
+    return text[:-len("-dirty")] + " with uncommitted changes" if text.endswith("-dirty") else text
+
+
+# Quietest checked device of a run, from the bench's log
+def quietest(folder):
+    found = []
+    for line in (folder / "command.log").read_text().splitlines():
+        match = re.match(r"^(\w+) run: (\S+) thermal (\S+) uV rms$", line)
+        if match:
+            found.append((float(match.group(3)), match.group(2)))
+    if not found:
+        raise ReportError(f"{folder / 'command.log'}: no thermal noise lines")
+    return min(found)
 
 
 def table(header, rows, widths=None):
@@ -122,6 +134,9 @@ def main(argv=None):
                 result, _, _ = bench.predict(data, record=False, **options)
                 attempts[name, corner + suffix] = result
 
+    # Quietest checked device of each run
+    quiet = {key: quietest(spec / key) for key in runs}
+
     # Wall time of each run
     clocks = {}
     for key in runs:
@@ -132,7 +147,7 @@ def main(argv=None):
     print(f"drawing {arguments.picture}", file=sys.stderr)
     plot(spec / PLOT_CORNER, arguments.picture)
     print(f"writing {arguments.document}", file=sys.stderr)
-    Path(arguments.document).write_text(document(runs, attempts, clocks, revision()))
+    Path(arguments.document).write_text(document(runs, attempts, clocks, quiet, revision(arguments.run)))
     return 0
 
 
@@ -141,7 +156,7 @@ def label(key):
     return f"{corner} at 125 C" if key.endswith(HOT) else corner
 
 
-def document(runs, attempts, clocks, made_by):
+def document(runs, attempts, clocks, quiet, made_by):
     keys = [corner + suffix for corner in CORNERS for suffix in ("", HOT)]
     worst_noise = max(runs[corner + HOT]["noise_g4_mv"] for corner in CORNERS)
     worst_error = max(runs[key]["settle_error_pct"] for key in keys)
@@ -268,9 +283,17 @@ def document(runs, attempts, clocks, made_by):
         "resistors at the booster set points of bias_gen alone, because in the PGA their noise is common "
         "mode. The least figures of each run are below, and ``noise_devices.txt`` in each run folder ranks "
         "every device's part of the amplify-phase noise.\n")
-    rows = [[label(key), f"{runs[key]['switch_noise_min_uv']:.3f}", f"{runs[key]['rppd_noise_min_uv']:.1f}"]
+    rows = [[label(key), f"{quiet[key][0]:.3g}", quiet[key][1], f"{runs[key]['rppd_noise_min_uv']:.1f}"]
             for key in keys]
-    add(table(("Run", "Least switch channel noise (uV rms)", "Least rppd body noise (uV rms)"), rows))
+    add(table(("Run", "Least switch channel noise (uV rms)", "Its device", "Least rppd body noise (uV rms)"),
+              rows))
+    add("Every checked device gives positive thermal noise in every run. The quietest one is far below the "
+        "rest wherever it belongs to the gain-4 short. The held network ties neither the shorted bottom "
+        "plates nor the common mode of the top plates, so leakage sets them in .op, and one device of the "
+        "short is then off. An .op of the held network by hand gave bottom plates of 2.9 to 3.5 V at 125 C, "
+        "where the NMOS is off, and 0.70 V at ss_3v0_m40, where the PMOS is off, and top plates near 0.85 V "
+        "instead of VCMI at 125 C. In the transient both stay near their sampled levels, so the noise of "
+        "the short is somewhat off in the held runs.\n")
 
     add("Gain error, offset and spectrum\n-------------------------------\n")
     sigma = runs[keys[0]]["gain_sigma_pct"]
