@@ -303,9 +303,9 @@ def document(runs, attempts, clocks, quiet, made_by):
         f"{max(abs(runs[key]['offset_systematic_mv']) for key in keys) * 1e3:.2g} uV. The untrimmed offset comes from the seeded gain_error run of 40 "
         "samples at tt_3v3_27, whose (plus + minus)/2 at gain 4 spans -11.6 to +14.1 mV with a sigma of "
         "5.5 mV (extracted core, the whole run on revision acc1ba4).\n")
-    rows = [[label(key), f"{runs[key]['sfdr_g4_db']:.1f}", f"{runs[key]['offset_systematic_mv'] * 1e3:.4f}"]
+    rows = [[label(key), f"{runs[key]['sfdr_g4_db']:.1f}", f"{runs[key]['offset_systematic_mv'] * 1e3:.1e}"]
             for key in keys]
-    add(table(("Run", "SFDR, 4096 samples (dB)", "Systematic offset (uV)"), rows))
+    add(table(("Run", "SFDR, 4096 samples (dB)", "Systematic output offset (uV)"), rows))
     add(f"The least SFDR is {least_sfdr:.1f} dB against the 80 dB of the sfdr_g4 stretch row. It is set by "
         "the finite-gain curve alone, because every sample has settled far below the band by the end of its "
         "amplify phase.\n")
