@@ -275,3 +275,24 @@ def test_read_run_garbled_ac_file(tmp_path):
     (tmp_path / "loop_g4.txt").write_text("\n".join(text))
     with pytest.raises(third_order.AcFileError, match="cannot parse"):
         bench.read_run(tmp_path)
+
+
+# Stopped branch
+def test_stopped_branch_only_acts_on_large_steps():
+    plain, stopped = known_loop(), known_loop(cutoff=0.5, recovery=2e-9)
+    _, small_plain = pga_model.step_response(plain, 0.0, 0.05, 200e-9)
+    _, small_stopped = pga_model.step_response(stopped, 0.0, 0.05, 200e-9)
+    # Only the curvature of the pair differs, since the stopped branch sets its steering voltage.
+    assert np.max(np.abs(small_plain - small_stopped)) < 1e-3 * 0.05
+
+    # The stopped branch keeps the output driven after the error falls, so the output runs further the
+    # longer the booster takes to recover.
+    times, large_plain = pga_model.step_response(plain, -1.0, 1.0, 400e-9)
+    _, large_stopped = pga_model.step_response(stopped, -1.0, 1.0, 400e-9)
+    _, large_longer = pga_model.step_response(known_loop(cutoff=0.5, recovery=6e-9), -1.0, 1.0, 400e-9)
+    settle = [pga_model.settling_time(times, record[:, 0], BAND) for record in (large_plain, large_stopped,
+                                                                                   large_longer)]
+    print("settling " + ", ".join(f"{value * 1e9:.2f} ns" for value in settle))
+    assert settle[1] != pytest.approx(settle[0], rel=0.01)
+    assert settle[2] != pytest.approx(settle[1], rel=0.01)
+    assert np.max(large_plain[:, 0]) < np.max(large_stopped[:, 0]) < np.max(large_longer[:, 0])
