@@ -315,9 +315,12 @@ STEP_DECK = """* Gain-4 step, model
 .csparam stop_time={{stop_time}}
 .save v(voutp) v(voutn)
 
+* Solver as in settle_g4
+.options klu
+
 .control
 set num_threads=1
-tran 0.1n $&stop_time 0 0.5n uic
+tran 0.1n $&stop_time 0 2n uic
 let output = v(voutp)-v(voutn)
 wrdata step.txt output
 .endc
