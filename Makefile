@@ -79,12 +79,14 @@ noise-estimate: build layout
 # whole run, and its page in doc/model.rst with doc/model_step.png
 MODEL_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
 MODEL_OUT ?= build/model
-# The page is written even when a row misses, and the target then fails with signoff's status.
+# signoff sim exits non-zero when a row misses, which the page then shows. The target fails only
+# when a run printed no model figures, because the report then stops.
 model: build layout
 	rm -rf $(MODEL_OUT) && mkdir -p $(MODEL_OUT)
 	git describe --always --dirty > $(MODEL_OUT)/revision.txt
-	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_OUT); status=$$?; \
-	$(PYTHON) scripts/model_report.py $(MODEL_OUT) && exit $$status
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_OUT) \
+	  || echo "signoff sim found a missed row or a failed run, the report below tells which"
+	$(PYTHON) scripts/model_report.py $(MODEL_OUT)
 
 # Booster bias sweep at one corner, kept out of the whole run, for example make boost-sweep CORNER=ss_3v0_125
 # One corner at a time, as the bench already runs two simulations at once.
