@@ -522,13 +522,14 @@ def blob_hashes(commit, paths, cache, root=ROOT):
 
 
 # The run records the hash of each input file, so the revisions whose files hash the same are
-# the ones it may have been made on.
+# the ones it may have been made on. Only the first-parent line counts, since a merged branch
+# holds older files between the merge and the revisions that made them.
 def run_revision(report, root=ROOT):
     inputs = {path: digest for path, digest in report.get("inputs", {}).items() if not path.startswith("build/")}
     head = git("rev-parse", "--short", "HEAD", root=root).strip()
     if not inputs:
         return None, "The run records no input files, so its revision is not known."
-    commits = git("rev-list", "HEAD", root=root).split()
+    commits = git("rev-list", "--first-parent", "HEAD", root=root).split()
     cache, newest, oldest = {}, None, None
     for commit in commits:
         if blob_hashes(commit, list(inputs), cache, root) == inputs:

@@ -206,7 +206,7 @@ def test_pending_line_without_reason_fails(tmp_path):
 
 def test_run_revision_is_the_first_with_the_recorded_files():
     content = subprocess.run(["git", "show", "HEAD:README.md"], cwd=ROOT, capture_output=True, check=True).stdout
-    first = datasheet.git("log", "-1", "--format=%h", "--", "README.md").strip()
+    first = datasheet.git("log", "-1", "--first-parent", "--format=%h", "--", "README.md").strip()
     digest = datasheet.hashlib.sha256(content).hexdigest()
     print(f"README.md last changed at {first}", file=sys.stderr)
     revision, text = datasheet.run_revision({"inputs": {"README.md": digest, "build/layout/core.gds": "0" * 64}})
