@@ -309,6 +309,44 @@ Failures and fixes
        to 108 dB at tt_3v3_27 and to 106 dB at ss_3v0_125, still above 84 dB.
      - The fault is aimed at the headroom row, which it fails at every corner it was run at
        (-0.077 V at tt_3v3_27, -0.102 V at ss_3v0_125).
+   * - The model bench's delay deck found no operating point, with NaN on the logic nodes
+     - The level-shifter latches and the range register have no unique operating point.
+     - The deck ramps the supplies from zero with uic, as the transients of the whole PGA do.
+   * - The delay deck stopped with "timestep too small" at 125 C on a CMFB refresh node
+     - The refresh capacitors float while their switches are off.
+     - The CMFB switch gates are left off the switch lines of that deck. They are under 2% of the
+       lines' load.
+   * - The model bench's device-noise .noise stopped with "ac input not found"
+     - A .noise input source needs an AC value.
+     - VOCM carries ``ac 0`` in that deck.
+   * - ngspice's per-device noise total for the kit's OSDI devices was wrong
+     - It gave 0.80 mV for one rppd against a circuit total of 0.064 mV, and some devices print two
+       parts under one name.
+     - The bench writes every part with ``print all`` and sums the parts of each device in power.
+   * - The gain-4 loop gain at DC was 5600, not beta times A0, about 6e5
+     - The extracted core couples OUTP to INN with 0.376 fF and OUTP to INP with 0.023 fF, with
+       nothing alike on the other side. That local feedback lies outside the Middlebrook break, and
+       it also gives the gain error of -0.018% at tt_3v3_27.
+     - The model takes beta from the capacitances and fits the gain-4 GBW from a tenth to three
+       times the crossover. The asymmetric coupling in the drawn core is not mended.
+   * - The model's slew records slowed after a reversal
+     - With the input reversed, the output stands still for about 5 ns while the railed booster
+       recovers.
+     - The slew deck steps once from balance and then releases, which also gives the run-on of the
+       branch that stops during the slew.
+   * - The model's gain-4 settling is 15.8 to 26.7% slower than the transistors' at tt_3v3_27,
+       ss_3v0_m40 and ff_3v6_m40, against the 15% of model_settle_agreement
+     - During the step the NMOS booster on one side rails and its folding node charges by 1.2 V.
+       When the booster comes back, the output overshoots once, and the tail then closes faster
+       than the small-signal loop, 7.6 ns against 9.4 ns at ss_3v0_m40. A 2 mV step closes with the
+       small-signal time constant, which the model matches. The model leaves that recovery out.
+     - Not mended. Three attempts are recorded on the model page, section Settling: the tanh input
+       stage alone, then the SAR charge decaying through its switches, then the branch that stops
+       during the slew, which gave 25.1, 19.6 and 15.8% at tt_3v3_27. A fourth, fitting the
+       third-order form at the step's final output of +1 V in place of the balanced point, gave
+       85.86 against 85.74 ns at ss_3v0_m40, so the small-signal loop at the end point is not the
+       cause. The row stays on the pending list with its figures, and it is met within 5.4% at
+       ss_3v0_125 and at 125 C.
 
 The PHI2 start at gain 4, ff_3v6_m40, step from -1 V to +1 V, from ``signoff sim`` of a probe deck on
 the settle_g4 stimulus (schematic). PHI1 falls at 1885.5 ns and PHI2 rises at 1890.5 ns. Voltages are

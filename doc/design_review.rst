@@ -38,10 +38,18 @@ of this revision. Whatever misses is listed in ``signoff/pending``.
      - serious
      - 1.00 pF units, raised from the planned 0.80 pF when the first estimate came out at 0.380 mV,
        and NMOS sinks at L = 2 um for their flicker noise.
-     - ``make noise-estimate`` now, the model bench (noise_g4) later
-     - 0.322 mV rms at ff_3v6_m40 with 125 C (sampled kT/C 0.228 mV, amplify phase 0.228 mV at the
-       SAR capacitors), and 0.295 to 0.308 mV at the other corners at 125 C. This is an estimate
-       from one .noise run, as the design notes explain, and the noise_g4 row waits for the model.
+     - the model bench, row noise_g4 at 125 C at every corner
+     - 0.289 to 0.316 mV rms at 125 C against 0.35 mV, worst at ff_3v6_m40 with sampled kT/C
+       0.227 mV and the amplify phase 0.220 mV, of which the SAR stand-in's switch gives 0.043 mV
+       (``make model``, extracted core, other blocks schematic). It is an estimate from .noise,
+       because ngspice has no periodic noise analysis. The bench checks in .noise that both rppd
+       resistors and every switch that conducts in each phase make thermal noise, and fails
+       otherwise, and every one does at the four corners and at 125 C. The rppd body noise is 372
+       to 491 uV rms at the booster set points on bias_gen alone. One device of the gain-4 short
+       gives almost no noise in the held network, because that network ties neither the shorted
+       bottom plates nor the top-plate common mode, so leakage sets their operating point (2.9 to
+       3.5 V on the bottom plates at 125 C). That gap of the held network, which noise_estimate
+       and pole_zero share, is not mended.
    * - R3
      - With 0.70 pF units a fixed 40-sample estimate of the gain-error 3 sigma fails for about one
        seed in four.
