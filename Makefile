@@ -80,12 +80,14 @@ noise-estimate: build layout
 MODEL_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
 MODEL_OUT ?= build/model
 # signoff sim exits non-zero when a row misses, which the page then shows. The target fails only
-# when a run printed no model figures, because the report then stops.
+# when a run printed no model figures, because the report then stops. The revision is taken
+# before the run and written after it, since signoff wants an output folder of its own.
 model: build layout
-	rm -rf $(MODEL_OUT) && mkdir -p $(MODEL_OUT)
-	git describe --always --dirty > $(MODEL_OUT)/revision.txt
+	rm -rf $(MODEL_OUT)
+	revision=$$(git describe --always --dirty); \
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_OUT) \
-	  || echo "signoff sim found a missed row or a failed run, the report below tells which"
+	  || echo "signoff sim found a missed row or a failed run, the report below tells which"; \
+	echo $$revision > $(MODEL_OUT)/revision.txt
 	$(PYTHON) scripts/model_report.py $(MODEL_OUT)
 
 # Booster bias sweep at one corner, kept out of the whole run, for example make boost-sweep CORNER=ss_3v0_125
