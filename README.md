@@ -48,12 +48,12 @@ At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision acc1ba4, with the verdict SIGNOFF OPEN. That `.ci/run` took 29 minutes 40 seconds of wall time on 8 cores, and its `signoff run signoff/ota_core.toml` ended SIGNOFF PASS. Every bench that instances the core simulates the extracted netlist of the drawn core, with the other blocks at the schematic level. signoff's own table calls such a figure schematic, because its bench also holds undrawn blocks. The headroom rows run on the schematic cells of the core, because they read device probes that extraction renumbers, and own_lu_b and own_wide_space measure the core's GDS. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. What is missed or not built yet is listed in `signoff/pending`.
+The figures below come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision 43ad239, with the verdict SIGNOFF OPEN. That `.ci/run` took 19 minutes 21 seconds of wall time on 8 cores, and its `signoff run signoff/ota_core.toml` ended SIGNOFF PASS. Every bench that instances the core simulates the extracted netlist of the drawn core, with the other blocks at the schematic level. signoff's own table calls such a figure schematic, because its bench also holds undrawn blocks. The headroom rows run on the schematic cells of the core, because they read device probes that extraction renumbers, and own_lu_b and own_wide_space measure the core's GDS. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. What is missed or not built yet is listed in `signoff/pending`.
 
 | Row | Limit | tt_3v3_27 | Worst, corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| settle_g4 | at most 250 ns | 75.7 ns | 110.5 ns, ss_3v0_125 | settle_g4 | extracted core |
-| settle_g4_fast (stretch) | at most 125 ns | 75.7 ns | 110.5 ns, ss_3v0_125 | settle_g4 | extracted core |
+| settle_g4 | at most 250 ns | 75.6 ns | 110.4 ns, ss_3v0_125 | settle_g4 | extracted core |
+| settle_g4_fast (stretch) | at most 125 ns | 75.6 ns | 110.4 ns, ss_3v0_125 | settle_g4 | extracted core |
 | settle_g1 | at most 250 ns | 90.7 ns | 93.0 ns, ss_3v0_125 | settle_g1 | extracted core |
 | dc_gain | at least 84 dB | 122.1 dB | 118.1 dB, ss_3v0_125 | open_loop | extracted core |
 | headroom | at least 0.1 V | 0.160 V | 0.115 V, ss_3v0_m40 | headroom | schematic |
@@ -81,9 +81,15 @@ The figures below come from the whole `signoff run signoff/lipfold.toml` that `.
 | typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 0.999957, 3.99927 | tt_3v3_27 only | typ | extracted core |
 | sar_hold_margin | at least 0 ns | 4.23 ns | tt_3v3_27 only | typ | extracted core |
 | own_lu_b, own_wide_space | 0 | 0, 0 | tt_3v3_27 only | own_rules | drawn core's GDS |
+| model_settle_agreement | at most 15% | 16.0% | 27.0%, ff_3v6_m40, missed (pending) | model | model against extracted core |
+| noise_g4, at 125 C | at most 0.35 mV rms | 0.301 mV | 0.316 mV, ff_3v6_m40 | model | estimate from .noise, extracted core |
+| sfdr_g4 (stretch) | at least 80 dB | 141.2 dB | 137.1 dB, ff_3v6_m40 | model | model |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | no analog corner | logic | RTL and kit-cell netlist |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 1.137 ns, 5.040 ns | slow and fast cell corners | flow | routed pga_ctrl |
+| flow_route | 0 violations | 0 | no analog corner | flow | routed pga_ctrl |
 | ota_core_dc_gain (signoff/ota_core.toml) | at least 84 dB | 124.6 dB | 117.7 dB, ss_3v0_125 | ota_core_gain | extracted core alone |
 
-The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 75.4 MHz at tt_3v3_27, and 17.1 MHz at gain 4. The design notes compare the settling figures with those of the schematic at each corner. With RST_N tied high from power-up, so that the CMFB preset never happens, the PGA starts as fast as with the reset released. Both startup figures are the bench's first sample, 1.49 us after VDDA reaches 90%, so the PGA is settled before the bench first looks. The startup records have eight cycles, which judge a start up to about 5.5 us, so a later start would fail the bench although the row allows 20 us. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The untrimmed output offset of the 40 gain-error samples, (plus + minus)/2 at gain 4, is -11.6 to +14.1 mV with a sigma of 5.5 mV, which the row offset_g4 records without a bound. On the schematic it was -26.9 to +21.3 mV with a sigma of 10.3 mV. The extraction makes every finger a device with its own mismatch draw, and why the schematic's multi-finger devices gave more spread was not checked. The estimated gain-4 noise at 125 C is 0.322 mV rms at ff_3v6_m40 against the 0.35 mV of the noise_g4 row, from `make noise-estimate` on the schematic before the drawing (one .noise run and hand arithmetic, see `doc/design_notes.rst`), and it was not rerun on the extracted core. That row itself waits for the model. The largest switch-line voltage is 3.69 V at VDDA = 3.6 V, above the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5), which stays a known exception on the pending list.
+The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 75.4 MHz at tt_3v3_27, and 17.1 MHz at gain 4. The design notes compare the settling figures with those of the schematic at each corner. With RST_N tied high from power-up, so that the CMFB preset never happens, the PGA starts as fast as with the reset released. Both startup figures are the bench's first sample, 1.49 us after VDDA reaches 90%, so the PGA is settled before the bench first looks. The startup records have eight cycles, which judge a start up to about 5.5 us, so a later start would fail the bench although the row allows 20 us. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The untrimmed output offset of the 40 gain-error samples, (plus + minus)/2 at gain 4, is -11.6 to +14.1 mV with a sigma of 5.5 mV, which the row offset_g4 records without a bound. On the schematic it was -26.9 to +21.3 mV with a sigma of 10.3 mV. The extraction makes every finger a device with its own mismatch draw, and why the schematic's multi-finger devices gave more spread was not checked. The gain-4 noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench adds the sampled kT/C to the amplify-phase .noise at 125 C, 0.316 mV rms at worst (ff_3v6_m40) against 0.35 mV. The model's gain-4 settling misses the transistors' by up to 27% at the cold corners, as the section on the model explains, and that row stays on the pending list. The largest switch-line voltage is 3.69 V at VDDA = 3.6 V, above the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5), which stays a known exception on the pending list.
 
 At the three crossings, ff at 3.0 V and 125 C, ss transistors with bcs passives and ff transistors with wcs passives, every row of those benches is met on the extracted core as well (see `doc/crossings.rst`). The closest are pz_p_zero_g1 at 1.53 and the least dc_gain, 116.9 dB, both at ss_bcs_3v0_125.
 
@@ -134,6 +140,23 @@ The core alone gets its bias from ideal currents into diode-connected devices an
 | PMOS booster inner nodes (folding, mirror) | 12 to 16 |
 | OUTP, OUTN | 27, 26 |
 
+## Model
+
+`model/pga_model.py` models the gain-4 amplify phase. The OTA is the specification's third-order form, A(s) = A0 (1 + s/z1) / ((1 + s A0/GBW)(1 + 2 zeta^2 s/Re + zeta^2 (s/Re)^2)), written as python-control transfer functions and split into an input pair that saturates at the slew current, the booster pair with its zero, and the output node. The model adds the branch that stops during a slew, the delay of the phase path, the SAR capacitor's charge when the loop closes, the gain across the output range, the cap_cmim matching, the sampled kT/C and the amplify-phase .noise. The command bench `model` (`benches/model.py`) takes every parameter from simulations of its own at the corner, on the extracted core with the other blocks schematic, runs the whole PGA's gain-4 step beside them, and prints the fitted parameters as figures, so a fault that moves them shows. It shares nothing with the other benches. The whole run makes eight runs of it, one at each corner's temperature and one at 125 C for noise_g4.
+
+| Figure | tt_3v3_27 | Worst, corner | Limit |
+|---|---|---|---|
+| Gain-4 settling, model against transistors | 87.7 against 75.6 ns, 16.0% | 27.0%, ff_3v6_m40 | at most 15%, missed |
+| Gain-4 noise at 125 C, sampled kT/C and amplify phase | 0.301 mV rms | 0.316 mV rms, ff_3v6_m40 | at most 0.35 mV rms |
+| SFDR, 4096 samples of a full-scale sine at gain 4 | 141.2 dB | 137.1 dB, ff_3v6_m40 | at least 80 dB, stretch |
+| Gain sigma from cap_cmim matching | 0.024% | | |
+
+The settling figures are from the whole run of `.ci/run` on revision 43ad239, and the gain sigma from `make model`. The model predicts a slower gain-4 step than the transistors at the cold and typical corners, by 16.0% at tt_3v3_27, 26.7% at ss_3v0_m40 and 27.0% at ff_3v6_m40, while it agrees within 4.5% at ss_3v0_125 and within 5.4% at 125 C. During the step the NMOS booster on one side rails, and when it comes back the output overshoots once and closes faster than the small-signal loop, which the model leaves out. The row stays on the pending list after three recorded attempts and a fourth, which the design notes give. The SFDR comes from the finite-gain curve alone, because every sample has settled far inside the band by the end of its amplify phase, and the record holds no charge injection, switch nonlinearity or noise. The model has no mismatch samples, so its offset is only the systematic one, under a microvolt. The untrimmed offset is the gain_error run's, in the results above.
+
+`make model` runs the bench at the four corners and at 125 C on two cores, in about 11 minutes, and writes `doc/model.rst` with the fitted parameters of every run and `doc/model_step.png`, the model's gain-4 step against the transistors'. It fails only when a run gives no figures, and a missed row shows on the page.
+
+![Gain-4 step at tt_3v3_27, model against transistors](doc/model_step.png)
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic with the kit's magicrc and netgen, Yosys with read_slang, Icarus Verilog, OpenROAD with the kit's stock OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3.11 with pip, and the project's sign-off tool `signoff`, which checks the drawn core and runs the benches at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which `make test` prints. There are two configurations. `signoff/ota_core.toml` holds the drawn core alone to the kit's DRC and LVS, its own gain row and its layout fault. `signoff/lipfold.toml` holds the whole PGA to the specification, with the core's extracted netlist in every bench that instances it.
@@ -145,13 +168,14 @@ The Python packages are listed in `requirements.txt`. make installs them with pi
 | `make typ` | runs the whole PGA at 27 C and 3.3 V in both ranges, driven at 1 MS/s by full-scale and small steps with a RANGE change during PHI2 |
 | `make test` | checks that the generated files match their generators, runs pytest, draws the core, runs `signoff run signoff/ota_core.toml` and `signoff run signoff/lipfold.toml` whole and prints `signoff/pending` |
 
-`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work, into `build/sim`, and `make typ` writes into `build/typ`, so neither overwrites the last whole run. `make layout` draws the core into `build/layout/ota_core.gds`, `make lvs` runs the kit's DRC and LVS on it, `make pex` writes its extracted netlist to `build/extracted/ota_core.spice` with `signoff extract`, and `make layout-picture` redraws `doc/ota_core_layout.png`. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`. `make logic` and `make flow` run the logic benches and the OpenROAD flow of pga_ctrl alone, and `make datasheet` writes the datasheet. Four more targets run outside the whole run and outside CI.
+`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work, into `build/sim`, and `make typ` writes into `build/typ`, so neither overwrites the last whole run. `make layout` draws the core into `build/layout/ota_core.gds`, `make lvs` runs the kit's DRC and LVS on it, `make pex` writes its extracted netlist to `build/extracted/ota_core.spice` with `signoff extract`, and `make layout-picture` redraws `doc/ota_core_layout.png`. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`. `make logic` and `make flow` run the logic benches and the OpenROAD flow of pga_ctrl alone, and `make datasheet` writes the datasheet. Five more targets run outside the whole run and outside CI.
 
 | Command | What it does | Results |
 |---|---|---|
 | `make noise-estimate` | estimates the gain-4 output noise at 125 C at the four corners, from sampled kT/C and one .noise run of the amplify phase | `doc/design_notes.rst` |
 | `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal and prints its pair placement and the gain-4 settling, about nine minutes a corner on two cores | `doc/boost_sweep.rst` |
 | `make crossings` | runs the shortest bench of each block at the three crossing corners of `benches/crossings.toml`, on two cores unless you set `CROSSINGS_JOBS` | `doc/crossings.rst` |
+| `make model` | runs the model bench at the four corners and at 125 C and writes the model page and its step picture, about 11 minutes on two cores | `doc/model.rst` |
 | `make settle-schematic` | runs settle_g4 and settle_g1 at the four corners on the schematic core, about five minutes on two cores | `doc/datasheet.md` |
 
 ## Own layout rules
