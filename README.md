@@ -93,11 +93,11 @@ The pole_zero rows give each pair's real part and zero as multiples of the measu
 
 At the three crossings, ff at 3.0 V and 125 C, ss transistors with bcs passives and ff transistors with wcs passives, every row of those benches is met on the extracted core as well (see `doc/crossings.rst`). The closest are pz_p_zero_g1 at 1.53 and the least dc_gain, 116.9 dB, both at ss_bcs_3v0_125.
 
-![Full-scale step at tt_3v3_27, schematic](doc/step.png)
+![Full-scale step at tt_3v3_27, extracted core](doc/step.png)
 
-![Loop gain at tt_3v3_27, schematic](doc/loop_gain.png)
+![Loop gain at tt_3v3_27, extracted core](doc/loop_gain.png)
 
-The two plots were drawn by `make plots` from an earlier whole run, on the first cut's schematic, and are not redrawn yet.
+The two plots were drawn by `make plots` from the whole run of `.ci/run` on revision 43ad239, on the extracted core with the other blocks schematic.
 
 ## Drawn core
 
