@@ -17,7 +17,9 @@ reltol = 1e-4, because a supply average needs no settling accuracy. A whole ``si
 (25.4 us, 24 cycles) took 8.6 to 10.6 minutes of one core on the schematic, so the released and the
 tied case are two benches that run side by side. The extracted core, with a device for every
 finger, makes each simulation of the whole PGA about 1.7 times slower, and the startup records
-now have eight cycles. The CI time is in the section on CI time at the end of these notes.
+now have eight cycles. The long transients run on KLU with a 2 ns step ceiling, which takes about
+a third less time than Sparse with 0.5 ns. The CI time is in the section on CI time at the end of
+these notes.
 
 Failures and fixes
 ------------------
@@ -548,16 +550,18 @@ degrees (ff_3v6_m40). The crossings page keeps the whole table.
 CI time
 -------
 
-The whole ``.ci/run`` on a clean clone of revision acc1ba4, with an empty HOME, took 29 minutes
-40 seconds of wall time on 8 cores, against the 30 minutes that CI allows. It runs
-``signoff run signoff/ota_core.toml`` first, which took about 2.5 minutes and ended SIGNOFF PASS,
-then ``signoff run signoff/lipfold.toml``, whose spec check took 1629 s and whose verdict was
-SIGNOFF OPEN, with every failing item on the pending list. The 40 gain-error samples of about
-100 s each and the typ sequence of about 10 minutes are the largest parts. The typ run and the
-last startup_tied run, which start 16 and 21 minutes into the spec check, finish last, so the run
-has almost no room for another bench on the extracted core. Drawing the core with fewer, wider
-fingers would cut the number of extracted devices, which sets the cost of every simulation, but it
-would also change the finger width that the current mirrors share with bias_gen.
+The whole ``.ci/run`` on a clean clone of revision 43ad239, with an empty HOME, took 19 minutes
+21 seconds of wall time on 8 cores, against the 30 minutes that CI allows. Its
+``signoff run signoff/ota_core.toml`` ended SIGNOFF PASS, and the spec check of
+``signoff run signoff/lipfold.toml`` took 978 s and its faults check 50 s, with the verdict
+SIGNOFF OPEN and model_settle_agreement, the one failing item, on the pending list. The benches
+used about 7100 core-seconds, the most in the 40 gain-error samples (2500), the model's eight runs
+(900), the two startup benches (1570) and the convert runs (750). The flow took 75 s and the logic
+bench 4 s.
 
-The run before it, on revision bd2ecdf with 24-cycle startup records, took 46 minutes 12 seconds,
-and the corner work's run on revision 4a3cbaf, all schematic, took 23 minutes 8 seconds.
+The run of revision acc1ba4, before the long transients moved to KLU with a 2 ns step ceiling,
+took 29 minutes 40 seconds, with 11,100 core-seconds in its benches and no model, logic or flow
+bench. The first run after the move, on revision 599ffe2 with the logic, the flow and the faults
+but without the model, took 21 minutes 30 seconds and 8000 core-seconds while two more simulations
+ran beside it. The run on revision bd2ecdf, with 24-cycle startup records, took 46 minutes 12
+seconds, and the corner work's run on revision 4a3cbaf, all schematic, took 23 minutes 8 seconds.
