@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
 
-.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot noise-estimate model crossings pytest signoff plots datasheet pending test clean logic flow
+.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot model crossings pytest signoff plots datasheet pending test clean logic flow
 
 all: build
 
@@ -69,11 +69,6 @@ SETTLE_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
 settle-schematic: build
 	signoff sim $(CONFIG) settle_g4 settle_g1 --corner $(SETTLE_CORNERS) --schematic -j 2 --out build/settle_schematic
 	{ git rev-parse --short HEAD; git status --porcelain -- cells benches signoff layout rtl; } > build/settle_schematic/revision.txt
-
-# Gain-4 noise estimate at 125 C, outside the whole run
-NOISE_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
-noise-estimate: build layout
-	signoff sim benches/estimates.toml noise_estimate --corner $(NOISE_CORNERS) --at temp=125 --out build/noise_estimate
 
 # Settling and noise model at the four corners, each also at 125 C for the noise_g4 row, outside the
 # whole run, and its page in doc/model.rst with doc/model_step.png

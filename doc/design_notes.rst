@@ -280,7 +280,7 @@ Failures and fixes
        run with "timestep too small".
    * - ``make typ`` failed in a fresh clone
      - Every bench that instances ota_core needs the drawn core's GDS, and a fresh clone has none.
-     - typ, sim, noise-estimate and crossings draw the core first.
+     - typ, sim and crossings draw the core first.
    * - Icarus stopped on the kit's standard-cell models with "sorry: ifnone with an edge-sensitive
        path is not supported"
      - Several cells of the kit's Verilog library have ifnone edge paths in their specify blocks,
@@ -444,9 +444,10 @@ Gain-4 noise estimate
 ---------------------
 
 The specification's noise_g4 row asks for at most 0.35 mV rms at the gain-4 output at 125 C. The
-row belongs to the model, which is not built yet, so you get the estimate now from ``make
-noise-estimate``. It runs ``signoff sim benches/estimates.toml noise_estimate --at temp=125`` at
-the four corners, on the schematic. The deck reads the plate and feedback capacitance from two
+model bench now gives that figure in every whole run, and the deck and make target of this first
+estimate were removed with it, since the model's held network repeats them. This section keeps
+the first estimate and the steps from it. ``make noise-estimate`` ran its deck at 125 C at the
+four corners, on the schematic. The deck read the plate and feedback capacitance from two
 small .ac runs, the sampled kT/C from those by hand, and the amplify phase from one .noise run of
 the closed gain-4 loop with the switches held, integrated from 10 Hz to 10 GHz at the SAR
 stand-in's capacitors. ngspice has no periodic noise analysis and its devices are silent in a

@@ -48,8 +48,8 @@ of this revision. Whatever misses is listed in ``signoff/pending``.
        to 491 uV rms at the booster set points on bias_gen alone. One device of the gain-4 short
        gives almost no noise in the held network, because that network ties neither the shorted
        bottom plates nor the top-plate common mode, so leakage sets their operating point (2.9 to
-       3.5 V on the bottom plates at 125 C). That gap of the held network, which noise_estimate
-       and pole_zero share, is not mended.
+       3.5 V on the bottom plates at 125 C). That gap of the held network, which pole_zero also
+       uses through the loop network, is not mended.
    * - R3
      - With 0.70 pF units a fixed 40-sample estimate of the gain-error 3 sigma fails for about one
        seed in four.

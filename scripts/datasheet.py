@@ -867,8 +867,7 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
             lines.append(f"{what} is {NOT_IN_RUN}, against {limit_text(spec)}.")
         lines.append("")
     if not any(entry.row == "noise_g4" for entry in inputs.entries):
-        lines += ["`make noise-estimate` gives an earlier estimate outside the whole run, which the design notes "
-                  "keep in their section Gain-4 noise estimate.", ""]
+        lines += ["The design notes keep an earlier estimate in their section Gain-4 noise estimate.", ""]
 
     # Model
     lines += ["## Model", "", *model_lines(inputs, run_folder, sources), ""]

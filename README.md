@@ -168,11 +168,10 @@ The Python packages are listed in `requirements.txt`. make installs them with pi
 | `make typ` | runs the whole PGA at 27 C and 3.3 V in both ranges, driven at 1 MS/s by full-scale and small steps with a RANGE change during PHI2 |
 | `make test` | checks that the generated files match their generators, runs pytest, draws the core, runs `signoff run signoff/ota_core.toml` and `signoff run signoff/lipfold.toml` whole and prints `signoff/pending` |
 
-`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work, into `build/sim`, and `make typ` writes into `build/typ`, so neither overwrites the last whole run. `make layout` draws the core into `build/layout/ota_core.gds`, `make lvs` runs the kit's DRC and LVS on it, `make pex` writes its extracted netlist to `build/extracted/ota_core.spice` with `signoff extract`, and `make layout-picture` redraws `doc/ota_core_layout.png`. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`. `make logic` and `make flow` run the logic benches and the OpenROAD flow of pga_ctrl alone, and `make datasheet` writes the datasheet. Five more targets run outside the whole run and outside CI.
+`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work, into `build/sim`, and `make typ` writes into `build/typ`, so neither overwrites the last whole run. `make layout` draws the core into `build/layout/ota_core.gds`, `make lvs` runs the kit's DRC and LVS on it, `make pex` writes its extracted netlist to `build/extracted/ota_core.spice` with `signoff extract`, and `make layout-picture` redraws `doc/ota_core_layout.png`. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`. `make logic` and `make flow` run the logic benches and the OpenROAD flow of pga_ctrl alone, and `make datasheet` writes the datasheet. Four more targets run outside the whole run and outside CI.
 
 | Command | What it does | Results |
 |---|---|---|
-| `make noise-estimate` | estimates the gain-4 output noise at 125 C at the four corners, from sampled kT/C and one .noise run of the amplify phase | `doc/design_notes.rst` |
 | `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal and prints its pair placement and the gain-4 settling, about nine minutes a corner on two cores | `doc/boost_sweep.rst` |
 | `make crossings` | runs the shortest bench of each block at the three crossing corners of `benches/crossings.toml`, on two cores unless you set `CROSSINGS_JOBS` | `doc/crossings.rst` |
 | `make model` | runs the model bench at the four corners and at 125 C and writes the model page and its step picture, about 11 minutes on two cores | `doc/model.rst` |
