@@ -336,7 +336,7 @@ Failures and fixes
        recovers.
      - The slew deck steps once from balance and then releases, which also gives the run-on of the
        branch that stops during the slew.
-   * - The model's gain-4 settling is 15.8 to 26.7% slower than the transistors' at tt_3v3_27,
+   * - The model's gain-4 settling is 16.0 to 27.0% slower than the transistors' at tt_3v3_27,
        ss_3v0_m40 and ff_3v6_m40, against the 15% of model_settle_agreement
      - During the step the NMOS booster on one side rails and its folding node charges by 1.2 V.
        When the booster comes back, the output overshoots once, and the tail then closes faster
@@ -344,11 +344,12 @@ Failures and fixes
        small-signal time constant, which the model matches. The model leaves that recovery out.
      - Not mended. Three attempts are recorded on the model page, section Settling: the tanh input
        stage alone, then the SAR charge decaying through its switches, then the branch that stops
-       during the slew, which gave 25.1, 19.6 and 15.8% at tt_3v3_27. A fourth, fitting the
+       during the slew, which gave 25.3, 19.8 and 16.0% at tt_3v3_27 (``make model`` on revision
+       7de7f78). A fourth, fitting the
        third-order form at the step's final output of +1 V in place of the balanced point, gave
        85.86 against 85.74 ns at ss_3v0_m40, so the small-signal loop at the end point is not the
-       cause. The row stays on the pending list with its figures, and it is met within 5.4% at
-       ss_3v0_125 and at 125 C.
+       cause. The row stays on the pending list with its figures, and it is met within 4.5% at
+       ss_3v0_125 and 5.5% at 125 C.
 
 The PHI2 start at gain 4, ff_3v6_m40, step from -1 V to +1 V, from ``signoff sim`` of a probe deck on
 the settle_g4 stimulus (schematic). PHI1 falls at 1885.5 ns and PHI2 rises at 1890.5 ns. Voltages are

@@ -151,7 +151,7 @@ The core alone gets its bias from ideal currents into diode-connected devices an
 | SFDR, 4096 samples of a full-scale sine at gain 4 | 141.2 dB | 137.1 dB, ff_3v6_m40 | at least 80 dB, stretch |
 | Gain sigma from cap_cmim matching | 0.024% | | |
 
-The settling figures are from the whole run of `.ci/run` on revision 43ad239, and the gain sigma from `make model`. The model predicts a slower gain-4 step than the transistors at the cold and typical corners, by 16.0% at tt_3v3_27, 26.7% at ss_3v0_m40 and 27.0% at ff_3v6_m40, while it agrees within 4.5% at ss_3v0_125 and within 5.4% at 125 C. During the step the NMOS booster on one side rails, and when it comes back the output overshoots once and closes faster than the small-signal loop, which the model leaves out. The row stays on the pending list after three recorded attempts and a fourth, which the design notes give. The SFDR comes from the finite-gain curve alone, because every sample has settled far inside the band by the end of its amplify phase, and the record holds no charge injection, switch nonlinearity or noise. The model has no mismatch samples, so its offset is only the systematic one, under a microvolt. The untrimmed offset is the gain_error run's, in the results above.
+The settling figures are from the whole run of `.ci/run` on revision 43ad239, and the gain sigma from `make model`. The model predicts a slower gain-4 step than the transistors at the cold and typical corners, by 16.0% at tt_3v3_27, 26.7% at ss_3v0_m40 and 27.0% at ff_3v6_m40, while it agrees within 4.5% at ss_3v0_125 and within 5.5% at 125 C. During the step the NMOS booster on one side rails, and when it comes back the output overshoots once and closes faster than the small-signal loop, which the model leaves out. The row stays on the pending list after three recorded attempts and a fourth, which the design notes give. The SFDR comes from the finite-gain curve alone, because every sample has settled far inside the band by the end of its amplify phase, and the record holds no charge injection, switch nonlinearity or noise. The model has no mismatch samples, so its offset is only the systematic one, under a microvolt. The untrimmed offset is the gain_error run's, in the results above.
 
 `make model` runs the bench at the four corners and at 125 C on two cores, in about 11 minutes, and writes `doc/model.rst` with the fitted parameters of every run and `doc/model_step.png`, the model's gain-4 step against the transistors'. It fails only when a run gives no figures, and a missed row shows on the page.
 
