@@ -4,7 +4,7 @@
 
 lipfold-pga is a fully differential switched-capacitor programmable-gain amplifier on IHP SG13G2. It drives the input of a 12-bit SAR ADC at 1 MS/s with a gain of 1 (2 Vpp input) or 4 (0.5 Vpp input), chosen by the RANGE pin, and settles to 0.012% of a 2 Vpp output step within 250 ns from VDDA = 3.0 to 3.6 V and -40 to 125 C. A bottom-plate-sampled flip-around capacitor array feeds a PMOS-input folded-cascode OTA whose cascodes are gain-boosted, and each booster is placed for settling.
 
-`make datasheet` wrote this page at revision ac7a428 from the whole run that `make test` left in `build/signoff/lipfold`, which runs `signoff run signoff/lipfold.toml`. Its recorded input files are those of every revision from acc1ba4 to ac7a428, and this page names the run by acc1ba4. That run ended SIGNOFF OPEN. The schematic settling figures come from `make settle-schematic` on revision 219d6f9.
+`make datasheet` wrote this page at revision dab993f with uncommitted changes from the whole run that `make test` left in `build/signoff/lipfold`, which runs `signoff run signoff/lipfold.toml`. Its recorded input files are those of every revision from 89883de to dab993f, and this page names the run by 89883de. That run ended SIGNOFF OPEN. The schematic settling figures come from `make settle-schematic` on revision bc00ee2.
 
 ## Block diagram
 
@@ -62,13 +62,13 @@ Every corner sets the process of the MOS devices and of the passives, the suppli
 
 ## Specification
 
-Each row below is a row of the specification, with its figures from `make test` on the inputs of acc1ba4. The typical figure is at tt_3v3_27, and the worst is the one nearest the limit, with where it was found. The source says which netlist made the figure. A bench that holds the drawn core simulates its extracted netlist with every other block at the schematic level, and signoff's own table calls such a figure schematic. A row whose figure is missing says not in this run.
+Each row below is a row of the specification, with its figures from `make test` on the inputs of 89883de. The typical figure is at tt_3v3_27, and the worst is the one nearest the limit, with where it was found. The source says which netlist made the figure. A bench that holds the drawn core simulates its extracted netlist with every other block at the schematic level, and signoff's own table calls such a figure schematic. A row whose figure is missing says not in this run.
 
 | Row | Limit | Conditions | Typical, tt_3v3_27 | Worst, where | Status | Source |
 |---|---|---|---|---|---|---|
-| settle_g4 | at most 250 ns | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 75.73 ns | 110.5 ns, ss_3v0_125 | met | extracted core, other blocks schematic |
-| settle_g1 | at most 250 ns | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 90.67 ns | 93.02 ns, ss_3v0_125 | met | extracted core, other blocks schematic |
-| settle_g4_fast | at most 125 ns (stretch) | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 75.73 ns | 110.5 ns, ss_3v0_125 | met (stretch) | extracted core, other blocks schematic |
+| settle_g4 | at most 250 ns | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 75.61 ns | 110.4 ns, ss_3v0_125 | met | extracted core, other blocks schematic |
+| settle_g1 | at most 250 ns | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 90.67 ns | 93.01 ns, ss_3v0_125 | met | extracted core, other blocks schematic |
+| settle_g4_fast | at most 125 ns (stretch) | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 75.61 ns | 110.4 ns, ss_3v0_125 | met (stretch) | extracted core, other blocks schematic |
 | dc_gain | at least 84 dB | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 122.1 dB | 118.1 dB, ss_3v0_125 | met | extracted core, other blocks schematic |
 | phase_margin_g1 | at least 60 deg | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 90.79 deg | 88.66 deg, ff_3v6_m40 | met | extracted core, other blocks schematic |
 | boost_n_phase_margin | at least 45 deg | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 49.06 deg | 46.91 deg, ff_3v6_m40 | met | extracted core, other blocks schematic |
@@ -83,27 +83,27 @@ Each row below is a row of the specification, with its figures from `make test` 
 | pz_p_real_g1 | 1.2 to 2 | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 1.772 | 1.816, ss_3v0_125 | met | extracted core, other blocks schematic |
 | pz_p_zero_g1 | 1.5 to 2.5 | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 2.015 | 1.602, ss_3v0_125 | met | extracted core, other blocks schematic |
 | pz_p_real_g4 | at least 3 | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 7.828 | 7.185, ff_3v6_m40 | met | extracted core, other blocks schematic |
-| gain_error_g4 | -0.1 to 0.1 % | tt_3v3_27 only, 3.3 V, 27 C, 40 mismatch samples, 3 sigma about the mean | -0.08662 to 0.05445 %, mean -/+ 3 sigma of 40 samples | tt_3v3_27 only | met | extracted core, other blocks schematic |
+| gain_error_g4 | -0.1 to 0.1 % | tt_3v3_27 only, 3.3 V, 27 C, 40 mismatch samples, 3 sigma about the mean | -0.08662 to 0.05446 %, mean -/+ 3 sigma of 40 samples | tt_3v3_27 only | met | extracted core, other blocks schematic |
 | power_g1 | at most 12 mW | tt_3v3_27 only, 3.3 V, 27 C | 4.003 mW | tt_3v3_27 only | met | extracted core, other blocks schematic |
 | power_g4 | at most 12 mW | tt_3v3_27 only, 3.3 V, 27 C | 4.001 mW | tt_3v3_27 only | met | extracted core, other blocks schematic |
-| typ_residual | at most 0.5 LSB | tt_3v3_27 only, 3.3 V, 27 C | 0.0039 LSB | tt_3v3_27 only | met | extracted core, other blocks schematic |
+| typ_residual | at most 0.5 LSB | tt_3v3_27 only, 3.3 V, 27 C | 0.0038 LSB | tt_3v3_27 only | met | extracted core, other blocks schematic |
 | typ_gain_g1 | 0.99 to 1.01 | tt_3v3_27 only, 3.3 V, 27 C | 0.99996 | tt_3v3_27 only | met | extracted core, other blocks schematic |
 | typ_gain_g4 | 3.96 to 4.04 | tt_3v3_27 only, 3.3 V, 27 C | 3.9993 | tt_3v3_27 only | met | extracted core, other blocks schematic |
-| convert_residual | at most 0.5 LSB | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 0.0031 LSB | 0.0117 LSB, ff_3v6_m40 | met | extracted core, other blocks schematic |
+| convert_residual | at most 0.5 LSB | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 0.0029 LSB | 0.0116 LSB, ff_3v6_m40 | met | extracted core, other blocks schematic |
 | convert_gain_g1 | 0.99 to 1.01 | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 0.99996 | 0.99995, ss_3v0_m40 | met | extracted core, other blocks schematic |
 | convert_gain_g4 | 3.96 to 4.04 | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 3.9993 | 3.9991, ff_3v6_m40 | met | extracted core, other blocks schematic |
-| model_settle_agreement | at most 15 % | 4 corners, 3.0 to 3.6 V, -40 to 125 C | not in this run | not in this run | not measured | no bench in the configuration |
-| noise_g4 | at most 0.35 mV rms | 4 corners, 3.0 to 3.6 V, 125 C (temperature set for the row) | not in this run | not in this run | not measured | no bench in the configuration |
-| sfdr_g4 | at least 80 dB (stretch) | 4 corners, 3.0 to 3.6 V, -40 to 125 C | not in this run | not in this run | not measured (stretch) | no bench in the configuration |
-| logic_bench | at most 0 | tt_3v3_27 only, 3.3 V, 27 C | not in this run | not in this run | not measured | no bench in the configuration |
-| logic_reset | at most 0 | tt_3v3_27 only, 3.3 V, 27 C | not in this run | not in this run | not measured | no bench in the configuration |
-| flow_setup_slack | at least 0 ns | tt_3v3_27 only, 3.3 V, 27 C | not in this run | not in this run | not measured | no bench in the configuration |
-| flow_hold_slack | at least 0 ns | tt_3v3_27 only, 3.3 V, 27 C | not in this run | not in this run | not measured | no bench in the configuration |
-| flow_route | at most 0 | tt_3v3_27 only, 3.3 V, 27 C | not in this run | not in this run | not measured | no bench in the configuration |
+| model_settle_agreement | at most 15 % | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 16.02 % | 26.98 %, ff_3v6_m40 | missed | model, fitted to the extracted core |
+| noise_g4 | at most 0.35 mV rms | 4 corners, 3.0 to 3.6 V, 125 C (temperature set for the row) | 0.3011 mV rms | 0.3157 mV rms, ff_3v6_m40 temp=125 | met | model, fitted to the extracted core |
+| sfdr_g4 | at least 80 dB (stretch) | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 141.2 dB | 137.1 dB, ff_3v6_m40 | met (stretch) | model, fitted to the extracted core |
+| logic_bench | at most 0 | tt_3v3_27 only, 3.3 V, 27 C | 0 | tt_3v3_27 only | met | RTL and kit-cell netlist, Icarus |
+| logic_reset | at most 0 | tt_3v3_27 only, 3.3 V, 27 C | 0 | tt_3v3_27 only | met | RTL and kit-cell netlist, Icarus |
+| flow_setup_slack | at least 0 ns | tt_3v3_27 only, 3.3 V, 27 C | 1.137 ns | tt_3v3_27 only | met | routed standard cells, OpenROAD |
+| flow_hold_slack | at least 0 ns | tt_3v3_27 only, 3.3 V, 27 C | 5.04 ns | tt_3v3_27 only | met | routed standard cells, OpenROAD |
+| flow_route | at most 0 | tt_3v3_27 only, 3.3 V, 27 C | 0 | tt_3v3_27 only | met | routed standard cells, OpenROAD |
 | own_lu_b | at most 0 | tt_3v3_27 only, 3.3 V, 27 C | 0 | tt_3v3_27 only | met | drawn core's GDS |
 | own_wide_space | at most 0 | tt_3v3_27 only, 3.3 V, 27 C | 0 | tt_3v3_27 only | met | drawn core's GDS |
 | sar_hold_margin | at least 0 ns | tt_3v3_27 only, 3.3 V, 27 C | 4.23 ns | tt_3v3_27 only | met | extracted core, other blocks schematic |
-| switch_excursion | at most 0.1 V | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 0.05128 V | 0.05527 V, ff_3v6_m40 | met | extracted core, other blocks schematic |
+| switch_excursion | at most 0.1 V | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 0.05127 V | 0.05527 V, ff_3v6_m40 | met | extracted core, other blocks schematic |
 | headroom | at least 0.1 V | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 0.1602 V | 0.1148 V, ss_3v0_m40 | met | schematic |
 | headroom_mismatch | at least 0.1 V | tt_3v3_27 only, 3.3 V, 27 C, 10 mismatch samples, every sample | 0.132 V (sample 6), least of 10 samples | tt_3v3_27 only | met | schematic |
 | offset_g4 | none, recorded only (stretch) | tt_3v3_27 only, 3.3 V, 27 C, 40 mismatch samples, every sample | -11.64 to 14.13 mV over 40 samples | no limit, -11.64 to 14.13 mV | measured (stretch) | extracted core, other blocks schematic |
@@ -132,44 +132,86 @@ These rows run at fewer corners than the others.
 
 ## Settling
 
-The settling time runs from the 50% point of PHI2 at the pin to the last exit from the 0.012% band around the final value, which is read at the end of an amplify phase lengthened to 1 us. The table gives settle_g4 and settle_g1 on the schematic core, from `make settle-schematic` on revision 219d6f9, beside the figures of `make test` on the inputs of acc1ba4 (extracted core, other blocks schematic).
+The settling time runs from the 50% point of PHI2 at the pin to the last exit from the 0.012% band around the final value, which is read at the end of an amplify phase lengthened to 1 us. The table gives settle_g4 and settle_g1 on the schematic core, from `make settle-schematic` on revision bc00ee2, beside the figures of `make test` on the inputs of 89883de (extracted core, other blocks schematic).
 
 | Corner | settle_g4, schematic | settle_g4, extracted | settle_g1, schematic | settle_g1, extracted |
 |---|---|---|---|---|
-| tt_3v3_27 | 81.72 ns | 75.73 ns | 83.5 ns | 90.67 ns |
-| ss_3v0_125 | 113.5 ns | 110.5 ns | 85.59 ns | 93.02 ns |
-| ss_3v0_m40 | 78.08 ns | 67.79 ns | 74.7 ns | 79.88 ns |
-| ff_3v6_m40 | 63.48 ns | 54.6 ns | 63.5 ns | 70.63 ns |
+| tt_3v3_27 | 81.58 ns | 75.61 ns | 83.48 ns | 90.67 ns |
+| ss_3v0_125 | 113.3 ns | 110.4 ns | 85.57 ns | 93.01 ns |
+| ss_3v0_m40 | 77.94 ns | 67.69 ns | 74.69 ns | 79.83 ns |
+| ff_3v6_m40 | 63.36 ns | 54.47 ns | 63.47 ns | 70.63 ns |
 
 ![Gain-4 step at the four corners](datasheet_step_g4.png)
 
-The gain-4 step at the four corners, drawn from the settle_g4 records of `make test` on the inputs of acc1ba4 (extracted core, other blocks schematic).
+The gain-4 step at the four corners, drawn from the settle_g4 records of `make test` on the inputs of 89883de (extracted core, other blocks schematic).
 
 ## Loop gain
 
 ![Gain-1 loop gain at the four corners](datasheet_loop_g1.png)
 
-The gain-1 loop gain at the four corners, drawn from the loop_g1 records of `make test` on the inputs of acc1ba4 (extracted core, other blocks schematic).
+The gain-1 loop gain at the four corners, drawn from the loop_g1 records of `make test` on the inputs of 89883de (extracted core, other blocks schematic).
 
 ## Noise and SFDR
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the gain-4 noise is an estimate. It adds the sampled kT/C to the amplify-phase noise from a .noise run, and ignores how the switching folds noise.
 
-The gain-4 output noise at 125 C is not in this run, against at most 0.35 mV rms.
+The gain-4 output noise at 125 C is 0.3011 mV rms at tt_3v3_27 temp=125, 0.2886 mV rms at ss_3v0_125 temp=125, 0.2886 mV rms at ss_3v0_m40 temp=125 and 0.3157 mV rms at ff_3v6_m40 temp=125, against at most 0.35 mV rms, from `make test` on the inputs of 89883de (model, fitted to the extracted core).
 
-The gain-4 SFDR is not in this run, against at least 80 dB (stretch).
-
-`make noise-estimate` gives an earlier estimate outside the whole run, which the design notes keep in their section Gain-4 noise estimate.
+The gain-4 SFDR is 141.2 dB at tt_3v3_27, 139.7 dB at ss_3v0_125, 145.8 dB at ss_3v0_m40 and 137.1 dB at ff_3v6_m40, against at least 80 dB (stretch), from `make test` on the inputs of 89883de (model, fitted to the extracted core).
 
 ## Model
 
-The model's figures are not in this run, because the configuration has no model bench yet.
+The model bench (`python3 benches/model.py`, model, fitted to the extracted core) printed these figures in the same run.
 
-The model's step picture comes from `make model`, which has not drawn it yet.
+| Figure | tt_3v3_27 | ss_3v0_125 | ss_3v0_m40 | ff_3v6_m40 |
+|---|---|---|---|---|
+| settle_model_ns | 87.72 | 115.3 | 85.74 | 69.17 |
+| settle_transistor_ns | 75.61 | 110.4 | 67.69 | 54.47 |
+| settle_error_pct | 16.02 | 4.483 | 26.66 | 26.98 |
+| a0_db | 128 | 123.3 | 129.1 | 128 |
+| gbw_mhz | 98.39 | 73.34 | 96.68 | 127.5 |
+| z1_mhz | 140.1 | 104.5 | 147.6 | 178.6 |
+| real_mhz | 141.5 | 111.3 | 150.1 | 169.8 |
+| damping | 0.7362 | 0.7577 | 0.7373 | 0.7139 |
+| slew_v_per_us | 93.58 | 83.92 | 85.9 | 106.2 |
+| noise_g4_mv | 0.2601 | 0.2886 | 0.2193 | 0.2399 |
+| sfdr_g4_db | 141.2 | 139.7 | 145.8 | 137.1 |
+| amplify_mv | 0.1814 | 0.204 | 0.1538 | 0.1654 |
+| amplify_sar_switch_mv | 0.03532 | 0.04023 | 0.03044 | 0.03168 |
+| beta_g4 | 0.2388 | 0.24 | 0.2398 | 0.2373 |
+| carry | 0.2211 | 0.2182 | 0.2688 | 0.156 |
+| crossover_g4_measured_mhz | 17.08 | 13 | 17.13 | 21.56 |
+| crossover_g4_mhz | 17.07 | 13.01 | 17.13 | 21.55 |
+| cutoff | 0.5406 | 0.4365 | 0.4922 | 0.5816 |
+| deck_seconds | 44.64 | 45.83 | 46.34 | 49.81 |
+| delay_ns | 1.288 | 2.011 | 1.625 | 0.8973 |
+| feedback_pf | 0.9989 | 1.099 | 1.098 | 0.8992 |
+| fit_residual | 0.009548 | 0.008359 | 0.007761 | 0.01093 |
+| gain_sigma_pct | 0.02378 | 0.02378 | 0.02378 | 0.02378 |
+| gbw_g4_mhz | 71.02 | 53.85 | 71.01 | 90.19 |
+| hold_ns | 10.85 | 12.15 | 12.13 | 9.46 |
+| kelvin | 300.1 | 398.1 | 233.2 | 233.2 |
+| ktc_mv | 0.1864 | 0.2042 | 0.1564 | 0.1737 |
+| load_g4_pf | 3.475 | 3.755 | 3.754 | 3.193 |
+| loop_residual | 0.03352 | 0.03712 | 0.02985 | 0.02153 |
+| model_seconds | 7.066 | 7.196 | 7.905 | 7.627 |
+| offset_systematic_mv | -8.722e-8 | -3.222e-8 | 1.37e-7 | 7.286e-9 |
+| plate_pf | 4.183 | 4.578 | 4.579 | 3.789 |
+| recovery_ns | 1.499 | 0 | 0.7815 | 1.547 |
+| rppd_noise_min_uv | 424.9 | 491.2 | 383.2 | 371.6 |
+| sar_pf | 1.999 | 2.199 | 2.198 | 1.799 |
+| settle_error_signed_pct | 16.02 | 4.483 | 26.66 | 26.98 |
+| slew_core_v_per_us | 129.6 | 114.3 | 116.9 | 150.1 |
+| step_seconds | 57.01 | 53.12 | 67.3 | 66.28 |
+| switch_noise_min_uv | 4.915 | 6.994e-6 | 3.62e-7 | 7.423 |
+
+![Model step](model_step.png)
+
+The model's step, drawn by `make model` and committed at revision dab993f.
 
 ## Offset
 
-The untrimmed output offset at gain 4, (plus + minus)/2, is -11.64 to 14.13 mV over 40 mismatch samples at tt_3v3_27, with a mean of 0.5878 mV and a sigma of 5.488 mV. The row offset_g4 records it from the gain_error bench of `make test` on the inputs of acc1ba4 (extracted core, other blocks schematic) and binds nothing.
+The untrimmed output offset at gain 4, (plus + minus)/2, is -11.64 to 14.13 mV over 40 mismatch samples at tt_3v3_27, with a mean of 0.5878 mV and a sigma of 5.488 mV. The row offset_g4 records it from the gain_error bench of `make test` on the inputs of 89883de (extracted core, other blocks schematic) and binds nothing.
 
 ## Drawn core
 
@@ -189,17 +231,7 @@ These items stand on the pending list, which every whole run prints.
 
 | Item | Reason |
 |---|---|
-| row model_settle_agreement | the model is not built yet |
-| row noise_g4 | the model is not built yet |
-| row logic_bench | the self-checking logic bench is not built yet |
-| row logic_reset | the Icarus reset test is not built yet |
-| row flow_setup_slack | the OpenROAD flow script for pga_ctrl is not built yet |
-| row flow_hold_slack | the OpenROAD flow script for pga_ctrl is not built yet |
-| row flow_route | the OpenROAD flow script for pga_ctrl is not built yet |
-| faults | the layout fault is built and caught in signoff/ota_core.toml; the two circuit faults (one moving a model figure) and the logic fault come with the model and the logic |
-| model | model/pga_model.py (third-order fit per corner, slew, finite gain, mismatch, kT/C and .noise, SFDR) and make model are not built |
-| datasheet | make datasheet and the datasheet are not built |
-| sfdr_g4 | stretch row, not measured because the model is not built yet; it gates nothing |
+| row model_settle_agreement | missed after three recorded attempts and a fourth: the model's gain-4 settling is 16.0% (tt_3v3_27), 26.7% (ss_3v0_m40) and 27.0% (ff_3v6_m40) slower than the transistors' in the whole run of revision 43ad239, and within 4.5% at ss_3v0_125 and 5.5% at 125 C; it leaves out the NMOS booster's large-signal recovery after it rails during the step (the model page, section Settling, and the design notes) |
 | gate_rating | known exception, not fixed: the SG13G2 Process Specification (sections 2.4 and 2.5) rates thick-oxide gates at 3.3 V from gate to source at 27 C, and the level-shifter and driver stages that swing rail to rail see up to 3.69 V at VDDA = 3.6 V (convert, ff_3v6_m40, extracted core with the other blocks schematic); stacked drivers are not built |
 
-The gate rating is a known exception and is not fixed. The level-shifter and driver stages that swing a gate rail to rail see up to 3.69 V at VDDA = 3.6 V, above the kit's 3.3 V gate rating for thick-oxide devices, as the item above gives. The largest swing of any switch line, gate_voltage_max_v of the convert bench in `make test` on the inputs of acc1ba4 (extracted core, other blocks schematic), is 3.382 V at tt_3v3_27, 3.075 V at ss_3v0_125, 3.085 V at ss_3v0_m40 and 3.687 V at ff_3v6_m40.
+The gate rating is a known exception and is not fixed. The level-shifter and driver stages that swing a gate rail to rail see up to 3.69 V at VDDA = 3.6 V, above the kit's 3.3 V gate rating for thick-oxide devices, as the item above gives. The largest swing of any switch line, gate_voltage_max_v of the convert bench in `make test` on the inputs of 89883de (extracted core, other blocks schematic), is 3.382 V at tt_3v3_27, 3.075 V at ss_3v0_125, 3.085 V at ss_3v0_m40 and 3.687 V at ff_3v6_m40.
