@@ -4,7 +4,7 @@
 
 lipfold-pga is a fully differential switched-capacitor programmable-gain amplifier on IHP SG13G2. It drives the input of a 12-bit SAR ADC at 1 MS/s with a gain of 1 (2 Vpp input) or 4 (0.5 Vpp input), chosen by the RANGE pin, and settles to 0.012% of a 2 Vpp output step within 250 ns from VDDA = 3.0 to 3.6 V and -40 to 125 C. A bottom-plate-sampled flip-around capacitor array feeds a PMOS-input folded-cascode OTA whose cascodes are gain-boosted, and each booster is placed for settling.
 
-`make datasheet` wrote this page at revision dab993f with uncommitted changes from the whole run that `make test` left in `build/signoff/lipfold`, which runs `signoff run signoff/lipfold.toml`. Its recorded input files are those of every revision from 89883de to dab993f, and this page names the run by 89883de. That run ended SIGNOFF OPEN. The schematic settling figures come from `make settle-schematic` on revision bc00ee2.
+`make datasheet` wrote this page at revision 64642cc from the whole run that `make test` left in `build/signoff/lipfold`, which runs `signoff run signoff/lipfold.toml`. Its recorded input files are those of every revision from 89883de to 64642cc, and this page names the run by 89883de. That run ended SIGNOFF OPEN. The schematic settling figures come from `make settle-schematic` on revision bc00ee2.
 
 ## Block diagram
 
