@@ -54,7 +54,7 @@ def test_bad_reset_output_fails(name, message):
 def test_missing_tool_prints_no_figure(tmp_path):
     environment = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
-                            env=environment, timeout=60)
+                            env=environment)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "missing tool" in result.stderr

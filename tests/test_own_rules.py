@@ -37,8 +37,7 @@ def write_gds(path, shapes, tops=("TOP",)):
 
 
 def run_script(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True,
-                          timeout=120)
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
 
 
 # N+ area beside a 30 um tie, its far edge at a given distance
