@@ -161,7 +161,7 @@ The settling figures are from the whole run of `.ci/run` on revision 43ad239, an
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic with the kit's magicrc and netgen, Yosys with read_slang, Icarus Verilog, OpenROAD with the kit's stock OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3.11 with pip, and the project's sign-off tool `signoff`, which checks the drawn core and runs the benches at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which `make test` prints. There are two configurations. `signoff/ota_core.toml` holds the drawn core alone to the kit's DRC and LVS, its own gain row and its layout fault. `signoff/lipfold.toml` holds the whole PGA to the specification, with the core's extracted netlist in every bench that instances it.
 
-The Python packages are listed in `requirements.txt`. make installs them with pip before the first target that needs them and says so, so in a new clone `make typ` and `make test` each work with nothing run before them. Every target whose benches instance the core draws it first. `.ci/run` installs the same list and the system packages it needs, and then runs `make test`. In a clean clone of revision 391ebe3 with an empty HOME, `make datasheet` stopped at once with the message that names `make test` as the command to run first, and `make typ` then installed the packages, drew the core and ran the typ sequence in 6 minutes 10 seconds, with the figures of the results below. `make test` is what `.ci/run` runs on a clean clone with an empty HOME, in the time that the results give. Two commands cover the work:
+The Python packages are listed in `requirements.txt`. make installs them with pip before the first target that needs them and says so, so in a new clone `make typ` and `make test` each work with nothing run before them. Every target whose benches instance the core draws it first. `.ci/run` installs the same list and the system packages it needs, and then runs `make test`. In a clean clone of revision 391ebe3 with an empty HOME, `make datasheet` stopped at once with the message that names `make test` as the command to run first, and `make typ` then installed the packages, drew the core and ran the typ sequence in 6 minutes 10 seconds, with the figures of the results below. `make test` is what `.ci/run` runs on a clean clone with an empty HOME, in the time that the results give. In a clean clone of revision a48f0ed with an empty HOME, `make model` ran in 10 minutes 46 seconds and wrote the model page with the same figures as the committed one. In the clean clone where `.ci/run` had just run `make test` on that revision, `make settle-schematic` and then `make datasheet` wrote the datasheet with the same figures as the committed one. Two commands cover the work:
 
 | Command | What it does |
 |---|---|
