@@ -74,7 +74,6 @@ foreach {instance cell names} {
 proc join_column {net} {
     global reach
     set spans {}
-    set rest {}
     foreach point $reach($net) {
         lassign $point x low high
         dict lappend spans $x [list $low $high]
