@@ -311,6 +311,14 @@ Failures and fixes
        to 108 dB at tt_3v3_27 and to 106 dB at ss_3v0_125, still above 84 dB.
      - The fault is aimed at the headroom row, which it fails at every corner it was run at
        (-0.077 V at tt_3v3_27, -0.102 V at ss_3v0_125).
+   * - ``make model`` stopped with "build/model holds files that signoff did not write"
+     - The target wrote the revision file into the output folder before signoff sim made it, and
+       signoff wants a folder of its own.
+     - The revision is taken before the run and written into the folder after it.
+   * - The datasheet named its whole run by a revision on a merged branch, and its test failed
+     - The search for the revisions whose files match the run walked the whole history, where a
+       merged branch holds older files between the merge and the revisions that made the run.
+     - It walks the first-parent line only.
    * - The model bench's delay deck found no operating point, with NaN on the logic nodes
      - The level-shifter latches and the range register have no unique operating point.
      - The deck ramps the supplies from zero with uic, as the transients of the whole PGA do.
