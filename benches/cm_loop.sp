@@ -3,14 +3,12 @@
 .param sample=1 gain4=0
 .include benches/include/held_network.spice
 
-* Ties on held nodes
-* In PHI1 the open SAR switch leaves the outputs with no DC path but the boosted output resistance,
-* and at gain 4 the shorted bottom plates of C1 to C3 hang on switch leakage. Newton then finds no
-* operating point at -40 C, so each gets a 1 Tohm tie to VOCM, where it sits in operation.
+* Ties on the outputs
+* In PHI1 the open SAR switch leaves the outputs with no DC path but the boosted output resistance.
+* Newton then finds no operating point at -40 C, so each gets a 1 Tohm tie to VOCM, where it sits
+* in operation.
 rtieop outp vocm 1e12
 rtieon outn vocm 1e12
-rtiebp xarray.bp1 vocm 1e12
-rtiebn xarray.bn1 vocm 1e12
 
 * Held SAR capacitors
 * In PHI1 the SAR stand-in's capacitors sit behind its open switch, where their 1 Tohm tie is too

@@ -3,7 +3,7 @@
 * takes the schematic fixture, which instances ota_main and the boosters directly.
 .include cells/pga.spice
 .include benches/include/schematic_core_fixture.spice
-.param input_ac=0 current_ac=0
+.param input_ac=0 current_ac=0 servo_limit=10
 .include benches/include/open_loop_network.spice
 
 .control

@@ -75,7 +75,7 @@ OPEN_LOOP_DECK = """* Open-loop response, model
 .include {header}
 .include {netlist}
 .include {root}/benches/include/core_fixture.spice
-.param input_ac=0.5 current_ac=0
+.param input_ac=0.5 current_ac=0 servo_limit=10
 .include {root}/benches/include/open_loop_network.spice
 
 .control
@@ -113,7 +113,7 @@ SLEW_DECK = """* Slew, model
 .include {header}
 .include {netlist}
 .include {root}/benches/include/core_fixture.spice
-.param input_ac=0 current_ac=0
+.param input_ac=0 current_ac=0 servo_limit=10
 .include {root}/benches/include/open_loop_network.spice
 .save v(outp) v(outn)
 
@@ -169,7 +169,7 @@ xws2 s2 0 cparasitic c=30f
 xws2b s2b 0 cparasitic c=30f
 
 * Gate loads
-xarray vocm vocm vcmi vcmi vocm vocm vcmi low high low s2 s2b low high s2g4 s2g4b vdda 0 sc_array
+xarray vocm vocm vcmi vcmi bp1 bn1 vocm vocm vcmi low high low s2 s2b low high s2g4 s2g4b vdda 0 sc_array
 .save v(phi2) v(s2) v(vddd) v(vdda)
 
 .control
@@ -197,7 +197,7 @@ vhigh high 0 {{vdd}}
 vlow low 0 0
 
 * Array in PHI1 and bias generator
-xarray vocm vocm topp topn outp outn vcmi high low high low high low high low high vdda 0 sc_array
+xarray vocm vocm topp topn bp1 bn1 outp outn vcmi high low high low high low high low high vdda 0 sc_array
 xbias ibias vbn vbp vcn vcp vrefn vrefp vdda 0 bias_gen
 rtiep outp vocm 1e12
 rtien outn vocm 1e12

@@ -2,35 +2,14 @@
 * Reads node voltages only, so it runs on schematic and extracted cells alike.
 .include cells/pga.spice
 .include benches/include/core_fixture.spice
-.param input_ac=0.5 current_ac=0
+.param input_ac=0.5 current_ac=0 servo_limit=10
 .include benches/include/open_loop_network.spice
+.include benches/include/gain_points.spice
 
+* Least gain within +/-1 V
 .control
-set num_threads=1
-let gains = vector(9)
-let index = 0
-foreach target -1.1 -1.0 -0.5 -0.25 0 0.25 0.5 1.0 1.1
-  alter vtarget dc = $target
-  op
-  if abs(v(outp)-v(outn)-$target) > 1e-3
-    echo "error = servo missed the output point $target"
-    quit 1
-  end
-
-  * Gain at 1 Hz
-  ac lin 1 1 1
-  let gain = db(v(outp)-v(outn))
-  let gains[index] = gain
-  echo "output $target V: gain $&gain dB"
-  let index = index + 1
-  setplot const
-end
-
-* Figures
-let gain_least = vecmin(gains)
 let inner = gains[1,7]
 let inner_least = vecmin(inner)
-echo "dc_gain_min_db = $&gain_least"
 echo "a0_1v_min_db = $&inner_least"
 .endc
 .end

@@ -27,7 +27,7 @@ CORE_DECK = """* Core response, {name}
 .include {header}
 .include {netlist}
 .include {root}/benches/include/core_fixture.spice
-.param input_ac={input_ac} current_ac={current_ac}
+.param input_ac={input_ac} current_ac={current_ac} servo_limit=10
 .include {root}/benches/include/open_loop_network.spice
 
 .control

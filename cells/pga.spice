@@ -14,8 +14,9 @@ xls4 logic_g4 S2G4 S2G4B VDDD VDDA VSSA level_shift
 xlsp logic_preset PRESET PRESETB VDDD VDDA VSSA level_shift
 
 * Capacitor array
+* BP1 and BN1 are the gain-4 shorted bottom plates, joined to nothing else.
 * The P-side top plate feeds the OTA's inverting input, so C0 closes a negative loop to VOUTP.
-xarray VINP VINN TOPP TOPN VOUTP VOUTN VCMI S1 S1B S1E S2 S2B S2G1 S2G1B S2G4 S2G4B VDDA VSSA sc_array
+xarray VINP VINN TOPP TOPN BP1 BN1 VOUTP VOUTN VCMI S1 S1B S1E S2 S2B S2G1 S2G1B S2G4 S2G4B VDDA VSSA sc_array
 
 * Core
 xbias IBIAS VBN VBP VCN VCP VREFN VREFP VDDA VSSA bias_gen

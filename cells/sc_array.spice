@@ -1,6 +1,8 @@
 * switched-capacitor array
 
-.subckt sc_array VINP VINN TOPP TOPN OUTP OUTN VCMI S1 S1B S1E S2 S2B S2G1 S2G1B S2G4 S2G4B VDDA VSSA
+.subckt sc_array VINP VINN TOPP TOPN BP1 BN1 OUTP OUTN VCMI S1 S1B S1E S2 S2B S2G1 S2G1B S2G4 S2G4B VDDA VSSA
+* BP1 and BN1, the bottom plates that gain 4 shorts, are pins only so that a bench holding the
+* switches can give them a DC level. The top level leaves them unconnected.
 
 * unit capacitors P side
 * Each unit is 25.75 um square for 1.00 pF, and C1 to C3 share the bottom node BP1.

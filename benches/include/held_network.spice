@@ -23,7 +23,7 @@ vsargb sargb 0 {vdd*sample}
 
 * Blocks wired as in the top level
 * Every loop that a bench may open has a break between its driving side and its driven side.
-xarray vocm vocm topp topn outp outn vcmi s1 s1b s1e s2 s2b s2g1 s2g1b s2g4 s2g4b vdda 0 sc_array
+xarray vocm vocm topp topn bp1 bn1 outp outn vcmi s1 s1b s1e s2 s2b s2g1 s2g1b s2g4 s2g4b vdda 0 sc_array
 xbias ibias vbn vbp vcn vcp vrefn vrefp vdda 0 bias_gen
 xcore gatep gaten outp outn ctrl vbn vbp vcn vcp vrefn vrefp drive_gnp drive_gnn drive_gpp drive_gpn
 + gnp gnn gpp gpn snp snn spp spn vdda 0 ota_core
@@ -85,10 +85,27 @@ iz_gpn 0 junction_gpn dc 0 ac 0
 eservo sdiff 0 vol='v(outp)-v(outn)'
 rservo sdiff sfilt 1e9
 cservo sfilt 0 1e3
-etiep tiep vcmi vol='v(sfilt)'
-etien tien vcmi vol='-v(sfilt)'
+etiep tiep vcmi vol='v(sfilt)-1e6*v(tcmfilt)'
+etien tien vcmi vol='-v(sfilt)-1e6*v(tcmfilt)'
 rtiep topp tiep 1e12
 rtien topn tien 1e12
+
+* Common-mode servo on the top plates
+* Junction leakage through the 1 Tohm ties moved the plates 0.15 V below VCMI at 125 C, so the
+* ties' common mode is driven to hold them at VCMI.
+etcm tcmerr 0 vol='(v(topp)+v(topn))/2-v(vcmi)'
+rtcm tcmerr tcmfilt 1e9
+ctcm tcmfilt 0 1e3
+
+* Servo on the gain-4 shorted bottom plates
+* At gain 4 nothing but leakage reaches them, which took them to 2.9 V at ss_3v0_125 and turned
+* off the NMOS of the short. They are held at their PHI1 level, VOCM.
+ebot boterr 0 vol='(v(bp1)+v(bn1))/2-v(vocm)'
+rbot boterr botfilt 1e9
+cbot botfilt 0 1e3
+etieb tieb 0 vol='v(vocm)-1e6*v(botfilt)'
+rtiebp bp1 tieb 1e12
+rtiebn bn1 tieb 1e12
 
 * Common-mode servo on the CMFB node
 ecm cmerr 0 vol='(v(outp)+v(outn))/2-v(vocm)'

@@ -1,6 +1,7 @@
 * Core in open loop with servos
-* The deck sets input_ac (differential input) and current_ac (antiphase test current into the
-* PMOS cascode sources) before the include, and may alter vtarget to place the output.
+* The deck sets input_ac (differential input), current_ac (antiphase test current into the
+* PMOS cascode sources) and servo_limit (largest servo drive on each input, in volts) before the
+* include, and may alter vtarget to place the output.
 
 * Supplies and references
 vdda vdda 0 {vdd}
@@ -13,11 +14,13 @@ vtarget target 0 0
 * The 1e12 s time constant keeps the servo loop far below 1 Hz, so it only places the output.
 * Its gain of 1000 holds the output within a microvolt of the target even when mismatch gives
 * the core an input offset of some millivolts, which a unity servo would leave as output error.
+* The core alone with ideal bias needs its drive limited to 50 mV, because Newton otherwise finds
+* a solution with the inputs hundreds of volts apart and the outputs at the rails.
 eservo sdiff 0 vol='v(outp)-v(outn)-v(target)'
 rservo sdiff sfilt 1e9
 cservo sfilt 0 1e3
-einp inp vcmi vol='-500*v(sfilt)'
-einn inn vcmi vol='500*v(sfilt)'
+einp inp vcmi vol='-servo_limit*tanh(500*v(sfilt)/servo_limit)'
+einn inn vcmi vol='servo_limit*tanh(500*v(sfilt)/servo_limit)'
 
 * Common-mode servo
 ecm cmerr 0 vol='(v(outp)+v(outn))/2-v(vocm)'

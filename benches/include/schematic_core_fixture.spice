@@ -21,23 +21,9 @@ xwspp SPP VSSA cparasitic c=10f
 xwspn SPN VSSA cparasitic c=10f
 xwgpp GPP VSSA cparasitic c=8f
 xwgpn GPN VSSA cparasitic c=8f
-xwop OUTP VSSA cparasitic c=40f
-xwon OUTN VSSA cparasitic c=40f
 
-* SAR stand-in capacitors
-xsarp OUTP VSSA cap_cmim w=36.45u l=36.45u
-xsarn OUTN VSSA cap_cmim w=36.45u l=36.45u
-
-* CMFB sense capacitors to the servo-held control node
-xcsp OUTP CTRL cap_cmim w=10u l=10u
-xcsn OUTN CTRL cap_cmim w=10u l=10u
-
-* Gain-1 feedback array with its input parasitic
-* The whole 4.0 pF in series with 0.3 pF, as the outputs see it in PHI2 at gain 1
-xfbp OUTP fbp cap_cmim w=51.54u l=51.54u
-xfbn OUTN fbn cap_cmim w=51.54u l=51.54u
-xcpp fbp VSSA cap_cmim w=14.1u l=14.1u
-xcpn fbn VSSA cap_cmim w=14.1u l=14.1u
-rtfp fbp VSSA 1e12
-rtfn fbn VSSA 1e12
+* Load
+xload OUTP OUTN CTRL VSSA core_load
 .ends core_fixture
+
+.include core_load.spice
