@@ -27,7 +27,8 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Block state
 # Each block starts with the x of its trunk channel. Nets in order take the first trunks in that
-# order, and other nets follow in the order they appear.
+# order, and other nets follow in the order they appear. An entry {NET guard A B} of order takes
+# its slot for a guard of NET beside the trunks of A and B.
 proc block_start {name channel_x {order {}}} {
     global block
     array unset block
@@ -39,10 +40,17 @@ proc block_start {name channel_x {order {}}} {
     set block(cursor) 0
     set block(metal5) {}
     set block(left) 0
+    set block(guards) {}
     load $name -silent
     box 0 0 0 0
-    foreach net $order {
-        trunk_x $net
+    foreach entry $order {
+        if {[lindex $entry 1] eq "guard"} {
+            lappend block(guards) [list [lindex $entry 0] \
+                [expr {$block(channel) + $block(next) * 1.6}] [lrange $entry 2 end]]
+            incr block(next)
+        } else {
+            trunk_x $entry
+        }
     }
 }
 
@@ -67,6 +75,34 @@ proc rail {net x_left y height} {
     rect metal3 $x_left [expr {$y - $half}] [expr {$x + 0.35}] [expr {$y + $half}]
     rect via3 [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
     lappend block(y,$net) $y
+    lappend block(rails,$net) [list $x_left $y $height]
+}
+
+# Guard of a pair of trunks
+# A Metal4 line of a quiet net in the trunk slot beside a pair, as long as the pair's trunks, so
+# that both trunks of the pair see a trunk on each side. It takes that net's rails which pass
+# under it through Via3.
+proc guard {net x guarded} {
+    global block
+    set low 1e9
+    set high -1e9
+    foreach name $guarded {
+        set low [tcl::mathfunc::min $low {*}$block(y,$name)]
+        set high [tcl::mathfunc::max $high {*}$block(y,$name)]
+    }
+    set joined 0
+    foreach entry $block(rails,$net) {
+        lassign $entry x_left y height
+        if {$x_left < $x - 0.2 && $y >= $low && $y <= $high} {
+            set half [expr {$height / 2.0}]
+            rect via3 [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
+            incr joined
+        }
+    }
+    if {$joined == 0} {
+        error "$block(name): no rail of $net passes under its guard at $x"
+    }
+    rect metal4 [expr {$x - 0.2}] [expr {$low - 0.3}] [expr {$x + 0.2}] [expr {$high + 0.3}]
 }
 
 # Finished trunks
@@ -75,6 +111,9 @@ proc rail {net x_left y height} {
 proc block_finish {ports} {
     global block pins
     set pins($block(name)) {}
+    foreach entry $block(guards) {
+        guard {*}$entry
+    }
     foreach net $block(nets) {
         if {[llength $block(y,$net)] == 0} {
             error "$block(name): net $net has no rail"
@@ -115,8 +154,9 @@ proc device {type w l nf x y} {
 # One row of devices
 # Each entry of devices is {x nf columns gates}: the device's centre, its fingers, the net of
 # each source or drain column from left to right, and the net of each finger's gate. All
-# devices of a row have one type, width, length and bulk net. Returns the row's height.
-proc row {y type w l bulk devices} {
+# devices of a row have one type, width, length and bulk net. Gate rails stack upwards in the
+# order the gates first appear, or in gate_order where given. Returns the row's height.
+proc row {y type w l bulk devices {gate_order {}}} {
     global block
     set pitch [expr {$l + 0.38}]
 
@@ -131,6 +171,12 @@ proc row {y type w l bulk devices} {
         foreach net $gates {
             if {$net ni $gate_nets} {lappend gate_nets $net}
         }
+    }
+    if {[llength $gate_order]} {
+        if {[lsort $gate_order] ne [lsort $gate_nets]} {
+            error "row at $y: gate order $gate_order does not hold the gates $gate_nets"
+        }
+        set gate_nets $gate_order
     }
 
     # Rail order
@@ -252,10 +298,10 @@ proc row {y type w l bulk devices} {
 
 # Rows stacked upwards
 # Returns the row's centre.
-proc next_row {type w l bulk devices} {
+proc next_row {type w l bulk devices {gate_order {}}} {
     global block
     set y [expr {$block(cursor) + $w / 2.0 + 1.5}]
-    lassign [row $y $type $w $l $bulk $devices] above below
+    lassign [row $y $type $w $l $bulk $devices $gate_order] above below
     set block(cursor) [expr {$y + $above + 2.5}]
     return $y
 }

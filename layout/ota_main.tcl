@@ -3,7 +3,7 @@
 # nodes span as few rows as they can. The plus and minus halves of every pair are interleaved in
 # one device or mirrored about the block's centre line. The nets shared with the boosters take
 # the trunks nearest them.
-block_start ota_main 32 {tail tailtop INP INN CTRL OUTP OUTN GNP GNN GPP GPN SPP SPN SNP SNN
+block_start ota_main 32 {{tail guard INP INN} INP INN tail tailtop CTRL OUTP OUTN GNP GNN GPP GPN SPP SPN SNP SNN
     VBN VBP VCP VDDA VSSA}
 
 # Interleaved drains
@@ -61,10 +61,10 @@ next_row nmos 6 0.5 VSSA [list \
 set dummy tail
 next_row pmos 13.3 0.5 tail [list [list 0 10 \
     {tail tail SNN tail SNP tail SNP tail SNN tail tail} \
-    [list $dummy INP INP INN INN INN INN INP INP $dummy]]]
+    [list $dummy INP INP INN INN INN INN INP INP $dummy]]] {INP INN tail}
 next_row pmos 13.3 0.5 tail [list [list 0 10 \
     {tail tail SNP tail SNN tail SNN tail SNP tail tail} \
-    [list $dummy INN INN INP INP INP INP INN INN $dummy]]]
+    [list $dummy INN INN INP INP INP INP INN INN $dummy]]] {INN INP tail}
 
 # PMOS cascodes
 next_row pmos 8 0.5 VDDA [list \
