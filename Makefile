@@ -32,7 +32,7 @@ build: $(PACKAGES)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/ota_core.gds
 layout: $(CORE_GDS)
-$(CORE_GDS): $(wildcard layout/*.tcl)
+$(CORE_GDS): $(wildcard layout/*.tcl) cells/ota_main.spice cells/boost_n.spice cells/boost_p.spice
 	rm -f $@
 	$(MAGIC) layout/ota_core.tcl </dev/null
 	test -s $@

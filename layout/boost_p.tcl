@@ -4,39 +4,47 @@
 block_start boost_p 11.5 {folda foldb mirror tail bota botb VBN VBP VCN VCP VDDA VSSA REF IN OUT}
 
 # Tail
-next_row nmos 1.6 2 VSSA {
-    {0 4 {VSSA tail VSSA tail VSSA} {VBN VBN VBN VBN}}
-}
+lassign [device_size xtail] type w l nf
+next_row $type $w $l VSSA [list [list 0 $nf [interleave VSSA {tail} [expr {$nf / 2}]] [repeat VBN $nf]]]
 
 # Input pair
-# Each device in two fingers of 3 um, ABBA
-next_row nmos 3 0.5 VSSA {
+# Each device drawn as two fingers, ABBA
+lassign [pair_size xinref xinsig 2] type w l nf
+expect_fingers xinref 2 $nf
+next_row $type $w $l VSSA {
     {0 4 {folda tail foldb tail folda} {REF IN IN REF}}
 }
 
 # Folded sources
-next_row pmos 3.2 1 VDDA {
-    {0 8 {VDDA folda VDDA foldb VDDA foldb VDDA folda VDDA} {VBP VBP VBP VBP VBP VBP VBP VBP}}
-}
+# Both in one device, ABBA on shared VDDA sources
+lassign [pair_size xsrca xsrcb] type w l nf
+next_row $type $w $l VDDA [list [list 0 [expr {2 * $nf}] \
+    [interleave VDDA {folda foldb foldb folda} $nf] [repeat VBP [expr {2 * $nf}]]]]
 
 # Cascodes
-set output_y [next_row pmos 6.4 0.5 VDDA {
-    {-3 2 {mirror folda mirror} {VCP VCP}}
-    {3 2 {OUT foldb OUT} {VCP VCP}}
-}]
+lassign [pair_size xcasa xcasb] type w l nf
+set x [expr {$nf * ($l + 0.38) / 2.0 + 2.12}]
+set output_y [next_row $type $w $l VDDA [list \
+    [list -$x $nf [alternate mirror folda $nf] [repeat VCP $nf]] \
+    [list $x $nf [alternate OUT foldb $nf] [repeat VCP $nf]]]]
 
 # Mirror cascodes
-next_row nmos 4 0.5 VSSA {
-    {-2.5 1 {mirror bota} {VCN}}
-    {2.5 1 {botb OUT} {VCN}}
-}
+lassign [pair_size xmcasa xmcasb] type w l nf
+set x [expr {$nf * ($l + 0.38) / 2.0 + 2.06}]
+next_row $type $w $l VSSA [list \
+    [list -$x $nf [alternate mirror bota $nf] [repeat VCN $nf]] \
+    [list $x $nf [alternate botb OUT $nf] [repeat VCN $nf]]]
 
 # Mirror
-next_row nmos 1.6 1 VSSA {
+# Both in one device of one finger each, drains outside
+lassign [pair_size xbota xbotb] type w l nf
+expect_fingers xbota 1 $nf
+next_row $type $w $l VSSA {
     {0 2 {bota VSSA botb} {mirror mirror}}
 }
 
 # Placement capacitor
 # Beside the output rows, on the far side from the trunks
-capacitor 9.0 [expr {$block(left) - 7.4}] [expr {$output_y + 4}] OUT VSSA
+set size [capacitor_size xcomp]
+capacitor $size [expr {$block(left) - 2.9 - $size / 2.0}] [expr {$output_y + 4}] OUT VSSA
 block_finish {IN REF OUT VBN VBP VCN VCP VDDA VSSA}

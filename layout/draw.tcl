@@ -3,6 +3,153 @@
 # of one type and width side by side, and each net of the row gets one Metal3 rail across it. The
 # rails end on Metal4 trunks in a channel at the right of the block, one trunk per net.
 
+# Sizes from the schematic
+# Every device and capacitor takes its model and sizes from the instance lines of the block's
+# cell file, so that a size is typed once and LVS checks the drawing against it. Sizes are kept
+# in um.
+proc read_cell {path} {
+    global sizes
+    if {![file readable $path]} {
+        error "cell file $path is missing"
+    }
+    set channel [open $path]
+    set lines {}
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+
+    # Instance lines of each subcircuit
+    set cell {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        set head [lindex $fields 0]
+        if {$head eq ".subckt"} {
+            set cell [lindex $fields 1]
+        } elseif {$head eq ".ends"} {
+            set cell {}
+        } elseif {$cell ne {} && [string index $head 0] eq "x"} {
+            set values [dict create ng 1]
+            set model {}
+            foreach field [lrange $fields 1 end] {
+                if {[regexp {^([a-z]+)=(.+)$} $field -> key value]} {
+                    dict set values $key $value
+                } else {
+                    set model $field
+                }
+            }
+            dict set values model $model
+            set sizes($cell,$head) $values
+        }
+    }
+}
+
+# Length in um
+proc microns {value} {
+    if {![regexp {^([0-9.]+(?:e[-+]?[0-9]+)?)(u|n|m|)$} $value -> number unit]} {
+        error "size $value is not a length"
+    }
+    return [expr {$number * [dict get {u 1.0 n 0.001 m 1000.0 {} 1e6} $unit]}]
+}
+
+# Sizes of one device of the block
+# Returns {type w l nf}, with the type nmos or pmos, w per finger and nf the fingers the layout
+# draws. Split draws each schematic finger as that many fingers.
+proc device_size {instance {split 1}} {
+    global block sizes
+    set key $block(name),[string tolower $instance]
+    if {![info exists sizes($key)]} {
+        error "$block(name): no device $instance in its cell file"
+    }
+    set values $sizes($key)
+    if {![regexp {^sg13_hv_(nmos|pmos)$} [dict get $values model] -> type]} {
+        error "$block(name): $instance is a [dict get $values model], not an hv MOS"
+    }
+    foreach key {w l} {
+        if {![dict exists $values $key]} {
+            error "$block(name): $instance has no $key"
+        }
+    }
+    set nf [expr {[dict get $values ng] * $split}]
+    set w [expr {[microns [dict get $values w]] / $nf}]
+    return [list $type [grid $w] [microns [dict get $values l]] $nf]
+}
+
+# Sizes of a matched pair
+# Both halves must have one size, since a row draws one width and length.
+proc pair_size {first second {split 1}} {
+    global block
+    set size [device_size $first $split]
+    if {[device_size $second $split] ne $size} {
+        error "$block(name): $first and $second differ in size, which one row cannot draw"
+    }
+    return $size
+}
+
+# Fingers a pattern draws, against the schematic
+proc expect_fingers {instance drawn nf} {
+    global block
+    if {$drawn != $nf} {
+        error "$block(name): the pattern of $instance draws $drawn fingers, its cell line asks for $nf"
+    }
+}
+
+# Side of a MIM capacitor in um
+proc capacitor_size {instance} {
+    global block sizes
+    set key $block(name),[string tolower $instance]
+    if {![info exists sizes($key)]} {
+        error "$block(name): no capacitor $instance in its cell file"
+    }
+    set values $sizes($key)
+    if {[dict get $values model] ne "cap_cmim"} {
+        error "$block(name): $instance is a [dict get $values model], not a cap_cmim"
+    }
+    foreach key {w l} {
+        if {![dict exists $values $key]} {
+            error "$block(name): $instance has no $key"
+        }
+    }
+    set w [microns [dict get $values w]]
+    if {[microns [dict get $values l]] != $w} {
+        error "$block(name): $instance is not square, which the placement assumes"
+    }
+    return $w
+}
+
+# Interleaved drains
+# Columns alternate between a shared source and a drain. The drains take the nets of pattern in
+# turn, so a pattern such as {A B B A} keeps both devices about one centre.
+proc interleave {source pattern drains} {
+    set columns {}
+    for {set index 0} {$index < $drains} {incr index} {
+        lappend columns $source
+        lappend columns [lindex $pattern [expr {$index % [llength $pattern]}]]
+    }
+    lappend columns $source
+    return $columns
+}
+
+# Alternating columns
+# Nets first and second in turn over the columns of nf fingers, first at the left
+proc alternate {first second nf} {
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$k % 2 ? $second : $first}]
+    }
+    return $columns
+}
+
+# Repeated net
+proc repeat {net count} {
+    return [lrepeat $count $net]
+}
+
 # Grid
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]

@@ -12,6 +12,12 @@ foreach old [glob -nocomplain *.mag] {
 }
 source $here/draw.tcl
 
+# Sizes
+# Each block's devices take their sizes from its cell file.
+foreach cell {ota_main boost_n boost_p} {
+    read_cell [file join [file dirname $here] cells $cell.spice]
+}
+
 # Blocks
 source $here/boost_n.tcl
 source $here/boost_p.tcl
