@@ -575,3 +575,127 @@ bench. The first run after the move, on revision 599ffe2 with the logic, the flo
 but without the model, took 21 minutes 30 seconds and 8000 core-seconds while two more simulations
 ran beside it. The run on revision bd2ecdf, with 24-cycle startup records, took 46 minutes 12
 seconds, and the corner work's run on revision 4a3cbaf, all schematic, took 23 minutes 8 seconds.
+
+Drawn core symmetry
+-------------------
+
+The input routes of the drawn core were mirrored so that every coupling of INP and INN matches
+its mirror, the same coupling with P and N swapped in the net names, within 10% or 0.02 fF,
+whichever is larger. The core_coupling bench of the drawn core's configuration gives the worst
+pair as core_coupling_mismatch_ff, with a pair's score being its difference less whatever its 10%
+band exceeds 0.02 fF. Device sizes and ports did not change. The figures below come from
+``signoff extract signoff/ota_core.toml ota_core`` and ``python3 scripts/core_coupling.py`` on
+the extraction, before on revision 2ac959a and after on revision 37c060d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - INN coupled to OUTP with 0.376 fF and INP to OUTP with 0.023 fF, with nothing alike on the
+       other side (core_coupling_mismatch_ff 0.4595 with the next entry)
+     - The INN trunk stood 3.2 um from the OUTP trunk, with only CTRL between them, along the whole
+       height of the input pair, and the INP trunk 4.8 um from it.
+     - The input pair's trunks take the first two slots of the channel, and the outputs' trunks
+       stand four slots from INN with the tail, tailtop and CTRL trunks between. No capacitor
+       joins an output to an input now.
+   * - INP coupled to VDDA with 0.602 fF against 0.102 fF on INN
+     - Both input rows stacked their gate rails as tail, INP, INN and tail, INN, INP, so the upper
+       row's top rail was INP, right under the VDDA bulk rail of the PMOS cascode row and the VDDA
+       line from the bottom plate of a source-node capacitor. The lower row's top rail, INN, faced
+       only the tail.
+     - The rows stack their gate rails as INP, INN, tail and INN, INP, tail. Each input takes the
+       lowest slot in one row and the middle slot in the other, and the dummies' tail rail shields
+       both from the row above. INP to VDDA is now 0.054 fF against 0.047 fF.
+   * - INP coupled to VSSA with 2.128 fF against 1.632 fF on INN, once the input trunks took the
+       first two slots
+     - The INP trunk then stood at the channel's edge with no wire on its left, so its side faced
+       the substrate, while the INN trunk had the tail's trunk beside it.
+     - A Metal4 guard of the tail stands in the slot left of INP, as long as the two input trunks,
+       and joins the tail rails that pass under it. INP to VSSA is now 1.636 fF against 1.681 fF.
+
+The cross couplings INP to SNP and INN to SNN rose from about 0.24 to about 0.63 fF, because each
+input now takes the lowest gate slot in one row, next to that row's top drain rail. They match
+within 0.051 fF against a band of 0.066 fF, and they stay small beside the 2.97 fF each input has
+to its own folding node. The largest mismatch left is INP against INN to VDDA, 0.0078 fF.
+
+The wiring moved little, and the booster placement was not redone. SNP and SNN gained 1.6 fF
+each, SPP and SPN 0.5 fF, and the tail 4.8 fF from its guard. The extracted core's total went
+from 1282 to 1290 fF, and its area from 45256 to 45666 um2, because the channel is one slot wider.
+``signoff sim signoff/lipfold.toml pole_zero --corner tt_3v3_27,ss_3v0_125 -j 2`` gave the
+placement rows below, with the layout of revision 2ac959a (before) and 37c060d (after), the core
+extracted and the other blocks at the schematic level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Window
+     - tt_3v3_27 before
+     - tt_3v3_27 after
+     - ss_3v0_125 before
+     - ss_3v0_125 after
+   * - pz_n_damping
+     - 0.6 to 0.9
+     - 0.7444
+     - 0.7522
+     - 0.7811
+     - 0.7809
+   * - pz_n_real_g1
+     - 1.2 to 2
+     - 1.8831
+     - 1.8843
+     - 1.8300
+     - 1.8239
+   * - pz_n_zero_g1
+     - 1.5 to 2.5
+     - 1.8153
+     - 1.7700
+     - 1.5973
+     - 1.5920
+   * - pz_n_real_g4
+     - at least 3
+     - 8.3201
+     - 8.3315
+     - 8.6469
+     - 8.6253
+   * - pz_p_damping
+     - 0.6 to 0.9
+     - 0.6850
+     - 0.6917
+     - 0.7710
+     - 0.7712
+   * - pz_p_real_g1
+     - 1.2 to 2
+     - 1.7717
+     - 1.7737
+     - 1.8158
+     - 1.8127
+   * - pz_p_zero_g1
+     - 1.5 to 2.5
+     - 2.0152
+     - 1.9711
+     - 1.6022
+     - 1.5985
+   * - pz_p_real_g4
+     - at least 3
+     - 7.8280
+     - 7.8426
+     - 8.5798
+     - 8.5725
+
+The gain-1 crossover at tt_3v3_27 moved from 75.44 to 75.52 MHz. Both zeros fell by about 2.5% at
+tt_3v3_27 and by under 0.5% at ss_3v0_125, more than 1.3% of added wiring on the folding nodes
+would suggest, and the cause was not traced. The least zero is still pz_n_zero_g1 at 1.592
+(ss_3v0_125) against its 1.5. The crossing corners were not run, where pz_n_zero_g1 stood at 1.55
+before.
+
+The layout scripts now take every device's model, width, length and finger count, and every
+capacitor's side, from the instance lines of the cell files. The GDS of the redrawn scripts
+compared equal, layer by layer in KLayout, with the one drawn from sizes typed in the scripts.
+A device name that the cell file lacks stopped ``make layout`` with "ota_main: no device xcasnn in
+its cell file", and two sizes in a matched pair stopped it with "boost_p: xsrca and xsrcb differ
+in size, which one row cannot draw". Both PMOS cascodes widened to 72 um in a scratch copy drew,
+and DRC and LVS passed on it.

@@ -101,7 +101,9 @@ The two plots were drawn by `make plots` from the whole run of `.ci/run` on revi
 
 ## Drawn core
 
-`layout/ota_core.tcl` draws ota_core in Magic from the kit's device generators, with one file per block (`layout/ota_main.tcl`, `layout/boost_n.tcl`, `layout/boost_p.tcl`) and the drawing steps they share in `layout/draw.tcl`. Each device is a generated transistor in its own guard ring, so every diffusion lies within 9 um of a tie, which the own-rule bench checks against the 20 um of LU.b. Devices of one type and width stand in rows, each net of a row runs on its own Metal3 rail across the row, and the rails end on Metal4 trunks at the right of the block. The input pair is a common-centroid quad, ABBA over BAAB in pairs of fingers, with a shorted dummy finger at each end of both rows. The sinks, the PMOS sources and the booster pairs and current sources are interleaved in one device each, and the cascode pairs are mirrored about the row's centre. The four boosters stand in one column beside the main OTA's trunks, the NMOS boosters beside the folding nodes, mirrored so that their trunks face the main OTA's.
+`layout/ota_core.tcl` draws ota_core in Magic from the kit's device generators, with one file per block (`layout/ota_main.tcl`, `layout/boost_n.tcl`, `layout/boost_p.tcl`) and the drawing steps they share in `layout/draw.tcl`. Each device is a generated transistor in its own guard ring, so every diffusion lies within 9 um of a tie, which the own-rule bench checks against the 20 um of LU.b. Devices of one type and width stand in rows, each net of a row runs on its own Metal3 rail across the row, and the rails end on Metal4 trunks at the right of the block. The input pair is a common-centroid quad, ABBA over BAAB in pairs of fingers, with a shorted dummy finger at each end of both rows. The sinks, the PMOS sources and the booster pairs and current sources are interleaved in one device each, and the cascode pairs are mirrored about the row's centre. The four boosters stand in one column beside the main OTA's trunks, the NMOS boosters beside the folding nodes, mirrored so that their trunks face the main OTA's. The input pair's trunks take the first two slots of the channel, between a Metal4 guard of the pair's tail and the tail's own trunk, and its two rows carry their gate rails in mirrored order under a tail rail, so INP and INN see the same wires beside them. No OUTP or OUTN wire runs beside or across an input's wire.
+
+Every device and capacitor takes its model, width, length and fingers from the instance lines of cells/ota_main.spice, cells/boost_n.spice and cells/boost_p.spice, which `read_cell` in `layout/draw.tcl` reads. You change a size there, once, and `make layout` draws it and LVS checks it. A device that the script can't find in its cell file, a matched pair of two sizes, or a finger count that a fixed pattern can't draw stops the script with an error, so no GDS is written.
 
 ![Drawn core, ota_main at the left and the booster column at the right](doc/ota_core_layout.png)
 
@@ -118,27 +120,47 @@ The picture comes from `make layout-picture`. You get the GDS only by running `m
 | SNP, SNN, SPP, SPN | cascode source nodes, where the boosters sense |
 | VDDA, VSSA | supply and ground, VSSA also the substrate |
 
-A bench opens a booster loop between a DRIVE pin and its gate pin, and the impedance fit of pole_zero drives SPP and SPN. `signoff run signoff/ota_core.toml` on revision 41fb1e1 gave the figures below, with the verdict SIGNOFF PASS, and the run in `.ci/run` on revision acc1ba4 gave the same.
+A bench opens a booster loop between a DRIVE pin and its gate pin, and the impedance fit of pole_zero drives SPP and SPN. The checks below ran on revision 37c060d. The DRC and LVS come from `signoff run signoff/ota_core.toml --only drc,lvs -j 2`, the wiring from `--only pex`, the fault from `--only faults`, and the two benches from `signoff sim signoff/ota_core.toml BENCH --corner C`. The whole `signoff run signoff/ota_core.toml` on revision 41fb1e1, before the input routes were mirrored, ended SIGNOFF PASS with 117.7 dB at ss_3v0_125 and 124.6 to 127.3 dB at the other corners.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | 66 devices and 25 ports match |
-| Area | 45256 um2 |
-| Extracted wiring | 1282 fF in all |
-| ota_core_dc_gain, the core alone with a bias fixture | 117.7 dB at ss_3v0_125, 124.6 to 127.3 dB at the other corners, against at least 84 dB |
+| Area | 45666 um2 |
+| Extracted wiring | 1290 fF in all |
+| ota_core_dc_gain, the core alone with a bias fixture | 117.71 dB at ss_3v0_125, against at least 84 dB |
+| core_coupling_mismatch, couplings of INP and INN against their mirrors | 0.0078 fF, against at most 0.02 fF |
 | Layout fault, one input-pair finger on the wrong side | caught by LVS |
 
-The core alone gets its bias from ideal currents into diode-connected devices and from references 0.6 V from the rails, so no undrawn block is in its bench. The extracted wiring on the nodes that place the boosters is below, from the same run. The placement capacitors are sized for it, and the design notes give how.
+The core alone gets its bias from ideal currents into diode-connected devices and from references 0.6 V from the rails, so no undrawn block is in its bench.
 
-| Net | Wiring, fF |
-|---|---|
-| SNP, SNN (folding nodes) | 122, 123 |
-| SPP, SPN (PMOS cascode sources) | 55, 58 |
-| DRIVE_GNP with GNP, DRIVE_GPP with GPP | 29, 35 |
-| NMOS booster inner nodes (folding, mirror) | 16 to 19 |
-| PMOS booster inner nodes (folding, mirror) | 12 to 16 |
-| OUTP, OUTN | 27, 26 |
+The coupling bench, `scripts/core_coupling.py`, reads the capacitance-only extraction of ota_core and compares each coupling of INP or INN with its mirror, the coupling with P and N swapped in the net names, where a missing capacitor counts as zero. A pair scores its difference less whatever its 10% band exceeds 0.02 fF, so the row's 0.02 fF holds when every pair matches within 10% or 0.02 fF, whichever is larger. The mirror swaps only the sides of the core (INP, OUTP, SNP, SPP, GNP, GPP, the DRIVE pins and the boosters' inner nets), so a bias net such as VBN or VREFP is its own mirror. You get the table of every pair on stderr with `python3 scripts/core_coupling.py build/extracted/ota_core.spice` after `make pex`. The couplings below are from the extraction of revision 2ac959a (before) and 37c060d (after), in fF.
+
+| Coupling | Before | After | Mirror | Before | After |
+|---|---|---|---|---|---|
+| INP-SNN | 2.974 | 2.980 | INN-SNP | 2.979 | 2.960 |
+| INP-SNP | 0.220 | 0.608 | INN-SNN | 0.266 | 0.659 |
+| INP-OUTP | 0.023 | none | INN-OUTN | none | none |
+| INP-OUTN | none | none | INN-OUTP | 0.376 | none |
+| INP-VDDA | 0.602 | 0.054 | INN-VDDA | 0.102 | 0.047 |
+| INP-VSSA | 2.217 | 1.636 | INN-VSSA | 2.320 | 1.681 |
+| INP-tail | 13.687 | 14.363 | INN-tail | 13.632 | 14.392 |
+| INP-GPN | 0.001 | none | INN-GPP | none | none |
+| INP-INN | 6.565 | 6.142 | | | |
+| core_coupling_mismatch_ff | 0.4595 | 0.0078 | | | |
+
+The extracted wiring on the nodes that place the boosters is below, from the same two extractions. The placement capacitors are sized for it, and the design notes give how.
+
+| Net | Wiring before, fF | Wiring after, fF |
+|---|---|---|
+| SNP, SNN (folding nodes) | 121.6, 123.4 | 123.2, 125.0 |
+| SPP, SPN (PMOS cascode sources) | 55.4, 58.1 | 55.9, 58.6 |
+| DRIVE_GNP with GNP, DRIVE_GNN with GNN | 29.2, 29.3 | 29.3, 29.4 |
+| DRIVE_GPP with GPP, DRIVE_GPN with GPN | 35.4, 34.4 | 35.6, 34.6 |
+| NMOS booster inner nodes (folding, mirror) | 15.6 to 19.3 | 15.6 to 19.3 |
+| PMOS booster inner nodes (folding, mirror) | 11.6 to 16.1 | 11.6 to 16.1 |
+| OUTP, OUTN | 27.1, 25.6 | 27.3, 25.8 |
+| INP, INN | 26.3, 26.2 | 25.8, 25.9 |
 
 ## Model
 
