@@ -692,6 +692,15 @@ would suggest, and the cause was not traced. The least zero is still pz_n_zero_g
 (ss_3v0_125) against its 1.5. The crossing corners were not run, where pz_n_zero_g1 stood at 1.55
 before.
 
+``signoff sim signoff/lipfold.toml convert --corner tt_3v3_27`` on revision 37c060d, with the core
+extracted and the other blocks at the schematic level, gave 3.999977 at gain 4 and 1.000001 at
+gain 1, with a residual of 0.0031 LSB. The whole run on revision 43ad239 gave 3.99927 and
+0.999957, so the -0.018% at gain 4 came from the asymmetric coupling, as the entry on the gain-4
+loop gain at DC in the table of failures above supposed. The model's way round it there was left
+as it is. The gain_error bench of 40 mismatch samples and the loop-gain benches were not run.
+``signoff sim signoff/ota_core.toml ota_core_gain --corner ss_3v0_125`` gave 117.71 dB, where the
+whole run on revision 41fb1e1 gave 117.7 dB.
+
 The layout scripts now take every device's model, width, length and finger count, and every
 capacitor's side, from the instance lines of the cell files. The GDS of the redrawn scripts
 compared equal, layer by layer in KLayout, with the one drawn from sizes typed in the scripts.

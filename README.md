@@ -149,6 +149,8 @@ The coupling bench, `scripts/core_coupling.py`, reads the capacitance-only extra
 | INP-INN | 6.565 | 6.142 | | | |
 | core_coupling_mismatch_ff | 0.4595 | 0.0078 | | | |
 
+With the mirrored routes the systematic gain error at gain 4 falls from -0.018% to -0.0006%. `signoff sim signoff/lipfold.toml convert --corner tt_3v3_27` on revision 37c060d, with the core extracted and the other blocks at the schematic level, gave a gain of 3.999977 at gain 4 and 1.000001 at gain 1, where the whole run on revision 43ad239 gave 3.99927 and 0.999957, the -0.018% of the asymmetric coupling at gain 4.
+
 The extracted wiring on the nodes that place the boosters is below, from the same two extractions. The placement capacitors are sized for it, and the design notes give how.
 
 | Net | Wiring before, fF | Wiring after, fF |
