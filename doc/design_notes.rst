@@ -686,7 +686,7 @@ extracted and the other blocks at the schematic level.
      - 8.5798
      - 8.5725
 
-The gain-1 crossover at tt_3v3_27 moved from 75.44 to 75.52 MHz. Both zeros fell by about 2.5% at
+The gain-1 crossover at tt_3v3_27 moved from 75.44 to 75.52 MHz. Both zeros fell by 2.2 to 2.5% at
 tt_3v3_27 and by under 0.5% at ss_3v0_125, more than 1.3% of added wiring on the folding nodes
 would suggest, and the cause was not traced. The least zero is still pz_n_zero_g1 at 1.592
 (ss_3v0_125) against its 1.5. The crossing corners were not run, where pz_n_zero_g1 stood at 1.55
@@ -699,7 +699,8 @@ gain 1, with a residual of 0.0031 LSB. The whole run on revision 43ad239 gave 3.
 loop gain at DC in the table of failures above supposed. The model's way round it there was left
 as it is. The gain_error bench of 40 mismatch samples and the loop-gain benches were not run.
 ``signoff sim signoff/ota_core.toml ota_core_gain --corner ss_3v0_125`` gave 117.71 dB, where the
-whole run on revision 41fb1e1 gave 117.7 dB.
+whole run on revision 41fb1e1 gave 117.7 dB, and ``signoff run signoff/ota_core.toml --only spec
+-j 2`` gave 124.60 to 127.31 dB at the other three corners with core_coupling_mismatch met.
 
 The layout scripts now take every device's model, width, length and finger count, and every
 capacitor's side, from the instance lines of the cell files. The GDS of the redrawn scripts

@@ -120,7 +120,7 @@ The picture comes from `make layout-picture`. You get the GDS only by running `m
 | SNP, SNN, SPP, SPN | cascode source nodes, where the boosters sense |
 | VDDA, VSSA | supply and ground, VSSA also the substrate |
 
-A bench opens a booster loop between a DRIVE pin and its gate pin, and the impedance fit of pole_zero drives SPP and SPN. The checks below ran on revision 37c060d. The DRC and LVS come from `signoff run signoff/ota_core.toml --only drc,lvs -j 2`, the wiring from `--only pex`, the fault from `--only faults`, and the two benches from `signoff sim signoff/ota_core.toml BENCH --corner C`. The whole `signoff run signoff/ota_core.toml` on revision 41fb1e1, before the input routes were mirrored, ended SIGNOFF PASS with 117.7 dB at ss_3v0_125 and 124.6 to 127.3 dB at the other corners.
+A bench opens a booster loop between a DRIVE pin and its gate pin, and the impedance fit of pole_zero drives SPP and SPN. The checks below ran on revision 37c060d. The DRC and LVS come from `signoff run signoff/ota_core.toml --only drc,lvs -j 2`, the wiring from `--only pex`, the fault from `--only faults` and the two rows from `--only spec`, at the configuration's four corners. The whole `signoff run signoff/ota_core.toml` on revision 41fb1e1, before the input routes were mirrored, ended SIGNOFF PASS with 117.7 dB at ss_3v0_125 and 124.6 to 127.3 dB at the other corners.
 
 | Check | Result |
 |---|---|
@@ -128,7 +128,7 @@ A bench opens a booster loop between a DRIVE pin and its gate pin, and the imped
 | LVS, Magic and netgen | 66 devices and 25 ports match |
 | Area | 45666 um2 |
 | Extracted wiring | 1290 fF in all |
-| ota_core_dc_gain, the core alone with a bias fixture | 117.71 dB at ss_3v0_125, against at least 84 dB |
+| ota_core_dc_gain, the core alone with a bias fixture | 117.71 dB at ss_3v0_125, 124.60 to 127.31 dB at the other corners, against at least 84 dB |
 | core_coupling_mismatch, couplings of INP and INN against their mirrors | 0.0078 fF, against at most 0.02 fF |
 | Layout fault, one input-pair finger on the wrong side | caught by LVS |
 
