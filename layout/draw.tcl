@@ -3,6 +3,153 @@
 # of one type and width side by side, and each net of the row gets one Metal3 rail across it. The
 # rails end on Metal4 trunks in a channel at the right of the block, one trunk per net.
 
+# Sizes from the schematic
+# Every device and capacitor takes its model and sizes from the instance lines of the block's
+# cell file, so that a size is typed once and LVS checks the drawing against it. Sizes are kept
+# in um.
+proc read_cell {path} {
+    global sizes
+    if {![file readable $path]} {
+        error "cell file $path is missing"
+    }
+    set channel [open $path]
+    set lines {}
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+
+    # Instance lines of each subcircuit
+    set cell {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        set head [lindex $fields 0]
+        if {$head eq ".subckt"} {
+            set cell [lindex $fields 1]
+        } elseif {$head eq ".ends"} {
+            set cell {}
+        } elseif {$cell ne {} && [string index $head 0] eq "x"} {
+            set values [dict create ng 1]
+            set model {}
+            foreach field [lrange $fields 1 end] {
+                if {[regexp {^([a-z]+)=(.+)$} $field -> key value]} {
+                    dict set values $key $value
+                } else {
+                    set model $field
+                }
+            }
+            dict set values model $model
+            set sizes($cell,$head) $values
+        }
+    }
+}
+
+# Length in um
+proc microns {value} {
+    if {![regexp {^([0-9.]+(?:e[-+]?[0-9]+)?)(u|n|m|)$} $value -> number unit]} {
+        error "size $value is not a length"
+    }
+    return [expr {$number * [dict get {u 1.0 n 0.001 m 1000.0 {} 1e6} $unit]}]
+}
+
+# Sizes of one device of the block
+# Returns {type w l nf}, with the type nmos or pmos, w per finger and nf the fingers the layout
+# draws. Split draws each schematic finger as that many fingers.
+proc device_size {instance {split 1}} {
+    global block sizes
+    set key $block(name),[string tolower $instance]
+    if {![info exists sizes($key)]} {
+        error "$block(name): no device $instance in its cell file"
+    }
+    set values $sizes($key)
+    if {![regexp {^sg13_hv_(nmos|pmos)$} [dict get $values model] -> type]} {
+        error "$block(name): $instance is a [dict get $values model], not an hv MOS"
+    }
+    foreach key {w l} {
+        if {![dict exists $values $key]} {
+            error "$block(name): $instance has no $key"
+        }
+    }
+    set nf [expr {[dict get $values ng] * $split}]
+    set w [expr {[microns [dict get $values w]] / $nf}]
+    return [list $type [grid $w] [microns [dict get $values l]] $nf]
+}
+
+# Sizes of a matched pair
+# Both halves must have one size, since a row draws one width and length.
+proc pair_size {first second {split 1}} {
+    global block
+    set size [device_size $first $split]
+    if {[device_size $second $split] ne $size} {
+        error "$block(name): $first and $second differ in size, which one row cannot draw"
+    }
+    return $size
+}
+
+# Fingers a pattern draws, against the schematic
+proc expect_fingers {instance drawn nf} {
+    global block
+    if {$drawn != $nf} {
+        error "$block(name): the pattern of $instance draws $drawn fingers, its cell line asks for $nf"
+    }
+}
+
+# Side of a MIM capacitor in um
+proc capacitor_size {instance} {
+    global block sizes
+    set key $block(name),[string tolower $instance]
+    if {![info exists sizes($key)]} {
+        error "$block(name): no capacitor $instance in its cell file"
+    }
+    set values $sizes($key)
+    if {[dict get $values model] ne "cap_cmim"} {
+        error "$block(name): $instance is a [dict get $values model], not a cap_cmim"
+    }
+    foreach key {w l} {
+        if {![dict exists $values $key]} {
+            error "$block(name): $instance has no $key"
+        }
+    }
+    set w [microns [dict get $values w]]
+    if {[microns [dict get $values l]] != $w} {
+        error "$block(name): $instance is not square, which the placement assumes"
+    }
+    return $w
+}
+
+# Interleaved drains
+# Columns alternate between a shared source and a drain. The drains take the nets of pattern in
+# turn, so a pattern such as {A B B A} keeps both devices about one centre.
+proc interleave {source pattern drains} {
+    set columns {}
+    for {set index 0} {$index < $drains} {incr index} {
+        lappend columns $source
+        lappend columns [lindex $pattern [expr {$index % [llength $pattern]}]]
+    }
+    lappend columns $source
+    return $columns
+}
+
+# Alternating columns
+# Nets first and second in turn over the columns of nf fingers, first at the left
+proc alternate {first second nf} {
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$k % 2 ? $second : $first}]
+    }
+    return $columns
+}
+
+# Repeated net
+proc repeat {net count} {
+    return [lrepeat $count $net]
+}
+
 # Grid
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -27,7 +174,8 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Block state
 # Each block starts with the x of its trunk channel. Nets in order take the first trunks in that
-# order, and other nets follow in the order they appear.
+# order, and other nets follow in the order they appear. An entry {NET guard A B} of order takes
+# its slot for a guard of NET beside the trunks of A and B.
 proc block_start {name channel_x {order {}}} {
     global block
     array unset block
@@ -39,10 +187,17 @@ proc block_start {name channel_x {order {}}} {
     set block(cursor) 0
     set block(metal5) {}
     set block(left) 0
+    set block(guards) {}
     load $name -silent
     box 0 0 0 0
-    foreach net $order {
-        trunk_x $net
+    foreach entry $order {
+        if {[lindex $entry 1] eq "guard"} {
+            lappend block(guards) [list [lindex $entry 0] \
+                [expr {$block(channel) + $block(next) * 1.6}] [lrange $entry 2 end]]
+            incr block(next)
+        } else {
+            trunk_x $entry
+        }
     }
 }
 
@@ -67,6 +222,34 @@ proc rail {net x_left y height} {
     rect metal3 $x_left [expr {$y - $half}] [expr {$x + 0.35}] [expr {$y + $half}]
     rect via3 [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
     lappend block(y,$net) $y
+    lappend block(rails,$net) [list $x_left $y $height]
+}
+
+# Guard of a pair of trunks
+# A Metal4 line of a quiet net in the trunk slot beside a pair, as long as the pair's trunks, so
+# that both trunks of the pair see a trunk on each side. It takes that net's rails which pass
+# under it through Via3.
+proc guard {net x guarded} {
+    global block
+    set low 1e9
+    set high -1e9
+    foreach name $guarded {
+        set low [tcl::mathfunc::min $low {*}$block(y,$name)]
+        set high [tcl::mathfunc::max $high {*}$block(y,$name)]
+    }
+    set joined 0
+    foreach entry $block(rails,$net) {
+        lassign $entry x_left y height
+        if {$x_left < $x - 0.2 && $y >= $low && $y <= $high} {
+            set half [expr {$height / 2.0}]
+            rect via3 [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
+            incr joined
+        }
+    }
+    if {$joined == 0} {
+        error "$block(name): no rail of $net passes under its guard at $x"
+    }
+    rect metal4 [expr {$x - 0.2}] [expr {$low - 0.3}] [expr {$x + 0.2}] [expr {$high + 0.3}]
 }
 
 # Finished trunks
@@ -75,6 +258,9 @@ proc rail {net x_left y height} {
 proc block_finish {ports} {
     global block pins
     set pins($block(name)) {}
+    foreach entry $block(guards) {
+        guard {*}$entry
+    }
     foreach net $block(nets) {
         if {[llength $block(y,$net)] == 0} {
             error "$block(name): net $net has no rail"
@@ -115,8 +301,9 @@ proc device {type w l nf x y} {
 # One row of devices
 # Each entry of devices is {x nf columns gates}: the device's centre, its fingers, the net of
 # each source or drain column from left to right, and the net of each finger's gate. All
-# devices of a row have one type, width, length and bulk net. Returns the row's height.
-proc row {y type w l bulk devices} {
+# devices of a row have one type, width, length and bulk net. Gate rails stack upwards in the
+# order the gates first appear, or in gate_order where given. Returns the row's height.
+proc row {y type w l bulk devices {gate_order {}}} {
     global block
     set pitch [expr {$l + 0.38}]
 
@@ -131,6 +318,12 @@ proc row {y type w l bulk devices} {
         foreach net $gates {
             if {$net ni $gate_nets} {lappend gate_nets $net}
         }
+    }
+    if {[llength $gate_order]} {
+        if {[lsort $gate_order] ne [lsort $gate_nets]} {
+            error "row at $y: gate order $gate_order does not hold the gates $gate_nets"
+        }
+        set gate_nets $gate_order
     }
 
     # Rail order
@@ -252,10 +445,10 @@ proc row {y type w l bulk devices} {
 
 # Rows stacked upwards
 # Returns the row's centre.
-proc next_row {type w l bulk devices} {
+proc next_row {type w l bulk devices {gate_order {}}} {
     global block
     set y [expr {$block(cursor) + $w / 2.0 + 1.5}]
-    lassign [row $y $type $w $l $bulk $devices] above below
+    lassign [row $y $type $w $l $bulk $devices $gate_order] above below
     set block(cursor) [expr {$y + $above + 2.5}]
     return $y
 }
