@@ -86,11 +86,23 @@ model: build layout
 	$(PYTHON) scripts/model_report.py $(MODEL_OUT)
 
 # Booster bias sweep at one corner, kept out of the whole run, for example make boost-sweep CORNER=ss_3v0_125
-# One corner at a time, as the bench already runs two simulations at once.
-# The sweep scales the booster cells inside the core, so it takes the schematic even once the core is drawn.
-boost-sweep: build
-	signoff sim benches/boost_sweep.toml boost_sweep --corner $(CORNER) -j 1 --schematic --out build/boost_sweep/$(CORNER)
-	@cat build/boost_sweep/$(CORNER)/spec/boost_sweep/$(CORNER)/boost_sweep.txt
+# One corner at a time, as the bench already runs two simulations at once. The sweep scales the
+# booster devices inside the extracted core, and pole_zero then runs in a folder of its own, so
+# that the sweep's nominal point can be set beside it. signoff stops at once on a corner that the
+# configuration does not hold and names those it holds. signoff sim exits non-zero on a missed
+# pole_zero row, which the comparison then shows, and the comparison fails when its figures are
+# missing. The revision is taken before the runs, since signoff wants output folders of its own.
+BOOST_SWEEP_OUT = build/boost_sweep/$(CORNER)
+boost-sweep: build layout
+	rm -rf $(BOOST_SWEEP_OUT)
+	revision=$$(git describe --always --dirty); \
+	signoff sim benches/boost_sweep.toml boost_sweep --corner $(CORNER) -j 1 --out $(BOOST_SWEEP_OUT)/sweep && \
+	{ signoff sim $(CONFIG) pole_zero --corner $(CORNER) -j 1 --out $(BOOST_SWEEP_OUT)/pole_zero \
+	  || echo "signoff sim of pole_zero found a missed row or a failed run, the comparison below tells which"; } && \
+	echo $$revision > $(BOOST_SWEEP_OUT)/revision.txt
+	$(PYTHON) benches/boost_sweep.py compare $(CORNER) $(BOOST_SWEEP_OUT)/sweep/spec/boost_sweep/$(CORNER)/boost_sweep.csv \
+	  $(BOOST_SWEEP_OUT)/pole_zero/spec/values.csv $(BOOST_SWEEP_OUT)/revision.txt > $(BOOST_SWEEP_OUT)/boost_sweep.txt; \
+	  status=$$?; cat $(BOOST_SWEEP_OUT)/boost_sweep.txt; exit $$status
 
 # Settling against placement, from the tables in the booster bias sweep document
 boost-sweep-plot: $(PACKAGES)

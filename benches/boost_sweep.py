@@ -14,15 +14,22 @@ import measure  # noqa: E402
 import pole_zero  # noqa: E402
 
 # Swept current sources
-# The scale multiplies the finger count of the tail and of both folded current sources together,
-# so each folded branch keeps half the tail current and every finger keeps the unit width that
-# bias_gen mirrors to. A tail scaled alone would starve the folded branches above 1.9 times.
+# The scale multiplies the width of every finger of the tail and of both folded current sources
+# together, with the finger count kept, so each folded branch keeps half the tail current at any
+# scale. A finger count would give no whole numbers for the NMOS booster's five sink fingers
+# against its four tail fingers at most scales.
 SOURCES = {
     "boost_n": ("xtail", "xsinka", "xsinkb"),
     "boost_p": ("xtail", "xsrca", "xsrcb"),
 }
-SCALES = (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0)
+SCALES = (0.5, 0.71, 1.0, 1.41, 2.0)
 NOMINAL_TAIL_UA = 40.0
+
+# Schematics that name the swept devices
+# The layout's LVS compares against these, so the extraction holds the same devices.
+CORE = "ota_core"
+CORE_SCHEMATIC = ROOT / "cells" / "ota_core.spice"
+CELL_SCHEMATIC = ROOT / "cells" / "{cell}.spice"
 
 # Transient readings
 SETTLE_DECK = ROOT / "benches" / "settle_g4.sp"
@@ -33,139 +40,207 @@ ERROR_DELAY = 125e-9
 # Two points at once, each running its decks one after another
 WORKERS = 2
 
+# Nominal point against the pole_zero bench
+# The sweep's nominal point and pole_zero's rows must agree within this fraction.
+NOMINAL_TOLERANCE = 0.05
+POLE_ZERO_ROWS = ("damping", "real_g1", "zero_g1")
+
 # Printed table
-TITLE = re.compile(r"^Booster bias sweep at (\S+), schematic$")
+TITLE = re.compile(r"^Booster bias sweep at (\S+), extracted core$")
 COLUMNS = ("booster", "scale", "tail_ua", "crossover_g1_mhz", "damping", "real_g1", "zero_g1",
            "error_125ns_pct", "settle_ns")
 HEADER = ("booster  scale  tail  crossover  damping    real    zero      error  settling",
           "                (uA)      (MHz)             (fc)    (fc)        (%)      (ns)")
-ROW = ("{booster:8} {scale:5.2f} {tail_ua:5.0f} {crossover_g1_mhz:10.2f} {damping:8.4f} {real_g1:7.4f} "
+ROW = ("{booster:8} {scale:5.2f} {tail_ua:5.1f} {crossover_g1_mhz:10.2f} {damping:8.4f} {real_g1:7.4f} "
        "{zero_g1:7.4f} {error_125ns_pct:+10.5f} {settle_ns:9.2f}")
 NOTES = (
     "fc is the gain-1 loop crossover, and real and zero are the swept booster's pair and first zero.",
-    "tail is the nominal 40 uA times the scale, and error is the gain-4 step error 125 ns after PHI2",
-    "rises, in % of the final value.",
+    "tail is the nominal 40 uA times the width scale, not a measured current, and error is the",
+    "gain-4 step error 125 ns after PHI2 rises, in % of the final value.",
 )
+
+# SPICE number with its unit prefix
+NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt]?)", re.IGNORECASE)
+PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class SweepError(ValueError):
     pass
 
 
-# Core that the sweep reaches
-# The sweep scales boost_n and boost_p where they are defined, which reaches the PGA only while
-# ota_core instances them. Magic's flat extraction of a drawn core holds neither, so the run needs
-# the schematic (signoff sim --schematic), and any other netlist is an error.
-CORE = "ota_core"
+def spice_number(text, where):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise SweepError(f"{where}: cannot read the number '{text}'")
+    return float(match.group(1)) * PREFIXES[match.group(2).lower()], match.group(2)
 
 
-def require_schematic_core(text):
+def spice_text(value, prefix):
+    return f"{value / PREFIXES[prefix.lower()]:.6g}{prefix}"
 
-    # Continuation lines joined
+
+# Netlist lines with continuations joined
+def joined_lines(text):
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+            lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
+    return lines
 
-    # Subcircuits instanced in each definition of the core
-    definitions = []
-    inside = False
-    for line in lines:
+
+# Body of each definition of a subcircuit, as (first line, .ends line) indices
+def definitions(lines, cell):
+    found = []
+    for start, line in enumerate(lines):
         fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == CORE
-            if inside:
-                definitions.append(set())
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and keyword.startswith("x"):
-            names = [field for field in fields[1:] if "=" not in field]
-            if names:
-                definitions[-1].add(names[-1].lower())
-
-    # Both boosters inside every definition
-    if not definitions:
-        raise SweepError(f"{CORE}: found 0 definitions in the netlist, need at least one")
-    for instanced in definitions:
-        missing = sorted(set(SOURCES) - instanced)
-        if missing:
-            raise SweepError(f"{CORE} in the netlist instances no {', '.join(missing)}, so it is not the schematic "
-                             "and the sweep would move nothing: run it with signoff sim --schematic")
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            end = start + 1
+            while end < len(lines) and not lines[end].lower().startswith(".ends"):
+                end += 1
+            if end == len(lines):
+                raise SweepError(f"{cell}: no .ends")
+            found.append((start, end))
+    return found
 
 
-# Netlist copy with one booster's sources scaled
-# signoff writes a listed cell's subcells into its block as well, so the netlist holds a copy of
-# each booster inside ota_core and one of its own. Every copy must be the same, and all are scaled.
-def scale_cell(text, cell, devices, scale):
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell]
-    if not starts:
-        raise SweepError(f"{cell}: found 0 definitions in the netlist, need at least one")
-
-    # Each definition's body
-    bodies = []
-    for start in starts:
-        index = start + 1
-        while index < len(lines) and not lines[index].lower().startswith(".ends"):
-            index += 1
-        if index == len(lines):
-            raise SweepError(f"{cell}: no .ends")
-        bodies.append((start, index))
-    if len({tuple(lines[start:end]) for start, end in bodies}) != 1:
-        raise SweepError(f"{cell}: found {len(starts)} definitions in the netlist that differ, need one or copies of one")
-
-    # Swept devices in every copy
-    for start, end in bodies:
-        found = set()
-        for index in range(start + 1, end):
-            fields = lines[index].split()
-            if fields and fields[0].lower() in devices:
-                name = fields[0].lower()
-                if name in found:
-                    raise SweepError(f"{cell}: device {name} appears twice")
-                found.add(name)
-                lines[index] = scale_device(lines[index], cell, scale)
-        missing = sorted(set(devices) - found)
-        if missing:
-            raise SweepError(f"{cell}: devices {', '.join(missing)} not found")
-    return "\n".join(lines) + "\n"
-
-
-# One device line with its fingers and total width scaled
-def scale_device(line, cell, scale):
+# Device line as nets, model and parameters
+# A MOS line reads NAME DRAIN GATE SOURCE BULK MODEL KEY=VALUE..., as the kit's subcircuits take it.
+def device_fields(line):
     fields = line.split()
-    values = {}
+    nets = [field for field in fields[1:] if "=" not in field]
+    parameters = {}
     for position, field in enumerate(fields):
-        key, _, text = field.partition("=")
-        if key.lower() in ("w", "ng") and text:
-            values[key.lower()] = (position, text)
-    if set(values) != {"w", "ng"}:
-        raise SweepError(f"{cell}: '{line.strip()}' lacks w= or ng=")
+        key, separator, text = field.partition("=")
+        if separator:
+            parameters[key.lower()] = (position, text)
+    return fields, nets, parameters
 
-    # Finger count
-    position, text = values["ng"]
-    try:
-        fingers = int(text)
-    except ValueError:
-        raise SweepError(f"{cell}: cannot read ng in '{line.strip()}'") from None
-    scaled = fingers * scale
-    if abs(scaled - round(scaled)) > 1e-9 or round(scaled) < 1:
-        raise SweepError(f"{cell}: scale {scale:g} gives {scaled:g} fingers in '{line.strip()}'")
-    fields[position] = f"ng={round(scaled)}"
 
-    # Total width, so the finger width stays
-    position, text = values["w"]
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)u", text, re.IGNORECASE)
-    if not match:
-        raise SweepError(f"{cell}: cannot read w in '{line.strip()}', expected a width in um")
-    fields[position] = f"w={float(match.group(1)) * scale:.6g}u"
+# Swept devices of one booster, named as the flat extraction names them
+# Each instance of the booster in the core's schematic maps the cell's ports to core nets, and
+# Magic names an inner net by the instance and the cell's net, xbnp_tail for tail in xbnp.
+def swept_devices(core_schematic, cell_schematic, cell):
+    core_lines = joined_lines(core_schematic)
+    cell_lines = joined_lines(cell_schematic)
+    core_spans = definitions(core_lines, CORE)
+    cell_spans = definitions(cell_lines, cell)
+    if len(core_spans) != 1 or len(cell_spans) != 1:
+        raise SweepError(f"found {len(core_spans)} schematics of {CORE} and {len(cell_spans)} of {cell}, need one each")
+
+    # Ports of the cell
+    start, end = cell_spans[0]
+    ports = cell_lines[start].split()[2:]
+
+    # Schematic devices that the sweep scales
+    devices = {}
+    for line in cell_lines[start + 1:end]:
+        fields, nets, parameters = device_fields(line)
+        if fields and fields[0].lower() in SOURCES[cell]:
+            if len(nets) != 5 or "w" not in parameters or "l" not in parameters:
+                raise SweepError(f"{cell}: cannot read '{line.strip()}' as drain, gate, source, bulk, model, w and l")
+            devices[fields[0].lower()] = (nets, parameters)
+    missing = sorted(set(SOURCES[cell]) - set(devices))
+    if missing:
+        raise SweepError(f"{cell}: devices {', '.join(missing)} not found")
+
+    # Every instance of the cell in the core
+    targets = []
+    start, end = core_spans[0]
+    for line in core_lines[start + 1:end]:
+        fields, nets, _ = device_fields(line)
+        if not fields or not fields[0].lower().startswith("x") or nets[-1:] != [cell]:
+            continue
+        instance = fields[0]
+        if len(nets) - 1 != len(ports):
+            raise SweepError(f"{CORE}: {instance} has {len(nets) - 1} nets for the {len(ports)} ports of {cell}")
+        mapping = {port.lower(): net for port, net in zip(ports, nets)}
+        for name, (device_nets, parameters) in devices.items():
+            drain, gate, source, bulk = (mapping.get(net.lower(), f"{instance}_{net}") for net in device_nets[:4])
+            targets.append({
+                "instance": instance, "device": name, "model": device_nets[4].lower(),
+                "gate": gate, "channel": frozenset((drain, source)), "bulk": bulk,
+                "l": spice_number(parameters["l"][1], f"{cell}.{name} l")[0],
+                "w": spice_number(parameters["w"][1], f"{cell}.{name} w")[0],
+            })
+    if not targets:
+        raise SweepError(f"{CORE}: found no instance of {cell} in its schematic")
+    return targets
+
+
+# One device line with its width scaled and its finger count kept
+# Areas scale with the width. A perimeter keeps its two ends across the diffusion, 2 as/w, and
+# the rest, which runs along the width, scales with it.
+def scale_device(line, ratio, where):
+    fields, _, parameters = device_fields(line)
+    if "w" not in parameters:
+        raise SweepError(f"{where}: '{line.strip()}' lacks w=")
+    position, text = parameters["w"]
+    width, prefix = spice_number(text, where)
+    if width <= 0:
+        raise SweepError(f"{where}: width {text} in '{line.strip()}' is not positive")
+    fields[position] = f"w={spice_text(width * ratio, prefix)}"
+
+    # Junction areas and perimeters, where the line gives them
+    for area_key, perimeter_key in (("ad", "pd"), ("as", "ps")):
+        if (area_key in parameters) != (perimeter_key in parameters):
+            raise SweepError(f"{where}: '{line.strip()}' gives only one of {area_key} and {perimeter_key}")
+        if area_key not in parameters:
+            continue
+        area_position, area_text = parameters[area_key]
+        area, area_prefix = spice_number(area_text, where)
+        perimeter_position, perimeter_text = parameters[perimeter_key]
+        perimeter, perimeter_prefix = spice_number(perimeter_text, where)
+        ends = 2 * area / width
+        if perimeter < ends:
+            raise SweepError(f"{where}: {perimeter_key} {perimeter_text} is shorter than its two ends, 2 {area_key}/w")
+        fields[area_position] = f"{area_key}={spice_text(area * ratio, area_prefix)}"
+        fields[perimeter_position] = f"{perimeter_key}={spice_text(ends + (perimeter - ends) * ratio, perimeter_prefix)}"
     return " ".join(fields)
+
+
+# Extracted core with one booster's current sources scaled
+# signoff writes the extraction as a flat ota_core. Every finger of a swept device must be found
+# in it, with the schematic's total width, in every copy of the core, or the patch would scale
+# part of the booster without a word.
+def scale_booster(netlist, cell, ratio, core_schematic, cell_schematic):
+    targets = swept_devices(core_schematic, cell_schematic, cell)
+    lines = joined_lines(netlist)
+    spans = definitions(lines, CORE)
+    if not spans:
+        raise SweepError(f"{CORE}: found 0 definitions in the netlist, need at least one")
+    if len({tuple(lines[start:end]) for start, end in spans}) != 1:
+        raise SweepError(f"{CORE}: found {len(spans)} definitions in the netlist that differ, need one or copies of one")
+
+    for start, end in spans:
+        found = {index: 0.0 for index in range(len(targets))}
+        for number in range(start + 1, end):
+            fields, nets, parameters = device_fields(lines[number])
+            if not fields or not fields[0].lower().startswith("x"):
+                continue
+            if nets[-1:] and nets[-1].lower() in SOURCES:
+                raise SweepError(f"{CORE} in the netlist instances {nets[-1]}, so it is the schematic, not the "
+                                 "extraction: run the sweep without --schematic")
+            if len(nets) != 5 or "w" not in parameters or "l" not in parameters:
+                continue
+            drain, gate, source, bulk, model = nets
+            length = spice_number(parameters["l"][1], f"{CORE} {fields[0]}")[0]
+            for index, target in enumerate(targets):
+                if (model.lower() == target["model"] and gate == target["gate"] and bulk == target["bulk"]
+                        and frozenset((drain, source)) == target["channel"]
+                        and abs(length - target["l"]) <= 1e-9 * target["l"]):
+                    found[index] += spice_number(parameters["w"][1], f"{CORE} {fields[0]}")[0]
+                    lines[number] = scale_device(lines[number], ratio, f"{CORE} {fields[0]}")
+                    break
+
+        # Whole width of each swept device
+        for index, target in enumerate(targets):
+            if abs(found[index] - target["w"]) > 1e-6 * target["w"]:
+                raise SweepError(f"{CORE}: found {found[index] * 1e6:.4g} um of {target['instance']}.{target['device']} "
+                                 f"in the extraction against {target['w'] * 1e6:.4g} um in the schematic")
+    return "\n".join(lines) + "\n"
 
 
 # Gain-4 settling deck on a netlist copy
@@ -198,15 +273,14 @@ def step_figures(folder):
 
 
 # One booster at one scale
-def run_point(booster, scale, base, header, folder):
+# The nominal point goes through the same patch at a scale of one, so its comparison with the
+# pole_zero bench covers the patch too.
+def run_point(booster, scale, base, schematics, header, folder):
     folder.mkdir(parents=True, exist_ok=True)
     label = f"{booster} x{scale:g}" if scale != 1.0 else "nominal"
     print(f"{label}: starting in {folder.name}", file=sys.stderr, flush=True)
     netlist = folder / "cells.spice"
-    text = base
-    if scale != 1.0:
-        text = scale_cell(base, booster, SOURCES[booster], scale)
-    netlist.write_text(text)
+    netlist.write_text(scale_booster(base, booster, scale, *schematics[booster]))
 
     fields = dict(header=header, netlist=netlist, root=ROOT)
     placement = pole_zero.place(folder, fields)
@@ -237,7 +311,7 @@ def row(booster, scale, result):
 
 # Printed table of every point that ran
 def table(rows, corner, failures):
-    lines = [f"Booster bias sweep at {corner}, schematic", "", *HEADER]
+    lines = [f"Booster bias sweep at {corner}, extracted core", "", *HEADER]
     lines += [ROW.format(**entry) for entry in rows]
     lines += ["", *NOTES]
     lines += [f"failed: {failure}" for failure in failures]
@@ -302,22 +376,126 @@ def read_row(line, number):
     return entry
 
 
-def main():
+# Sweep rows read back from the bench's CSV file
+def read_sweep_csv(path):
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or tuple(reader.fieldnames) != COLUMNS:
+                raise SweepError(f"{path}: columns {reader.fieldnames} are not {', '.join(COLUMNS)}")
+            rows = []
+            for number, entry in enumerate(reader, start=2):
+                if entry["booster"] not in SOURCES:
+                    raise SweepError(f"{path}:{number}: unknown booster '{entry['booster']}'")
+                try:
+                    rows.append({"booster": entry["booster"],
+                                 **{name: float(entry[name]) for name in COLUMNS[1:]}})
+                except (TypeError, ValueError):
+                    raise SweepError(f"{path}:{number}: cannot read '{','.join(map(str, entry.values()))}'") from None
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read ({error})") from None
+    if not rows:
+        raise SweepError(f"{path}: no rows")
+    return rows
+
+
+# pole_zero's rows at one corner, read from signoff's values file of that bench's own run
+def read_pole_zero_values(path, corner):
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise SweepError(f"{path}: no row, where and value columns")
+            values = {}
+            for number, entry in enumerate(reader, start=2):
+                if entry["where"] != corner or not entry["row"].startswith("pz_"):
+                    continue
+                if entry["row"] in values:
+                    raise SweepError(f"{path}:{number}: {entry['row']} twice at {corner}")
+                try:
+                    values[entry["row"]] = float(entry["value"])
+                except (TypeError, ValueError):
+                    raise SweepError(f"{path}:{number}: cannot read the value of {entry['row']}") from None
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read ({error})") from None
+    return values
+
+
+# Sweep's nominal point beside pole_zero's rows
+# Returns the printed lines and the figures that differ by more than the tolerance.
+def nominal_comparison(rows, values):
+    lines = ["row                 pole_zero     sweep   difference"]
+    misses = []
+    for booster in SOURCES:
+        nominal = [entry for entry in rows if entry["booster"] == booster and entry["scale"] == 1.0]
+        if len(nominal) != 1:
+            raise SweepError(f"found {len(nominal)} nominal rows of {booster} in the sweep, need one")
+        for figure in POLE_ZERO_ROWS:
+            name = f"pz_{booster[-1]}_{figure}"
+            if name not in values:
+                raise SweepError(f"pole_zero gave no {name}")
+            bench, sweep = values[name], nominal[0][figure]
+            if bench == 0:
+                raise SweepError(f"pole_zero gave {name} = 0, which has no relative difference")
+            difference = (sweep - bench) / abs(bench)
+            lines.append(f"{name:18} {bench:10.4f} {sweep:9.4f} {100 * difference:+11.2f}%")
+            if abs(difference) > NOMINAL_TOLERANCE:
+                misses.append(f"{name} {sweep:.4f} against {bench:.4f}")
+    return lines, misses
+
+
+def compare_command(arguments):
+    if len(arguments) != 4:
+        raise SweepError("usage: boost_sweep.py compare CORNER SWEEP_CSV POLE_ZERO_VALUES REVISION_FILE")
+    corner, sweep_csv, values_csv, revision_file = arguments
+    try:
+        revision = Path(revision_file).read_text().strip()
+    except OSError as error:
+        raise SweepError(f"{revision_file}: cannot read ({error})") from None
+    if not revision:
+        raise SweepError(f"{revision_file}: empty")
+    rows = read_sweep_csv(sweep_csv)
+    lines, misses = nominal_comparison(rows, read_pole_zero_values(values_csv, corner))
+
+    # Whole table with its revision, then the nominal comparison
+    print(table(rows, corner, []), end="")
+    print(f"revision {revision}, make boost-sweep CORNER={corner}")
+    print()
+    print(f"Nominal point against the pole_zero bench at {corner}, extracted core")
+    print()
+    print("\n".join(lines))
+    if misses:
+        raise SweepError(f"nominal point differs from pole_zero by more than {100 * NOMINAL_TOLERANCE:g}%: "
+                         + "; ".join(misses))
+    print(f"every nominal figure within {100 * NOMINAL_TOLERANCE:g}% of pole_zero")
+
+
+def sweep_command():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     corner = os.environ["SIGNOFF_CORNER"]
     base = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    require_schematic_core(base)
+    core_schematic = CORE_SCHEMATIC.read_text()
+    schematics = {cell: (core_schematic, Path(str(CELL_SCHEMATIC).format(cell=cell)).read_text())
+                  for cell in SOURCES}
+
+    # Every patch checked before any simulation starts
+    for booster in SOURCES:
+        for scale in SCALES:
+            scale_booster(base, booster, scale, *schematics[booster])
 
     # Nominal point runs once and serves both boosters
     points = [("boost_n", 1.0)] + [(booster, scale) for booster in SOURCES for scale in SCALES if scale != 1.0]
-    print(f"sweeping {len(points)} points at {corner}, {WORKERS} at once", file=sys.stderr, flush=True)
+    print(f"sweeping {len(points)} points at {corner} on the extracted core, {WORKERS} at once",
+          file=sys.stderr, flush=True)
 
     results = {}
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(run_point, booster, scale, base, header, folder / point_name(booster, scale)):
-                   (booster, scale) for booster, scale in points}
+        futures = {pool.submit(run_point, booster, scale, base, schematics, header,
+                               folder / point_name(booster, scale)): (booster, scale) for booster, scale in points}
         for future in concurrent.futures.as_completed(futures):
             booster, scale = futures[future]
             try:
@@ -357,9 +535,19 @@ def main():
         print(f"{name}_settle_ns = {entry['settle_ns']:.2f}")
 
 
+# signoff runs the sweep with no arguments, and make runs the comparison after both benches
+def main(argv):
+    if argv and argv[0] == "compare":
+        compare_command(argv[1:])
+    elif argv:
+        raise SweepError(f"unknown arguments {' '.join(argv)}, expected none or compare")
+    else:
+        sweep_command()
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"boost_sweep failed: {error}", file=sys.stderr)
         sys.exit(1)

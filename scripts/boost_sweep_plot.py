@@ -64,7 +64,7 @@ def main(argv=None):
         axis.ticklabel_format(useOffset=False)
         axis.margins(x=0.15, y=0.1)
         axis.legend(fontsize=7)
-    figure.suptitle("make boost-sweep, schematic", fontsize=9)
+    figure.suptitle("make boost-sweep, extracted core", fontsize=9)
     figure.tight_layout()
 
     # Small PNG that names its generator
