@@ -575,3 +575,36 @@ bench. The first run after the move, on revision 599ffe2 with the logic, the flo
 but without the model, took 21 minutes 30 seconds and 8000 core-seconds while two more simulations
 ran beside it. The run on revision bd2ecdf, with 24-cycle startup records, took 46 minutes 12
 seconds, and the corner work's run on revision 4a3cbaf, all schematic, took 23 minutes 8 seconds.
+
+Booster bias sweep
+------------------
+
+These entries come from bringing ``make boost-sweep`` to the drawn core, with the figures of
+``make boost-sweep`` at ss_3v0_125 and ff_3v6_m40 on revision 4842716 (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``make boost-sweep`` refused the NMOS booster and ran only on the schematic core
+     - The sweep scaled the finger counts of the tail and sinks, and the NMOS booster's five sink
+       fingers against four tail fingers give no whole counts at most scales. It also scaled the
+       boost_n and boost_p subcircuits, which the flat extraction of the core does not instance,
+       so it needed ``--schematic``, which lacks the drawn wiring that the placement capacitors
+       are sized for.
+     - The sweep patches the extraction that signoff writes. It finds every finger of the swept
+       devices by the nets, model and length that the schematics give, checks that they add up
+       to the schematic's width in each instance, and scales the width of each with the finger
+       count kept. The nominal point now equals the pole_zero bench's rows to their four printed
+       decimals at both corners.
+   * - The placement rows leave their windows at 0.71 and at 1.41 times the nominal booster bias
+     - The zero moves about in proportion to the booster's bias, and the windows of 1.5 to 2.5
+       crossovers and a damping of 0.6 to 0.9 are narrow against it. The corners already use much
+       of them, with the NMOS zero at 1.60 crossovers at ss_3v0_125 and the PMOS zero at 2.38 at
+       ff_3v6_m40. At 0.71 the NMOS zero is 1.17 at ss_3v0_125, and at 1.41 the PMOS damping is
+       0.55 at ff_3v6_m40.
+     - Not mended. The booster bias comes from bias_gen and follows the corner, so an error of
+       30% is not expected, but how far mismatch moves it was not simulated.

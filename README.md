@@ -172,7 +172,7 @@ The Python packages are listed in `requirements.txt`. make installs them with pi
 
 | Command | What it does | Results |
 |---|---|---|
-| `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal and prints its pair placement and the gain-4 settling, about nine minutes a corner on two cores | `doc/boost_sweep.rst` |
+| `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal on the extracted core, prints its pair placement and the gain-4 step error and settling, and sets the nominal point beside the pole_zero bench, about eight minutes a corner on two cores | `doc/boost_sweep.rst` |
 | `make crossings` | runs the shortest bench of each block at the three crossing corners of `benches/crossings.toml`, on two cores unless you set `CROSSINGS_JOBS` | `doc/crossings.rst` |
 | `make model` | runs the model bench at the four corners and at 125 C and writes the model page and its step picture, about 11 minutes on two cores | `doc/model.rst` |
 | `make settle-schematic` | runs settle_g4 and settle_g1 at the four corners on the schematic core, about five minutes on two cores | `doc/datasheet.md` |
