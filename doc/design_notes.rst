@@ -601,8 +601,8 @@ These entries come from bringing ``make boost-sweep`` to the drawn core, with th
        count kept. The nominal point now equals the pole_zero bench's rows to their four printed
        decimals at both corners.
    * - The placement rows leave their windows at 0.71 and at 1.41 times the nominal booster bias
-     - The zero moves about in proportion to the booster's bias, and the windows of 1.5 to 2.5
-       crossovers and a damping of 0.6 to 0.9 are narrow against it. The corners already use much
+     - The zero rises 1.7 to 1.9 times for each doubling of the booster's bias, and the windows of
+       1.5 to 2.5 crossovers and a damping of 0.6 to 0.9 are narrow against it. The corners already use much
        of them, with the NMOS zero at 1.60 crossovers at ss_3v0_125 and the PMOS zero at 2.38 at
        ff_3v6_m40. At 0.71 the NMOS zero is 1.17 at ss_3v0_125, and at 1.41 the PMOS damping is
        0.55 at ff_3v6_m40.

@@ -922,8 +922,8 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
         "![Booster bias sweep](boost_sweep.png)",
         "",
         "Gain-4 settling against the pair placement as each booster's bias is swept, from `make boost-sweep` "
-        "at ss_3v0_125 and tt_3v3_27 on the schematic of revision 91233cd, before the core was drawn. The "
-        "booster bias sweep document explains why it was not rerun.",
+        "at ss_3v0_125 and ff_3v6_m40 on the extracted core of revision 4842716. The booster bias sweep "
+        "document gives the tables.",
         "",
     ]
 
