@@ -15,9 +15,9 @@ import pole_zero  # noqa: E402
 
 # Swept current sources
 # The scale multiplies the width of every finger of the tail and of both folded current sources
-# together, with the finger count kept, so each folded branch keeps half the tail current at any
-# scale. A finger count would give no whole numbers for the NMOS booster's five sink fingers
-# against its four tail fingers at most scales.
+# together, with the finger count kept, so the tail and the folded branches keep their ratio of
+# currents at any scale. A finger count would give no whole numbers for the NMOS booster's five
+# sink fingers against its four tail fingers at most scales.
 SOURCES = {
     "boost_n": ("xtail", "xsinka", "xsinkb"),
     "boost_p": ("xtail", "xsrca", "xsrcb"),

@@ -24,9 +24,9 @@ of a booster unscaled. A netlist that holds the schematic core stops it too.
 
 The sweep scales one booster type at a time, both of its instances, with the other type at
 nominal. The tail and both folded current sources of the swept booster get the same scale on the
-width of every finger, with the finger count kept. Each folded branch thus keeps half the tail
-current at any scale, and the NMOS booster, whose sinks have five fingers against its tail's four,
-runs at every scale. The junction areas of each finger scale with its width, and so do its
+width of every finger, with the finger count kept. The tail and the folded branches thus keep
+their ratio of currents at any scale, and the NMOS booster, whose sinks have five fingers against
+its tail's four, runs at every scale. The junction areas of each finger scale with its width, and so do its
 junction perimeters, less their two ends across the diffusion. At half scale the fingers are half
 as wide as the unit finger that bias_gen mirrors from, so the narrow-width effect moves their
 current somewhat off the exact ratio. The tail column of the tables gives the nominal 40 uA times
