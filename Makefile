@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
 
-.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot model crossings pytest signoff plots datasheet pending test clean logic flow
+.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot model crossings offset pytest signoff plots datasheet pending test clean logic flow
 
 all: build
 
@@ -115,6 +115,13 @@ CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
 crossings: build layout
 	signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
+
+# Input offset of the core alone, 40 fixed-seed samples on the extracted and the schematic core,
+# each with the kit's whole mismatch model and with its area terms alone
+OFFSET_OUT ?= build/offset
+offset: layout
+	signoff sim benches/offset.toml offset_core offset_core_area --corner tt_3v3_27 -j 2 --out $(OFFSET_OUT)/extracted
+	signoff sim benches/offset.toml offset_core offset_core_area --corner tt_3v3_27 -j 2 --schematic --out $(OFFSET_OUT)/schematic
 
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
