@@ -32,7 +32,6 @@ xmcasb OUT VCP topb VDDA sg13_hv_pmos w=12.8u l=0.5u ng=2
 * Placement capacitor
 * Sets the booster unity-gain frequency that places the doublet for settling
 * 0.135 pF over the 29 fF of drawn wiring on the output and the cascode gate, with 5 fF for the
-* join between them, keeps the zero near twice the crossover. It was 0.16 pF over an estimated
-* 8 fF before the core was drawn.
+* join between them, keeps the zero near twice the crossover.
 xcomp OUT VSSA cap_cmim w=9.25u l=9.25u
 .ends boost_n

@@ -28,7 +28,6 @@ xmcasb OUT VCN botb VSSA sg13_hv_nmos w=4u l=0.5u ng=1
 
 * Placement capacitor
 * 0.13 pF over the 35 fF of drawn wiring on the output and the cascode gate, with 5 fF for the
-* join, keeps the zero above 1.5 crossovers at ss_bcs_3v0_125. It was 0.15 pF over an estimated
-* 8 fF before the core was drawn.
+* join, keeps the zero above 1.5 crossovers at ss_bcs_3v0_125.
 xcomp OUT VSSA cap_cmim w=9.0u l=9.0u
 .ends boost_p

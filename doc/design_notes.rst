@@ -742,3 +742,38 @@ These entries come from bringing ``make boost-sweep`` to the drawn core, with th
        0.55 at ff_3v6_m40.
      - Not mended. The booster bias comes from bias_gen and follows the corner, so an error of
        30% is not expected, but how far mismatch moves it was not simulated.
+
+Sizes that changed
+------------------
+
+The comments beside the devices give the reason for each size as it is now. These are the sizes
+they replaced, with the change that moved them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Device
+     - Before
+     - Now, and why
+   * - ota_main tail
+     - 300 uA
+     - 400 uA, for a third more input-pair gm once gain-4 settling aimed at 125 ns
+   * - ota_main input pair
+     - 150 uA a side, gain-4 crossover 9.85 MHz at ss_3v0_125
+     - 200 uA a side, 12.96 MHz
+   * - ota_main sinks
+     - the first cut's gate area, gain-4 flicker noise 0.15 mV rms
+     - L = 2 um, four times the gate area at the same gm/ID, 0.11 mV rms
+   * - ota_main folding-node capacitors
+     - 0.60 pF before the larger pair, then 0.37 pF over an estimated 10 fF of wiring
+     - 0.26 pF over the 0.12 pF of drawn wiring
+   * - ota_main source-node capacitors
+     - 0.38 pF over an estimated 10 fF of wiring
+     - 0.32 pF over 56 fF of drawn wiring
+   * - boost_n placement capacitor
+     - 0.16 pF over an estimated 8 fF
+     - 0.135 pF over 29 fF of drawn wiring
+   * - boost_p placement capacitor
+     - 0.15 pF over an estimated 8 fF
+     - 0.13 pF over 35 fF of drawn wiring
