@@ -64,11 +64,14 @@ sim: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim
 
 # Settling of both ranges on the schematic core, for the datasheet's comparison with the extracted core
-# The revision is recorded with any uncommitted change to the simulated files, since signoff sim keeps none.
+# The revision is taken before the run and written after it, since signoff sim keeps none and wants
+# an output folder of its own.
 SETTLE_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
 settle-schematic: build
-	signoff sim $(CONFIG) settle_g4 settle_g1 --corner $(SETTLE_CORNERS) --schematic -j 2 --out build/settle_schematic
-	{ git rev-parse --short HEAD; git status --porcelain -- cells benches signoff layout rtl; } > build/settle_schematic/revision.txt
+	rm -rf build/settle_schematic
+	revision=$$(git describe --always --dirty); \
+	signoff sim $(CONFIG) settle_g4 settle_g1 --corner $(SETTLE_CORNERS) --schematic -j 2 --out build/settle_schematic && \
+	echo $$revision > build/settle_schematic/revision.txt
 
 # Settling and noise model at the four corners, each also at 125 C for the noise_g4 row, outside the
 # whole run, and its page in doc/model.rst with doc/model_step.png
@@ -127,15 +130,21 @@ pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of the drawn core, then of the whole PGA
+# The revision is taken before the runs and kept beside signoff's folders, which every run empties,
+# for the datasheet. It is written once the whole PGA's run has ended, passed or not, and a run
+# that stops before that leaves none.
+TEST_REVISION := build/test_revision.txt
 signoff: build layout
-	signoff run signoff/ota_core.toml
-	signoff run $(CONFIG)
+	rm -f $(TEST_REVISION)
+	revision=$$(git describe --always --dirty); \
+	signoff run signoff/ota_core.toml && \
+	{ signoff run $(CONFIG); status=$$?; echo $$revision > $(TEST_REVISION); exit $$status; }
 
 # Step and loop-gain plots from the last whole run
 plots: $(PACKAGES)
 	$(PYTHON) scripts/plots.py
 
-# Datasheet from the last whole run and the schematic settling run
+# Datasheet from the last whole run, its revision and the schematic settling run
 datasheet: $(PACKAGES)
 	$(PYTHON) scripts/datasheet.py
 
