@@ -742,3 +742,27 @@ These entries come from bringing ``make boost-sweep`` to the drawn core, with th
        0.55 at ff_3v6_m40.
      - Not mended. The booster bias comes from bias_gen and follows the corner, so an error of
        30% is not expected, but how far mismatch moves it was not simulated.
+
+Datasheet writer
+----------------
+
+These entries come from making the datasheet writer shorter. It was tested with its pytest cases
+and on two runs of revision 73761e0 at tt_3v3_27, ``signoff sim signoff/lipfold.toml loop_g1
+settle_g4`` (extracted core) and settle_g4 and settle_g1 with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The datasheet could not name the revision of a whole run made on uncommitted files, and
+       its search read every input file of every revision
+     - The writer inferred the revision from the hashes that signoff records for the run's inputs.
+     - ``make test`` takes the revision with ``git describe --always --dirty`` before its sign-off
+       runs and writes it to ``build/test_revision.txt``, outside the folders that signoff empties.
+       The writer reads that file and fails, naming ``make test``, when it is missing or garbled.
+   * - plots.py and datasheet.py imported each other
+     - The source labels lived in the writer, and the writer draws with plots.py.
+     - The labels moved to scripts/source_labels.py, which both import.

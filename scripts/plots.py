@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import measure  # noqa: E402
 import third_order  # noqa: E402
+from source_labels import CONFIG, bench_labels, read_config  # noqa: E402
 
 # Pictures of about 600 px across
 WIDTH = 7.5
@@ -120,8 +121,6 @@ def loop_plot(folder, corner, output, source):
 
 
 def main():
-    import datasheet
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(ROOT / "build" / "signoff" / "lipfold" / "spec"),
                         help="run folders of a whole signoff run")
@@ -132,9 +131,9 @@ def main():
     folder = Path(arguments.folder)
 
     # Netlist of each bench, from the configuration
-    sources = datasheet.bench_sources(datasheet.read_config(datasheet.CONFIG))
-    step_plot(build, arguments.corner, folder / "step.png", sources["settle_g4"])
-    loop_plot(build, arguments.corner, folder / "loop_gain.png", sources["pole_zero"])
+    labels = bench_labels(read_config(CONFIG))
+    step_plot(build, arguments.corner, folder / "step.png", labels["settle_g4"])
+    loop_plot(build, arguments.corner, folder / "loop_gain.png", labels["pole_zero"])
 
 
 if __name__ == "__main__":

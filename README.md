@@ -241,7 +241,7 @@ The circuit faults sit in blocks that stay schematic, so every bench simulates t
 
 ## Datasheet
 
-`make datasheet` writes `doc/datasheet.md` and its plots from the last whole run that `make test` left in `build/`, and from the schematic settling run of `make settle-schematic`. Run both first, and `make datasheet` says which one is missing. Each row gives its limit, its conditions, the typical figure, the worst figure with its corner, and which netlist made it, taken from the configuration, since signoff's own table calls every bench that holds an undrawn block schematic. A figure that the run does not hold says so.
+`make datasheet` writes `doc/datasheet.md` and its two plots from the last whole run that `make test` left in `build/signoff/lipfold`, with the drawn core's run in `build/signoff/ota_core` when it is there, and from the schematic settling run of `make settle-schematic` in `build/settle_schematic`. Each of the two make targets takes the revision with `git describe --always --dirty` before its runs start and writes it once they end, `make test` into `build/test_revision.txt` and `make settle-schematic` into the run's `revision.txt`. Run both first, and `make datasheet` names the one that is missing or whose revision file it cannot read. The page's text is `scripts/datasheet_page.md`. Each row gives its limit, its conditions, the typical figure, the worst figure with its corner, and which netlist made it. `scripts/source_labels.py` takes that label from the configuration, since signoff's own table calls every bench that holds an undrawn block schematic, and `make plots` uses the same labels. A figure that the run does not hold says so.
 
 ## Documents
 
