@@ -777,3 +777,27 @@ they replaced, with the change that moved them.
    * - boost_p placement capacitor
      - 0.15 pF over an estimated 8 fF
      - 0.13 pF over 35 fF of drawn wiring
+
+Datasheet writer
+----------------
+
+These entries come from making the datasheet writer shorter. It was tested with its pytest cases
+and on two runs of revision 73761e0 at tt_3v3_27, ``signoff sim signoff/lipfold.toml loop_g1
+settle_g4`` (extracted core) and settle_g4 and settle_g1 with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The datasheet could not name the revision of a whole run made on uncommitted files, and
+       its search read every input file of every revision
+     - The writer inferred the revision from the hashes that signoff records for the run's inputs.
+     - ``make test`` takes the revision with ``git describe --always --dirty`` before its sign-off
+       runs and writes it to ``build/test_revision.txt``, outside the folders that signoff empties.
+       The writer reads that file and fails, naming ``make test``, when it is missing or garbled.
+   * - plots.py and datasheet.py imported each other
+     - The source labels lived in the writer, and the writer draws with plots.py.
+     - The labels moved to scripts/source_labels.py, which both import.
