@@ -4,7 +4,7 @@ Booster bias sweep
 This sweep shows how each booster's bias moves the placement of its pole pair and zero, and what
 that does to gain-4 settling. It runs outside the whole run and outside CI. Every figure here comes
 from the extracted netlist of the drawn core, with the other blocks at the schematic level, from
-``make boost-sweep`` at ss_3v0_125 and at ff_3v6_m40 on revision 4842716.
+``make boost-sweep`` at ss_3v0_125 and at ff_3v6_m40 on revision 73761e0.
 
 How it scales a booster
 -----------------------
@@ -49,7 +49,7 @@ target then runs the pole_zero bench alone with ``signoff sim signoff/lipfold.to
 and ``python3 benches/boost_sweep.py compare`` sets pole_zero's rows beside the sweep's nominal
 point. The target fails when any of them differs by more than 5%, and when a point, a figure or
 a file is missing. It prints the table and the comparison and keeps them in
-``build/boost_sweep/ss_3v0_125/boost_sweep.txt``. One corner took 7.5 minutes on two cores.
+``build/boost_sweep/ss_3v0_125/boost_sweep.txt``. In a clean clone with an empty HOME, the two corners took 12 minutes 47 seconds on two cores, drawing the core first.
 
 A corner that the configuration does not hold stops the target before any simulation, with
 signoff's own message. ``make boost-sweep CORNER=nokit_3v3_27`` gave the line below and exit
@@ -62,7 +62,7 @@ code 2.
 Results
 -------
 
-The table at ss_3v0_125 came from ``make boost-sweep CORNER=ss_3v0_125`` on revision 4842716, on
+The table at ss_3v0_125 came from ``make boost-sweep CORNER=ss_3v0_125`` on revision 73761e0, on
 the extracted core.
 
 .. code-block:: text
@@ -71,22 +71,22 @@ the extracted core.
 
    booster  scale  tail  crossover  damping    real    zero      error  settling
                    (uA)      (MHz)             (fc)    (fc)        (%)      (ns)
-   boost_n   0.50  20.0      61.83   1.0825  1.9114  0.8481   +0.00445     89.56
-   boost_n   0.71  28.4      61.98   0.9134  1.8590  1.1705   +0.00054    102.95
-   boost_n   1.00  40.0      61.44   0.7811  1.8300  1.5973   -0.00272    110.39
-   boost_n   1.41  56.4      60.65   0.6768  1.8043  2.1283   -0.00474    114.12
-   boost_n   2.00  80.0      59.90   0.5933  1.7508  2.7210   -0.00604    116.21
-   boost_p   0.50  20.0      61.38   1.0396  1.8679  0.8805   -0.00273    110.42
-   boost_p   0.71  28.4      61.42   0.8873  1.8416  1.2083   -0.00273    110.41
-   boost_p   1.00  40.0      61.44   0.7710  1.8158  1.6022   -0.00272    110.39
-   boost_p   1.41  56.4      61.46   0.6757  1.7876  2.0905   -0.00270    110.33
-   boost_p   2.00  80.0      61.47   0.5962  1.7521  2.6847   -0.00266    110.28
+   boost_n   0.50  20.0      62.03   1.0823  1.9007  0.8435   +0.00462     89.17
+   boost_n   0.71  28.4      62.18   0.9133  1.8487  1.1641   +0.00066    102.72
+   boost_n   1.00  40.0      61.64   0.7809  1.8200  1.5886   -0.00266    110.27
+   boost_n   1.41  56.4      60.83   0.6767  1.7947  2.1169   -0.00472    114.08
+   boost_n   2.00  80.0      60.07   0.5999  1.7496  2.6402   -0.00604    116.21
+   boost_p   0.50  20.0      61.58   1.0398  1.8606  0.8767   -0.00267    110.32
+   boost_p   0.71  28.4      61.61   0.8875  1.8345  1.2030   -0.00267    110.31
+   boost_p   1.00  40.0      61.64   0.7712  1.8088  1.5951   -0.00266    110.27
+   boost_p   1.41  56.4      61.66   0.6759  1.7808  2.0810   -0.00264    110.23
+   boost_p   2.00  80.0      61.67   0.5964  1.7455  2.6724   -0.00261    110.20
 
    fc is the gain-1 loop crossover, and real and zero are the swept booster's pair and first zero.
    tail is the nominal 40 uA times the width scale, not a measured current, and error is the
    gain-4 step error 125 ns after PHI2 rises, in % of the final value.
 
-The table at ff_3v6_m40 came from ``make boost-sweep CORNER=ff_3v6_m40`` on revision 4842716, on
+The table at ff_3v6_m40 came from ``make boost-sweep CORNER=ff_3v6_m40`` on revision 73761e0, on
 the extracted core.
 
 .. code-block:: text
@@ -95,25 +95,24 @@ the extracted core.
 
    booster  scale  tail  crossover  damping    real    zero      error  settling
                    (uA)      (MHz)             (fc)    (fc)        (%)      (ns)
-   boost_n   0.50  20.0      92.54   0.9598  1.9592  1.1101   +0.00055     79.12
-   boost_n   0.71  28.4      92.06   0.8344  1.9094  1.4425   +0.00037     70.02
-   boost_n   1.00  40.0      91.03   0.7223  1.8740  1.9155   +0.00022     54.47
-   boost_n   1.41  56.4      89.92   0.6268  1.8355  2.5348   +0.00011     61.45
-   boost_n   2.00  80.0      88.97   0.5426  1.7611  3.3104   +0.00002     64.42
-   boost_p   0.50  20.0      91.00   0.8030  1.7096  1.3654   +0.00022     54.56
-   boost_p   0.71  28.4      91.02   0.7062  1.7116  1.8110   +0.00022     54.56
-   boost_p   1.00  40.0      91.03   0.6229  1.7015  2.3772   +0.00022     54.47
-   boost_p   1.41  56.4      91.04   0.5501  1.6842  3.1158   +0.00021     54.37
-   boost_p   2.00  80.0      91.05   0.4859  1.6556  4.0793   +0.00021     54.25
+   boost_n   0.50  20.0      92.64   0.9596  1.9522  1.1062   +0.00057     79.47
+   boost_n   0.71  28.4      92.15   0.8343  1.9026  1.4375   +0.00038     70.60
+   boost_n   1.00  40.0      91.12   0.7222  1.8675  1.9088   +0.00023     54.13
+   boost_n   1.41  56.4      90.00   0.6267  1.8293  2.5259   +0.00010     61.24
+   boost_n   2.00  80.0      89.04   0.5425  1.7554  3.2985   +0.00001     64.26
+   boost_p   0.50  20.0      91.09   0.8032  1.7068  1.3622   +0.00024     54.25
+   boost_p   0.71  28.4      91.11   0.7065  1.7088  1.8065   +0.00024     54.20
+   boost_p   1.00  40.0      91.12   0.6232  1.6987  2.3711   +0.00023     54.13
+   boost_p   1.41  56.4      91.13   0.5504  1.6815  3.1075   +0.00024     54.01
+   boost_p   2.00  80.0      91.14   0.4861  1.6530  4.0677   +0.00022     53.94
 
    fc is the gain-1 loop crossover, and real and zero are the swept booster's pair and first zero.
    tail is the nominal 40 uA times the width scale, not a measured current, and error is the
    gain-4 step error 125 ns after PHI2 rises, in % of the final value.
 
 The nominal point against the pole_zero bench of the same target run, both on the extracted core,
-is below. The two agree to the four decimals that pole_zero prints. The 0.01% that the comparison
-gives for pz_p_damping at ff_3v6_m40 is that rounding, 0.6229 against the sweep's unrounded
-0.622939.
+is below. The two agree to the four decimals that pole_zero prints. The -0.01% that the comparison
+gives for pz_n_damping at ff_3v6_m40 is that rounding.
 
 .. list-table::
    :header-rows: 1
@@ -124,57 +123,57 @@ gives for pz_p_damping at ff_3v6_m40 is that rounding, 0.6229 against the sweep'
      - ff_3v6_m40, pole_zero
      - ff_3v6_m40, sweep
    * - pz_n_damping
-     - 0.7811
-     - 0.7811
-     - 0.7223
-     - 0.7223
+     - 0.7809
+     - 0.7809
+     - 0.7222
+     - 0.7222
    * - pz_n_real_g1
-     - 1.8300
-     - 1.8300
-     - 1.8740
-     - 1.8740
+     - 1.8200
+     - 1.8200
+     - 1.8675
+     - 1.8675
    * - pz_n_zero_g1
-     - 1.5973
-     - 1.5973
-     - 1.9155
-     - 1.9155
+     - 1.5886
+     - 1.5886
+     - 1.9088
+     - 1.9088
    * - pz_p_damping
-     - 0.7710
-     - 0.7710
-     - 0.6229
-     - 0.6229
+     - 0.7712
+     - 0.7712
+     - 0.6232
+     - 0.6232
    * - pz_p_real_g1
-     - 1.8158
-     - 1.8158
-     - 1.7015
-     - 1.7015
+     - 1.8088
+     - 1.8088
+     - 1.6987
+     - 1.6987
    * - pz_p_zero_g1
-     - 1.6022
-     - 1.6022
-     - 2.3772
-     - 2.3772
+     - 1.5951
+     - 1.5951
+     - 2.3711
+     - 2.3711
 
 What it shows
 -------------
 
 The bias moves the zero and the damping, and hardly moves the pair's real part. From half to
-twice nominal, the NMOS booster's zero goes from 0.85 to 2.72 crossovers at ss_3v0_125 and from
-1.11 to 3.31 at ff_3v6_m40, and its damping from 1.08 to 0.59 and from 0.96 to 0.54, while the
+twice nominal, the NMOS booster's zero goes from 0.84 to 2.64 crossovers at ss_3v0_125 and from
+1.11 to 3.30 at ff_3v6_m40, and its damping from 1.08 to 0.60 and from 0.96 to 0.54, while the
 real part stays between 1.75 and 1.96. The real part is half the folding-node pole, which the
 cascode and the placement capacitor set, so the booster's current hardly enters it.
 
 The windows of the specification's placement rows hold at both corners only at the nominal bias
 of the five points. At 0.71 of nominal the NMOS zero falls below the 1.5 of pz_n_zero_g1 at both
-corners (1.17 at ss_3v0_125 and 1.44 at ff_3v6_m40), its damping at ss_3v0_125 rises to 0.91,
-above 0.9, and the PMOS zero falls to 1.21 at ss_3v0_125. At 1.41 of nominal the PMOS damping falls
-to 0.55 at ff_3v6_m40, below 0.6, its zero rises to 3.12 there, and the NMOS zero to 2.53, both
+corners (1.16 at ss_3v0_125 and 1.44 at ff_3v6_m40), its damping at ss_3v0_125 rises to 0.91,
+above 0.9, and the PMOS zero falls to 1.20 at ss_3v0_125. At 1.41 of nominal the PMOS damping falls
+to 0.55 at ff_3v6_m40, below 0.6, its zero rises to 3.11 there, and the NMOS zero to 2.53, both
 above 2.5.
 
 The PMOS booster's bias moves gain-4 settling by under 0.2 ns at either corner. The NMOS booster's
 bias moves it by tens of nanoseconds. A lower bias speeds the step at ss_3v0_125 and slows it at
 ff_3v6_m40, and a higher one slows it at both. At ss_3v0_125 half the nominal bias settles in
-89.56 ns against 110.39 ns, with the zero below the pair and the doublet's tail on the other side
-of the final value. At ff_3v6_m40 the same bias takes 79.12 ns against 54.47 ns, and the nominal
+89.17 ns against 110.27 ns, with the zero below the pair and the doublet's tail on the other side
+of the final value. At ff_3v6_m40 the same bias takes 79.47 ns against 54.13 ns, and the nominal
 bias is the fastest point of the sweep there. The nominal bias
 keeps both corners within the 125 ns of settle_g4_fast and every placement row within its window,
 so it stays.
@@ -183,5 +182,5 @@ so it stays.
 
    Gain-4 settling time against the swept booster's pair real part over the gain-1 crossover,
    drawn by ``make boost-sweep-plot`` from the two tables above, which came from ``make
-   boost-sweep`` at ss_3v0_125 and ff_3v6_m40 on revision 4842716 (extracted core). The rings
+   boost-sweep`` at ss_3v0_125 and ff_3v6_m40 on revision 73761e0 (extracted core). The rings
    mark the nominal bias.
