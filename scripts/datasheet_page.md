@@ -88,7 +88,7 @@ The drawn core, ota_main at the left and the booster column at the right, from `
 
 ![Booster bias sweep](boost_sweep.png)
 
-Gain-4 settling against the pair placement as each booster's bias is swept, from `make boost-sweep` at ss_3v0_125 and ff_3v6_m40 on the extracted core of revision 4842716. The booster bias sweep document gives the tables.
+Gain-4 settling against the pair placement as each booster's bias is swept, from `make boost-sweep` at ss_3v0_125 and ff_3v6_m40 on the extracted core of revision 73761e0. The booster bias sweep document gives the tables.
 
 ## Open items and known exceptions
 
