@@ -801,3 +801,69 @@ settle_g4`` (extracted core) and settle_g4 and settle_g1 with ``--schematic``.
    * - plots.py and datasheet.py imported each other
      - The source labels lived in the writer, and the writer draws with plots.py.
      - The labels moved to scripts/source_labels.py, which both import.
+
+Held network, supply step and offset
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the held network at ss_3v0_125 the gain-4 shorted bottom plates sat at 2.90 V and the
+       top plates at 0.846 V, so the NMOS of the gain-4 short was off in every .ac and .noise that
+       shares the network
+     - Nothing but switch junctions reaches the shorted plates at gain 4, and their leakage at
+       125 C, about 1 nA, outweighs a 1 Tohm tie. The top plates' 1 Tohm ties to VCMI lost
+       0.15 V to the same leakage.
+     - sc_array brings out BP1 and BN1. The held network drives the ties of both pairs of nodes
+       from sub-hertz servos of gain 1e6, which hold the top plates at VCMI and the shorted plates
+       at VOCM within 1 mV at ss_3v0_125, and leave every .ac above 1 Hz untouched.
+       pole_zero at ss_3v0_125 moved by 0.2% (gain-1 crossover 61.44 to 61.57 MHz), and
+       cm_loop, boost_loops and loop_g1 kept their figures to the printed digits.
+   * - cm_loop stopped with "device already exists" once the held network tied the shorted
+       plates
+     - The bench had its own 1 Tohm ties on the same plates, under the names the network now uses.
+     - The bench's own ties on the plates were removed. Its ties on the outputs stay.
+   * - A 100 mV step on VDDA during the gain-4 PHI2 moved the held sample by 0.102 LSB at
+       tt_3v3_27 and 0.093 LSB at ss_3v0_m40 on the drawn core of revision 2ac959a
+     - The unequal couplings of the two inputs (the drawn core symmetry entries above) turn the
+       supply step into a differential input.
+     - With the inputs' couplings mirrored, the supply_step bench gives 0.0029 LSB (tt_3v3_27),
+       0.0041 (ss_3v0_125), 0.0018 (ss_3v0_m40) and 0.0039 (ff_3v6_m40), from ``signoff sim
+       signoff/lipfold.toml supply_step`` on revision f028752. The row supply_step holds it to
+       0.05 LSB.
+
+Offset on the schematic and the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The untrimmed output offset sigma at gain 4 was 10.3 mV on the schematic core and 5.5 mV on the
+extracted one. ``make offset`` runs the same 40 fixed seeds on the core alone at tt_3v3_27, with
+a servo that holds the output at zero, on both netlists, once with the kit's whole mismatch model
+and once with its width and length terms set to zero. The figures below are the input offset
+sigma from that run on revision 73761e0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch terms
+     - Schematic core
+     - Extracted core
+   * - All of the kit's
+     - 1.94 mV
+     - 1.31 mV
+   * - Threshold and mobility only, no width and length spread
+     - 1.25 mV
+     - 1.10 mV
+
+The kit scales the threshold and mobility spread of each instance with its total gate area, so
+splitting a device into fingers leaves them alone. It also gives every instance a spread of 3 nm
+in width and in length, whatever its size. A device of eight fingers drawn as one schematic
+instance takes that spread once, while the extraction has one instance a finger and averages
+eight draws, so the 3 nm on the input pair's 0.5 um length counts about the square root of eight
+times less. Without those two terms the two netlists agree within the 16% that two 40-sample
+estimates of a sigma spread, which settles the cause. Each finger of the drawn core is a gate of
+its own in silicon, so the datasheet quotes the extracted core's offset, from the gain_error
+bench of the whole run.
