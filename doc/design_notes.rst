@@ -843,7 +843,7 @@ The untrimmed output offset sigma at gain 4 was 10.3 mV on the schematic core an
 extracted one. ``make offset`` runs the same 40 fixed seeds on the core alone at tt_3v3_27, with
 a servo that holds the output at zero, on both netlists, once with the kit's whole mismatch model
 and once with its width and length terms set to zero. The figures below are the input offset
-sigma from that run on revision 73761e0.
+sigma from that run on revision 6537094.
 
 .. list-table::
    :header-rows: 1
