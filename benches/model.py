@@ -105,10 +105,137 @@ end
 .end
 """
 
+# Booster loop of the P output's NMOS cascode
+# The outputs are held at AC ground through 1 F, which leaves the operating point alone. A test
+# current into the folding node gives the booster's transfer, the folding node's voltage and the
+# current that the cascode passes to the output. The .dc sweep then forces the folding node through
+# a stiff source to find the levels that the booster output reaches. The operating point prints the
+# drain current of every finger of the input pair, the NMOS cascodes and the sinks.
+BOOSTER_DECK = """* Booster loop, model
+.include {header}
+.include {netlist}
+.include {root}/benches/include/core_fixture.spice
+.param input_ac=0 current_ac=0
+.include {root}/benches/include/open_loop_network.spice
+
+* Outputs at AC ground, with a probe of the P output's current
+vholdp outp holdp 0
+choldp holdp 0 1
+choldn outn 0 1
+
+* Folding-node test current and forcing source
+itest 0 xdut.snp dc 0 ac 1
+vforce force 0 0.6
+rforce force xdut.snp 1e12
+
+.control
+set num_threads=1
+op
+let fold = v(xdut.snp)
+let gate = v(xdut.gnp)
+echo "model_booster_rest $&fold $&gate"
+{fingers}
+
+ac dec 40 100 3g
+let booster = v(xdut.gnp)/v(xdut.snp)
+let fold = v(xdut.snp)
+let output = i(vholdp)
+wrdata booster.txt booster fold output
+
+alter rforce = 1e-3
+dc vforce {sweep}
+wrdata booster_dc.txt v(xdut.gnp) i(vforce)
+.endc
+.end
+"""
+BOOSTER_SWEEP = "0.2 1.4 0.01"
+
+# Fingers whose drain currents the booster deck prints
+# The extracted core names its devices by number, so each group is found by the pins it meets: the
+# pair by its gate on an input and a drain on the folding node, the cascode by its gate and both
+# ends, the sinks by the folding node and VSSA, the P booster's input by its gate on the folding
+# node, and its reference input by its gate on VREFN and the tail it shares with that input. The
+# deck prints the gm of the booster's input as well.
+FINGER_GROUPS = {
+    "pair_p": dict(gate=("INN",), ends={"SNP"}),
+    "pair_n": dict(gate=("INP",), ends={"SNN"}),
+    "cascode_p": dict(gate=("GNP",), ends={"OUTP", "SNP"}),
+    "cascode_n": dict(gate=("GNN",), ends={"OUTN", "SNN"}),
+    "sink_p": dict(gate=("VBN", "CTRL"), ends={"SNP", "VSSA"}),
+    "sink_n": dict(gate=("VBN", "CTRL"), ends={"SNN", "VSSA"}),
+    "booster_input": dict(gate=("SNP",), ends=set()),
+    "booster_reference": dict(gate=("VREFN",), ends=set()),
+}
+TRANSCONDUCTANCE_GROUPS = ("booster_input",)
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def fingers(netlist, instance="xdut.xcore"):
+    found = {group: [] for group in FINGER_GROUPS}
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == "ota_core"
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not fields[0].upper().startswith("X") or len(fields) < 6 or fields[5] not in DEVICES:
+            continue
+        drain, gate, source = fields[1:4]
+        for group, rule in FINGER_GROUPS.items():
+            if gate in rule["gate"] and rule["ends"] <= {drain, source} and len(rule["ends"] | {drain, source}) == 2:
+                found[group].append((f"n.{instance}.{fields[0].lower()}.n{fields[5]}", {drain, source}))
+
+    # Reference input on the same tail as the P booster's input
+    tails = set.intersection(*(ends for _, ends in found["booster_input"])) if found["booster_input"] else set()
+    found["booster_reference"] = [(name, ends) for name, ends in found["booster_reference"] if ends & tails]
+    empty = [group for group, names in found.items() if not names]
+    if empty:
+        raise BenchError(f"{netlist}: no ota_core finger for " + ", ".join(empty))
+    lines = []
+    for group, names in found.items():
+        for name, _ in names:
+            lines += [f"let finger = @{name}[ids]", f'echo "model_finger {group} $&finger"']
+            if group in TRANSCONDUCTANCE_GROUPS:
+                lines += [f"let finger = @{name}[gm]", f'echo "model_finger {group}_gm $&finger"']
+    return {group: [name for name, _ in names] for group, names in found.items()}, "\n".join(lines)
+
+
+# Drain current of each group, the sum over its fingers
+def finger_currents(path):
+    names = list(FINGER_GROUPS) + [f"{group}_gm" for group in TRANSCONDUCTANCE_GROUPS]
+    currents = {name: 0.0 for name in names}
+    counts = {name: 0 for name in names}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error})") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "model_finger":
+            if len(fields) != 3 or fields[1] not in currents:
+                raise BenchError(f"{path}: cannot parse '{line.strip()}'")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise BenchError(f"{path}: cannot parse '{line.strip()}'") from None
+            currents[fields[1]] += abs(value)
+            counts[fields[1]] += 1
+    missing = [group for group, count in counts.items() if count == 0]
+    if missing:
+        raise BenchError(f"{path}: no finger current for " + ", ".join(missing))
+    return currents
+
+
 # Large step on the core, and its release
 # The inputs step from the balanced state, as the array's inputs do when PHI2 begins, with the
-# open loop's polarity, so that the output rises. They return to balance after the release time,
-# and the output then runs on while the stopped branch recovers.
+# open loop's polarity, so that the output rises. They return to balance after the release time.
+# The linear loop takes its slew limit from this step, and the half circuit its own from the
+# currents.
 SLEW_DECK = """* Slew, model
 .include {header}
 .include {netlist}
@@ -127,9 +254,7 @@ wrdata slew.txt output
 .endc
 .end
 """
-SLEW_STEP_S = 1.05e-9
 SLEW_RELEASE_S = 12.05e-9
-HOLD_WINDOW_S = (3e-9, 6e-9)
 
 # Delay from the PHI2 pin to the amplify switch lines
 # The switch lines carry every gate they drive in the array, with all other nodes held at their
@@ -305,25 +430,16 @@ print all > amplify_noise.txt
 .end
 """
 
-# Gain-4 step of the whole PGA, as in the settle_g4 bench
+# Gain-4 step of the whole PGA
+# The settle_g4 bench's own run, included from the file that bench includes, so both simulate the
+# same step. It writes settle.txt.
 STEP_DECK = """* Gain-4 step, model
 .include {header}
 .include {netlist}
 .include {root}/cells/pga.spice
 .include {root}/benches/include/pga_fixture.spice
 .include {root}/benches/include/settle_g4_stimulus.spice
-.csparam stop_time={{stop_time}}
-.save v(voutp) v(voutn)
-
-* Solver as in settle_g4
-.options klu
-
-.control
-set num_threads=1
-tran 0.1n $&stop_time 0 2n uic
-let output = v(voutp)-v(voutn)
-wrdata step.txt output
-.endc
+.include {root}/benches/include/settle_g4_run.spice
 .end
 """
 
@@ -397,6 +513,8 @@ def simulate(folder, fields):
     # Open loop, with the slew step polarised to raise the output
     points = " ".join(f"{point:g}" for point in GAIN_POINTS_V if point != 0)
     run("open_loop", OPEN_LOOP_DECK.format(points=points, **fields), folder, clock)
+    _, groups = fingers(fields["netlist"])
+    run("booster", BOOSTER_DECK.format(fingers=groups, sweep=BOOSTER_SWEEP, **fields), folder, clock)
     _, response = third_order.read_ac(folder / "open_loop.txt")
     polarity = 1 if response[0].real > 0 else -1
     run("slew", SLEW_DECK.format(step=polarity * SLEW_INPUT_V, negative=-polarity * SLEW_INPUT_V, **fields),
@@ -413,6 +531,15 @@ def simulate(folder, fields):
     return clock
 
 
+# Booster loop's .ac, its .dc sweep and its operating point
+def read_booster(folder):
+    folder = Path(folder)
+    return dict(booster=[third_order.read_ac(folder / "booster.txt", vector) for vector in range(3)],
+                booster_dc=measure.read_waveforms(folder / "booster_dc.txt", 2),
+                booster_rest=tagged(folder / "booster.log", "model_booster_rest", 1)[0],
+                fingers=finger_currents(folder / "booster.log"))
+
+
 # Every reading of a finished run, from its files
 def read_run(folder):
     folder = Path(folder)
@@ -421,6 +548,7 @@ def read_run(folder):
     data["loop_g4"] = third_order.read_ac(folder / "loop_g4.txt")
     data["gain_points"] = tagged(folder / "open_loop.log", "model_gain_point", len(GAIN_POINTS_V) - 1)
     data["offset_v"] = single(folder / "open_loop.log", "model_offset_v")
+    data.update(read_booster(folder))
     data["slew"] = measure.read_waveforms(folder / "slew.txt", 1)
     data["delay"] = measure.read_waveforms(folder / "delay.txt", 4)
     data["kelvin"] = single(folder / "device_noise.log", "model_kelvin")
@@ -430,7 +558,7 @@ def read_run(folder):
         data[tag] = single(folder / "held.log", f"model_{tag}")
     for name in NOISY:
         data[f"noise_{name}"] = pga_model.read_noise(folder / f"{name}_noise.txt")
-    data["step"] = measure.read_waveforms(folder / "step.txt", 1)
+    data["step"] = measure.read_waveforms(folder / "settle.txt", 1)
     return data
 
 
@@ -453,8 +581,45 @@ def thermal_noise(devices, instances):
     return found
 
 
+# Half circuit of the run
+# The booster is fitted up to five times its unity-gain frequency, where its own internal poles
+# start, and down to a thousandth of it, below which the folding node's part is lost in its gain.
+BOOSTER_BAND_UNITY = (1e-3, 5.0)
+SINK_BALANCE = 0.05
+
+
+def half_circuit(data, load, clamp=True, slewing=False, swept=False):
+    (frequency, transfer), (_, fold), (_, output) = data["booster"]
+    unity = third_order.measured_crossover(frequency, transfer) / (2 * math.pi)
+    band = tuple(ratio * unity for ratio in BOOSTER_BAND_UNITY)
+    fitted = pga_model.fit_booster(frequency, transfer, fold, output, band)
+    fold_rest, gate_rest = data["booster_rest"]
+    sweep, (gate, force) = data["booster_dc"]
+    low, high = pga_model.booster_range(sweep, gate, gate_rest)
+
+    # Currents, with the sinks as the check of both
+    currents = data["fingers"]
+    tail = currents["pair_p"] + currents["pair_n"]
+    branch = (currents["cascode_p"] + currents["cascode_n"]) / 2
+    sink = (currents["sink_p"] + currents["sink_n"]) / 2
+    if abs(sink - tail / 2 - branch) > SINK_BALANCE * sink:
+        raise BenchError(f"the sinks carry {sink * 1e6:.4g} uA, not the half tail and the branch, "
+                         f"{(tail / 2 + branch) * 1e6:.4g} uA")
+    levels = dict(gate_low=low, gate_high=high) if clamp else {}
+
+    # Booster's own pair, tail over gm, and the folding node's leak with the cascode off
+    if slewing:
+        levels["booster_range"] = (currents["booster_input"] + currents["booster_reference"]) / currents["booster_input_gm"]
+    leak = pga_model.swept_leak(sweep, gate, force, low, fold_rest) if swept else fitted["leak"]
+    return pga_model.HalfCircuit(tail=tail, branch=branch, load=load, fold=fitted["fold"], leak=leak,
+                                 cascode=fitted["cascode"], cascode_output=fitted["cascode_output"],
+                                 booster_gain=fitted["booster_gain"], booster_unity=fitted["booster_unity"],
+                                 fold_rest=fold_rest, gate_rest=gate_rest, **levels)
+
+
 # Model of the run
-def predict(data, law="tanh", discharge=True, branches=True, record=True):
+def predict(data, law="tanh", discharge=True, half=True, clamp=True, matched=False, slewing=False, swept=False,
+            record=True):
     figures = {}
     megahertz = 2e6 * math.pi
 
@@ -488,22 +653,6 @@ def predict(data, law="tanh", discharge=True, branches=True, record=True):
     slew_g4 = slew_core / amplifier.GBW * gbw_g4
     figures.update(slew_core_v_per_us=slew_core * 1e-6, slew_v_per_us=slew_g4 * 1e-6)
 
-    # Stopped branch after the release
-    # While the branch is stopped with the pair balanced, its output gets the branch current alone,
-    # a fraction cutoff/(1 + cutoff) of the slew current. It stops until the folding node has lost
-    # the charge of (1 - cutoff)/cutoff times the steered time, and the rest of the run-on is the
-    # booster's recovery.
-    first, last = (SLEW_RELEASE_S + offset for offset in HOLD_WINDOW_S)
-    run_on = (np.interp(last, time_s, output) - np.interp(first, time_s, output)) / (last - first)
-    share = run_on / slew_core
-    if not 0.05 < share < 0.7:
-        raise BenchError(f"the output runs on at {share:.3g} of the slew rate after the release")
-    cutoff = share / (1 - share)
-    later = time_s > first
-    hold = time_s[later][np.argmax(output[later])] - SLEW_RELEASE_S
-    recovery = max(hold - (SLEW_RELEASE_S - SLEW_STEP_S) * (1 - cutoff) / cutoff, 0.0)
-    figures.update(cutoff=cutoff, hold_ns=hold * 1e9, recovery_ns=recovery * 1e9)
-
     # Delay from the PHI2 pin to the amplify switch lines at mid-rail
     # The switch lines may pass mid-rail while the supplies ramp, so only a crossing after the pin's counts.
     time_s, (phi2, line, vddd, vdda) = data["delay"]
@@ -527,9 +676,25 @@ def predict(data, law="tanh", discharge=True, branches=True, record=True):
     levels = sorted(points)
     static = pga_model.static_curve(levels, [points[level] for level in levels])
 
-    loop = pga_model.Loop(amplifier.A0, gbw_g4, amplifier.z1, amplifier.Re, amplifier.zeta, beta, slew_g4,
-                          delay=delay, carry=carry, static=static, law=law,
-                          cutoff=cutoff if branches else None, recovery=recovery)
+    # Half circuit from the booster loop, its sweep and the operating point
+    circuit = half_circuit(data, load_g4, clamp, slewing, swept)
+    equivalent = circuit.third_order(gbw_g4, amplifier.A0)
+    currents = data["fingers"]
+    figures.update(tail_ua=circuit.tail * 1e6, branch_ua=circuit.branch * 1e6,
+                   sink_ua=(currents["sink_p"] + currents["sink_n"]) / 2 * 1e6, fold_pf=circuit.fold * 1e12,
+                   fold_leak_us=circuit.leak * 1e6, cascode_ms=circuit.cascode * 1e3,
+                   cascode_output_us=circuit.cascode_output * 1e6, booster_gain_db=20 * math.log10(circuit.booster_gain),
+                   booster_unity_mhz=circuit.booster_unity / megahertz, gate_low_v=circuit.gate_low,
+                   gate_rest_v=circuit.gate_rest, gate_high_v=circuit.gate_high, fold_rest_v=circuit.fold_rest,
+                   booster_range_v=circuit.booster_range if slewing else 0.0,
+                   half_z1_mhz=equivalent.z1 / megahertz, half_real_mhz=equivalent.Re / megahertz,
+                   half_damping=equivalent.zeta, half_slew_v_per_us=circuit.sink / circuit.load * 1e-6)
+
+    fitted = third_order.ThirdOrder(amplifier.A0, gbw_g4, amplifier.z1, amplifier.Re, amplifier.zeta)
+    if matched:
+        circuit = pga_model.matched_half(circuit, fitted)
+    loop = pga_model.Loop(fitted, beta, slew_g4, delay=delay, carry=carry, static=static, law=law,
+                          half=circuit if half else None)
     figures["crossover_g4_mhz"] = loop.crossover() / megahertz
 
     # Gain-4 step, transistors and model over the same window

@@ -7,7 +7,7 @@ from pathlib import Path
 import control
 import numpy as np
 from numpy.polynomial import Polynomial
-from scipy import optimize
+from scipy import integrate, optimize
 
 import third_order
 
@@ -18,8 +18,13 @@ BOLTZMANN = 1.380649e-23
 # 1 + 0.01 / sqrt(W L) standard deviations, with W and L in um, so sigma(dC/C) = 1% um / sqrt(area).
 CMIM_MATCHING_UM = 0.01
 
-# Time step of the step responses
+# Solver of the step responses
+# Explicit Runge-Kutta with a step ceiling, because a booster output that stops at its level
+# makes the rates jump.
 STEP_S = 0.05e-9
+SOLVER = "RK45"
+SOLVER_RTOL = 1e-8
+SOLVER_ATOL = 1e-10
 
 # Loop fit
 LOOP_STARTS = (0.5, 1.0, 2.0)
@@ -35,35 +40,38 @@ class NoiseFileError(ValueError):
 
 
 # Loop at gain 4
-# The OTA is A(s) = A0 (1 + s/z1) / ((1 + s A0/GBW)(1 + 2 zeta^2 s/Re + zeta^2 (s/Re)^2)), split
-# into an input stage that saturates at the slew current, the cascode pair and zero H(s), and the
-# output node, an integrator at GBW with the finite-gain leak. The top plates give the OTA the
-# input u = beta (target - output).
+# The OTA is the third-order fit A(s) = A0 (1 + s/z1) / ((1 + s A0/GBW)(1 + 2 zeta^2 s/Re + zeta^2 (s/Re)^2))
+# with GBW at the gain-4 load, split into an input stage that saturates at the slew current, the
+# cascode pair and zero H(s), and the output node, an integrator at GBW with the finite-gain leak.
+# The top plates give the OTA the input u = beta (target - output). With a half circuit, the step
+# runs through its large-signal equations instead, and the fit stays for the small-signal loop.
 @dataclasses.dataclass(frozen=True)
 class Loop:
-    A0: float
-    GBW: float
-    z1: float
-    Re: float
-    zeta: float
+    amplifier: third_order.ThirdOrder
     beta: float
     slew: float
     delay: float = 0.0
     carry: float = 0.0
     static: Polynomial | None = None
     law: str = "tanh"
-    cutoff: float | None = None
-    recovery: float = 0.0
+    half: "HalfCircuit | None" = None
 
     def __post_init__(self):
-        for name in ("A0", "GBW", "z1", "Re", "zeta", "beta", "slew"):
-            value = getattr(self, name)
+        values = dict(beta=self.beta, slew=self.slew)
+        values.update({name: getattr(self.amplifier, name) for name in ("A0", "GBW", "z1", "Re", "zeta")})
+        for name, value in values.items():
             if not (math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} must be positive and finite, got {value!r}")
         if not (0 <= self.delay < 1e-6 and 0 <= self.carry < 1):
             raise ModelError(f"delay {self.delay!r} s and carry {self.carry!r} are out of range")
-        if self.cutoff is not None and not (0 < self.cutoff < 1 and 0 <= self.recovery < 1e-7):
-            raise ModelError(f"cutoff {self.cutoff!r} and recovery {self.recovery!r} s are out of range")
+
+    @property
+    def A0(self):
+        return self.amplifier.A0
+
+    @property
+    def GBW(self):
+        return self.amplifier.GBW
 
     # Input voltage of the saturating stage at full slew current
     @property
@@ -73,7 +81,7 @@ class Loop:
     # Natural frequency of the pair
     @property
     def natural(self):
-        return self.Re / self.zeta
+        return self.amplifier.Re / self.amplifier.zeta
 
     # Input that holds a given output, the finite-gain curve
     def hold(self, output):
@@ -82,23 +90,23 @@ class Loop:
         return self.static(output)
 
     # Transfer functions
-    def amplifier(self):
+    def amplifier_tf(self):
         s = control.tf("s")
         return self.A0 * self.cascode() / (1 + s * self.A0 / self.GBW)
 
     def cascode(self):
         s = control.tf("s")
-        return (1 + s / self.z1) / (1 + 2 * self.zeta**2 * s / self.Re + self.zeta**2 * (s / self.Re) ** 2)
+        zeta, real = self.amplifier.zeta, self.amplifier.Re
+        return (1 + s / self.amplifier.z1) / (1 + 2 * zeta**2 * s / real + zeta**2 * (s / real) ** 2)
 
     def loop_gain(self):
-        return self.beta * self.amplifier()
+        return self.beta * self.amplifier_tf()
 
     def closed_loop(self):
         return control.feedback(self.loop_gain(), 1)
 
     def crossover(self):
-        params = third_order.ThirdOrder(self.A0, self.GBW, self.z1, self.Re, self.zeta)
-        return third_order.crossover(params, self.beta)
+        return third_order.crossover(self.amplifier, self.beta)
 
     # Output at rest for a target, where beta (target - output) holds the output
     def final(self, target):
@@ -110,6 +118,86 @@ class Loop:
             balance = lambda v: self.beta * (value - v) - self.hold(v)  # noqa: E731
             output[index] = optimize.brentq(balance, low[index], high[index], xtol=1e-15, rtol=1e-15)
         return output
+
+
+# Large-signal half circuit of the folded cascode
+# Each side has its folding node, where the pair's drain, the sink and the NMOS cascode's source
+# meet, and the NMOS booster that drives the cascode gate from that node. The PMOS side gives each
+# output the cascode's rest current. Currents are in A, capacitances in F, levels in V. With a
+# finite booster_range, the booster's own pair is a tanh of that linear range, so its output moves
+# at most unity times the range per second.
+@dataclasses.dataclass(frozen=True)
+class HalfCircuit:
+    tail: float
+    branch: float
+    load: float
+    fold: float
+    leak: float
+    cascode: float
+    cascode_output: float
+    booster_gain: float
+    booster_unity: float
+    fold_rest: float
+    gate_rest: float
+    gate_low: float = -math.inf
+    gate_high: float = math.inf
+    booster_range: float = math.inf
+
+    def __post_init__(self):
+        for name in ("tail", "branch", "load", "fold", "cascode", "booster_gain", "booster_unity"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise ModelError(f"{name} must be positive and finite, got {value!r}")
+        for name in ("leak", "cascode_output"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0):
+                raise ModelError(f"{name} must be finite and not negative, got {value!r}")
+        if not self.booster_range > 0:
+            raise ModelError(f"booster_range must be positive, got {self.booster_range!r}")
+        if not self.gate_low < self.gate_rest < self.gate_high:
+            raise ModelError(f"the gate at rest, {self.gate_rest!r} V, lies outside the booster's range "
+                             f"{self.gate_low!r} to {self.gate_high!r} V")
+
+    # Booster's own pole, below its unity-gain frequency by its gain
+    @property
+    def booster_pole(self):
+        return self.booster_unity / self.booster_gain
+
+    # Overdrive of the cascode at rest, for a square law with the measured gm
+    @property
+    def overdrive(self):
+        return 2 * self.branch / self.cascode
+
+    # Sink current, the pair's half tail and the branch
+    @property
+    def sink(self):
+        return self.tail / 2 + self.branch
+
+    # Cascode current, from the gate and the folding node
+    # A square law with the measured gm, whose output conductance's part scales with the channel's
+    # own current, so nothing flows once the channel has closed
+    def cascode_current(self, gate, fold):
+        on = np.maximum(1 + (gate - fold - self.gate_rest + self.fold_rest) / self.overdrive, 0.0)
+        return on**2 * np.maximum(self.branch - self.cascode_output * (fold - self.fold_rest), 0.0)
+
+    # Small-signal pair and zero, H(s) = H0 (1 + s/z1) / (1 + a1 s + a2 s^2)
+    # The cascode passes gm (g + 1 + unity/(s + pole)) + gds of the folding node's voltage to the
+    # output, and the folding node's capacitance and leak keep the rest.
+    def pair(self):
+        pole, unity, gm, gds = self.booster_pole, self.booster_unity, self.cascode, self.cascode_output
+        passed = gm * (pole + unity) + gds * pole
+        constant = self.leak * pole + passed
+        zero = passed / (gm + gds)
+        a1 = (self.fold * pole + self.leak + gm + gds) / constant
+        a2 = self.fold / constant
+        natural = 1 / math.sqrt(a2)
+        zeta = a1 * natural / 2
+        return passed / constant, zero, zeta * natural, zeta
+
+    # Third-order form of the small-signal loop, for a pair of the given gain-bandwidth at the load
+    def third_order(self, gain_bandwidth, static_gain):
+        scale, zero, real, zeta = self.pair()
+        return third_order.ThirdOrder(static_gain * scale, gain_bandwidth * scale, zero, real, zeta)
 
 
 # Input stage
@@ -127,76 +215,86 @@ def input_stage(voltage, limit, law="tanh"):
     raise ModelError(f"unknown input stage law {law!r}")
 
 
-# Step response through slew and the linear loop
+# Linear loop with a saturating input stage
+# States per column: the pair p and q = p' / natural, with
+# H(s) = (1 + s/z1) natural^2 / (s^2 + 2 zeta natural s + natural^2), and the output v.
+def linear_rates(loop, target):
+    natural, damping = loop.natural, loop.amplifier.zeta
+    lead = natural / loop.amplifier.z1
+
+    def rates(time, state):
+        pair, pair_rate, output = state.reshape(3, -1)
+        current = input_stage(loop.beta * (target - output), loop.limit, loop.law)  # input stage
+        pair_slope = natural * pair_rate  # pair
+        rate_slope = natural * (current - pair) - 2 * damping * natural * pair_rate  # pair rate
+        output_slope = loop.GBW * (pair + lead * pair_rate - loop.hold(output))  # output node
+        return np.concatenate([pair_slope, rate_slope, output_slope])
+
+    return rates
+
+
+# Large-signal loop through the half circuit
+# States per column: the differential output, the folding nodes and the booster outputs of both
+# sides. The input pair's linear range follows from the tail over the gain-bandwidth at the load.
+# A booster output at a level it cannot pass stops there, and moves again as soon as its input
+# drives it back.
+def half_rates(loop, target):
+    half = loop.half
+    range_v = half.tail / (loop.GBW * half.load)
+    transconductance = half.tail / range_v
+    pole, unity = half.booster_pole, half.booster_unity
+
+    def booster(fold, gate):
+        error = fold - half.fold_rest
+        if math.isfinite(half.booster_range):
+            error = half.booster_range * np.tanh(error / half.booster_range)
+        slope = -unity * error - pole * (gate - half.gate_rest)
+        stopped = ((gate >= half.gate_high) & (slope > 0)) | ((gate <= half.gate_low) & (slope < 0))
+        return np.where(stopped, 0.0, slope)
+
+    def rates(time, state):
+        output, fold_p, fold_n, gate_p, gate_n = state.reshape(5, -1)
+        steer = np.tanh(loop.beta * (target - output) / range_v)  # input pair
+        pair_p = half.tail / 2 * (1 + steer)  # pair into P fold
+        pair_n = half.tail / 2 * (1 - steer)  # pair into N fold
+        cascode_p = half.cascode_current(gate_p, fold_p)  # P cascode
+        cascode_n = half.cascode_current(gate_n, fold_n)  # N cascode
+        fold_p_slope = (pair_p + cascode_p - half.sink - half.leak * (fold_p - half.fold_rest)) / half.fold
+        fold_n_slope = (pair_n + cascode_n - half.sink - half.leak * (fold_n - half.fold_rest)) / half.fold
+        gate_p_slope = booster(fold_p, gate_p)  # P booster
+        gate_n_slope = booster(fold_n, gate_n)  # N booster
+        output_slope = (cascode_n - cascode_p - transconductance * loop.hold(output)) / half.load  # output node
+        return np.concatenate([output_slope, fold_p_slope, fold_n_slope, gate_p_slope, gate_n_slope])
+
+    return rates
+
+
+# Step response through slew and the loop
 # Every column of start and target is one amplify phase. The output holds its start until the
-# loop closes after the delay, and the pair starts at rest.
-#
-# With a cutoff, the folded branches are modelled as well. The pair steers a fraction x of its
-# half tail, and the branch whose cascode would need more than its own current (x above the
-# cutoff, the branch current over the half tail) stops conducting. Its output then gets the branch
-# current alone while the pair's excess charges the folding node, and it conducts again only after
-# that charge has gone, the integral of (x - cutoff) back to zero, and the booster has recovered.
-# Both branches together give x times the small-signal current, a stopped branch half as much.
+# loop closes after the delay, and the OTA starts at rest. The solver's settings are fixed, and its
+# steps are at most step long.
 def step_response(loop, start, target, duration, step=STEP_S):
     start, target = np.broadcast_arrays(np.atleast_1d(np.asarray(start, dtype=float)),
                                         np.atleast_1d(np.asarray(target, dtype=float)))
     count = int(math.ceil(duration / step))
     times = np.arange(count + 1) * step
-    natural, damping, lead = loop.natural, loop.zeta, loop.natural / loop.z1
-    if max(natural, loop.GBW * loop.beta) * step > 0.5:
-        raise ModelError(f"a step of {step:.3g} s is too long for a pair at {natural / 2 / math.pi:.3g} Hz")
-    gbw, beta, cutoff = loop.GBW, loop.beta, loop.cutoff
-    steer_limit = loop.limit if cutoff is None else 2 * loop.limit / (1 + cutoff)
-
-    # Stopped branch, its charge and its recovery
-    side = np.zeros_like(start)
-    charge = np.zeros_like(start)
-    waiting = np.zeros_like(start)
-
-    def steer(output):
-        return input_stage(beta * (target - output), steer_limit, loop.law) / steer_limit
-
-    # Pair states p and q = p' / natural, with H(s) = (1 + s/z1) natural^2 / (s^2 + 2 zeta natural s + natural^2)
-    def derivative(pair, pair_rate, output):
-        x = steer(output)
-        if cutoff is None:
-            current = steer_limit * x
-        else:
-            current = np.where(side == 0, steer_limit * x, steer_limit / 2 * (x + side * cutoff))
-        pair_slope = natural * pair_rate
-        rate_slope = natural * (current - pair) - 2 * damping * natural * pair_rate
-        output_slope = gbw * (pair + lead * pair_rate - loop.hold(output))
-        return pair_slope, rate_slope, output_slope
-
-    pair = np.zeros_like(start)
-    pair_rate = np.zeros_like(start)
-    output = start.copy()
     record = np.empty((count + 1, len(start)))
-    record[0] = output
-    for index in range(1, count + 1):
-        if times[index] > loop.delay:
-            h = min(step, times[index] - max(times[index - 1], loop.delay))
-            k1 = derivative(pair, pair_rate, output)
-            k2 = derivative(pair + h / 2 * k1[0], pair_rate + h / 2 * k1[1], output + h / 2 * k1[2])
-            k3 = derivative(pair + h / 2 * k2[0], pair_rate + h / 2 * k2[1], output + h / 2 * k2[2])
-            k4 = derivative(pair + h * k3[0], pair_rate + h * k3[1], output + h * k3[2])
-            pair = pair + h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-            pair_rate = pair_rate + h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
-            output = output + h / 6 * (k1[2] + 2 * k2[2] + 2 * k3[2] + k4[2])
-
-            # Branch states, once a step
-            if cutoff is not None:
-                x = steer(output)
-                stopped = side != 0
-                charge = np.where(stopped, charge + h * (side * x - cutoff), 0.0)
-                empty = stopped & (charge <= 0)
-                waiting = np.where(empty, waiting + h, 0.0)
-                released = empty & (waiting >= loop.recovery)
-                side = np.where(released, 0.0, side)
-                starting = (side == 0) & (np.abs(x) > cutoff)
-                side = np.where(starting, np.sign(x), side)
-                charge = np.where(side == 0, 0.0, np.maximum(charge, 0.0))
-        record[index] = output
+    waiting = times <= loop.delay
+    record[waiting] = start
+    if loop.half is None:
+        rates = linear_rates(loop, target)
+        initial = np.concatenate([np.zeros_like(start), np.zeros_like(start), start])
+    else:
+        half = loop.half
+        rates = half_rates(loop, target)
+        rest = np.ones_like(start)
+        initial = np.concatenate([start, half.fold_rest * rest, half.fold_rest * rest, half.gate_rest * rest,
+                                  half.gate_rest * rest])
+    solution = integrate.solve_ivp(rates, (loop.delay, times[-1]), initial, method=SOLVER, t_eval=times[~waiting],
+                                   max_step=step, rtol=SOLVER_RTOL, atol=SOLVER_ATOL)
+    if not solution.success:
+        raise ModelError(f"the step response failed: {solution.message}")
+    record[~waiting] = solution.y[2 * len(start):].T if loop.half is None else solution.y[:len(start)].T
     if not np.all(np.isfinite(record)):
         raise ModelError("the step response diverged")
     return times, record
@@ -396,3 +494,95 @@ def read_noise(path):
 
 def device_noise(parts):
     return math.sqrt(sum(value**2 for value in parts.values()))
+
+
+# Folding node and booster from the booster loop's .ac
+# A test current of 1 A goes into the folding node with the outputs held at AC ground. The
+# booster's transfer H is v(gate)/v(fold), its gain the lowest point and its unity-gain frequency
+# the crossing of 1. The cascode passes I/v(fold) = gm (1 - H) + gds to the output, and the rest,
+# 1/v(fold) less that, is the folding node's own g + sC.
+def fit_booster(frequency_hz, transfer, fold, output, band_hz, max_residual=MAX_LOOP_RESIDUAL):
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    transfer, fold, output = (np.asarray(values, dtype=complex) for values in (transfer, fold, output))
+    if not (np.all(np.isfinite(transfer)) and np.all(np.isfinite(output)) and np.all(np.abs(fold) > 0)):
+        raise ModelError("the booster's .ac must be finite, with a nonzero folding node")
+    if transfer[0].real >= 0:
+        raise ModelError(f"the booster does not invert at {frequency_hz[0]:.3g} Hz")
+    gain = abs(transfer[0])
+    unity = third_order.measured_crossover(frequency_hz, transfer)
+    low, high = band_hz
+    keep = (frequency_hz >= low) & (frequency_hz <= high)
+    if keep.sum() < third_order.MIN_POINTS:
+        raise ModelError(f"{keep.sum()} booster points between {low:.3g} and {high:.3g} Hz, "
+                         f"need at least {third_order.MIN_POINTS}")
+    s = 2j * np.pi * frequency_hz[keep]
+    transfer, fold, output = transfer[keep], fold[keep], output[keep]
+
+    # Least squares on real and imaginary parts, each row scaled by the size it is judged against
+    def solve(columns, values, scale):
+        matrix = np.column_stack(columns) / scale[:, None]
+        matrix = np.vstack([matrix.real, matrix.imag])
+        solution = np.linalg.lstsq(matrix, np.concatenate([(values / scale).real, (values / scale).imag]),
+                                   rcond=None)[0]
+        fitted = np.column_stack(columns) @ solution
+        return solution, float(np.sqrt(np.mean(np.abs((fitted - values) / scale) ** 2)))
+
+    # The folding node's part is judged against its whole admittance, of which it is a small part at
+    # low frequencies.
+    (cascode, cascode_output), residual = solve([1 - transfer, np.ones_like(s)], output / fold, np.abs(output / fold))
+    rest = 1 / fold - cascode * (1 - transfer)
+    (total, capacitance), residual_fold = solve([np.ones_like(s), s], rest, np.abs(1 / fold))
+    for name, value in (("cascode gm", cascode), ("folding node capacitance", capacitance.real)):
+        if not value.real > 0:
+            raise ModelError(f"the {name} from the booster's .ac is {value.real:.3g}, not positive")
+    residual = max(residual, residual_fold)
+    if residual > max_residual:
+        raise ModelError(f"booster fit residual {residual:.3g} exceeds {max_residual:.3g}")
+    # The folding node's own leak is what the cascode's output conductance does not carry.
+    leak = max(total.real - cascode_output.real, 0.0)
+    return dict(booster_gain=gain, booster_unity=unity, cascode=cascode.real, cascode_output=max(cascode_output.real, 0.0),
+                fold=capacitance.real, leak=leak, residual=residual)
+
+
+# Folding node's own conductance with the cascode off, from the .dc sweep
+# Where the booster output sits within margin of its low level, the cascode carries nothing, and the
+# current that the forcing source delivers, -i(vforce), is the sinks' less the pair's. Its slope
+# over the folding node is the leak.
+def swept_leak(fold_v, gate_v, force_a, low, rest, span=(0.2, 0.9), margin=0.05):
+    fold_v, gate_v, force_a = (np.asarray(values, dtype=float) for values in (fold_v, gate_v, force_a))
+    keep = (gate_v <= low + margin) & (fold_v >= rest + span[0]) & (fold_v <= rest + span[1])
+    if keep.sum() < 5:
+        raise ModelError(f"{keep.sum()} points of the booster's .dc sweep with the cascode off, need 5")
+    slope = np.polyfit(fold_v[keep], -force_a[keep], 1)[0]
+    if not slope >= 0:
+        raise ModelError(f"the folding node's leak from the .dc sweep is {slope:.3g} S, negative")
+    return float(slope)
+
+
+# Levels the booster output reaches, from the .dc sweep of its folding node
+def booster_range(fold_v, gate_v, rest):
+    fold_v, gate_v = np.asarray(fold_v, dtype=float), np.asarray(gate_v, dtype=float)
+    if len(fold_v) < 10 or not (np.all(np.isfinite(gate_v)) and np.all(np.diff(fold_v) > 0)):
+        raise ModelError("the booster's .dc sweep needs ten or more finite points on a rising folding node")
+    low, high = float(gate_v.min()), float(gate_v.max())
+    if not (gate_v[0] > rest > gate_v[-1] and high - low > 0.5):
+        raise ModelError(f"the booster's .dc sweep, {gate_v[0]:.3g} to {gate_v[-1]:.3g} V, does not pass "
+                         f"its output at rest, {rest:.3g} V, falling")
+    return low, high
+
+
+# Half circuit whose small-signal pair and zero are those of a fit
+# The folding node's capacitance, the booster's unity-gain frequency and the cascode's gm move
+# until the pair gives the fit's z1, Re and zeta, and everything else stays as measured.
+def matched_half(half, amplifier):
+    def mismatch(x):
+        unity, fold, cascode = np.exp(x)
+        trial = dataclasses.replace(half, booster_unity=unity, fold=fold, cascode=cascode)
+        _, zero, real, zeta = trial.pair()
+        return [math.log(zero / amplifier.z1), math.log(real / amplifier.Re), math.log(zeta / amplifier.zeta)]
+
+    result = optimize.least_squares(mismatch, np.log([half.booster_unity, half.fold, half.cascode]), method="lm")
+    if not (result.success and np.max(np.abs(result.fun)) < 1e-6):
+        raise ModelError("no half circuit gives the fit's pair and zero")
+    unity, fold, cascode = np.exp(result.x)
+    return dataclasses.replace(half, booster_unity=unity, fold=fold, cascode=cascode)

@@ -17,18 +17,25 @@ import model as bench  # noqa: E402
 CORNERS = ("tt_3v3_27", "ss_3v0_125", "ss_3v0_m40", "ff_3v6_m40")
 HOT = "_temp_125"
 COMMAND = "make model"
-PLOT_CORNER = "tt_3v3_27"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # Recorded attempts, each a set of model options on the same runs
+# The linear loop is the third-order fit with a saturating input stage, the model before the half
+# circuit, and stays for comparison.
 ATTEMPTS = (
-    ("1", "tanh input stage, SAR charge shared onto the gain-4 load when the loop closes",
-     dict(discharge=False, branches=False)),
-    ("2", "as 1, with the SAR charge decaying through the reset and SAR switches until the switch lines move",
-     dict(discharge=True, branches=False)),
-    ("3", "as 2, with the folded branch that stops during the slew, its folding-node charge and the booster "
-          "recovery, from the core's step and release", dict(discharge=True, branches=True)),
+    ("linear", "third-order fit with a tanh input stage at the slew limit, SAR charge decaying through the "
+               "reset and SAR switches", dict(half=False)),
+    ("1", "large-signal half circuit, every part measured: tanh pair, folding nodes, square-law cascodes, "
+          "one-pole NMOS boosters stopped at the levels of their .dc sweep", dict(half=True)),
+    ("2", "as 1, with the folding node's capacitance, the booster's unity-gain frequency and the cascode's gm "
+          "moved until the small-signal pair and zero are the open-loop fit's", dict(half=True, matched=True)),
+    ("3", "as 1, with the booster's own pair a tanh of its tail over its gm, so its output slews",
+     dict(half=True, slewing=True)),
+    ("4", "as 1, with the folding node's leak from the .dc sweep with the cascode off",
+     dict(half=True, swept=True)),
+    ("5", "as 3 and 4 together", dict(half=True, slewing=True, swept=True)),
 )
+PRINTED = "1"
 
 
 class ReportError(RuntimeError):
@@ -81,30 +88,29 @@ def table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
-def plot(folder, path):
+def plot(spec, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import numpy as np
 
-    model = np.loadtxt(folder / "model_step.txt")
-    transistor = np.loadtxt(folder / "transistor_step.txt")
-    final_model, final_transistor = model[-1, 1], transistor[-1, 1]
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    upper.plot(transistor[:, 0] * 1e9, transistor[:, 1], label="transistors")
-    upper.plot(model[:, 0] * 1e9, model[:, 1], "--", label="model")
-    upper.set_ylabel("output (V)")
-    upper.legend(loc="lower right", fontsize=8)
-    lower.semilogy(transistor[:, 0] * 1e9, np.abs(transistor[:, 1] / final_transistor - 1), label="transistors")
-    lower.semilogy(model[:, 0] * 1e9, np.abs(model[:, 1] / final_model - 1), "--", label="model")
-    lower.axhline(bench.SETTLE_FRACTION, color="grey", linewidth=0.8)
-    lower.set_ylim(1e-6, 3)
-    lower.set_xlim(0, 150)
-    lower.set_xlabel("time after PHI2 rises at the pin (ns)")
-    lower.set_ylabel("error of final value")
-    figure.suptitle(f"Gain-4 step at {PLOT_CORNER}", fontsize=10)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2", "C3")):
+        model = np.loadtxt(spec / corner / "model_step.txt")
+        transistor = np.loadtxt(spec / corner / "transistor_step.txt")
+        axes.semilogy(transistor[:, 0] * 1e9, np.abs(transistor[:, 1] / transistor[-1, 1] - 1), color=colour,
+                      linewidth=1, label=f"{corner}, transistors")
+        axes.semilogy(model[:, 0] * 1e9, np.abs(model[:, 1] / model[-1, 1] - 1), "--", color=colour, linewidth=1,
+                      label=f"{corner}, model")
+    axes.axhline(bench.SETTLE_FRACTION, color="grey", linewidth=0.8)
+    axes.set_ylim(1e-6, 3)
+    axes.set_xlim(0, 150)
+    axes.set_xlabel("time after PHI2 rises at the pin (ns)")
+    axes.set_ylabel("error of final value")
+    axes.legend(fontsize=6, ncol=2, loc="upper right")
+    axes.set_title("Gain-4 step, model (dashed) against transistors", fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=80)
     plt.close(figure)
 
 
@@ -145,7 +151,7 @@ def main(argv=None):
                        runs[key]["model_seconds"])
 
     print(f"drawing {arguments.picture}", file=sys.stderr)
-    plot(spec / PLOT_CORNER, arguments.picture)
+    plot(spec, arguments.picture)
     print(f"writing {arguments.document}", file=sys.stderr)
     Path(arguments.document).write_text(document(runs, attempts, clocks, quiet, revision(arguments.run)))
     return 0
@@ -170,14 +176,17 @@ def document(runs, attempts, clocks, quiet, made_by):
         "(``benches/model.py``), which simulates the extracted core with the other blocks at the schematic "
         "level, so signoff's own table labels its figures schematic.\n")
 
-    add("The model is a continuous-time description of the gain-4 amplify phase. The OTA is the third-order "
-        "form of the specification, A(s) = A0 (1 + s/z1) / ((1 + s A0/GBW)(1 + 2 zeta^2 s/Re + "
-        "zeta^2 (s/Re)^2)), split into an input pair that saturates at the slew current, the cascode pair and "
-        "zero, and the output node. The top plates give the OTA the input beta (target - output). The bench "
-        "takes every parameter from simulations of its own at the same corner, fits them in scipy and writes "
-        "the loop as transfer functions in python-control, and then predicts the gain-4 step, the noise, the "
-        "gain error from capacitor mismatch and the spectrum of a long record. Nothing is taken from the "
-        "gain-4 step that the model is compared with.\n")
+    add("The model is a continuous-time description of the gain-4 amplify phase. The bench still fits the OTA "
+        "to the third-order form of the specification, A(s) = A0 (1 + s/z1) / ((1 + s A0/GBW)(1 + 2 zeta^2 "
+        "s/Re + zeta^2 (s/Re)^2)), and writes that loop as transfer functions in python-control. The step runs "
+        "through a large-signal model of the folded cascode instead, whose states are the differential output, "
+        "the two folding nodes and the two NMOS booster outputs. The input pair is a tanh of its input "
+        "beta (target - output), each cascode a square law that stops at zero current, and each booster one "
+        "pole that stops at the levels it can reach. For a small step these equations are a third-order loop "
+        "of the same form, whose z1, Re and zeta the table of parameters gives beside the fit's. The step is "
+        "integrated with scipy's solve_ivp (RK45, steps of at most 0.05 ns). The bench takes every parameter "
+        "from simulations of its own at the same corner, and nothing from the gain-4 step that the model is "
+        "compared with.\n")
 
     add("Where each parameter comes from\n-------------------------------\n")
     add(table(("Parameter", "Source"), [
@@ -194,8 +203,15 @@ def document(runs, attempts, clocks, quiet, made_by):
                                      "feedback capacitance"),
         ("slew rate", "0.2 to 0.8 V of a large step on the core alone, carried to the gain-4 load through "
                       "the ratio of the two GBW figures"),
-        ("stopped branch", "run-on of the core's output after its input step is released, at a fraction "
-                           "cutoff/(1 + cutoff) of the slew rate, and how long it runs on"),
+        ("pair tail, cascode branch, sink", "drain currents of the extracted core's fingers in the .op of the "
+                                            "open loop, found by the pins each finger meets"),
+        ("booster gain and unity-gain frequency", ".ac with 1 A into the P folding node and the outputs at AC "
+                                                  "ground, v(gate)/v(fold) at 100 Hz and its crossing of 1"),
+        ("cascode gm and gds", "the same .ac, the current passed to the output over v(fold) fitted to "
+                               "gm (1 - H) + gds"),
+        ("folding node capacitance and leak", "the same .ac, the rest of 1/v(fold) fitted to g + sC, less gds"),
+        ("booster levels", ".dc sweep of the folding node from 0.2 to 1.4 V through a stiff source, the lowest "
+                           "and highest booster output"),
         ("delay", "PHI2 at the pin to the amplify switch line at mid-rail, through pga_ctrl and level_shift "
                   "into the array's gates"),
         ("SAR charge when the loop closes", "SAR capacitance shared with the output node, decaying through "
@@ -210,8 +226,7 @@ def document(runs, attempts, clocks, quiet, made_by):
     add("The gain-4 step is the one of the settle_g4 bench, 0.5 Vpp of input that takes the output from "
         "-1 V to +1 V, and the bench runs the whole PGA with the settle_g4 stimulus in the same run. Both "
         "settling times run from PHI2 at the pin to the last exit from the 0.012% band. The model's step "
-        "starts with the output at rest for the delay, then slews and settles through the linear "
-        "third-order loop. The SFDR record holds 4096 samples of a full-scale sine of 1021 cycles, each an "
+        "starts with the output at rest for the delay, then runs through the half circuit. The SFDR record holds 4096 samples of a full-scale sine of 1021 cycles, each an "
         "amplify phase of 501.5 ns from the previous sample on the SAR capacitor, so it holds the "
         "incomplete settling, the slew and the finite-gain curve of the model. It holds no charge "
         "injection, no switch nonlinearity and no noise.\n")
@@ -221,7 +236,14 @@ def document(runs, attempts, clocks, quiet, made_by):
              ("real_mhz", "Re (MHz)", 1), ("damping", "zeta", 3), ("beta_g4", "beta at gain 4", 4),
              ("gbw_g4_mhz", "GBW at gain 4 (MHz)", 1), ("crossover_g4_mhz", "loop crossover (MHz)", 2),
              ("crossover_g4_measured_mhz", "measured crossover (MHz)", 2), ("load_g4_pf", "load at gain 4 (pF)", 3),
-             ("slew_v_per_us", "slew at gain 4 (V/us)", 1), ("cutoff", "cutoff", 3), ("recovery_ns", "recovery (ns)", 2),
+             ("slew_v_per_us", "slew at gain 4 (V/us)", 1), ("half_slew_v_per_us", "half circuit's slew (V/us)", 1),
+             ("tail_ua", "pair tail (uA)", 1), ("branch_ua", "cascode branch (uA)", 1), ("sink_ua", "sink (uA)", 1),
+             ("fold_pf", "folding node (pF)", 3), ("fold_leak_us", "folding node leak (uS)", 1),
+             ("cascode_ms", "cascode gm (mS)", 3), ("cascode_output_us", "cascode gds (uS)", 1),
+             ("booster_gain_db", "booster gain (dB)", 1), ("booster_unity_mhz", "booster unity gain (MHz)", 1),
+             ("gate_low_v", "booster low level (V)", 3), ("gate_rest_v", "booster at rest (V)", 3),
+             ("gate_high_v", "booster high level (V)", 3), ("half_z1_mhz", "half circuit z1 (MHz)", 1),
+             ("half_real_mhz", "half circuit Re (MHz)", 1), ("half_damping", "half circuit zeta", 3),
              ("delay_ns", "delay (ns)", 2), ("carry", "SAR charge kept", 3))
     add(table(["Parameter"] + [label(key) for key in keys],
               [[title] + [f"{runs[key][name]:.{digits}f}" for key in keys] for name, title, digits in names]))
@@ -236,8 +258,8 @@ def document(runs, attempts, clocks, quiet, made_by):
                      f"{figure['settle_error_signed_pct']:+.1f}"])
     add(table(("Run", "Model (ns)", "Transistors (ns)", "Difference (%)"), rows))
 
-    add("Three attempts were made, and the table gives each on the same runs. The third is the model that "
-        "the bench prints.\n")
+    add(f"The table gives the linear loop and each recorded attempt of the half circuit on the same runs. "
+        f"Attempt {PRINTED} is the model that the bench prints.\n")
     add(table(("Attempt", "What the model holds"), [(name, what) for name, what, _ in ATTEMPTS], widths=(10, 90)))
     rows = []
     for key in keys:
@@ -250,18 +272,17 @@ def document(runs, attempts, clocks, quiet, made_by):
     hot = max(abs(runs[corner + HOT]["settle_error_signed_pct"]) for corner in CORNERS)
     missed = [label(key) for key in keys if runs[key]["settle_error_pct"] > 15 and not key.endswith(HOT)]
     if missed:
-        add("The row is not met at " + ", ".join(missed) + ", after the three attempts.\n")
+        add("The row is not met at " + ", ".join(missed) + ".\n")
     if min(signed) > 0:
         add("The model is slower than the transistors in every run.\n")
     add(f"At 125 C the model agrees within {hot:.1f}% at every corner, and it misses most in the cold. "
-        "With its stopped branch the model follows the transistors through the slew. In a large step the "
-        "pair steers nearly all its tail to one side, that side's NMOS cascode stops and its booster rails "
-        "the cascode gate, and the folding node charges, so the output is still driven after the input "
-        "error has fallen. After the slew the transistors' output overshoots once as that booster comes "
-        "back, and then closes faster than the small-signal loop, most at -40 C. A transient of the "
-        "gain-4 network with its switches held, run once by hand at tt_3v3_27 outside the bench, shows the "
-        "same: a 2 mV step closes with 9.6 ns, the loop's own time constant, while a 1.2 V step settles in "
-        "75.1 ns. The booster's large-signal recovery is what the model leaves out.\n")
+        "The plot below gives the error of every corner's step against its final value. In a large step the "
+        "pair steers nearly all its tail to one side, that side's cascode stops, its folding node charges "
+        "and its booster drives the cascode gate to its lowest level. The half circuit holds all of that, "
+        "but its output leaves the full slew rate near 80% of the step, while the transistors' output "
+        "keeps it to about 96%, passes its final value and then closes from about 2%. Matching the half "
+        "circuit's small-signal pair to the fit (attempt 2) moves the step by under half a nanosecond, so "
+        "what the transistors do at the end of the slew lies outside these states.\n")
 
     add("Noise\n-----\n")
     add(f"The specification's noise_g4 row allows 0.35 mV rms at 125 C. The worst figure of this run is "
@@ -318,7 +339,7 @@ def document(runs, attempts, clocks, quiet, made_by):
     rows = [[label(key), f"{clocks[key][0]:.0f}", f"{clocks[key][1]:.0f}", f"{clocks[key][2]:.0f}"] for key in keys]
     add(table(("Run", "Short decks (s)", "Gain-4 step (s)", "Model (s)"), rows))
 
-    add(".. image:: model_step.png\n   :alt: Gain-4 step of the model against the transistors at tt_3v3_27\n")
+    add(".. image:: model_step.png\n   :alt: Error of the gain-4 step against its final value, model and transistors, every corner\n")
     return "\n".join(text)
 
 

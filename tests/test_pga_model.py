@@ -1,5 +1,6 @@
 """Settling and noise model tests"""
 
+import dataclasses
 import math
 import shutil
 import sys
@@ -27,10 +28,26 @@ BAND = 1.2e-4
 # Known loop at gain 4
 # A pair and zero far above the crossover, a slew limit well inside the step and a plain A0.
 KNOWN = dict(A0=1e5, GBW=70 * MHZ, z1=140 * MHZ, Re=140 * MHZ, zeta=0.75, beta=0.24, slew=90e6)
+AMPLIFIER = ("A0", "GBW", "z1", "Re", "zeta")
 
 
 def known_loop(**changes):
-    return pga_model.Loop(**dict(KNOWN, **changes))
+    values = dict(KNOWN, **changes)
+    amplifier = third_order.ThirdOrder(*(values.pop(name) for name in AMPLIFIER))
+    return pga_model.Loop(amplifier, **values)
+
+
+# Known half circuit
+# About the drawn core at ss_3v0_m40: 420 uA of tail, 105 uA of branch, the booster at 150 MHz.
+HALF = dict(tail=420e-6, branch=105e-6, load=3.75e-12, fold=0.47e-12, leak=0.07e-3, cascode=1.15e-3,
+            cascode_output=0.23e-3, booster_gain=1400.0, booster_unity=150 * MHZ, fold_rest=0.54, gate_rest=1.54,
+            gate_low=0.05, gate_high=2.9)
+
+
+def half_loop(gain_bandwidth=70 * MHZ, **changes):
+    half = pga_model.HalfCircuit(**dict(HALF, **changes))
+    return pga_model.Loop(half.third_order(gain_bandwidth, 1e5), beta=0.24, slew=gain_bandwidth * 0.25,
+                          delay=1e-9, half=half)
 
 
 # Direct integration of the same equations
@@ -38,7 +55,8 @@ def known_loop(**changes):
 # realisation from the model's, and solved by an eighth-order method to a tight tolerance.
 def direct_settling(loop, start, target, duration, law):
     limit = loop.slew / loop.GBW
-    a2, a1 = loop.zeta**2 / loop.Re**2, 2 * loop.zeta**2 / loop.Re
+    zeta, real, zero = loop.amplifier.zeta, loop.amplifier.Re, loop.amplifier.z1
+    a2, a1 = zeta**2 / real**2, 2 * zeta**2 / real
 
     def stage(u):
         if law == "clip":
@@ -49,7 +67,7 @@ def direct_settling(loop, start, target, duration, law):
         y, slope, output = state
         current = stage(loop.beta * (target - output))
         curvature = (current - y - a1 * slope) / a2
-        return [slope, curvature, loop.GBW * (y + slope / loop.z1 - output / loop.A0)]
+        return [slope, curvature, loop.GBW * (y + slope / zero - output / loop.A0)]
 
     # Nothing moves before the loop closes
     times = np.linspace(loop.delay, duration, 200001)
@@ -277,22 +295,152 @@ def test_read_run_garbled_ac_file(tmp_path):
         bench.read_run(tmp_path)
 
 
-# Stopped branch
-def test_stopped_branch_only_acts_on_large_steps():
-    plain, stopped = known_loop(), known_loop(cutoff=0.5, recovery=2e-9)
-    _, small_plain = pga_model.step_response(plain, 0.0, 0.05, 200e-9)
-    _, small_stopped = pga_model.step_response(stopped, 0.0, 0.05, 200e-9)
-    # Only the curvature of the pair differs, since the stopped branch sets its steering voltage.
-    assert np.max(np.abs(small_plain - small_stopped)) < 1e-3 * 0.05
+# Half circuit
+def first_crossing(times, values, level):
+    above = np.nonzero(values >= level)[0]
+    assert len(above), "the output never reaches its final value"
+    return times[above[0]]
 
-    # The stopped branch keeps the output driven after the error falls, so the output runs further the
-    # longer the booster takes to recover.
-    times, large_plain = pga_model.step_response(plain, -1.0, 1.0, 400e-9)
-    _, large_stopped = pga_model.step_response(stopped, -1.0, 1.0, 400e-9)
-    _, large_longer = pga_model.step_response(known_loop(cutoff=0.5, recovery=6e-9), -1.0, 1.0, 400e-9)
-    settle = [pga_model.settling_time(times, record[:, 0], BAND) for record in (large_plain, large_stopped,
-                                                                                   large_longer)]
-    print("settling " + ", ".join(f"{value * 1e9:.2f} ns" for value in settle))
-    assert settle[1] != pytest.approx(settle[0], rel=0.01)
-    assert settle[2] != pytest.approx(settle[1], rel=0.01)
-    assert np.max(large_plain[:, 0]) < np.max(large_stopped[:, 0]) < np.max(large_longer[:, 0])
+
+def test_small_step_through_the_half_circuit_settles_as_its_third_order_loop():
+    loop = half_loop()
+    times, record = pga_model.step_response(loop, 0.0, 0.01, 300e-9)
+    half = pga_model.settling_time(times, record[:, 0], BAND)
+
+    # The same loop without the half circuit, through python-control
+    linear = control.step_response(dataclasses.replace(loop, half=None).closed_loop(), T=np.arange(0, 300e-9, 0.02e-9))
+    output = 0.01 * np.asarray(linear.outputs).ravel()
+    reference = pga_model.settling_time(linear.time, output, BAND) + loop.delay
+    print(f"half circuit {half * 1e9:.3f} ns, third-order loop {reference * 1e9:.3f} ns")
+    assert half == pytest.approx(reference, rel=0.02)
+
+
+def test_half_circuit_pair_is_the_third_order_form():
+    # With no leak and no output conductance, the pair is
+    # (1 + s/z) / (1 + s (1/z + C p/(gm z)) + s^2 C/(gm z)), with the booster's pole p and z = unity + p.
+    half = pga_model.HalfCircuit(**dict(HALF, leak=0.0, cascode_output=0.0))
+    scale, zero, real, zeta = half.pair()
+    pole = HALF["booster_unity"] / HALF["booster_gain"]
+    expected_zero = HALF["booster_unity"] + pole
+    natural = math.sqrt(HALF["cascode"] * expected_zero / HALF["fold"])
+    linear = (1 + HALF["fold"] * pole / HALF["cascode"]) / expected_zero
+    assert scale == pytest.approx(1.0, rel=1e-12)
+    assert zero == pytest.approx(expected_zero, rel=1e-12)
+    assert zeta == pytest.approx(linear * natural / 2, rel=1e-9)
+    assert real == pytest.approx(zeta * natural, rel=1e-9)
+
+
+def test_unclamped_booster_with_a_branch_that_never_stops_gives_the_linear_answer():
+    # A branch as large as the tail keeps the cascode on, so only the pair's tanh is left.
+    loop = half_loop(branch=420e-6, cascode=4.6e-3, gate_low=-math.inf, gate_high=math.inf)
+    times, record = pga_model.step_response(loop, -0.5, 0.5, 400e-9)
+    half = pga_model.settling_time(times, record[:, 0], BAND)
+    limit = loop.half.tail / (loop.GBW * loop.half.load)
+    linear = dataclasses.replace(loop, half=None, slew=limit * loop.GBW)
+    times, record = pga_model.step_response(linear, -0.5, 0.5, 400e-9)
+    reference = pga_model.settling_time(times, record[:, 0], BAND)
+    print(f"half circuit {half * 1e9:.3f} ns, linear loop {reference * 1e9:.3f} ns")
+    assert half == pytest.approx(reference, rel=0.01)
+
+
+def test_clamped_booster_crosses_the_final_value_later():
+    clamped, free = half_loop(), half_loop(gate_low=-math.inf, gate_high=math.inf)
+    times, record_clamped = pga_model.step_response(clamped, -1.0, 1.0, 400e-9)
+    _, record_free = pga_model.step_response(free, -1.0, 1.0, 400e-9)
+    late = first_crossing(times, record_clamped[:, 0], record_clamped[-1, 0])
+    early = first_crossing(times, record_free[:, 0], record_free[-1, 0])
+    print(f"crossing clamped {late * 1e9:.2f} ns, free {early * 1e9:.2f} ns")
+    assert early < 100e-9
+    assert late > early + 2e-9
+
+    # A small step never reaches the clamp.
+    _, small_clamped = pga_model.step_response(clamped, 0.0, 0.01, 200e-9)
+    _, small_free = pga_model.step_response(free, 0.0, 0.01, 200e-9)
+    assert np.max(np.abs(small_clamped - small_free)) < 1e-9
+
+
+def test_booster_with_a_range_slews_at_unity_times_its_range():
+    # A folding node far above rest drives the gate down at unity times the range, and no faster.
+    for booster_range in (0.1, 0.2):
+        loop = half_loop(booster_range=booster_range)
+        rates = pga_model.half_rates(loop, np.array([1.0]))
+        state = np.array([0.0, 1.5, HALF["fold_rest"], HALF["gate_rest"], HALF["gate_rest"]])
+        slope = rates(0.0, state)[3]
+        print(f"range {booster_range} V: gate slope {slope * 1e-9:.4f} V/ns")
+        assert slope == pytest.approx(-HALF["booster_unity"] * booster_range, rel=1e-3)
+
+
+def test_half_circuit_rejects_a_gate_outside_its_range():
+    with pytest.raises(pga_model.ModelError):
+        pga_model.HalfCircuit(**dict(HALF, gate_high=1.0))
+    with pytest.raises(pga_model.ModelError):
+        pga_model.HalfCircuit(**dict(HALF, fold=-1e-12))
+
+
+# Booster loop files
+BOOSTER = CASES / "model_booster"
+
+
+def test_booster_fit_recovers_known_loop():
+    data = bench.read_booster(BOOSTER)
+    circuit = bench.half_circuit(data, 3.75e-12)
+    print(circuit)
+    assert circuit.cascode == pytest.approx(1.2e-3, rel=1e-3)
+    assert circuit.cascode_output == pytest.approx(0.2e-3, rel=1e-2)
+    assert circuit.fold == pytest.approx(0.5e-12, rel=1e-2)
+    assert circuit.leak == pytest.approx(0.05e-3, rel=5e-2)
+    assert circuit.booster_gain == pytest.approx(1000, rel=1e-3)
+    assert circuit.booster_unity == pytest.approx(150 * MHZ, rel=1e-2)
+    assert circuit.tail == pytest.approx(400e-6)
+    assert circuit.branch == pytest.approx(100e-6)
+    assert (circuit.gate_low, circuit.gate_rest, circuit.gate_high) == pytest.approx((0.05, 1.5, 2.9), abs=1e-3)
+
+    # The booster's pair, 40 uA over 0.25 mS, and the leak of the .dc sweep with the cascode off
+    swept = bench.half_circuit(data, 3.75e-12, slewing=True, swept=True)
+    assert swept.booster_range == pytest.approx(0.16, rel=1e-9)
+    assert swept.leak == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_booster_missing_dc_sweep(tmp_path):
+    for name in ("booster.txt", "booster.log"):
+        shutil.copy(BOOSTER / name, tmp_path / name)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        bench.read_booster(tmp_path)
+
+
+def test_booster_garbled_dc_sweep(tmp_path):
+    shutil.copytree(BOOSTER, tmp_path, dirs_exist_ok=True)
+    lines = (BOOSTER / "booster_dc.txt").read_text().splitlines()
+    lines[20] = lines[20].replace("e", "x", 1)
+    (tmp_path / "booster_dc.txt").write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError, match="cannot parse"):
+        bench.read_booster(tmp_path)
+
+
+def test_booster_missing_or_garbled_ac(tmp_path):
+    shutil.copytree(BOOSTER, tmp_path, dirs_exist_ok=True)
+    lines = (BOOSTER / "booster.txt").read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    (tmp_path / "booster.txt").write_text("\n".join(lines))
+    with pytest.raises(third_order.AcFileError, match="cannot parse"):
+        bench.read_booster(tmp_path)
+    (tmp_path / "booster.txt").unlink()
+    with pytest.raises(third_order.AcFileError):
+        bench.read_booster(tmp_path)
+
+
+def test_booster_sweep_that_misses_the_rest_fails():
+    sweep = np.linspace(0.2, 1.4, 50)
+    with pytest.raises(pga_model.ModelError):
+        pga_model.booster_range(sweep, np.full(50, 1.5), 1.5)
+
+
+def test_booster_finger_lines_must_parse(tmp_path):
+    shutil.copytree(BOOSTER, tmp_path, dirs_exist_ok=True)
+    text = (BOOSTER / "booster.log").read_text()
+    (tmp_path / "booster.log").write_text(text.replace("cascode_n -1", "cascode_n -l"))
+    with pytest.raises(bench.BenchError, match="cannot parse"):
+        bench.read_booster(tmp_path)
+    (tmp_path / "booster.log").write_text("\n".join(line for line in text.splitlines() if "sink_n" not in line))
+    with pytest.raises(bench.BenchError, match="sink_n"):
+        bench.read_booster(tmp_path)
