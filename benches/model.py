@@ -751,7 +751,8 @@ def main():
             table.write(f"{name} {value * 1e6:.6g}\n")
 
     started = time.monotonic()
-    figures, loop, (times, trajectory, step_time, step_output) = predict(data)
+    # Attempt 3 of the design notes, the best of the recorded attempts at every corner
+    figures, loop, (times, trajectory, step_time, step_output) = predict(data, slewing=True)
     clock["model"] = time.monotonic() - started
     print(f"model took {clock['model']:.1f} s", file=sys.stderr)
 

@@ -35,7 +35,7 @@ ATTEMPTS = (
      dict(half=True, swept=True)),
     ("5", "as 3 and 4 together", dict(half=True, slewing=True, swept=True)),
 )
-PRINTED = "1"
+PRINTED = "3"
 
 
 class ReportError(RuntimeError):
@@ -182,7 +182,7 @@ def document(runs, attempts, clocks, quiet, made_by):
         "through a large-signal model of the folded cascode instead, whose states are the differential output, "
         "the two folding nodes and the two NMOS booster outputs. The input pair is a tanh of its input "
         "beta (target - output), each cascode a square law that stops at zero current, and each booster one "
-        "pole that stops at the levels it can reach. For a small step these equations are a third-order loop "
+        "pole driven by a tanh of its own pair, which stops at the levels it can reach. For a small step these equations are a third-order loop "
         "of the same form, whose z1, Re and zeta the table of parameters gives beside the fit's. The step is "
         "integrated with scipy's solve_ivp (RK45, steps of at most 0.05 ns). The bench takes every parameter "
         "from simulations of its own at the same corner, and nothing from the gain-4 step that the model is "
@@ -212,6 +212,8 @@ def document(runs, attempts, clocks, quiet, made_by):
         ("folding node capacitance and leak", "the same .ac, the rest of 1/v(fold) fitted to g + sC, less gds"),
         ("booster levels", ".dc sweep of the folding node from 0.2 to 1.4 V through a stiff source, the lowest "
                            "and highest booster output"),
+        ("booster's linear range", "drain currents of the P booster's input and reference fingers over the "
+                                   "input's gm, in the same .op"),
         ("delay", "PHI2 at the pin to the amplify switch line at mid-rail, through pga_ctrl and level_shift "
                   "into the array's gates"),
         ("SAR charge when the loop closes", "SAR capacitance shared with the output node, decaying through "
@@ -242,7 +244,7 @@ def document(runs, attempts, clocks, quiet, made_by):
              ("cascode_ms", "cascode gm (mS)", 3), ("cascode_output_us", "cascode gds (uS)", 1),
              ("booster_gain_db", "booster gain (dB)", 1), ("booster_unity_mhz", "booster unity gain (MHz)", 1),
              ("gate_low_v", "booster low level (V)", 3), ("gate_rest_v", "booster at rest (V)", 3),
-             ("gate_high_v", "booster high level (V)", 3), ("half_z1_mhz", "half circuit z1 (MHz)", 1),
+             ("gate_high_v", "booster high level (V)", 3), ("booster_range_v", "booster linear range (V)", 3), ("half_z1_mhz", "half circuit z1 (MHz)", 1),
              ("half_real_mhz", "half circuit Re (MHz)", 1), ("half_damping", "half circuit zeta", 3),
              ("delay_ns", "delay (ns)", 2), ("carry", "SAR charge kept", 3))
     add(table(["Parameter"] + [label(key) for key in keys],
@@ -276,13 +278,18 @@ def document(runs, attempts, clocks, quiet, made_by):
     if min(signed) > 0:
         add("The model is slower than the transistors in every run.\n")
     add(f"At 125 C the model agrees within {hot:.1f}% at every corner, and it misses most in the cold. "
-        "The plot below gives the error of every corner's step against its final value. In a large step the "
-        "pair steers nearly all its tail to one side, that side's cascode stops, its folding node charges "
-        "and its booster drives the cascode gate to its lowest level. The half circuit holds all of that, "
-        "but its output leaves the full slew rate near 80% of the step, while the transistors' output "
-        "keeps it to about 96%, passes its final value and then closes from about 2%. Matching the half "
-        "circuit's small-signal pair to the fit (attempt 2) moves the step by under half a nanosecond, so "
-        "what the transistors do at the end of the slew lies outside these states.\n")
+        "The plot below gives the error of every corner's step against its final value, and once the "
+        "slew has ended both lines fall at the same rate. In a large step the pair steers nearly all its "
+        "tail to one side, that side's cascode stops, its folding node charges and its booster drives the "
+        "cascode gate to its lowest level. A transient of the whole PGA at ss_3v0_m40, run once by hand "
+        "outside the bench with the folding nodes, booster outputs and finger currents saved, shows the "
+        "cascode off from 3 to 27 ns, the folding node up to 1.48 V and back down to 0.17 V, and the booster "
+        "output coming back from 0.045 V at about 0.19 V/ns. Attempt 5 follows that record within 0.01 V of "
+        "output up to 24 ns. Then its folding node falls below ground, where the transistors' stops as the "
+        "sinks leave saturation, and its cascode comes back with 167 uA, because the square law carries "
+        "the small-signal gds across 0.6 V of drain voltage. That pulls its output back, while the "
+        "transistors' cascode comes back gently and their output passes its final value. Neither the "
+        "sinks' saturation nor a large-signal cascode output conductance is in the half circuit.\n")
 
     add("Noise\n-----\n")
     add(f"The specification's noise_g4 row allows 0.35 mV rms at 125 C. The worst figure of this run is "
