@@ -575,3 +575,111 @@ bench. The first run after the move, on revision 599ffe2 with the logic, the flo
 but without the model, took 21 minutes 30 seconds and 8000 core-seconds while two more simulations
 ran beside it. The run on revision bd2ecdf, with 24-cycle startup records, took 46 minutes 12
 seconds, and the corner work's run on revision 4a3cbaf, all schematic, took 23 minutes 8 seconds.
+
+Large-signal model of the gain-4 step
+-------------------------------------
+
+The model bench's step no longer runs through a stopped branch fitted to the core's run-on. It runs
+through a large-signal half circuit of the folded cascode, whose states are the differential output,
+the two folding nodes and the two NMOS booster outputs. Every parameter comes from the bench's own
+simulations at the corner, on the extracted core: the pair, branch and sink currents from the
+drain currents of the core's fingers in an .op, the booster's gain and unity-gain frequency, the
+cascode's gm and gds and the folding node's capacitance and leak from one .ac with 1 A into the P
+folding node and the outputs at AC ground, and the booster's levels from a .dc sweep of that node.
+The third-order fit stays for the loop crossover and the small-signal figures. The figures below
+come from ``make model`` on revision 1f8e164 (the model's runs, extracted core). Each run's
+settling against the transistors' is in ns, the transistors' being 75.61 (tt_3v3_27), 110.39
+(ss_3v0_125), 67.69 (ss_3v0_m40) and 54.47 ns (ff_3v6_m40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 42 12 12 12 12
+
+   * - Attempt
+     - What the model holds
+     - tt_3v3_27
+     - ss_3v0_125
+     - ss_3v0_m40
+     - ff_3v6_m40
+   * - linear
+     - third-order fit with a tanh input stage at the slew limit, the model without the stopped branch
+     - 90.59 (+19.8%)
+     - 118.07 (+7.0%)
+     - 91.72 (+35.5%)
+     - 71.52 (+31.3%)
+   * - 1
+     - half circuit: tanh pair, square-law cascodes, one-pole boosters stopped at their .dc levels
+     - 89.34 (+18.2%)
+     - 116.52 (+5.5%)
+     - 90.54 (+33.8%)
+     - 70.50 (+29.4%)
+   * - 2
+     - as 1, with the folding node, booster unity gain and cascode gm moved to give the fit's z1, Re, zeta
+     - 89.65 (+18.6%)
+     - 116.96 (+5.9%)
+     - 90.72 (+34.0%)
+     - 70.76 (+29.9%)
+   * - 3
+     - as 1, with the booster's own pair a tanh of its tail over its gm, so its output slews
+     - 88.88 (+17.6%)
+     - 116.35 (+5.4%)
+     - 90.01 (+33.0%)
+     - 70.10 (+28.7%)
+   * - 4
+     - as 1, with the folding node's leak from the .dc sweep with the cascode off
+     - 89.91 (+18.9%)
+     - 116.48 (+5.5%)
+     - 90.38 (+33.5%)
+     - 70.76 (+29.9%)
+   * - 5
+     - as 3 and 4 together
+     - 90.32 (+19.5%)
+     - 116.32 (+5.4%)
+     - 91.89 (+35.7%)
+     - 71.61 (+31.5%)
+
+Attempt 3 is the best at every corner and is the model that the bench prints. At 125 C it agrees
+within 5.8% at every corner. The row still misses at tt_3v3_27, ss_3v0_m40 and ff_3v6_m40, and the
+fitted stopped branch that it replaces did better there (16.0, 26.7 and 27.0%). Tuning stopped
+after these attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A closed cascode still passed up to 40 uA in the half circuit, at ss_3v0_m40
+     - The cascode's gds term was added to the square law, so it carried current with the channel
+       closed once the folding node fell below rest.
+     - The gds part now scales with the channel's own current. The attempts above are all with the fix.
+   * - The half circuit's small-signal pair is not the fit's: z1 123.6 against 147.6 MHz, Re 249.1
+       against 150.1 MHz, zeta 1.03 against 0.737 at ss_3v0_m40, alike at every corner
+     - Not found. The .ac fits with a residual under 0.5%, and the booster's unity-gain frequency,
+       148.6 MHz, lies next to the fit's z1. The cascode passes 0.23 mS of gds beside its 1.15 mS of
+       gm, which pulls z1 down and damps the pair.
+     - Not mended. Attempt 2 forces the fit's pair onto the half circuit and moves the step by under
+       half a nanosecond, so the pair is not what the row misses by.
+   * - The folding node rose only to 1.0 V in the model against 1.48 V in the transistors, at
+       ss_3v0_m40
+     - The .ac gives the folding node 72 uS of leak, but the .dc sweep with the cascode off gives
+       14 uS. A transient of the whole PGA run once by hand outside the bench, with the folding
+       nodes, booster outputs and finger currents saved, gave the 1.48 V, the cascode off from 3 to
+       27 ns and the booster coming back from 0.045 V at about 0.19 V/ns.
+     - Attempts 4 and 5 take the leak from the sweep, and attempt 3 the booster's slew from its own
+       pair (0.198 V of linear range, 0.18 V/ns). With both, the model follows the transistors'
+       output within 0.01 V up to 24 ns.
+   * - After 24 ns the output of attempt 5 falls back where the transistors' passes its final value
+     - Its folding node falls to -0.07 V, where the transistors' stops at about 0.17 V as
+       the sinks leave saturation, and its cascode comes back with 167 uA, because the square law
+       carries the small-signal gds across 0.6 V of drain voltage.
+     - Not mended, since tuning stopped. Attempt 3, which the bench prints, does the same: its
+       folding node falls to 0.06 V and its cascode comes back at 24 ns with 130 uA, 3 ns before the
+       transistors'. The half circuit needs the sinks' saturation and a large-signal output
+       conductance of the cascode, each from a sweep of the bench's own.
+
+The half circuit costs each run of the bench about 50 s more than the stopped branch did, 15 s for
+the booster deck and about 35 s more for the model, most of it in the 4096-sample SFDR record
+through solve_ivp. The whole run's eight runs of the bench take about 400 core-seconds more. This is
+read from the runs' clock.json of ``make model`` on revision 1f8e164, and no whole run was made.

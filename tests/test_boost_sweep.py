@@ -109,13 +109,15 @@ def test_settle_deck_takes_the_netlist_copy():
     lines = deck.splitlines()
     assert lines[0].startswith("* ")
     assert lines[1:3] == [".include /runs/header.spice", ".include /runs/point/cells.spice"]
-    assert "wrdata settle.txt output" in deck
 
     # the deck runs in the point folder, so its own includes must be absolute and present
     includes = [line.split()[1] for line in lines[3:] if line.lower().startswith(".include")]
     assert includes
     for include in includes:
         assert Path(include).is_absolute() and Path(include).is_file()
+
+    # the settle_g4 run that it includes writes the step
+    assert any("wrdata settle.txt output" in Path(include).read_text() for include in includes)
 
 
 # Core guard

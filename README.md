@@ -142,20 +142,22 @@ The core alone gets its bias from ideal currents into diode-connected devices an
 
 ## Model
 
-`model/pga_model.py` models the gain-4 amplify phase. The OTA is the specification's third-order form, A(s) = A0 (1 + s/z1) / ((1 + s A0/GBW)(1 + 2 zeta^2 s/Re + zeta^2 (s/Re)^2)), written as python-control transfer functions and split into an input pair that saturates at the slew current, the booster pair with its zero, and the output node. The model adds the branch that stops during a slew, the delay of the phase path, the SAR capacitor's charge when the loop closes, the gain across the output range, the cap_cmim matching, the sampled kT/C and the amplify-phase .noise. The command bench `model` (`benches/model.py`) takes every parameter from simulations of its own at the corner, on the extracted core with the other blocks schematic, runs the whole PGA's gain-4 step beside them, and prints the fitted parameters as figures, so a fault that moves them shows. It shares nothing with the other benches. The whole run makes eight runs of it, one at each corner's temperature and one at 125 C for noise_g4.
+`model/pga_model.py` models the gain-4 amplify phase. The bench fits the OTA to the specification's third-order form, A(s) = A0 (1 + s/z1) / ((1 + s A0/GBW)(1 + 2 zeta^2 s/Re + zeta^2 (s/Re)^2)), and keeps that loop as python-control transfer functions for the crossover and the small-signal figures. The gain-4 step runs through a large-signal half circuit of the folded cascode, integrated with scipy's solve_ivp. Its states are the differential output, the two folding nodes and the two NMOS booster outputs. The input pair is a tanh of its input, each cascode a square law that stops at zero current, and each booster one pole driven by a tanh of its own pair and stopped at the levels it can reach. For a small step these equations are a loop of the same third-order form. The model adds the delay of the phase path, the SAR capacitor's charge when the loop closes, the gain across the output range, the cap_cmim matching, the sampled kT/C and the amplify-phase .noise.
+
+The command bench `model` (`benches/model.py`) takes every parameter from simulations of its own at the corner, on the extracted core with the other blocks schematic. The currents come from the drain currents of the core's fingers in an .op, the booster's gain and unity-gain frequency, the cascode's gm and the folding node from an .ac with a test current into the folding node, and the booster's levels from a .dc sweep of that node. It runs the whole PGA's gain-4 step beside them, with the run that the settle_g4 bench includes, and prints the parameters as figures, so a fault that moves them shows. The whole run makes eight runs of it, one at each corner's temperature and one at 125 C for noise_g4.
 
 | Figure | tt_3v3_27 | Worst, corner | Limit |
 |---|---|---|---|
-| Gain-4 settling, model against transistors | 87.7 against 75.6 ns, 16.0% | 27.0%, ff_3v6_m40 | at most 15%, missed |
+| Gain-4 settling, model against transistors | 88.88 against 75.61 ns, 17.6% | 33.0%, ss_3v0_m40 | at most 15%, missed |
 | Gain-4 noise at 125 C, sampled kT/C and amplify phase | 0.301 mV rms | 0.316 mV rms, ff_3v6_m40 | at most 0.35 mV rms |
-| SFDR, 4096 samples of a full-scale sine at gain 4 | 141.2 dB | 137.1 dB, ff_3v6_m40 | at least 80 dB, stretch |
+| SFDR, 4096 samples of a full-scale sine at gain 4 | 141.2 dB | 134.2 dB, ff_3v6_m40 at 125 C | at least 80 dB, stretch |
 | Gain sigma from cap_cmim matching | 0.024% | | |
 
-The settling figures are from the whole run of `.ci/run` on revision 43ad239, and the gain sigma from `make model`. The model predicts a slower gain-4 step than the transistors at the cold and typical corners, by 16.0% at tt_3v3_27, 26.7% at ss_3v0_m40 and 27.0% at ff_3v6_m40, while it agrees within 4.5% at ss_3v0_125 and within 5.5% at 125 C. During the step the NMOS booster on one side rails, and when it comes back the output overshoots once and closes faster than the small-signal loop, which the model leaves out. The row stays on the pending list after three recorded attempts and a fourth, which the design notes give. The SFDR comes from the finite-gain curve alone, because every sample has settled far inside the band by the end of its amplify phase, and the record holds no charge injection, switch nonlinearity or noise. The model has no mismatch samples, so its offset is only the systematic one, under a microvolt. The untrimmed offset is the gain_error run's, in the results above.
+These figures come from `make model` on revision 1f8e164 (the model's runs, extracted core). The model predicts a slower gain-4 step than the transistors at the cold and typical corners, by 17.6% at tt_3v3_27, 33.0% at ss_3v0_m40 and 28.7% at ff_3v6_m40, while it agrees within 5.4% at ss_3v0_125 and within 5.8% at 125 C. Once the slew has ended, the model's error and the transistors' fall at the same rate. At the end of the slew the transistors' output passes its final value. At ss_3v0_m40 the model's folding node falls to 0.06 V, below the 0.17 V where the transistors' sinks leave saturation, and its cascode comes back at 24 ns with 130 uA, 3 ns early and too hard, so its output falls back. The half circuit holds neither the sinks' saturation nor a large-signal output conductance of the cascode. The row stays on the pending list after the recorded attempts that the design notes give. The SFDR comes from the finite-gain curve alone, because every sample has settled far inside the band by the end of its amplify phase, and the record holds no charge injection, switch nonlinearity or noise. The model has no mismatch samples, so its offset is only the systematic one, under a microvolt. The untrimmed offset is the gain_error run's, in the results above.
 
-`make model` runs the bench at the four corners and at 125 C on two cores, in about 11 minutes, and writes `doc/model.rst` with the fitted parameters of every run and `doc/model_step.png`, the model's gain-4 step against the transistors'. It fails only when a run gives no figures, and a missed row shows on the page.
+`make model` runs the bench at the four corners and at 125 C on two cores, in about 20 minutes, and writes `doc/model.rst` with the parameters of every run and `doc/model_step.png`, the error of the model's gain-4 step and the transistors' against their final values at each corner. It fails only when a run gives no figures, and a missed row shows on the page.
 
-![Gain-4 step at tt_3v3_27, model against transistors](doc/model_step.png)
+![Error of the gain-4 step against its final value, model and transistors, every corner](doc/model_step.png)
 
 ## Using it
 
