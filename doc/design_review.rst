@@ -245,3 +245,77 @@ result, on the schematic.
    * - benches/pole_zero.py searched for an error after a replace that did nothing
      - It checks ngspice's exit status and matches its real error lines in the output.
      - A failing deck now stops pole_zero with the first error line, which its tests cover.
+
+Review of the drawn core and the model
+--------------------------------------
+
+A review of the drawn core and the model, before the release, read the whole run of revision
+2ac959a and its records. It found the five cases below. Each stands with its fix, the run that
+covers it and the result, on the extracted core with the other blocks schematic unless a cell
+names another netlist. The release run is the whole ``.ci/run`` on a clean clone of revision
+25f1813.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 18 30
+
+   * - Finding
+     - Fix
+     - Covered by
+     - Result
+   * - The model's gain-4 step left its slew from about 8% of the step, while the transistors'
+       output passed its final value and resumed from about 2%. The small-signal fit was right and
+       the miss lay in the handover from slew to linear settling, which the model met with fitted
+       run-on parameters.
+     - A large-signal half circuit replaces the fitted parameters. Its states are the output, the
+       folding nodes and the NMOS booster outputs, clamped at the levels a .dc sweep finds, and
+       every parameter comes from the model bench's own .op, .ac and .dc. Five variants were
+       recorded.
+     - model_settle_agreement in the model bench, and the model page
+     - Still missed: 17.8% (tt_3v3_27), 5.3% (ss_3v0_125), 33.6% (ss_3v0_m40) and 29.5%
+       (ff_3v6_m40) in the release run, against 16.0, 4.5, 26.7 and 27.0% for the fitted
+       run-on of revision 43ad239. The half circuit lets the folding node fall below the level
+       where the sinks leave saturation. The row stays on the pending list.
+   * - ``make boost-sweep`` refused the NMOS booster, whose five sink fingers against four tail
+       fingers give no whole counts at most scales, and its schematic core lacked the drawn wiring
+       that the placement capacitors absorb.
+     - The sweep patches the extracted core and scales the width of every finger of the swept
+       booster, with the wiring kept, after checking that the fingers add up to the schematic's
+       width.
+     - ``make boost-sweep`` at ss_3v0_125 and ff_3v6_m40
+     - Both corners ran in a clean clone of revision 73761e0 with an empty HOME, in 12 minutes 47
+       seconds. The nominal point equals the pole_zero bench's rows to their four printed decimals
+       at both corners. A corner that the configuration lacks stops the target with signoff's
+       message naming the four it holds.
+   * - The extracted core coupled OUTP to INN with 0.376 fF and OUTP to INP with 0.023 fF. It set a
+       systematic gain error at gain 4, and a 100 mV VDDA step during PHI2 moved the held sample by
+       0.10 LSB.
+     - The input routes were mirrored, with the outputs' trunks kept away from the inputs'. The
+       core_coupling bench reads the extraction and the row core_coupling_mismatch holds the worst
+       mirrored pair. The supply_step bench and row hold the supply step.
+     - core_coupling_mismatch, supply_step at every corner, gain_error at tt_3v3_27
+     - core_coupling_mismatch 0.4595 fF on revision 2ac959a and 0.0078 fF in the release run.
+       supply_step 0.102 LSB at tt_3v3_27 on revision 2ac959a (``signoff sim`` with the new
+       deck) and 0.0018 to 0.0041 LSB at the four corners in the release run. The mean gain error
+       of the 40 gain-error samples went from -0.0161% (revision 2ac959a) to +0.0016% (release
+       run), with its sigma unchanged at 0.0235%.
+   * - The held network of pole_zero, boost_loops, cm_loop, loop_g1 and the model's .noise left
+       the gain-4 shorted bottom plates and the top-plate common mode to leakage. At ss_3v0_125
+       the plates sat at 2.90 V and 0.846 V, and the NMOS of the gain-4 short was off.
+     - sc_array brings out BP1 and BN1, and the network drives the ties of both pairs of nodes
+       from sub-hertz servos, so the top plates sit at VCMI and the shorted plates at VOCM, as the
+       plan's Simulation section asks.
+     - pole_zero and noise_g4 at every corner
+     - At ss_3v0_125 the plates now sit at 1.0000 V and 1.5009 V. pole_zero moved by at most
+       0.3% there (gain-1 crossover 61.44 to 61.57 MHz, pz_n_zero_g1 1.597 to 1.594). noise_g4 is
+       0.301, 0.289, 0.289 and 0.316 mV rms in the release run, the same to the printed digits as
+       on revision 43ad239, because the short carries common mode only.
+   * - The untrimmed offset sigma fell from 10.3 mV on the schematic to 5.5 mV on the extracted
+       core, which the kit's area-scaled threshold and mobility spread does not explain.
+     - ``make offset`` runs the same 40 seeds on the core alone, on both netlists, with the kit's
+       whole mismatch model and with its width and length terms at zero.
+     - ``make offset`` on revision 6537094
+     - Input offset sigma 1.94 mV on the schematic and 1.31 mV extracted, and 1.25 and 1.10 mV
+       without the width and length terms. The kit spreads width and length by 3 nm an instance,
+       which the extraction draws once a finger. The datasheet quotes the extracted core's
+       offset, 5.3 mV sigma at the output in the release run.

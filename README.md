@@ -1,5 +1,7 @@
 # lipfold-pga
 
+This is release 1.0 of the lipfold-pga IP, with gain 1 and gain 4. `CHANGELOG.md` gives what the release holds, and `signoff/pending` what it leaves open.
+
 lipfold-pga is a fully differential switched-capacitor programmable-gain amplifier on IHP SG13G2. It drives the input of a 12-bit SAR ADC at 1 MS/s with a gain of 1 (2 Vpp input) or 4 (0.5 Vpp input), chosen by the RANGE pin, and settles to 0.012% of a 2 Vpp output step within 250 ns from VDDA = 3.0 to 3.6 V and -40 to 125 C. A bottom-plate-sampled flip-around array of four 1.00 pF cap_cmim units per side feeds a PMOS-input folded-cascode OTA. Its NMOS and PMOS cascodes are gain-boosted, and each booster is placed for settling rather than for phase margin, so that its doublet merges with the cascode-node pole into a complex pair with a damping near 0.7, a real part near 1.8 times the gain-1 loop crossover and a zero near twice it.
 
 The core, ota_main with its four boosters, is drawn in Magic from the kit's device generators and passes the kit's DRC and LVS, and every bench of the whole PGA simulates its extracted netlist. The other blocks are at the schematic level. Every block is a hand-written SPICE subcircuit in `cells/`, the layout script is in `layout/`, the phase logic is synthesisable SystemVerilog in `rtl/`, and the benches in `benches/` are plain ngspice decks.
@@ -48,56 +50,58 @@ At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision 43ad239, with the verdict SIGNOFF OPEN. That `.ci/run` took 19 minutes 21 seconds of wall time on 8 cores, and its `signoff run signoff/ota_core.toml` ended SIGNOFF PASS. Every bench that instances the core simulates the extracted netlist of the drawn core, with the other blocks at the schematic level. signoff's own table calls such a figure schematic, because its bench also holds undrawn blocks. The headroom rows run on the schematic cells of the core, because they read device probes that extraction renumbers, and own_lu_b and own_wide_space measure the core's GDS. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. What is missed or not built yet is listed in `signoff/pending`.
+The figures below come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision 25f1813, the release 1.0, with the verdict SIGNOFF OPEN. That `.ci/run` took 19 minutes 25 seconds of wall time on 8 cores, and its `signoff run signoff/ota_core.toml` ended SIGNOFF PASS. Every bench that instances the core simulates the extracted netlist of the drawn core, with the other blocks at the schematic level. signoff's own table calls such a figure schematic, because its bench also holds undrawn blocks. The headroom rows run on the schematic cells of the core, because they read device probes that extraction renumbers, and own_lu_b and own_wide_space measure the core's GDS. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. What is missed is listed in `signoff/pending`.
 
 | Row | Limit | tt_3v3_27 | Worst, corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| settle_g4 | at most 250 ns | 75.6 ns | 110.4 ns, ss_3v0_125 | settle_g4 | extracted core |
-| settle_g4_fast (stretch) | at most 125 ns | 75.6 ns | 110.4 ns, ss_3v0_125 | settle_g4 | extracted core |
-| settle_g1 | at most 250 ns | 90.7 ns | 93.0 ns, ss_3v0_125 | settle_g1 | extracted core |
+| settle_g4 | at most 250 ns | 75.4 ns | 110.3 ns, ss_3v0_125 | settle_g4 | extracted core |
+| settle_g4_fast (stretch) | at most 125 ns | 75.4 ns | 110.3 ns, ss_3v0_125 | settle_g4 | extracted core |
+| settle_g1 | at most 250 ns | 90.9 ns | 93.4 ns, ss_3v0_125 | settle_g1 | extracted core |
 | dc_gain | at least 84 dB | 122.1 dB | 118.1 dB, ss_3v0_125 | open_loop | extracted core |
 | headroom | at least 0.1 V | 0.160 V | 0.115 V, ss_3v0_m40 | headroom | schematic |
 | headroom_mismatch | at least 0.1 V, 10 samples | 0.132 V least of 10 | tt_3v3_27 only | headroom | schematic |
-| phase_margin_g1 | at least 60 deg | 90.8 deg at 75.4 MHz | 88.7 deg, ff_3v6_m40 | loop_g1 | extracted core |
-| boost_n_phase_margin | at least 45 deg | 49.1 deg | 46.9 deg, ff_3v6_m40 | boost_loops | extracted core |
+| phase_margin_g1 | at least 60 deg | 90.8 deg at 75.5 MHz | 88.7 deg, ff_3v6_m40 | loop_g1 | extracted core |
+| boost_n_phase_margin | at least 45 deg | 49.0 deg | 46.9 deg, ff_3v6_m40 | boost_loops | extracted core |
 | boost_p_phase_margin | at least 45 deg | 52.0 deg | 49.0 deg, ff_3v6_m40 | boost_loops | extracted core |
-| cm_phase_margin | at least 45 deg | 77.3 deg (PHI1), 90.3 deg (PHI2) | 76.0 deg, ss_3v0_m40 | cm_loop | extracted core |
-| pz_n_damping | 0.6 to 0.9 | 0.74 | 0.72 to 0.78 over the corners | pole_zero | extracted core |
-| pz_n_real_g1 | 1.2 to 2.0 | 1.88 | 1.83 to 1.89 over the corners | pole_zero | extracted core |
-| pz_n_zero_g1 | 1.5 to 2.5 | 1.82 | 1.60, ss_3v0_125 | pole_zero | extracted core |
+| cm_phase_margin | at least 45 deg | 77.2 deg (PHI1), 90.3 deg (PHI2) | 75.9 deg, ss_3v0_m40 | cm_loop | extracted core |
+| pz_n_damping | 0.6 to 0.9 | 0.75 | 0.72 to 0.78 over the corners | pole_zero | extracted core |
+| pz_n_real_g1 | 1.2 to 2.0 | 1.88 | 1.82 to 1.89 over the corners | pole_zero | extracted core |
+| pz_n_zero_g1 | 1.5 to 2.5 | 1.77 | 1.59, ss_3v0_125 | pole_zero | extracted core |
 | pz_n_real_g4 | at least 3 | 8.3 | 7.9, ff_3v6_m40 | pole_zero | extracted core |
 | pz_p_damping | 0.6 to 0.9 | 0.69 | 0.62, ff_3v6_m40 | pole_zero | extracted core |
-| pz_p_real_g1 | 1.2 to 2.0 | 1.77 | 1.68 to 1.82 over the corners | pole_zero | extracted core |
-| pz_p_zero_g1 | 1.5 to 2.5 | 2.02 | 1.60, ss_3v0_125 | pole_zero | extracted core |
+| pz_p_real_g1 | 1.2 to 2.0 | 1.77 | 1.68 to 1.81 over the corners | pole_zero | extracted core |
+| pz_p_zero_g1 | 1.5 to 2.5 | 1.97 | 1.60, ss_3v0_125 | pole_zero | extracted core |
 | pz_p_real_g4 | at least 3 | 7.8 | 7.2, ff_3v6_m40 | pole_zero | extracted core |
 | convert_residual | at most 0.5 LSB | 0.003 LSB | 0.012 LSB, ff_3v6_m40 | convert | extracted core |
-| convert_gain_g1, convert_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 0.999957, 3.99927 | 0.99995 (ss_3v0_m40), 3.99913 (ff_3v6_m40) | convert | extracted core |
+| convert_gain_g1, convert_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.00000, 3.99998 | 0.99999 (ss_3v0_m40), 3.99991 (ff_3v6_m40) | convert | extracted core |
 | switch_excursion | at most 0.1 V | 0.051 V | 0.055 V, ff_3v6_m40 | convert | extracted core |
+| supply_step (project row) | at most 0.05 LSB | 0.0029 LSB | 0.0041 LSB, ss_3v0_125 | supply_step | extracted core |
 | startup | at most 20 us | 1.49 us | 1.49 us at every corner | startup | extracted core |
 | startup_tied (project row, RST_N tied high) | at most 20 us | 1.49 us | 1.49 us at every corner | startup_tied | extracted core |
-| gain_error_g4 | within +/-0.1% (3 sigma of 40 samples) | -0.087% to +0.054% | tt_3v3_27 only | gain_error | extracted core |
+| gain_error_g4 | within +/-0.1% (3 sigma of 40 samples) | -0.069% to +0.072% | tt_3v3_27 only | gain_error | extracted core |
 | power_g1, power_g4 | at most 12 mW | 4.00 mW, 4.00 mW | tt_3v3_27 only | power | extracted core |
 | typ_residual | at most 0.5 LSB | 0.004 LSB | tt_3v3_27 only | typ | extracted core |
-| typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 0.999957, 3.99927 | tt_3v3_27 only | typ | extracted core |
+| typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.00000, 3.99998 | tt_3v3_27 only | typ | extracted core |
 | sar_hold_margin | at least 0 ns | 4.23 ns | tt_3v3_27 only | typ | extracted core |
 | own_lu_b, own_wide_space | 0 | 0, 0 | tt_3v3_27 only | own_rules | drawn core's GDS |
-| model_settle_agreement | at most 15% | 16.0% | 27.0%, ff_3v6_m40, missed (pending) | model | model against extracted core |
+| model_settle_agreement | at most 15% | 17.8% | 33.6%, ss_3v0_m40, missed (pending) | model | model against extracted core |
 | noise_g4, at 125 C | at most 0.35 mV rms | 0.301 mV | 0.316 mV, ff_3v6_m40 | model | estimate from .noise, extracted core |
 | sfdr_g4 (stretch) | at least 80 dB | 141.2 dB | 137.1 dB, ff_3v6_m40 | model | model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | no analog corner | logic | RTL and kit-cell netlist |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1.137 ns, 5.040 ns | slow and fast cell corners | flow | routed pga_ctrl |
 | flow_route | 0 violations | 0 | no analog corner | flow | routed pga_ctrl |
 | ota_core_dc_gain (signoff/ota_core.toml) | at least 84 dB | 124.6 dB | 117.7 dB, ss_3v0_125 | ota_core_gain | extracted core alone |
+| core_coupling_mismatch (signoff/ota_core.toml, project row) | at most 0.02 fF | 0.0078 fF | the same, no corner bears on it | core_coupling | extracted core alone |
 
-The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 75.4 MHz at tt_3v3_27, and 17.1 MHz at gain 4. The design notes compare the settling figures with those of the schematic at each corner. With RST_N tied high from power-up, so that the CMFB preset never happens, the PGA starts as fast as with the reset released. Both startup figures are the bench's first sample, 1.49 us after VDDA reaches 90%, so the PGA is settled before the bench first looks. The startup records have eight cycles, which judge a start up to about 5.5 us, so a later start would fail the bench although the row allows 20 us. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. The untrimmed output offset of the 40 gain-error samples, (plus + minus)/2 at gain 4, is -11.6 to +14.1 mV with a sigma of 5.5 mV, which the row offset_g4 records without a bound. On the schematic it was -26.9 to +21.3 mV with a sigma of 10.3 mV. The extraction makes every finger a device with its own mismatch draw, and why the schematic's multi-finger devices gave more spread was not checked. The gain-4 noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench adds the sampled kT/C to the amplify-phase .noise at 125 C, 0.316 mV rms at worst (ff_3v6_m40) against 0.35 mV. The model's gain-4 settling misses the transistors' by up to 27% at the cold corners, as the section on the model explains, and that row stays on the pending list. The largest switch-line voltage is 3.69 V at VDDA = 3.6 V, above the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5), which stays a known exception on the pending list.
+The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 75.5 MHz at tt_3v3_27, and 17.1 MHz at gain 4. The design notes compare the settling figures with those of the schematic at each corner. With RST_N tied high from power-up, so that the CMFB preset never happens, the PGA starts as fast as with the reset released. Both startup figures are the bench's first sample, 1.49 us after VDDA reaches 90%, so the PGA is settled before the bench first looks. The startup records have eight cycles, which judge a start up to about 5.5 us, so a later start would fail the bench although the row allows 20 us. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. Its mean over the 40 samples is +0.0016%, where the core drawn with unequal input couplings gave -0.016%. The untrimmed output offset of the 40 gain-error samples, (plus + minus)/2 at gain 4, is -9.8 to +15.1 mV with a sigma of 5.3 mV, which the row offset_g4 records without a bound. The schematic core gives about twice that sigma, because the kit spreads the width and length of each instance by 3 nm whatever its size, which a schematic device of many fingers takes once and the extraction once a finger (`make offset` and the design notes). The datasheet quotes the extracted core's figure. The supply_step row steps VDDA by 100 mV during PHI2 at gain 4 and compares the held sample with the same run without the step. The gain-4 noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench adds the sampled kT/C to the amplify-phase .noise at 125 C, 0.316 mV rms at worst (ff_3v6_m40) against 0.35 mV. The model's gain-4 settling misses the transistors' by up to 33.6% at the cold corners, as the section on the model explains, and that row stays on the pending list. The largest switch-line voltage is 3.69 V at VDDA = 3.6 V, above the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5), which stays a known exception on the pending list.
 
-At the three crossings, ff at 3.0 V and 125 C, ss transistors with bcs passives and ff transistors with wcs passives, every row of those benches is met on the extracted core as well (see `doc/crossings.rst`). The closest are pz_p_zero_g1 at 1.53 and the least dc_gain, 116.9 dB, both at ss_bcs_3v0_125.
+At the three crossings, ff at 3.0 V and 125 C, ss transistors with bcs passives and ff transistors with wcs passives, every row of those benches was met on the extracted core of revision 41fb1e1 (see `doc/crossings.rst`), before the input routes were mirrored. On the mirrored core, pole_zero alone at ss_bcs_3v0_125 gives pz_n_zero_g1 1.54 and pz_p_zero_g1 1.53 against at least 1.5, from `signoff sim benches/crossings.toml pole_zero --corner ss_bcs_3v0_125` on revision 6537094. The other benches were not run again at the crossings.
 
 ![Full-scale step at tt_3v3_27, extracted core](doc/step.png)
 
 ![Loop gain at tt_3v3_27, extracted core](doc/loop_gain.png)
 
-The two plots were drawn by `make plots` from the whole run of `.ci/run` on revision 43ad239, on the extracted core with the other blocks schematic.
+The two plots were drawn by `make plots` from the whole run of `.ci/run` on revision 25f1813, on the extracted core with the other blocks schematic.
 
 ## Drawn core
 
@@ -120,7 +124,7 @@ The picture comes from `make layout-picture`. You get the GDS only by running `m
 | SNP, SNN, SPP, SPN | cascode source nodes, where the boosters sense |
 | VDDA, VSSA | supply and ground, VSSA also the substrate |
 
-A bench opens a booster loop between a DRIVE pin and its gate pin, and the impedance fit of pole_zero drives SPP and SPN. The checks below ran on revision 37c060d. The DRC and LVS come from `signoff run signoff/ota_core.toml --only drc,lvs -j 2`, the wiring from `--only pex`, the fault from `--only faults` and the two rows from `--only spec`, at the configuration's four corners. The whole `signoff run signoff/ota_core.toml` on revision 41fb1e1, before the input routes were mirrored, ended SIGNOFF PASS with 117.7 dB at ss_3v0_125 and 124.6 to 127.3 dB at the other corners.
+A bench opens a booster loop between a DRIVE pin and its gate pin, and the impedance fit of pole_zero drives SPP and SPN. The checks below come from the whole `signoff run signoff/ota_core.toml` that `.ci/run` started on a clean clone of revision 25f1813, which ended SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
