@@ -257,6 +257,10 @@ def status_text(status):
     return NOT_IN_RUN if status is None else re.sub(r" on the [\w ]+?(?=( \(|$))", "", status)
 
 
+# Files the writer makes itself
+OWN_OUTPUTS = ("doc/datasheet.md", "doc/datasheet_step_g4.png", "doc/datasheet_loop_g1.png")
+
+
 def git(*arguments, root=ROOT):
     result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
     if result.returncode:
@@ -427,6 +431,15 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
     for corner in corners:
         need(run_folder / "spec" / "settle_g4" / corner / "settle.txt", WHOLE_COMMAND)
         need(run_folder / "spec" / "loop_g1" / corner / "loop.txt", WHOLE_COMMAND)
+
+    # Revision of the page
+    # The page's own outputs are left out, so that writing it again does not mark it as changed.
+    page = git("rev-parse", "--short", "HEAD", root=root)
+    if git("status", "--porcelain", "--untracked-files=no", "--", ".", *[f":!{name}" for name in OWN_OUTPUTS],
+           root=root):
+        page += " with uncommitted changes"
+
+    # Plots
     step, loop = output_folder / "datasheet_step_g4.png", output_folder / "datasheet_loop_g1.png"
     plots.step_corners(run_folder / "spec", "settle_g4", corners, step,
                        f"Gain-4 step, {label('settle_g4', NO_BENCH)}, {WHOLE_COMMAND} at {inputs.revision}")
@@ -434,7 +447,6 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
                        f"Gain-1 loop gain, {label('loop_g1', NO_BENCH)}, {WHOLE_COMMAND} at {inputs.revision}")
 
     # Parts of the page
-    page = git("describe", "--always", "--dirty", root=root).replace("-dirty", " with uncommitted changes")
     run = f"the whole run of revision {inputs.revision}"
     runs = [["whole run", f"`{WHOLE_COMMAND}`, `signoff run {config.path}`", inputs.revision,
              f"SIGNOFF {whole.report['verdict']}"],

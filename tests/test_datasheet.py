@@ -334,3 +334,24 @@ def test_page_names_the_release_and_its_runs(tmp_path, monkeypatch):
     assert "The gate rating is a known exception" in page
     assert titles == ["Gain-4 step, no bench in the configuration, make test at 89883de",
                       "Gain-1 loop gain, no bench in the configuration, make test at 89883de"]
+
+
+# The page's own outputs do not mark it as changed, any other tracked file does
+def test_page_revision_leaves_out_its_own_outputs(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    git = ["git", "-c", "user.name=case", "-c", "user.email=case@localhost"]
+    (root / "doc").mkdir(exist_ok=True)
+    (root / "doc" / "datasheet.md").write_text("old page\n")
+    subprocess.run(["git", "init", "-q"], cwd=root, check=True)
+    subprocess.run([*git, "add", "README.md", "doc/datasheet.md"], cwd=root, check=True)
+    subprocess.run([*git, "commit", "-q", "-m", "Case"], cwd=root, check=True)
+    monkeypatch.setattr(plots, "step_corners", lambda *arguments: None)
+    monkeypatch.setattr(plots, "loop_corners", lambda *arguments: None)
+    (root / "doc" / "datasheet.md").write_text("new page\n")
+    page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
+    print("page revision with only its own output changed:", "uncommitted" not in page.split("wrote this page")[1][:60],
+          file=sys.stderr)
+    assert "with uncommitted changes. The whole run" not in page
+    (root / "README.md").write_text((root / "README.md").read_text() + "\nchanged\n")
+    page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
+    assert "with uncommitted changes. The whole run" in page
