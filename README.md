@@ -191,21 +191,22 @@ These figures come from `make model` on revision 1f8e164 (the model's runs, extr
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic with the kit's magicrc and netgen, Yosys with read_slang, Icarus Verilog, OpenROAD with the kit's stock OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3.11 with pip, and the project's sign-off tool `signoff`, which checks the drawn core and runs the benches at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which `make test` prints. There are two configurations. `signoff/ota_core.toml` holds the drawn core alone to the kit's DRC and LVS, its own gain row and its layout fault. `signoff/lipfold.toml` holds the whole PGA to the specification, with the core's extracted netlist in every bench that instances it.
 
-The Python packages are listed in `requirements.txt`. make installs them with pip before the first target that needs them and says so, so in a new clone `make typ` and `make test` each work with nothing run before them. Every target whose benches instance the core draws it first. `.ci/run` installs the same list and the system packages it needs, and then runs `make test`. In a clean clone of revision 391ebe3 with an empty HOME, `make datasheet` stopped at once with the message that names `make test` as the command to run first, and `make typ` then installed the packages, drew the core and ran the typ sequence in 6 minutes 10 seconds, with the figures of the results below. `make test` is what `.ci/run` runs on a clean clone with an empty HOME, in the time that the results give. In a clean clone of revision a48f0ed with an empty HOME, `make model` ran in 10 minutes 46 seconds and wrote the model page with the same figures as the committed one. In the clean clone where `.ci/run` had just run `make test` on that revision, `make settle-schematic` and then `make datasheet` wrote the datasheet with the same figures as the committed one. Two commands cover the work:
+The Python packages are listed in `requirements.txt`. make installs them with pip before the first target that needs them and says so, so in a new clone `make typ` and `make test` each work with nothing run before them. Every target whose benches instance the core draws it first. `.ci/run` installs the same list and the system packages it needs, and then runs `make test`. In a clean clone of revision 391ebe3 with an empty HOME, `make datasheet` stopped at once with the message that names `make test` as the command to run first, and `make typ` then installed the packages, drew the core and ran the typ sequence in 6 minutes 10 seconds, with the figures of the results below. `make test` is what `.ci/run` runs on a clean clone with an empty HOME, in the time that the results give. In a clean clone of revision a48f0ed with an empty HOME, `make model` ran in 10 minutes 46 seconds and wrote the model page with the same figures as the committed one. In the clean clone where `.ci/run` had just run `make test` on that revision, `make settle-schematic` and then `make datasheet` wrote the datasheet with the same figures as the committed one. In a clean clone of revision 73761e0 with an empty HOME, `make boost-sweep CORNER=ss_3v0_125` and then `make boost-sweep CORNER=ff_3v6_m40` drew the core and ran both sweeps in 12 minutes 47 seconds, with the tables of the booster bias sweep document. Two commands cover the work:
 
 | Command | What it does |
 |---|---|
 | `make typ` | runs the whole PGA at 27 C and 3.3 V in both ranges, driven at 1 MS/s by full-scale and small steps with a RANGE change during PHI2 |
 | `make test` | checks that the generated files match their generators, runs pytest, draws the core, runs `signoff run signoff/ota_core.toml` and `signoff run signoff/lipfold.toml` whole and prints `signoff/pending` |
 
-`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work, into `build/sim`, and `make typ` writes into `build/typ`, so neither overwrites the last whole run. `make layout` draws the core into `build/layout/ota_core.gds`, `make lvs` runs the kit's DRC and LVS on it, `make pex` writes its extracted netlist to `build/extracted/ota_core.spice` with `signoff extract`, and `make layout-picture` redraws `doc/ota_core_layout.png`. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`. `make logic` and `make flow` run the logic benches and the OpenROAD flow of pga_ctrl alone, and `make datasheet` writes the datasheet. Four more targets run outside the whole run and outside CI.
+`make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work, into `build/sim`, and `make typ` writes into `build/typ`, so neither overwrites the last whole run. `make layout` draws the core into `build/layout/ota_core.gds`, `make lvs` runs the kit's DRC and LVS on it, `make pex` writes its extracted netlist to `build/extracted/ota_core.spice` with `signoff extract`, and `make layout-picture` redraws `doc/ota_core_layout.png`. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`. `make logic` and `make flow` run the logic benches and the OpenROAD flow of pga_ctrl alone, and `make datasheet` writes the datasheet. Five more targets run outside the whole run and outside CI.
 
 | Command | What it does | Results |
 |---|---|---|
-| `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal on the extracted core, prints its pair placement and the gain-4 step error and settling, and sets the nominal point beside the pole_zero bench, about eight minutes a corner on two cores | `doc/boost_sweep.rst` |
+| `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal on the extracted core, prints its pair placement and the gain-4 step error and settling, and sets the nominal point beside the pole_zero bench, about six minutes a corner on two cores once the core is drawn | `doc/boost_sweep.rst` |
 | `make crossings` | runs the shortest bench of each block at the three crossing corners of `benches/crossings.toml`, on two cores unless you set `CROSSINGS_JOBS` | `doc/crossings.rst` |
 | `make model` | runs the model bench at the four corners and at 125 C and writes the model page and its step picture, about 11 minutes on two cores | `doc/model.rst` |
 | `make settle-schematic` | runs settle_g4 and settle_g1 at the four corners on the schematic core, about five minutes on two cores | `doc/datasheet.md` |
+| `make offset` | runs the same 40 fixed-seed mismatch samples of the core alone on the extracted and the schematic core, with the kit's whole mismatch model and with its area terms alone, about two and a half minutes on two cores | `doc/design_notes.rst` |
 
 ## Own layout rules
 
@@ -252,7 +253,9 @@ The circuit faults sit in blocks that stay schematic, so every bench simulates t
 ## Documents
 
 - `doc/design_review.rst` keeps the review findings with their fixes and results.
-- `doc/design_notes.rst` keeps the design failures met so far, with their causes and fixes, the gain-4 settling attempt, the noise estimate and the simulation cost.
+- `doc/design_notes.rst` keeps the design failures met so far, with their causes and fixes, the model's settling attempts, the noise estimate, the offset comparison, the sizes that changed and the simulation cost.
 - `doc/datasheet.md` is the datasheet, written by `make datasheet`.
 - `doc/crossings.rst` gives every row of the block benches at the crossing corners.
 - `doc/boost_sweep.rst` gives the booster bias sweep with its plot.
+- `doc/model.rst` gives the model's parameters and settling at every corner, written by `make model`.
+- `CHANGELOG.md` gives each release in a few lines.
