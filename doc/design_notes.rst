@@ -457,7 +457,7 @@ model bench now gives that figure in every whole run, and the deck and make targ
 estimate were removed with it, since the model's held network repeats them. This section keeps
 the first estimate and the steps from it. ``make noise-estimate`` ran its deck at 125 C at the
 four corners, on the schematic. The deck read the plate and feedback capacitance from two
-small .ac runs, the sampled kT/C from those by hand, and the amplify phase from one .noise run of
+small .ac runs, the sampled kT/C from those in its own arithmetic, and the amplify phase from one .noise run of
 the closed gain-4 loop with the switches held, integrated from 10 Hz to 10 GHz at the SAR
 stand-in's capacitors. ngspice has no periodic noise analysis and its devices are silent in a
 transient, so this is an estimate that ignores how the switching folds noise.
@@ -956,7 +956,7 @@ after these attempts.
    * - The folding node rose only to 1.0 V in the model against 1.48 V in the transistors, at
        ss_3v0_m40
      - The .ac gives the folding node 72 uS of leak, but the .dc sweep with the cascode off gives
-       14 uS. A transient of the whole PGA run once by hand outside the bench, with the folding
+       14 uS. A transient of the whole PGA run once outside the bench, with the folding
        nodes, booster outputs and finger currents saved, gave the 1.48 V, the cascode off from 3 to
        27 ns and the booster coming back from 0.045 V at about 0.19 V/ns.
      - Attempts 4 and 5 take the leak from the sweep, and attempt 3 the booster's slew from its own

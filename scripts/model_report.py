@@ -281,7 +281,7 @@ def document(runs, attempts, clocks, quiet, made_by):
         "The plot below gives the error of every corner's step against its final value, and once the "
         "slew has ended both lines fall at the same rate. In a large step the pair steers nearly all its "
         "tail to one side, that side's cascode stops, its folding node charges and its booster drives the "
-        "cascode gate to its lowest level. A transient of the whole PGA at ss_3v0_m40, run once by hand "
+        "cascode gate to its lowest level. A transient of the whole PGA at ss_3v0_m40, run once "
         "outside the bench with the folding nodes, booster outputs and finger currents saved, shows the "
         "cascode off from 3 to 27 ns, the folding node up to 1.48 V and back down to 0.17 V, and the booster "
         "output coming back from 0.045 V at about 0.19 V/ns. Attempt 5 follows that record within 0.01 V of "
@@ -315,13 +315,9 @@ def document(runs, attempts, clocks, quiet, made_by):
             for key in keys]
     add(table(("Run", "Least switch channel noise (uV rms)", "Its device", "Least rppd body noise (uV rms)"),
               rows))
-    add("Every checked device gives positive thermal noise in every run. The quietest one is far below the "
-        "rest wherever it belongs to the gain-4 short. The held network ties neither the shorted bottom "
-        "plates nor the common mode of the top plates, so leakage sets them in .op, and one device of the "
-        "short is then off. An .op of the held network by hand gave bottom plates of 2.9 to 3.5 V at 125 C, "
-        "where the NMOS is off, and 0.70 V at ss_3v0_m40, where the PMOS is off, and top plates near 0.85 V "
-        "instead of VCMI at 125 C. In the transient both stay near their sampled levels, so the noise of "
-        "the short is somewhat off in the held runs.\n")
+    add("Every checked device gives positive thermal noise in every run. The held network holds the gain-4 "
+        "shorted bottom plates at VOCM and the top plates at VCMI through sub-hertz servos, so both devices "
+        "of the gain-4 short conduct in the .noise run as they do in the transient.\n")
 
     add("Gain error, offset and spectrum\n-------------------------------\n")
     sigma = runs[keys[0]]["gain_sigma_pct"]

@@ -176,14 +176,14 @@ The command bench `model` (`benches/model.py`) takes every parameter from simula
 
 | Figure | tt_3v3_27 | Worst, corner | Limit |
 |---|---|---|---|
-| Gain-4 settling, model against transistors | 88.88 against 75.61 ns, 17.6% | 33.0%, ss_3v0_m40 | at most 15%, missed |
+| Gain-4 settling, model against transistors | 88.88 against 75.43 ns, 17.8% | 33.6%, ss_3v0_m40 | at most 15%, missed |
 | Gain-4 noise at 125 C, sampled kT/C and amplify phase | 0.301 mV rms | 0.316 mV rms, ff_3v6_m40 | at most 0.35 mV rms |
 | SFDR, 4096 samples of a full-scale sine at gain 4 | 141.2 dB | 134.2 dB, ff_3v6_m40 at 125 C | at least 80 dB, stretch |
 | Gain sigma from cap_cmim matching | 0.024% | | |
 
-These figures come from `make model` on revision 1f8e164 (the model's runs, extracted core). The model predicts a slower gain-4 step than the transistors at the cold and typical corners, by 17.6% at tt_3v3_27, 33.0% at ss_3v0_m40 and 28.7% at ff_3v6_m40, while it agrees within 5.4% at ss_3v0_125 and within 5.8% at 125 C. Once the slew has ended, the model's error and the transistors' fall at the same rate. At the end of the slew the transistors' output passes its final value. At ss_3v0_m40 the model's folding node falls to 0.06 V, below the 0.17 V where the transistors' sinks leave saturation, and its cascode comes back at 24 ns with 130 uA, 3 ns early and too hard, so its output falls back. The half circuit holds neither the sinks' saturation nor a large-signal output conductance of the cascode. The row stays on the pending list after the recorded attempts that the design notes give. The SFDR comes from the finite-gain curve alone, because every sample has settled far inside the band by the end of its amplify phase, and the record holds no charge injection, switch nonlinearity or noise. The model has no mismatch samples, so its offset is only the systematic one, under a microvolt. The untrimmed offset is the gain_error run's, in the results above.
+These figures come from `make model` on revision f8996be (the model's runs, extracted core), whose circuits and model are those of the release run on revision 25f1813, and the settling figures agree with that run's. The model predicts a slower gain-4 step than the transistors at the cold and typical corners, by 17.8% at tt_3v3_27, 33.6% at ss_3v0_m40 and 29.5% at ff_3v6_m40, while it agrees within 5.3% at ss_3v0_125 and within 5.7% at 125 C. Once the slew has ended, the model's error and the transistors' fall at the same rate. At the end of the slew the transistors' output passes its final value. At ss_3v0_m40 the model's folding node falls to 0.06 V, below the 0.17 V where the transistors' sinks leave saturation, and its cascode comes back at 24 ns with 130 uA, 3 ns early and too hard, so its output falls back. The half circuit holds neither the sinks' saturation nor a large-signal output conductance of the cascode. The row stays on the pending list after the recorded attempts that the design notes give. The SFDR comes from the finite-gain curve alone, because every sample has settled far inside the band by the end of its amplify phase, and the record holds no charge injection, switch nonlinearity or noise. The model has no mismatch samples, so its offset is only the systematic one, under a microvolt. The untrimmed offset is the gain_error run's, in the results above.
 
-`make model` runs the bench at the four corners and at 125 C on two cores, in about 20 minutes, and writes `doc/model.rst` with the parameters of every run and `doc/model_step.png`, the error of the model's gain-4 step and the transistors' against their final values at each corner. It fails only when a run gives no figures, and a missed row shows on the page.
+`make model` runs the bench at the four corners and at 125 C on two cores, in about 18 minutes, and writes `doc/model.rst` with the parameters of every run and `doc/model_step.png`, the error of the model's gain-4 step and the transistors' against their final values at each corner. It fails only when a run gives no figures, and a missed row shows on the page.
 
 ![Error of the gain-4 step against its final value, model and transistors, every corner](doc/model_step.png)
 
