@@ -560,6 +560,11 @@ degrees (ff_3v6_m40). The crossings page keeps the whole table.
 CI time
 -------
 
+The release run, the whole ``.ci/run`` on a clean clone of revision 25f1813 with an empty HOME,
+took 19 minutes 25 seconds on 8 cores. Its spec check took 954 s and its faults check 44 s. It
+holds the supply_step bench, four runs of about 70 s, and the model bench's booster deck, about
+15 s a run, which the run on revision 43ad239 below did not.
+
 The whole ``.ci/run`` on a clean clone of revision 43ad239, with an empty HOME, took 19 minutes
 21 seconds of wall time on 8 cores, against the 30 minutes that CI allows. Its
 ``signoff run signoff/ota_core.toml`` ended SIGNOFF PASS, and the spec check of
