@@ -210,21 +210,15 @@ def finger_currents(path):
     names = list(FINGER_GROUPS) + [f"{group}_gm" for group in TRANSCONDUCTANCE_GROUPS]
     currents = {name: 0.0 for name in names}
     counts = {name: 0 for name in names}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read ({error})") from None
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "model_finger":
-            if len(fields) != 3 or fields[1] not in currents:
-                raise BenchError(f"{path}: cannot parse '{line.strip()}'")
-            try:
-                value = float(fields[2])
-            except ValueError:
-                raise BenchError(f"{path}: cannot parse '{line.strip()}'") from None
-            currents[fields[1]] += abs(value)
-            counts[fields[1]] += 1
+    for line, fields in tagged_lines(path, "model_finger"):
+        if len(fields) != 2 or fields[0] not in currents:
+            raise BenchError(f"{path}: cannot parse '{line}'")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path}: cannot parse '{line}'") from None
+        currents[fields[0]] += abs(value)
+        counts[fields[0]] += 1
     missing = [group for group, count in counts.items() if count == 0]
     if missing:
         raise BenchError(f"{path}: no finger current for " + ", ".join(missing))
@@ -456,20 +450,23 @@ def run(name, text, folder, clock):
     print(f"{name} took {clock[name]:.1f} s", file=sys.stderr, flush=True)
 
 
-# Tagged lines of a deck's log
-def tagged(path, tag, count):
-    rows = []
+# Lines of a deck's log that begin with a tag, as the line and its other fields
+def tagged_lines(path, tag):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"{path}: cannot read ({error})") from None
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0] == tag:
-            try:
-                rows.append([float(field) for field in fields[1:]])
-            except ValueError:
-                raise BenchError(f"{path}: cannot parse '{line.strip()}'") from None
+    return [(line.strip(), line.split()[1:]) for line in text.splitlines() if line.split()[:1] == [tag]]
+
+
+# Numbers of the tagged lines of a deck's log
+def tagged(path, tag, count):
+    rows = []
+    for line, fields in tagged_lines(path, tag):
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}: cannot parse '{line}'") from None
     if len(rows) != count:
         raise BenchError(f"{path}: {len(rows)} lines of {tag}, expected {count}")
     return rows

@@ -408,20 +408,22 @@ def test_booster_missing_dc_sweep(tmp_path):
         bench.read_booster(tmp_path)
 
 
+# Copy of the booster case with one line of one file garbled
+def garbled_booster(folder, name, index):
+    shutil.copytree(BOOSTER, folder, dirs_exist_ok=True)
+    lines = (BOOSTER / name).read_text().splitlines()
+    lines[index] = lines[index].replace("e", "x", 1)
+    (folder / name).write_text("\n".join(lines))
+
+
 def test_booster_garbled_dc_sweep(tmp_path):
-    shutil.copytree(BOOSTER, tmp_path, dirs_exist_ok=True)
-    lines = (BOOSTER / "booster_dc.txt").read_text().splitlines()
-    lines[20] = lines[20].replace("e", "x", 1)
-    (tmp_path / "booster_dc.txt").write_text("\n".join(lines))
+    garbled_booster(tmp_path, "booster_dc.txt", 20)
     with pytest.raises(measure.MeasureError, match="cannot parse"):
         bench.read_booster(tmp_path)
 
 
 def test_booster_missing_or_garbled_ac(tmp_path):
-    shutil.copytree(BOOSTER, tmp_path, dirs_exist_ok=True)
-    lines = (BOOSTER / "booster.txt").read_text().splitlines()
-    lines[30] = lines[30].replace("e", "x", 1)
-    (tmp_path / "booster.txt").write_text("\n".join(lines))
+    garbled_booster(tmp_path, "booster.txt", 30)
     with pytest.raises(third_order.AcFileError, match="cannot parse"):
         bench.read_booster(tmp_path)
     (tmp_path / "booster.txt").unlink()
