@@ -832,6 +832,18 @@ Held network, supply step and offset
        plates
      - The bench had its own 1 Tohm ties on the same plates, under the names the network now uses.
      - The bench's own ties on the plates were removed. Its ties on the outputs stay.
+   * - The model bench's booster deck probed xdut.snp and xdut.gnp and searched the fingers of
+       xdut.xcore, which the shared core load moved one level down
+     - The core fixtures now instance ota_core inside loaded_core, so the nets and the fingers
+       sit under xdut.xcore.
+     - The deck probes xdut.xcore.snp and xdut.xcore.gnp and searches xdut.xcore.xcore, and the
+       decks that include the open-loop network set its servo_limit. The model bench at
+       ss_3v0_m40 then gave the figures of the release run.
+   * - ``make datasheet`` said that it wrote the page from uncommitted changes in a clean tree
+     - It asked git for the revision after it had written its own plots, which then differed from
+       the committed ones.
+     - It takes the revision before the plots and leaves its own outputs out of the check, which
+       a test with a case repository covers.
    * - A 100 mV step on VDDA during the gain-4 PHI2 moved the held sample by 0.102 LSB at
        tt_3v3_27 and 0.093 LSB at ss_3v0_m40 on the drawn core of revision 2ac959a
      - The unequal couplings of the two inputs (the drawn core symmetry entries above) turn the
