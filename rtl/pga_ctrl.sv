@@ -5,36 +5,62 @@ module pga_ctrl (
     input  logic phi1e,
     input  logic phi2,
     input  logic range_sel,
+    input  logic range16_sel,
     input  logic rst_n,
     output logic sample,
     output logic sample_early,
     output logic amplify,
     output logic amplify_g1,
     output logic amplify_g4,
+    output logic amplify_b,
+    output logic short_b,
+    output logic autozero,
+    output logic noise_hold,
+    output logic cm_select,
+    output logic output_reset,
     output logic preset
 );
 
     logic range_q;
+    logic range16_q;
+    logic phi1_late;
+    logic phi1e_late;
 
-    // Range register
-    // Take the range at the start of the sample phase so that the gain
+    // Range registers
+    // Take both ranges at the start of the sample phase so that the gain
     // switches never change while phi2 holds the amplify phase.
     always_ff @(posedge phi1 or negedge rst_n) begin
         if (!rst_n) begin
-            range_q <= 1'b0;
+            range_q   <= 1'b0;
+            range16_q <= 1'b0;
         end else begin
-            range_q <= range_sel;
+            range_q   <= range_sel;
+            range16_q <= range16_sel;
         end
     end
 
+    // Late phase copies
+    assign phi1_late  = phi1;
+    assign phi1e_late = phi1e;
+
     // Phase outputs
     assign sample       = phi1;
-    assign sample_early = phi1e;
+    assign sample_early = phi1e & phi1e_late & ~range16_q;
     assign amplify      = phi2;
 
-    // Gain selection
-    assign amplify_g1 = phi2 & ~range_q;
-    assign amplify_g4 = phi2 & range_q;
+    // Group flips and shorts
+    // Group A flips on amplify at every range. Group B flips at gains 1 and 4,
+    // group C at gain 1 only, and each is shorted to the other side otherwise.
+    assign amplify_b  = phi2 & ~range16_q;
+    assign amplify_g1 = phi2 & ~range_q & ~range16_q;
+    assign short_b    = phi2 & range16_q;
+    assign amplify_g4 = phi2 & (range_q | range16_q);
+
+    // Gain-16 sample phase
+    assign autozero     = phi1e & phi1e_late & range16_q;
+    assign noise_hold   = phi1 & phi1_late & range16_q;
+    assign cm_select    = phi1 & phi1_late & range16_q;
+    assign output_reset = ~phi2 & ~(phi1 & phi1_late & range16_q);
 
     // Reset
     assign preset = ~rst_n;

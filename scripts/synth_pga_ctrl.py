@@ -15,8 +15,9 @@ OUTPUT = REPO / "cells" / "pga_ctrl.spice"
 TOP = "pga_ctrl"
 
 PORTS = (
-    "phi1", "phi1e", "phi2", "range_sel", "rst_n",
-    "sample", "sample_early", "amplify", "amplify_g1", "amplify_g4", "preset",
+    "phi1", "phi1e", "phi2", "range_sel", "range16_sel", "rst_n",
+    "sample", "sample_early", "amplify", "amplify_g1", "amplify_g4", "amplify_b", "short_b",
+    "autozero", "noise_hold", "cm_select", "output_reset", "preset",
 )
 SUPPLY = {"VDD": "VDDD", "VSS": "VSS"}
 
