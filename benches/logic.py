@@ -3,9 +3,10 @@
 
 Runs the self-checking bench and the reset test of pga_ctrl in Icarus Verilog, once on the RTL
 and once on the netlist that Yosys makes from it on the kit's standard cells, and prints
-"failures = N" and "reset_unknown = N" with the counts of both runs added. A missing tool, a
-compile error, a crash or a result line that is missing or garbled ends the script
-with a non-zero exit and no figure.
+"failures = N" and "reset_unknown = N" with the counts of both runs added. The self-checking bench
+must have made checks against its reference model and against the first release's lines. A
+missing tool, a compile error, a crash or a result line that is missing or garbled ends the
+script with a non-zero exit and no figure.
 """
 
 import os
@@ -60,10 +61,12 @@ def read_counts(text, names):
 
 
 def check_failures(text):
-    """Failures of the self-checking bench, which must have made checks"""
-    counts = read_counts(text, ("checks", "failures"))
+    """Failures of the self-checking bench, which must have made checks of both kinds"""
+    counts = read_counts(text, ("checks", "first_release_checks", "failures"))
     if counts["checks"] == 0:
         raise BenchError("the self-checking bench made no check")
+    if counts["first_release_checks"] == 0:
+        raise BenchError("the self-checking bench made no check against the first release")
     return counts["failures"]
 
 
@@ -113,7 +116,7 @@ def synthesise(folder):
 
 
 def cell_models(netlist, folder):
-    """Run-time copy of the kit's Verilog models of the cells that the netlist uses
+    """Run-time copy of the kit's Verilog models of the cells that a netlist or the RTL uses
 
     Icarus cannot compile some specify blocks elsewhere in the kit's file, so only the cells in
     use are copied, unchanged.
@@ -126,14 +129,14 @@ def cell_models(netlist, folder):
             raise BenchError(f"kit file not found: {path}")
     modules = {match.group(1): match.group(0) for match in
                re.finditer(r"^module\s+(\w+)\b.*?^endmodule\b", library.read_text(), re.S | re.M)}
-    used = sorted(set(re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", netlist.read_text(), re.M)))
+    used = sorted(set(re.findall(r"^\s*(?:\(\*.*?\*\)\s*)?(sg13g2_\w+)\s+\S+\s*\(", netlist.read_text(), re.M)))
     if not used:
         raise BenchError("the netlist holds no kit cell")
     unknown = [name for name in used if name not in modules]
     if unknown:
         raise BenchError(f"no Verilog model for {', '.join(unknown)}")
     progress(f"netlist cells {', '.join(used)}")
-    models = folder / "sg13g2_cells_in_use.v"
+    models = folder / f"sg13g2_cells_of_{netlist.stem}.v"
     models.write_text("`timescale 1ns/10ps\n\n" + "\n\n".join(modules[name] for name in used) + "\n")
     return [models, primitives]
 
@@ -145,9 +148,10 @@ def main():
     if missing:
         raise BenchError(f"missing tool: {', '.join(missing)}")
 
-    # RTL
-    failures = {"rtl": check_failures(simulate("check_rtl", [CHECK_BENCH, RTL], folder))}
-    unknowns = {"rtl": reset_unknowns(simulate("reset_rtl", [RESET_BENCH, RTL], folder))}
+    # RTL, with the kit cells that it instances by name
+    rtl_models = cell_models(RTL, folder)
+    failures = {"rtl": check_failures(simulate("check_rtl", [CHECK_BENCH, RTL, *rtl_models], folder))}
+    unknowns = {"rtl": reset_unknowns(simulate("reset_rtl", [RESET_BENCH, RTL, *rtl_models], folder))}
 
     # Synthesised netlist
     netlist = synthesise(folder)

@@ -40,8 +40,23 @@ module pga_ctrl (
     end
 
     // Late phase copies
-    assign phi1_late  = phi1;
-    assign phi1e_late = phi1e;
+    // The lines that PHI1 or PHI1E gate rise on the edge that loads the range registers, so they
+    // are ANDed with copies delayed past the registers' clock-to-output. They then rise late and
+    // still fall on time. Each copy is three kit delay gates, kept by name through synthesis and
+    // the flow. At the slow cell corner (1.08 V, 125 C) with 1 ns phase edges the register's
+    // clock-to-output is 0.59 ns, and three sg13g2_dlygate4sd3_1 give about 2 ns. Even at the fast
+    // corner (1.32 V, -40 C) they give about 0.9 ns, so the copy is late at any one corner.
+    // The flow checks at both cell corners, with the built clock tree, that each copy rises
+    // after the registers' outputs have settled.
+    logic phi1_first, phi1_second;
+    logic phi1e_first, phi1e_second;
+
+    (* keep *) sg13g2_dlygate4sd3_1 phi1_delay_first (.X(phi1_first), .A(phi1));
+    (* keep *) sg13g2_dlygate4sd3_1 phi1_delay_second (.X(phi1_second), .A(phi1_first));
+    (* keep *) sg13g2_dlygate4sd3_1 phi1_delay_third (.X(phi1_late), .A(phi1_second));
+    (* keep *) sg13g2_dlygate4sd3_1 phi1e_delay_first (.X(phi1e_first), .A(phi1e));
+    (* keep *) sg13g2_dlygate4sd3_1 phi1e_delay_second (.X(phi1e_second), .A(phi1e_first));
+    (* keep *) sg13g2_dlygate4sd3_1 phi1e_delay_third (.X(phi1e_late), .A(phi1e_second));
 
     // Phase outputs
     assign sample       = phi1;

@@ -4,7 +4,8 @@
 Takes rtl/pga_ctrl.sv through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2 with the
 design folder flow/pga_ctrl, on one thread, in a work folder of its own ($SIGNOFF_DIR/flow, or
 build/flow when run by hand). The final timing is then read in OpenROAD once at the slow corner
-and once at the fast one, each with the 5% derate of the constraints. The script prints
+and once at the fast one, each with the 5% derate of the constraints, once the final netlist
+is seen to hold the delay gates of the late phase copies. The script prints
 "setup_slack_ns", "hold_slack_ns" (the worst of both corners) and "route_violations" (the
 detailed router's final count). Anything missing or unread ends it with a non-zero exit and no
 figure.
@@ -38,6 +39,10 @@ CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+
+# Delay gates of the late phase copies, instanced by name in the RTL
+DELAY_CELL = "sg13g2_dlygate4sd3_1"
+DELAY_GATES = tuple(f"{phase}_delay_{order}" for phase in ("phi1", "phi1e") for order in ("first", "second", "third"))
 
 # A slack this large is OpenSTA's infinity, which means that no path was timed
 NO_PATH_SLACK_NS = 1e6
@@ -88,6 +93,18 @@ def read_route_violations(text):
     if not re.fullmatch(r"\d+", last):
         raise FlowError(f"garbled violation count: {counts[-1]!r}")
     return int(last)
+
+
+def check_delay_gates(text):
+    """The late phase copies' delay gates, each still in the final netlist as its kit cell"""
+    found = dict((instance, kind) for kind, instance in
+                 re.findall(r"^\s*(sg13g2_\w+)\s+\\?(\S+)\s*\(", text, re.M))
+    for name in DELAY_GATES:
+        if name not in found:
+            raise FlowError(f"the final netlist has lost the delay gate {name}")
+        if found[name] != DELAY_CELL:
+            raise FlowError(f"the delay gate {name} became {found[name]}")
+    return len(DELAY_GATES)
 
 
 # Flow
@@ -154,8 +171,14 @@ def main():
     for stage in STAGES:
         run_stage(stage, work, log)
 
-    # Final timing, one corner at a time
+    # Delay gates kept to the end
     results = work / "results" / PLATFORM / NICKNAME / "base"
+    final_netlist = results / "6_final.v"
+    if not final_netlist.is_file():
+        raise FlowError(f"file not found: {final_netlist}")
+    progress(f"final netlist holds all {check_delay_gates(final_netlist.read_text())} delay gates")
+
+    # Final timing, one corner at a time
     slacks = [corner_timing(corner, work, results) for corner in CORNERS]
 
     # Detailed routing

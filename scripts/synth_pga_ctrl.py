@@ -3,6 +3,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -38,8 +39,9 @@ def kit_paths():
 
 def yosys_script(liberty, netlist_json):
     return "\n".join([
-        f"read_slang {SOURCE}",
+        # The kit's cells come first, since the RTL instances some of them by name
         f"read_liberty -lib {liberty}",
+        f"read_slang {SOURCE}",
         f"synth -top {TOP} -flatten",
         f"dfflibmap -liberty {liberty}",
         f"abc -liberty {liberty}",
@@ -148,6 +150,24 @@ def check_outputs(module):
             sys.exit(f"error: output {name} is driven by {driver}, not {OUTPUT_BUFFER}")
 
 
+def instanced_cells():
+    """Kit cells that the RTL instances by name, as {instance: cell}"""
+    pattern = re.compile(r"^\s*(?:\(\*.*?\*\)\s*)?(sg13g2_\w+)\s+(\w+)\s*\(", re.M)
+    return {instance: kind for kind, instance in pattern.findall(SOURCE.read_text())}
+
+
+def check_kept(module):
+    """Every kit cell that the RTL instances by name is still in the netlist"""
+    wanted = instanced_cells()
+    if not wanted:
+        sys.exit(f"error: {SOURCE.name} instances no kit cell, the late phase copies are missing")
+    for instance, kind in sorted(wanted.items()):
+        cell = module["cells"].get(instance)
+        if cell is None or cell["type"] != kind:
+            sys.exit(f"error: synthesis dropped {kind} {instance}")
+        print(f"synth:   kept {kind} {instance}", flush=True)
+
+
 def write_subcircuit(lines):
     text = [
         f"* {TOP} standard-cell netlist",
@@ -180,6 +200,8 @@ def main():
     # Cells
     print("synth: checking output buffers", flush=True)
     check_outputs(module)
+    print("synth: checking the hand-placed cells", flush=True)
+    check_kept(module)
     cell_ports = kit_cell_ports(spice)
     lines = instance_lines(module, cell_ports)
     counts = Counter(cell["type"] for cell in module["cells"].values())

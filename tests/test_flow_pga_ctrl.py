@@ -52,3 +52,18 @@ def test_route_violations_are_read(name, expected):
 def test_bad_router_log_fails(name, message):
     with pytest.raises(flow_pga_ctrl.FlowError, match=message):
         flow_pga_ctrl.read_route_violations(case(name))
+
+
+# Delay gates of the late phase copies in the final netlist
+def test_delay_gates_are_found():
+    assert flow_pga_ctrl.check_delay_gates(case("flow_final_netlist.v")) == 6
+
+
+@pytest.mark.parametrize("name, message", [
+    ("flow_final_netlist_lost.v", "lost the delay gate phi1e_delay_second"),
+    ("flow_final_netlist_resized.v", "phi1_delay_third became sg13g2_dlygate4sd1_1"),
+    ("flow_timing_slow.txt", "lost the delay gate phi1_delay_first"),
+])
+def test_missing_delay_gate_fails(name, message):
+    with pytest.raises(flow_pga_ctrl.FlowError, match=message):
+        flow_pga_ctrl.check_delay_gates(case(name))

@@ -19,21 +19,32 @@ def case(name):
 
 
 # Known counts
-@pytest.mark.parametrize("name, expected", [("logic_check_clean.txt", 0), ("logic_check_failures.txt", 15692)])
+# The failures case is the planted fault's run, the range registers on the falling PHI1 edge.
+@pytest.mark.parametrize("name, expected", [("logic_check_g16_clean.txt", 0), ("logic_check_g16_failures.txt", 83718)])
 def test_check_failures_are_read(name, expected):
     assert logic.check_failures(case(name)) == expected
 
 
-@pytest.mark.parametrize("name, expected", [("logic_reset_clean.txt", 0), ("logic_reset_unknown.txt", 20640)])
+@pytest.mark.parametrize("name, expected", [
+    ("logic_reset_clean.txt", 0),
+    ("logic_reset_g16_clean.txt", 0),
+    ("logic_reset_unknown.txt", 20640),
+])
 def test_reset_unknowns_are_read(name, expected):
     assert logic.reset_unknowns(case(name)) == expected
 
 
 # Results that must fail
+# The first release's bench printed no check against the first release's lines, so its outputs,
+# clean or failing, no longer give a figure.
 @pytest.mark.parametrize("name, message", [
     ("logic_check_garbled.txt", "garbled"),
-    ("logic_check_cut.txt", "no result line for failures"),
-    ("logic_check_no_checks.txt", "no check"),
+    ("logic_check_cut.txt", "no result line for first_release_checks, failures"),
+    ("logic_check_no_checks.txt", "no result line for first_release_checks"),
+    ("logic_check_clean.txt", "no result line for first_release_checks"),
+    ("logic_check_failures.txt", "no result line for first_release_checks"),
+    ("logic_check_g16_no_checks.txt", "made no check$"),
+    ("logic_check_g16_no_first_release.txt", "no check against the first release"),
 ])
 def test_bad_check_output_fails(name, message):
     with pytest.raises(logic.BenchError, match=message):

@@ -1,8 +1,8 @@
 // Reset test of the phase control
 //
-// Sixteen copies of pga_ctrl start with their range register unknown, each with its inputs held
-// in one phase: PHI1 high, PHI1 high after PHI1E falls, between phases, or PHI2 high, with RANGE
-// low or high, and with RST_N high or unknown before the reset. RST_N then goes low for all of
+// Thirty-two copies of pga_ctrl start with their range registers unknown, each with its inputs
+// held in one phase: PHI1 high, PHI1 high after PHI1E falls, between phases, or PHI2 high, with
+// RANGE low or high, RANGE16 low or high, and RST_N high or unknown before the reset. RST_N then goes low for all of
 // them, is released with the phases still held, and three full cycles follow. Every output of
 // every copy is sampled each 0.5 ns, from 0.25 ns after RST_N falls to the end, and each sample that is X or
 // Z counts. The test ends with the lines "samples = N", "start_unknown = N" and
@@ -14,7 +14,7 @@
 module pga_ctrl_reset_tb;
 
     // Cases
-    localparam integer COPIES = 16;
+    localparam integer COPIES = 32;
 
     // Times, ns
     localparam real RANGE_SET = 1.0;
@@ -32,8 +32,9 @@ module pga_ctrl_reset_tb;
     localparam real PHI2_FALL = 995.0;
 
     // Designs
-    logic [COPIES-1:0] phi1, phi1e, phi2, range_sel, rst_n;
-    wire [COPIES-1:0] sample, sample_early, amplify, amplify_g1, amplify_g4, preset;
+    logic [COPIES-1:0] phi1, phi1e, phi2, range_sel, range16_sel, rst_n;
+    wire [COPIES-1:0] sample, sample_early, amplify, amplify_g1, amplify_g4, amplify_b, short_b;
+    wire [COPIES-1:0] autozero, noise_hold, cm_select, output_reset, preset;
 
     genvar copy;
     generate
@@ -43,12 +44,19 @@ module pga_ctrl_reset_tb;
                 .phi1e(phi1e[copy]),
                 .phi2(phi2[copy]),
                 .range_sel(range_sel[copy]),
+                .range16_sel(range16_sel[copy]),
                 .rst_n(rst_n[copy]),
                 .sample(sample[copy]),
                 .sample_early(sample_early[copy]),
                 .amplify(amplify[copy]),
                 .amplify_g1(amplify_g1[copy]),
                 .amplify_g4(amplify_g4[copy]),
+                .amplify_b(amplify_b[copy]),
+                .short_b(short_b[copy]),
+                .autozero(autozero[copy]),
+                .noise_hold(noise_hold[copy]),
+                .cm_select(cm_select[copy]),
+                .output_reset(output_reset[copy]),
                 .preset(preset[copy])
             );
         end
@@ -56,12 +64,13 @@ module pga_ctrl_reset_tb;
 
     // Unknown outputs of one copy
     function automatic integer unknown_outputs(input integer index);
-        logic [5:0] outputs;
+        logic [11:0] outputs;
         integer bit_index;
         outputs = {sample[index], sample_early[index], amplify[index], amplify_g1[index], amplify_g4[index],
-                   preset[index]};
+                   amplify_b[index], short_b[index], autozero[index], noise_hold[index], cm_select[index],
+                   output_reset[index], preset[index]};
         unknown_outputs = 0;
-        for (bit_index = 0; bit_index < 6; bit_index = bit_index + 1) begin
+        for (bit_index = 0; bit_index < 12; bit_index = bit_index + 1) begin
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
                 unknown_outputs = unknown_outputs + 1;
             end
@@ -85,9 +94,11 @@ module pga_ctrl_reset_tb;
                 for (index = 0; index < COPIES; index = index + 1) begin
                     found = unknown_outputs(index);
                     if (found > 0 && reset_unknown < 20) begin
-                        $display("UNKNOWN copy %0d at %0.3f ns: sample %b sample_early %b amplify %b amplify_g1 %b amplify_g4 %b preset %b",
+                        $display("UNKNOWN copy %0d at %0.3f ns: sample %b sample_early %b amplify %b amplify_g1 %b amplify_g4 %b amplify_b %b short_b %b autozero %b noise_hold %b cm_select %b output_reset %b preset %b",
                                  index, $realtime, sample[index], sample_early[index], amplify[index],
-                                 amplify_g1[index], amplify_g4[index], preset[index]);
+                                 amplify_g1[index], amplify_g4[index], amplify_b[index], short_b[index],
+                                 autozero[index], noise_hold[index], cm_select[index], output_reset[index],
+                                 preset[index]);
                     end
                     reset_unknown = reset_unknown + found;
                 end
@@ -107,18 +118,20 @@ module pga_ctrl_reset_tb;
     integer cycle;
 
     initial begin
-        // Held phases, RANGE and RST_N of each copy
-        // RANGE is unknown at the start, so a PHI1 rise at time zero loads an unknown register.
+        // Held phases, RANGE, RANGE16 and RST_N of each copy
+        // Both pins are unknown at the start, so a PHI1 rise at time zero loads unknown registers.
         for (index = 0; index < COPIES; index = index + 1) begin
             phi1[index] = (index % 4) < 2;
             phi1e[index] = (index % 4) == 0;
             phi2[index] = (index % 4) == 3;
             range_sel[index] = 1'bx;
-            rst_n[index] = (index / 8 == 0) ? 1'b1 : 1'bx;
+            range16_sel[index] = 1'bx;
+            rst_n[index] = ((index / 8) % 2 == 0) ? 1'b1 : 1'bx;
         end
         #(RANGE_SET);
         for (index = 0; index < COPIES; index = index + 1) begin
             range_sel[index] = (index / 4) % 2;
+            range16_sel[index] = index / 16;
         end
 
         // Unknown state before the reset
@@ -136,11 +149,12 @@ module pga_ctrl_reset_tb;
         #(RESET_RELEASE - RESET_ASSERT);
         rst_n = {COPIES{1'b1}};
 
-        // Full cycles after the release, RANGE inverted in the second one
+        // Full cycles after the release, RANGE and RANGE16 inverted in the second one
         #(CYCLES_START - RESET_RELEASE);
         for (cycle = 0; cycle < CYCLES; cycle = cycle + 1) begin
             if (cycle == 1) begin
                 range_sel = ~range_sel;
+                range16_sel = ~range16_sel;
             end
             phases(1'b1, 1'b1, 1'b0);
             #(PHI1E_FALL);

@@ -21,6 +21,12 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
+# Late phase copies
+# Marked untouchable once synthesised, so that no later stage removes or resizes them, and
+# released only while the clock tree is built
+export POST_SYNTH_TCL = $(PGA_CTRL_FLOW)/post_synth.tcl
+export PRE_CTS_TCL = $(PGA_CTRL_FLOW)/pre_cts.tcl
+
 # Floorplan
 # A dozen cells need little room, but the platform's power grid needs a core about 54 um wide for
 # its TopMetal1 straps. The 20 um margin holds its power ring.

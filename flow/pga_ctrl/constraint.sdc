@@ -5,6 +5,11 @@
 # PHI1 at 1 MS/s, high from 0 to 485 ns
 create_clock -name phi1 -period 1000 -waveform {0 485} [get_ports phi1]
 
+# PHI1E, high from 0 to 482 ns
+# It clocks no register. It is a clock so that its late copy can stand as the reference edge of
+# the data checks below.
+create_clock -name phi1e -period 1000 -waveform {0 482} [get_ports phi1e]
+
 # Clock tree
 # The flow reads this file again once the tree is built, and the final timing does so too.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -28,12 +33,31 @@ set_load 0.005 [all_outputs]
 # Phase paths
 # The phase path through pga_ctrl and the level shifters may take 3 ns at ss_3v0_m40 with VDDD
 # at 1.08 V (lipfold-pga architecture, Budgets). pga_ctrl is at most three cells deep on these
-# paths, so 2 ns holds it with room and leaves the level shifter 1 ns of the 3 ns. The register's path
-# starts at the PHI1 rise and needs only to settle before PHI2 rises 490 ns later, but 2 ns is
-# asked of it as well.
-set phase_outputs [get_ports {sample sample_early amplify amplify_g1 amplify_g4}]
+# paths, so 2 ns holds it with room and leaves the level shifter 1 ns of the 3 ns. The registers'
+# paths start at the PHI1 rise and need only to settle before the late phase copies rise or PHI2
+# rises, but 2 ns is asked of them as well.
+set phase_outputs [get_ports {sample sample_early amplify amplify_g1 amplify_g4 amplify_b short_b
+                              autozero noise_hold cm_select output_reset}]
+set range_outputs [get_ports {sample_early amplify_g1 amplify_g4 amplify_b short_b
+                              autozero noise_hold cm_select output_reset}]
 set_max_delay 2 -from [get_ports {phi1 phi1e phi2}] -to $phase_outputs
-set_max_delay 2 -from [all_registers -clock_pins] -to [get_ports {amplify_g1 amplify_g4}]
+set_max_delay 2 -from [all_registers -clock_pins] -to $range_outputs
+
+# Late phase copies
+# The gain-16 sample lines and sample_early start 2 to 2.5 ns after the PHI1 rise at the slow
+# corner, on purpose. 4 ns keeps that late edge within a percent of the 482 ns sample phase.
+set late_copies [get_pins {phi1_delay_third/X phi1e_delay_third/X}]
+set late_outputs [get_ports {sample_early autozero noise_hold cm_select output_reset}]
+set_max_delay 4 -from [get_ports {phi1 phi1e}] -through $late_copies -to $late_outputs
+
+# Each copy must rise after the range registers have changed, at each corner with its own
+# clock tree. A data check takes the copy's rise as the reference edge and asks each register
+# output to settle 0.2 ns before it, which covers the skew between the AND gates' input pins.
+foreach copy [get_pins {phi1_delay_third/X phi1e_delay_third/X}] {
+    foreach register [all_registers -output_pins] {
+        set_data_check -rise_from $copy -to $register -setup 0.2
+    }
+}
 
 # PRESET
 # It follows RST_N within the cycle, before the next PHI1 rise.
