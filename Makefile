@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
 
-.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot model crossings offset pytest signoff plots datasheet pending test clean logic flow
+.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot model crossings offset pytest signoff plots datasheet pending test clean logic flow range-glitches
 
 all: build
 
@@ -25,6 +25,7 @@ $(PACKAGES): requirements.txt
 build: $(PACKAGES)
 	$(PYTHON) scripts/synth_pga_ctrl.py
 	$(PYTHON) scripts/sequence_stimulus.py
+	$(PYTHON) benches/range_glitches.py write
 
 # Drawn core
 # Magic runs the layout script and writes build/layout/ota_core.gds. A Tcl error leaves no GDS,
@@ -164,3 +165,7 @@ logic:
 # Phase control through the stock OpenROAD flow, with its slacks and route violations
 flow:
 	signoff sim $(CONFIG) flow --corner tt_3v3_27 --out build/flow
+
+# Range-change pulses on the transistor-level phase control and its level shifters, one corner
+range-glitches: build
+	signoff sim $(CONFIG) range_glitches --corner $(or $(CORNER),tt_3v3_27) --out build/range_glitches

@@ -112,7 +112,7 @@ def test_labels_of_the_project_configurations():
     found = labels.bench_labels(labels.read_config(labels.CONFIG))
     print(f"project labels: {found}", file=sys.stderr)
     named = {"headroom": labels.SCHEMATIC, "own_rules": labels.DRAWN_GDS, "model": labels.MODEL_EXTRACTED,
-             "logic": labels.NAMED["logic"], "flow": labels.NAMED["flow"]}
+             "logic": labels.NAMED["logic"], "flow": labels.NAMED["flow"], "range_glitches": labels.SCHEMATIC}
     assert "supply_step" in found
     assert found == {name: named.get(name, labels.EXTRACTED) for name in found}
     core = labels.bench_labels(labels.read_config(Path("signoff/ota_core.toml")))
