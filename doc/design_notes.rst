@@ -992,3 +992,132 @@ The half circuit costs each run of the bench about 50 s more than the stopped br
 the booster deck and about 35 s more for the model, most of it in the 4096-sample SFDR record
 through solve_ivp. The whole run's eight runs of the bench take about 400 core-seconds more. This is
 read from the runs' clock.json of ``make model`` on revision 1f8e164, and no whole run was made.
+
+Phase control for gain 16
+-------------------------
+
+pga_ctrl registers RANGE16 with RANGE at the rising edge of PHI1 and drives six more lines for the
+gain-16 range: amplify_b, short_b, autozero, noise_hold, cm_select and output_reset. The lines that
+PHI1 or PHI1E gate (sample_early, autozero, noise_hold, cm_select and output_reset) rise on the same
+edge that loads the range registers. Each is therefore ANDed with a copy of its phase delayed past
+the registers' clock-to-output, so that it rises late and still falls on time.
+
+Late phase copies
+~~~~~~~~~~~~~~~~~
+
+Each copy is three sg13g2_dlygate4sd3_1 that the RTL instances by name. You find them as
+phi1_delay_first to phi1_delay_third and phi1e_delay_first to phi1e_delay_third in the synthesised
+netlist cells/pga_ctrl.spice and in the flow's final netlist. The synthesis script stops if one is
+missing, and so does the flow script. The flow marks them untouchable, which keeps buffer removal
+and timing repair off them, and releases them only while the clock tree is built.
+
+The table gives the delays from OpenSTA on the Yosys netlist with the kit's Liberty, 1 ns edges at
+the pins and 5 fF on each output, without wires. They were read while the delay was chosen, on the
+netlist of revision 9156420.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Delay from the PHI1 pin
+     - slow cells, 1.08 V, 125 C
+     - fast cells, 1.32 V, -40 C
+   * - Range register, clock to output
+     - 0.59 ns
+     - 0.29 ns
+   * - Two delay gates
+     - 1.42 ns
+     - 0.65 ns
+   * - Three delay gates (chosen)
+     - 1.99 ns
+     - 0.90 ns
+
+Two gates would have left 0.06 ns between the fast corner's copy and the slow corner's clock to
+output. Three give a copy later than the registers' output at each cell corner, even against the
+other corner's register. On the transistors the gain-16 lines rise 1.2 ns after sample at
+tt_3v3_27 and 1.9 ns after it at ss_3v0_125, at the logic outputs of the range_glitches runs below.
+
+The flow asks each copy to rise 0.2 ns after each register output has settled, as a data check
+with the copy as the reference edge. PHI1E is declared a clock for it. The check is the worst setup
+path of the routed design at the fast corner.
+
+Runs and figures
+~~~~~~~~~~~~~~~~
+
+All figures come from revision 9156420 for the logic and the flow, and revision bc3956f for
+range_glitches, with ``signoff sim signoff/lipfold.toml BENCH --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench, corner
+     - Result
+   * - logic, tt_3v3_27 (no analog corner)
+     - failures 0 and reset_unknown 0. The self-checking bench made 51,492 checks on the RTL and as
+       many on the kit-cell netlist, 31,412 of them also against the first release's lines. The
+       reset test took 6560 samples of 32 copies, 28 of which showed an unknown output before the
+       reset.
+   * - logic with the planted fault (range registers on the falling PHI1 edge)
+     - failures 167,436, run by hand on a patched copy
+   * - flow (slow and fast cell corners, 5% derate)
+     - setup slack 0.247 ns (fast corner, the data check of the PHI1 copy against the RANGE16
+       register), hold slack 4.595 ns, 0 route violations. At the slow corner the PHI1 copy rises
+       2.16 ns after the pin and the RANGE16 register's output settles at 1.13 ns, a check slack of
+       0.83 ns. The flow took 75 s.
+   * - range_glitches, tt_3v3_27, ss_3v0_125, ss_3v0_m40 and ff_3v6_m40
+     - 0 pulses at all four, on the 12 logic outputs and 24 switch lines, about 150 to 160 s of
+       one core each at tt_3v3_27 and ss_3v0_125
+   * - range_glitches, plain phase copies, tt_3v3_27 and ss_3v0_125
+     - 10 pulses at both, run by hand on a scratch copy, all on the logic side
+
+The range_glitches bench runs the transistor-level pga_ctrl (the kit's standard-cell SPICE) with a
+level_shift on each line and 30 fF of wire on each switch line (20 fF on S1E and S1EB). Its record
+starts in the reset and runs a gain 4, 16, 1, 16, 4 sequence at 1 MS/s. RANGE16 rises during PHI2
+for the changes into gain 16, and the changes out of gain 16 end 2 ns and 1 ns before the PHI1
+edge starts. benches/range_glitches.py takes the expected edges of every line from the line
+equations and the pins. It counts a pulse for each excursion across half the supply that is no
+expected edge, and for each excursion under 2 ns wide. An expected edge that never comes ends the
+bench with no figure.
+
+With plain copies in place of the late ones, each change into gain 16 pulses sample_early and each
+change out of it pulses autozero, noise_hold, cm_select and output_reset, for about 0.2 ns at the
+logic outputs (2 pulses on each of five lines). The level shifters' latches filter these pulses,
+so the switch lines stay still at both corners. The bench therefore judges the logic outputs as
+well as the switch lines.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the plain phase copies of the first RANGE16 netlist, sample_early, autozero,
+       noise_hold, cm_select and output_reset pulse for about 0.2 ns at each change into or out of
+       gain 16 (10 pulses at tt_3v3_27 and ss_3v0_125)
+     - These lines rise on the PHI1 edge that loads the range registers, so the old range shows
+       for the registers' clock-to-output.
+     - Each line is ANDed with a copy of its phase delayed by three kit delay gates.
+   * - The clock tree stage stopped with ODB-0370, "Attempt to disconnect term A of dont_touch
+       instance phi1_delay_first"
+     - The clock tree splits the PHI1 net, which feeds the first delay gate as well as the
+       registers.
+     - The gates are released before the clock tree and kept again after it, before timing repair.
+   * - A minimum delay to the copies' output pins drew "is not a valid endpoint" at every stage,
+       and its bound, the slow corner's clock-to-output, left out the clock tree, which brings the
+       registers' clock 0.74 ns after the pin at the slow corner
+     - A fixed bound can't follow the clock tree's latency, which differs at each corner.
+     - Data checks take each copy as the reference edge of each register output, at each corner.
+   * - The range_glitches count first stopped with "waveform time does not rise step by step"
+     - ngspice printed several steps at one breakpoint under one seven-digit time.
+     - The count keeps the last step at a repeated time.
+   * - The switch lines alone showed no pulse with the plain copies
+     - The level shifter's latch needs a longer pulse than the 0.2 ns glitch to flip.
+     - The bench judges the logic outputs at half VDDD as well as the switch lines.
+   * - The first release's logic bench outputs give no figure any more
+     - The bench must now show that it checked the lines against the first release as well.
+     - The old cases stay in the tests as outputs that must fail.
