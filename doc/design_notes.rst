@@ -1038,8 +1038,9 @@ other corner's register. On the transistors the gain-16 lines rise 1.2 ns after 
 tt_3v3_27 and 1.9 ns after it at ss_3v0_125, at the logic outputs of the range_glitches runs below.
 
 The flow asks each copy to rise 0.2 ns after each register output has settled, as a data check
-with the copy as the reference edge. PHI1E is declared a clock for it. The check is the worst setup
-path of the routed design at the fast corner.
+with the copy as the reference edge. PHI1E is declared a clock for it, rising with PHI1 as the
+architecture's phase timing has it. A PHI1E that rose earlier than PHI1 would take its lead off
+this margin. The check is the worst setup path of the routed design at the fast corner.
 
 Runs and figures
 ~~~~~~~~~~~~~~~~

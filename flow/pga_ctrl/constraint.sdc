@@ -7,7 +7,8 @@ create_clock -name phi1 -period 1000 -waveform {0 485} [get_ports phi1]
 
 # PHI1E, high from 0 to 482 ns
 # It clocks no register. It is a clock so that its late copy can stand as the reference edge of
-# the data checks below.
+# the data checks below. It rises with PHI1, as the phase timing of the architecture has it, so a
+# PHI1E that leads PHI1 takes its lead off the checks' slack.
 create_clock -name phi1e -period 1000 -waveform {0 482} [get_ports phi1e]
 
 # Clock tree
