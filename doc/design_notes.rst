@@ -1045,8 +1045,9 @@ this margin. The check is the worst setup path of the routed design at the fast 
 Runs and figures
 ~~~~~~~~~~~~~~~~
 
-All figures come from revision 9156420 for the logic and the flow, and revision bc3956f for
-range_glitches, with ``signoff sim signoff/lipfold.toml BENCH --corner C``.
+The logic and flow figures come from revision 9156420 and again, the same, from revision 4e53804.
+The range_glitches figures come from revision bc3956f. Each run was
+``signoff sim signoff/lipfold.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
