@@ -1,6 +1,6 @@
 * Booster loop gains
 .include cells/pga.spice
-.param gain4=0 sample=0
+.param gain4=0 gain16=0 sample=0
 .include benches/include/held_network.spice
 
 .save v(junction_gnp) v(gnp) i(vm_gnp) i(vz_gnp)

@@ -1,6 +1,6 @@
 * Common-mode loop gain
 .include cells/pga.spice
-.param sample=1 gain4=0
+.param sample=1 gain4=0 gain16=0
 .include benches/include/held_network.spice
 
 * Ties on the outputs

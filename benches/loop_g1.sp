@@ -1,6 +1,6 @@
 * Gain-1 loop gain
 .include cells/pga.spice
-.param gain4=0 sample=0
+.param gain4=0 gain16=0 sample=0
 .include benches/include/loop_network.spice
 
 .control

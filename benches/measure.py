@@ -147,6 +147,50 @@ def settle_command(arguments):
     print(f"settle_ns = {settle * 1e9:.2f}")
 
 
+# Largest move of a signal from its value at the start of a window
+def excursion(time, value, start, end):
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the record")
+    inside = (time > start) & (time < end)
+    edges = np.interp([start, end], time, value)
+    moved = np.abs(np.concatenate((value[inside], edges[1:])) - edges[0])
+    return float(moved.max())
+
+
+# Gaps of a stimulus, from PHI1E falling to PHI2 rising at the pins
+def gap_windows(timing, path):
+    cycles = sorted(int(key.rsplit("_", 1)[1]) for key in timing if key.startswith("phi1e_fall_"))
+    if not cycles:
+        raise MeasureError(f"{path}: no phi1e_fall_N timing, so the stimulus holds no gain-16 gap")
+    windows = []
+    for cycle in cycles:
+        if f"amplify_{cycle}" not in timing:
+            raise MeasureError(f"{path}: phi1e_fall_{cycle} has no amplify_{cycle}")
+        windows.append((cycle, timing[f"phi1e_fall_{cycle}"], timing[f"amplify_{cycle}"]))
+    return windows
+
+
+# Output excursion in the gain-16 gaps
+# The differential output is the figure, because each output also moves by the common-mode step
+# from VCMI toward VOCM that the CMFB makes on purpose in the gap, while an open loop shows as a
+# differential move. Each output's own move is printed beside it.
+def gap_command(arguments):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    windows = gap_windows(read_timing(arguments.stimulus), arguments.stimulus)
+    time, (plus, minus) = read_waveforms(folder / arguments.file, 2)
+    print(f"reading {arguments.file}, {len(time)} points, {len(windows)} gaps", file=sys.stderr)
+    worst = {"differential": 0.0, "plus": 0.0, "minus": 0.0}
+    for cycle, start, end in windows:
+        moves = {"differential": excursion(time, plus - minus, start, end),
+                 "plus": excursion(time, plus, start, end), "minus": excursion(time, minus, start, end)}
+        print(f"gap {cycle}, {start * 1e9:g} to {end * 1e9:g} ns: " +
+              ", ".join(f"{name} {value * 1e3:.2f} mV" for name, value in moves.items()), file=sys.stderr)
+        worst = {name: max(worst[name], moves[name]) for name in worst}
+    print(f"gap_output_p_v = {worst['plus']:.5f}")
+    print(f"gap_output_n_v = {worst['minus']:.5f}")
+    print(f"gap_excursion_v = {worst['differential']:.5f}")
+
+
 # Sequence table
 def read_sequence(path):
     path = Path(path)
@@ -270,13 +314,17 @@ def main(argv=None):
     sequence = commands.add_parser("sequence", help="gain and residual of a sample sequence")
     sequence.add_argument("--file", default="output.txt")
     sequence.add_argument("--table", required=True)
+    gap = commands.add_parser("gap", help="output excursion from PHI1E falling to PHI2 rising at gain 16")
+    gap.add_argument("--file", default="gap.txt")
+    gap.add_argument("--stimulus", required=True, help="generated stimulus that holds the timing")
     startup = commands.add_parser("startup", help="start-up time from a slow power-up")
     startup.add_argument("--file", default="startup.txt")
     startup.add_argument("--table", required=True)
     startup.add_argument("--figure", required=True)
     arguments = parser.parse_args(argv)
     try:
-        {"settle": settle_command, "sequence": sequence_command, "startup": startup_command}[arguments.command](arguments)
+        {"settle": settle_command, "sequence": sequence_command, "gap": gap_command,
+         "startup": startup_command}[arguments.command](arguments)
     except MeasureError as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1

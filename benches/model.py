@@ -271,24 +271,31 @@ vlow low 0 0
 * Pins through the fixture's 100 ohm, with its 1 ns edges
 vrstn rstn_src 0 pwl(0 0 8n 0 9n {{vddd}})
 vrange range_src 0 pwl(0 0 5n {{vddd}})
+vrange16 range16_src 0 0
 vphi1 phi1_src 0 pwl(0 0 10n 0 11n {{vddd}} 20n {{vddd}} 21n 0)
 vphi1e phi1e_src 0 pwl(0 0 10n 0 11n {{vddd}} 17n {{vddd}} 18n 0)
 vphi2 phi2_src 0 pwl(0 0 25n 0 26n {{vddd}})
 rrstn rstn_src rst_n 100
 rrange range_src range 100
+rrange16 range16_src range16 100
 rphi1 phi1_src phi1 100
 rphi1e phi1e_src phi1e 100
 rphi2 phi2_src phi2 100
 
 * Logic and drivers as in the top level
-xctrl phi1 phi1e phi2 range rst_n logic_sample logic_early logic_amplify logic_g1 logic_g4 logic_preset vddd 0 pga_ctrl
+xctrl phi1 phi1e phi2 range range16 rst_n logic_sample logic_early logic_amplify logic_g1 logic_g4
++ logic_flip_b logic_short_b logic_autozero logic_hold logic_select logic_reset logic_preset vddd 0 pga_ctrl
 xlsa logic_amplify s2 s2b vddd vdda 0 level_shift
 xls4 logic_g4 s2g4 s2g4b vddd vdda 0 level_shift
+xlsfb logic_flip_b s2fb s2fbb vddd vdda 0 level_shift
 xws2 s2 0 cparasitic c=30f
 xws2b s2b 0 cparasitic c=30f
+xws2fb s2fb 0 cparasitic c=30f
+xws2fbb s2fbb 0 cparasitic c=30f
 
 * Gate loads
-xarray vocm vocm vcmi vcmi bp1 bn1 vocm vocm vcmi low high low s2 s2b low high s2g4 s2g4b vdda 0 sc_array
+xarray vocm vocm vcmi vcmi bp1 bn1 bpb bnb vocm vocm vcmi low high low s2 s2b low high s2g4 s2g4b
++ s2fb s2fbb low high low low high low high vdda 0 sc_array
 .save v(phi2) v(s2) v(vddd) v(vdda)
 
 .control
@@ -316,7 +323,8 @@ vhigh high 0 {{vdd}}
 vlow low 0 0
 
 * Array in PHI1 and bias generator
-xarray vocm vocm topp topn bp1 bn1 outp outn vcmi high low high low high low high low high vdda 0 sc_array
+xarray vocm vocm topp topn bp1 bn1 bpb bnb outp outn vcmi high low high low high low high low high
++ low high low high low low high high low vdda 0 sc_array
 xbias ibias vbn vbp vcn vcp vrefn vrefp vdda 0 bias_gen
 rtiep outp vocm 1e12
 rtien outn vocm 1e12
@@ -361,7 +369,7 @@ echo "model_sar_switch_ohm $&sar_switch"
 HELD_DECK = """* Held network, model
 .include {header}
 .include {netlist}
-.param sample=1 gain4=1
+.param sample=1 gain4=1 gain16=0
 .include {root}/benches/include/held_network.spice
 
 * Output and SAR probes

@@ -43,7 +43,7 @@ wrdata {name}.txt response
 LOOP_DECK = """* Loop gain, {name}
 .include {header}
 .include {netlist}
-.param gain4={gain4} sample=0
+.param gain4={gain4} gain16=0 sample=0
 .include {root}/benches/include/loop_network.spice
 .end
 """

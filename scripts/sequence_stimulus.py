@@ -66,7 +66,12 @@ LONG_PHI2_FALL = PHI2_RISE + 1000.0
 # 30 minutes.
 STARTUP_CYCLES = 8
 
-# Sequences, as (range, differential input in V), and whether the last amplify phase is lengthened
+# Range codes of the sequences, as the levels of the RANGE and RANGE16 pins
+# Gain 16 holds RANGE low, since RANGE16 high selects it whatever RANGE is.
+GAIN_1, GAIN_4, GAIN_16 = 0, 1, 2
+PINS = {GAIN_1: (0, 0), GAIN_4: (1, 0), GAIN_16: (0, 1)}
+
+# Sequences, as (range code, differential input in V), and whether the last amplify phase is lengthened
 # Only the typ, convert and both startup sequences are read back from a sample table, by benches/measure.py.
 SAMPLED = {"typ", "convert", "startup", "startup_tied"}
 PREAMBLES = {"startup": SLOW, "startup_tied": SLOW_TIED}
@@ -78,6 +83,7 @@ SEQUENCES = {
     "gain_error": ([(1, 0.25), (1, -0.25)], False),
     "settle_g1": ([(0, -1.0), (0, 1.0)], True),
     "settle_g4": ([(1, -0.25), (1, 0.25)], True),
+    "settle_g16": ([(GAIN_16, -0.0625), (GAIN_16, 0.0625)], True),
     "startup": ([(0, 1.0), (0, -1.0)] * (STARTUP_CYCLES // 2), False),
     "startup_tied": ([(0, 1.0), (0, -1.0)] * (STARTUP_CYCLES // 2), False),
 }
@@ -145,7 +151,8 @@ def write(name, sequence, long_last, preamble, folder):
     tracking = [(rise, fall - SAR_EARLY) for rise, fall in amplify]
     sar_points = pulse_points(tracking, "{vdd}", preamble.sar_fall)
     sarb_points = [(time, "{vdd}" if level == 0 else 0) for time, level in sar_points]
-    ranges = [f"{{{level}*vddd}}" for level, _ in sequence]
+    ranges = [f"{{{PINS[code][0]}*vddd}}" for code, _ in sequence]
+    ranges16 = [f"{{{PINS[code][1]}*vddd}}" for code, _ in sequence]
     positive = [f"{{vdd/2+({value / 2:g})}}" for _, value in sequence]
     negative = [f"{{vdd/2-({value / 2:g})}}" for _, value in sequence]
     end = amplify[-1][1] + 5.0
@@ -154,6 +161,10 @@ def write(name, sequence, long_last, preamble, folder):
     timing += [(f"amplify_{index}", rise + EDGE / 2) for index, (rise, _) in enumerate(amplify, start=1)]
     timing += [(f"sample_{index}", instant) for index, instant in enumerate(samples, start=1)]
     timing += [(f"cycle_{index}", start + PERIOD * (index - 1)) for index in range(1, count + 2)]
+
+    # Gain-16 gaps, from PHI1E falling at the pin, read by benches/measure.py gap
+    timing += [(f"phi1e_fall_{index}", start + PERIOD * (index - 1) + PHI1E_FALL + EDGE / 2)
+               for index, (code, _) in enumerate(sequence, start=1) if code == GAIN_16]
     phi1 = pulse_points(windows(count, 0.0, PHI1_FALL, start), "{vddd}", preamble.phi1_fall)
     phi1e = pulse_points(windows(count, 0.0, PHI1E_FALL, start), "{vddd}", preamble.phi1e_fall)
     fixture = "pga_fixture ibias_fixed=0" if preamble.slow else "pga_fixture"
@@ -170,6 +181,7 @@ def write(name, sequence, long_last, preamble, folder):
         "* Reset and range",
         *reset_lines(preamble),
         f"vrange range_src 0 {pwl(step_points(ranges, RANGE_CHANGE, start))}",
+        f"vrange16 range16_src 0 {pwl(step_points(ranges16, RANGE_CHANGE, start))}",
         "",
         "* Phases",
         f"vphi1 phi1_src 0 {pwl(with_supply(phi1, ramp))}",
@@ -183,7 +195,7 @@ def write(name, sequence, long_last, preamble, folder):
         f"vinn inn_src 0 {pwl(step_points(negative, INPUT_CHANGE, start))}",
         "",
         "* PGA and SAR stand-in",
-        "xfix inp_src inn_src phi1_src phi1e_src phi2_src range_src rstn_src sar_src sarb_src voutp voutn sarp sarn "
+        "xfix inp_src inn_src phi1_src phi1e_src phi2_src range_src range16_src rstn_src sar_src sarb_src voutp voutn sarp sarn "
         f"vdda vddd ibias {fixture}",
     ]
     stimulus = folder / f"{name}_stimulus.spice"

@@ -284,3 +284,74 @@ def test_startup_record_shorter_than_its_table_fails(tmp_path):
     result, figures = startup_run(tmp_path)
     assert result.returncode != 0
     assert "settle_us" not in figures
+
+
+# Gap excursion on known records
+# Each output steps 0.6 V in common mode inside both gaps, as the CMFB moves it from VCMI toward
+# VOCM, and carries a differential bump of known height in each gap and a larger one outside.
+GAP_TIME = np.linspace(0, 2e-6, 20001)
+
+
+def bump(time, centre, height, width=2e-9):
+    return height * np.clip(1 - np.abs(time - centre) / width, 0, None)
+
+
+def gap_record(first, second):
+    common = 1.0 + 0.6 * np.clip((GAP_TIME - 484e-9) / 4e-9, 0, 1) - 0.6 * np.clip((GAP_TIME - 900e-9) / 4e-9, 0, 1)
+    common += 0.6 * np.clip((GAP_TIME - 1484e-9) / 4e-9, 0, 1)
+    differential = bump(GAP_TIME, 486e-9, first) + bump(GAP_TIME, 1486e-9, second) + bump(GAP_TIME, 700e-9, 1.0)
+    return common + differential / 2, common - differential / 2
+
+
+def gap_run(folder, stimulus=CASES / "gap_stimulus.spice"):
+    command = [sys.executable, str(ROOT / "benches" / "measure.py"), "gap", "--stimulus", str(stimulus)]
+    result = subprocess.run(command, cwd=ROOT, env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    return result, dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
+def test_excursion_finds_a_known_bump_and_ignores_one_outside():
+    value = 0.2 + bump(GAP_TIME, 486e-9, 0.05) + bump(GAP_TIME, 700e-9, 1.0)
+    assert measure.excursion(GAP_TIME, value, 482.5e-9, 490.5e-9) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_excursion_of_a_falling_bump_is_positive():
+    value = 0.2 - bump(GAP_TIME, 486e-9, 0.07)
+    assert measure.excursion(GAP_TIME, value, 482.5e-9, 490.5e-9) == pytest.approx(0.07, rel=1e-3)
+
+
+def test_excursion_window_outside_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(GAP_TIME, np.zeros_like(GAP_TIME), 1.99e-6, 2.1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.08), (0.08, 0.03), (-0.08, 0.03)])
+def test_gap_command_takes_the_worst_differential_gap(tmp_path, first, second):
+    plus, minus = gap_record(first, second)
+    write_table(tmp_path / "gap.txt", zip(GAP_TIME, plus, GAP_TIME, minus))
+    result, figures = gap_run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(figures["gap_excursion_v"]) == pytest.approx(0.08, rel=1e-3)
+    assert float(figures["gap_output_p_v"]) == pytest.approx(0.6, rel=1e-2)
+    assert float(figures["gap_output_n_v"]) == pytest.approx(0.6, rel=1e-2)
+
+
+@pytest.mark.parametrize("text", [None, "garbled"])
+def test_gap_command_fails_on_a_missing_or_unparsed_file(tmp_path, text):
+    if text:
+        plus, minus = gap_record(0.03, 0.08)
+        write_table(tmp_path / "gap.txt", zip(GAP_TIME, plus, GAP_TIME, minus))
+        with (tmp_path / "gap.txt").open("a") as handle:
+            handle.write(text + "\n")
+    result, figures = gap_run(tmp_path)
+    assert result.returncode != 0
+    assert "gap_excursion_v" not in figures
+
+
+def test_gap_command_fails_without_gap_timing(tmp_path):
+    plus, minus = gap_record(0.03, 0.08)
+    write_table(tmp_path / "gap.txt", zip(GAP_TIME, plus, GAP_TIME, minus))
+    stimulus = tmp_path / "stimulus.spice"
+    write_stimulus(stimulus, START, FINAL)
+    result, figures = gap_run(tmp_path, stimulus)
+    assert result.returncode != 0
+    assert "no phi1e_fall_N timing" in result.stderr

@@ -6,28 +6,43 @@ vcmi vcmi 0 1.0
 vocm vocm 0 {vdd/2}
 
 * Switch levels
-* The deck sets the parameters sample (1 holds PHI1, 0 holds PHI2) and gain4 (0 or 1, in PHI2).
+* The deck sets the parameters sample (1 holds PHI1, 0 holds PHI2), gain4 (0 or 1, in PHI2) and
+* gain16 (0 or 1, in either phase, and it overrides gain4).
 vs1 s1 0 {vdd*sample}
 vs1b s1b 0 {vdd*(1-sample)}
-vs1e s1e 0 {vdd*sample}
+vs1e s1e 0 {vdd*sample*(1-gain16)}
 vs2 s2 0 {vdd*(1-sample)}
 vs2b s2b 0 {vdd*sample}
-vs2g1 s2g1 0 {vdd*(1-sample)*(1-gain4)}
-vs2g1b s2g1b 0 {vdd-vdd*(1-sample)*(1-gain4)}
-vs2g4 s2g4 0 {vdd*(1-sample)*gain4}
-vs2g4b s2g4b 0 {vdd-vdd*(1-sample)*gain4}
+vs2g1 s2g1 0 {vdd*(1-sample)*(1-gain4)*(1-gain16)}
+vs2g1b s2g1b 0 {vdd-vdd*(1-sample)*(1-gain4)*(1-gain16)}
+vs2g4 s2g4 0 {vdd*(1-sample)*(1-(1-gain4)*(1-gain16))}
+vs2g4b s2g4b 0 {vdd-vdd*(1-sample)*(1-(1-gain4)*(1-gain16))}
 vpre preset 0 0
 vpreb presetb 0 {vdd}
+
+* Gain-16 switch levels
+vs2fb s2fb 0 {vdd*(1-sample)*(1-gain16)}
+vs2fbb s2fbb 0 {vdd-vdd*(1-sample)*(1-gain16)}
+vs2sb s2sb 0 {vdd*(1-sample)*gain16}
+vs2sbb s2sbb 0 {vdd-vdd*(1-sample)*gain16}
+vsaz saz 0 {vdd*sample*gain16}
+vsnh snh 0 {vdd*sample*gain16}
+vsnhb snhb 0 {vdd-vdd*sample*gain16}
+vscm scm 0 {vdd*sample*gain16}
+vscmb scmb 0 {vdd-vdd*sample*gain16}
+vsro sro 0 {vdd*sample*(1-gain16)}
+vsrob srob 0 {vdd-vdd*sample*(1-gain16)}
 vsarg sarg 0 {vdd*(1-sample)}
 vsargb sargb 0 {vdd*sample}
 
 * Blocks wired as in the top level
 * Every loop that a bench may open has a break between its driving side and its driven side.
-xarray vocm vocm topp topn bp1 bn1 outp outn vcmi s1 s1b s1e s2 s2b s2g1 s2g1b s2g4 s2g4b vdda 0 sc_array
+xarray vocm vocm topp topn bp1 bn1 bpb bnb outp outn vcmi s1 s1b s1e s2 s2b s2g1 s2g1b s2g4 s2g4b
++ s2fb s2fbb s2sb s2sbb saz snh snhb sro srob vdda 0 sc_array
 xbias ibias vbn vbp vcn vcp vrefn vrefp vdda 0 bias_gen
 xcore gatep gaten outp outn ctrl vbn vbp vcn vcp vrefn vrefp drive_gnp drive_gnn drive_gpp drive_gpn
 + gnp gnn gpp gpn snp snn spp spn vdda 0 ota_core
-xcmfb outp outn drive_ctrl vocm vbn s1 s1b s2 s2b preset presetb vdda 0 cmfb_sc
+xcmfb outp outn drive_ctrl vocm vcmi vbn s1 s1b s2 s2b scm scmb preset presetb vdda 0 cmfb_sc
 
 * Wire loads as in the top level
 xwtp topp 0 cparasitic c=20f
@@ -45,6 +60,13 @@ xwgpn gpn 0 cparasitic c=5f
 
 * Wire load of the control line, as in the top level
 xwctl ctrl 0 cparasitic c=10f
+
+* Gain-16 wire loads of the top plates and outputs, as in the top level
+* They come after the first release's lines, whose order sets ngspice's rounding.
+xwtp16 topp 0 cparasitic c=20f
+xwtn16 topn 0 cparasitic c=20f
+xwop16 outp 0 cparasitic c=8f
+xwon16 outn 0 cparasitic c=8f
 
 * SAR stand-in, tracking in PHI2
 xsarswp outp sarp sarg sargb vdda 0 tgate wn=20u wp=40u
@@ -106,6 +128,24 @@ cbot botfilt 0 1e3
 etieb tieb 0 vol='v(vocm)-1e6*v(botfilt)'
 rtiebp bp1 tieb 1e12
 rtiebn bn1 tieb 1e12
+
+* Servo on group B's shorted bottom plates
+* At gain 16 nothing but leakage reaches them either, so they are held at VOCM the same way.
+ebotb boterrb 0 vol='(v(bpb)+v(bnb))/2-v(vocm)'
+rbotb boterrb botfiltb 1e9
+cbotb botfiltb 0 1e3
+etiebb tiebb 0 vol='v(vocm)-1e6*v(botfiltb)'
+rtiebbp bpb tiebb 1e12
+rtiebbn bnb tiebb 1e12
+
+* Ties of the second CMFB pair
+* Off duty, the second pair's plates hold their charge with nothing but junctions to define them,
+* and Newton finds no operating point. 1 Gohm ties to their refresh levels give it one, and open
+* while the pair is on duty in the gain-16 PHI1. The ties reach into cmfb_sc, which stays schematic.
+rtiesense2p xcmfb.sense2p_out vcmi {1e9+sample*gain16*1e18}
+rtiesense2n xcmfb.sense2n_out vcmi {1e9+sample*gain16*1e18}
+rtiesense2pc xcmfb.sense2p_ctl vbn {1e9+sample*gain16*1e18}
+rtiesense2nc xcmfb.sense2n_ctl vbn {1e9+sample*gain16*1e18}
 
 * Common-mode servo on the CMFB node
 ecm cmerr 0 vol='(v(outp)+v(outn))/2-v(vocm)'

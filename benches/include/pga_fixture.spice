@@ -1,6 +1,6 @@
 * PGA with its SAR stand-in and sources
 
-.subckt pga_fixture INP_SRC INN_SRC PHI1_SRC PHI1E_SRC PHI2_SRC RANGE_SRC RSTN_SRC SAR_SRC SARB_SRC VOUTP VOUTN SARP SARN VDDA VDDD IBIAS
+.subckt pga_fixture INP_SRC INN_SRC PHI1_SRC PHI1E_SRC PHI2_SRC RANGE_SRC RANGE16_SRC RSTN_SRC SAR_SRC SARB_SRC VOUTP VOUTN SARP SARN VDDA VDDD IBIAS
 + ibias_fixed=10u
 
 * References
@@ -20,12 +20,13 @@ rphi1 PHI1_SRC PHI1 100
 rphi1e PHI1E_SRC PHI1E 100
 rphi2 PHI2_SRC PHI2 100
 rrange RANGE_SRC RANGE 100
+rrange16 RANGE16_SRC RANGE16 100
 rrstn RSTN_SRC RST_N 100
 rsar SAR_SRC SARG 100
 rsarb SARB_SRC SARGB 100
 
 * PGA
-xpga VINP VINN VOUTP VOUTN VCMI VOCM IBIAS PHI1 PHI1E PHI2 RANGE RST_N VDDA VDDD 0 pga
+xpga VINP VINN VOUTP VOUTN VCMI VOCM IBIAS PHI1 PHI1E PHI2 RANGE RANGE16 RST_N VDDA VDDD 0 pga
 
 * SAR stand-in
 * It tracks in PHI2 and opens 3 ns before PHI2 falls at the pin, the latest edge the port table allows.

@@ -2,6 +2,7 @@
 .csparam stop_time={stop_time}
 .csparam cycle_1={cycle_1}
 .save v(voutp) v(voutn) v(vdda) v(xfix.sarg) v(xfix.sargb) v(xfix.xpga.s1) v(xfix.xpga.s1b) v(xfix.xpga.s1e) v(xfix.xpga.s1eb) v(xfix.xpga.s2) v(xfix.xpga.s2b) v(xfix.xpga.s2g1) v(xfix.xpga.s2g1b) v(xfix.xpga.s2g4) v(xfix.xpga.s2g4b) v(xfix.xpga.preset) v(xfix.xpga.presetb)
+.save v(xfix.xpga.s2fb) v(xfix.xpga.s2fbb) v(xfix.xpga.s2sb) v(xfix.xpga.s2sbb) v(xfix.xpga.saz) v(xfix.xpga.sazb) v(xfix.xpga.snh) v(xfix.xpga.snhb) v(xfix.xpga.scm) v(xfix.xpga.scmb) v(xfix.xpga.sro) v(xfix.xpga.srob)
 
 * Solver
 * KLU, with the 2 ns step ceiling below, takes a third less time than Sparse with 0.5 ns (design
@@ -23,7 +24,7 @@ let supply = v(vdda)
 let lines_high = vecmax(supply)
 let lines_low = 0
 let excursion = 0
-foreach line s1 s1b s1e s1eb s2 s2b s2g1 s2g1b s2g4 s2g4b preset presetb
+foreach line s1 s1b s1e s1eb s2 s2b s2g1 s2g1b s2g4 s2g4b preset presetb s2fb s2fbb s2sb s2sbb saz sazb snh snhb scm scmb sro srob
   let line_above = v(xfix.xpga.$line)-supply
   let line_below = -v(xfix.xpga.$line)
   let above_$line = -1e3
