@@ -191,6 +191,11 @@ def gap_command(arguments):
     print(f"gap_excursion_v = {worst['differential']:.5f}")
 
 
+# Range codes of the sample tables, as scripts/sequence_stimulus.py writes them
+RANGE_NAMES = {0: "g1", 1: "g4", 2: "g16"}
+GAIN_16_CODE = 2
+
+
 # Sequence table
 def read_sequence(path):
     path = Path(path)
@@ -215,12 +220,22 @@ def sequence_command(arguments):
     table = read_sequence(arguments.table)
     print(f"reading {arguments.file} and {len(table)} samples", file=sys.stderr)
     held = sample(time, value, [instant for instant, _, _ in table])
+    unknown = sorted({level for _, level, _ in table} - set(RANGE_NAMES))
+    if unknown:
+        raise MeasureError(f"{arguments.table}: unknown range code {unknown[0]}")
+
+    # Gain, offset and residual of each range
+    # Gains 1 and 4 are always read, gain 16 only where the table holds it. The residual of the
+    # specification's two ranges is one figure, and gain 16 gives its own.
     worst = 0.0
-    for level, name in ((0, "g1"), (1, "g4")):
+    for level, name in RANGE_NAMES.items():
         chosen = [index for index, (_, row_level, _) in enumerate(table) if row_level == level]
+        if level == GAIN_16_CODE and not chosen:
+            continue
         inputs = [table[index][2] for index in chosen]
         gain, offset, residual = line_fit(inputs, held[chosen])
-        worst = max(worst, residual / LSB_12BIT)
+        if level != GAIN_16_CODE:
+            worst = max(worst, residual / LSB_12BIT)
         print(f"gain_{name} = {gain:.6f}")
         print(f"offset_{name}_mv = {offset * 1e3:.4f}")
         print(f"residual_{name}_lsb = {residual / LSB_12BIT:.4f}")

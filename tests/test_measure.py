@@ -179,6 +179,60 @@ def test_sequence_command_recovers_gain_and_residual(tmp_path):
     assert float(figures["residual_g4_lsb"]) == pytest.approx(0.0, abs=1e-3)
 
 
+def sequence_run(folder, rows, gains, offset=0.002):
+    table = folder / "sequence.csv"
+    table.write_text("# written by the test\nsample_ns,range,input_v\n" + "".join(f"{t},{r},{v}\n" for t, r, v in rows))
+    time = np.arange(0, (len(rows) + 1) * 1000e-9, 1e-9)
+    value = np.zeros_like(time)
+    for instant, level, entry in rows:
+        value[np.abs(time - instant * 1e-9) < 400e-9] = gains[level] * entry + offset
+    write_table(folder / "output.txt", zip(time, value))
+    command = [sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", "--table", str(table)]
+    return subprocess.run(command, cwd=folder, env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
+def test_sequence_command_reads_gain_16_apart(tmp_path):
+    inputs = [-1, 1, 0.5, -0.25, 0.25, 0.1, -0.0625, 0.0625, 0.03]
+    rows = [(1000 + 1000 * index, index // 3, value) for index, value in enumerate(inputs)]
+    result = sequence_run(tmp_path, rows, {0: 1.0, 1: 4.0, 2: 16.0})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_g16"]) == pytest.approx(16.0, abs=1e-4)
+    assert float(figures["gain_g4"]) == pytest.approx(4.0, abs=1e-6)
+    assert float(figures["offset_g16_mv"]) == pytest.approx(2.0, abs=1e-3)
+
+
+def test_sequence_gain_16_residual_stays_out_of_the_first_ranges(tmp_path):
+    inputs = [-1, 1, 0.5, -0.25, 0.25, 0.1, -0.0625, 0.0625, 0.03]
+    rows = [(1000 + 1000 * index, index // 3, value) for index, value in enumerate(inputs)]
+    result = sequence_run(tmp_path, rows, {0: 1.0, 1: 4.0, 2: 15.0 + 1.0})
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    table = tmp_path / "sequence.csv"
+    lines = table.read_text().splitlines()
+    lines[-1] = lines[-1].rsplit(",", 1)[0] + ",0.0301"
+    table.write_text("\n".join(lines) + "\n")
+    moved = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", "--table", str(table)],
+                           cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    shifted = dict(line.split(" = ") for line in moved.stdout.splitlines())
+    assert float(shifted["residual_g16_lsb"]) > 0.5
+    assert float(shifted["residual_lsb"]) == pytest.approx(float(figures["residual_lsb"]), abs=1e-4)
+
+
+def test_sequence_with_unknown_range_code_fails(tmp_path):
+    rows = [(1000 + 1000 * index, code, value)
+            for index, (code, value) in enumerate([(0, -1), (0, 1), (0, 0.5), (1, -0.25), (1, 0.25), (1, 0.1), (3, 0.01)])]
+    result = sequence_run(tmp_path, rows, {0: 1.0, 1: 4.0, 3: 16.0})
+    assert result.returncode != 0
+    assert "unknown range code 3" in result.stderr
+
+
+def test_sequence_with_two_gain_16_samples_fails(tmp_path):
+    inputs = [-1, 1, 0.5, -0.25, 0.25, 0.1, -0.0625, 0.0625]
+    rows = [(1000 + 1000 * index, min(index // 3, 2), value) for index, value in enumerate(inputs)]
+    result = sequence_run(tmp_path, rows, {0: 1.0, 1: 4.0, 2: 16.0})
+    assert result.returncode != 0
+
+
 def test_sequence_table_without_header_fails(tmp_path):
     table = tmp_path / "sequence.csv"
     table.write_text("1000,0,1\n")
