@@ -992,3 +992,259 @@ The half circuit costs each run of the bench about 50 s more than the stopped br
 the booster deck and about 35 s more for the model, most of it in the 4096-sample SFDR record
 through solve_ivp. The whole run's eight runs of the bench take about 400 core-seconds more. This is
 read from the runs' clock.json of ``make model`` on revision 1f8e164, and no whole run was made.
+
+Gain-16 array and CMFB
+----------------------
+
+This section covers the sixteen-unit array, the second CMFB pair and the RANGE16 plumbing of the
+gain-16 work. Every figure here is from ``signoff sim`` on the extracted core with the other blocks
+schematic, unless it says otherwise. The figures after the change are from revision 182a971 with
+the Newton start of the held network added, which changed only the ss_3v0_m40 figures below. The
+figures before it are from revision 39f5642, run from a clean copy of that revision.
+
+Sizes
+~~~~~
+
+The kit's cap_cmim has 1.5 fF/um2 of area and 0.04 fF/um of perimeter, so a 12.86 um square gives
+250.1 fF and sixteen of them 4.00 pF, as the four 25.75 um units did. The plan's 12.87 um gives
+250.5 fF. The switches of each group follow its capacitance, so the groups that flip together at
+gain 1 and gain 4 keep the first release's total widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Device
+     - Size
+     - Reason
+   * - Autozero switches, TOPP to VOUTP and TOPN to VOUTN
+     - NMOS 16/0.6 um, two fingers
+     - About 340 ohm at ss 125 C. With the 4.3 pF top plate its pole sits near 110 MHz, five times
+       the autozero crossover.
+   * - Noise-hold capacitor and its two switches
+     - 48.25 um square (3.50 pF), NMOS 20/0.6 um
+     - About 270 ohm at ss 125 C and 140 ohm at tt, near the plan's 200 ohm
+   * - Noise-hold reset, each plate to VCMI on SNHB
+     - NMOS 1/0.6 um
+     - Holds the capacitor's plates at VCMI outside the gain-16 PHI1, so it joins the outputs with
+       no charge and the held network has an operating point
+   * - Group B short (gain 16)
+     - tgate 2.5/5 um
+     - About 1.9 kohm at ss, 0.7 ns on B's 0.375 pF series path
+   * - CMFB plate switches, both pairs
+     - tgate 1.5/3 um at the outputs, NMOS 2/0.6 um at CTRL
+     - A pole near 250 MHz with 0.15 pF, 2.2 fF on each output
+
+Parasitic budget
+~~~~~~~~~~~~~~~~
+
+The junction figures come from a deck of each added device alone, off and biased as in the gain-1
+PHI2, read with a 1 MHz .ac at the tt_3v3_27 and ss_3v0_125 models. That deck ran outside the
+project with ngspice. The wire figures are estimates and stand in cells/pga.spice and the held
+network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Load added by gain 16
+     - Node
+     - tt_3v3_27
+     - ss_3v0_125
+   * - Autozero switch, source side
+     - top plate
+     - 9.1 fF
+     - 9.5 fF
+   * - Top-plate wiring of 16 units and the autozero route
+     - top plate
+     - 20 fF
+     - 20 fF
+   * - Total against 70 fF
+     - top plate
+     - 29.1 fF
+     - 29.5 fF
+   * - Autozero switch, drain side
+     - output
+     - 6.6 fF
+     - 6.9 fF
+   * - Noise-hold switch, drain side
+     - output
+     - 8.3 fF
+     - 8.6 fF
+   * - CMFB plate switches of both pairs
+     - output
+     - 4.4 fF
+     - 4.7 fF
+   * - Group B short, through B's flip at gains 1 and 4
+     - output
+     - 3.6 fF
+     - 3.8 fF
+   * - Flip and sampling switches split into groups A and B
+     - output
+     - 4.5 fF
+     - 5.1 fF
+   * - Output wiring to the new switches and the second pair
+     - output
+     - 8 fF
+     - 8 fF
+   * - Total against 40 fF
+     - output
+     - 35.4 fF
+     - 37.1 fF
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/lipfold.toml pole_zero loop_g1`` at the four corners and
+``signoff sim benches/crossings.toml pole_zero loop_g1`` at the three crossings gave these. The
+gain-1 crossover is pole_zero's, and each cell gives the first release's figure, then the new one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Crossover g1, MHz
+     - pz_n_real_g1
+     - pz_n_zero_g1
+     - pz_p_real_g1
+     - pz_p_zero_g1
+     - phase_margin_g1, deg
+   * - tt_3v3_27
+     - 75.52, 73.11
+     - 1.884, 1.939
+     - 1.770, 1.869
+     - 1.774, 1.827
+     - 1.971, 2.076
+     - 90.8, 91.4
+   * - ss_3v0_125
+     - 61.64, 59.81
+     - 1.820, 1.869
+     - 1.589, 1.671
+     - 1.809, 1.860
+     - 1.595, 1.673
+     - 94.2, 95.3
+   * - ss_3v0_m40
+     - 80.01, 77.35
+     - 1.893, 1.951
+     - 1.731, 1.827
+     - 1.682, 1.736
+     - 2.123, 2.237
+     - 94.6, 95.3
+   * - ff_3v6_m40
+     - 91.12, 88.15
+     - 1.868, 1.922
+     - 1.909, 2.021
+     - 1.699, 1.751
+     - 2.371, **2.508**
+     - 88.7, 89.2
+   * - ff_3v0_125
+     - 69.42, 67.19
+     - 1.792, 1.844
+     - 1.653, 1.749
+     - 1.837, 1.893
+     - 1.669, 1.761
+     - 89.9, 90.7
+   * - ss_bcs_3v0_125
+     - 69.09, 66.85
+     - 1.748, 1.800
+     - 1.541, 1.629
+     - 1.816, 1.871
+     - 1.528, 1.612
+     - 92.0, 93.1
+   * - ff_wcs_3v0_125
+     - 61.82, 59.98
+     - 1.871, 1.929
+     - 1.707, 1.760
+     - 1.835, 1.891
+     - 1.744, 1.797
+     - 91.6, 92.5
+
+The gain-1 crossover fell by 3.0 to 3.3% at every corner, within the 5.5% that the plan allows
+for pz_n_real_g1, which stays at 1.951 or less. pz_p_zero_g1 at ff_3v6_m40 rose from 2.371 to
+2.508 and leaves its window, which ends at 2.5. The figures of the other pz rows stay in their
+windows. The gain-4 crossover fell by 2.1 to 2.3%.
+
+``signoff sim signoff/lipfold.toml settle_g1 settle_g4 --corner tt_3v3_27`` gave settle_g1
+94.15 ns against 90.9 ns and settle_g4 76.1 ns against 75.4 ns in the first release's whole run.
+``signoff sim signoff/lipfold.toml cm_loop`` gave cm_phase_margin 74.9 deg at tt_3v3_27 (77.2 deg
+in the first release), 70.8 deg at ss_3v0_125 and 77.6 deg at ff_3v6_m40, and found no operating
+point at ss_3v0_m40. boost_loops at tt_3v3_27 and ss_3v0_m40 gave 49.0 and 51.0 deg for the NMOS
+boosters and 52.0 and 51.4 deg for the PMOS ones.
+
+Gain-16 settling
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/lipfold.toml settle_g16`` on revision 182a971 gave these. The gap excursion
+is the largest move of the differential output from PHI1E falling to PHI2 rising, over both gaps
+of the record. Each output also moves on its own by the common-mode step from VCMI toward VOCM, as
+the first CMFB pair takes over, and the bench prints that move beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - settle_g16 (at most 480 ns)
+     - gap_excursion_g16 (at most 0.1 V)
+     - Each output's move in the gap
+   * - tt_3v3_27
+     - 288.4 ns
+     - 8.8 mV
+     - 0.41 V
+   * - ss_3v0_125
+     - 382.4 ns
+     - 10.9 mV
+     - 0.24 V
+   * - ff_3v6_m40
+     - 229.5 ns
+     - 6.0 mV
+     - 0.55 V
+
+At tt_3v3_27 both outputs dip together to about 0.63 V for a fraction of a nanosecond when PHI1
+falls, on the bottom-plate kick, while the reset holds them together.
+
+Failures met
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - pz_p_zero_g1 2.508 at ff_3v6_m40, against at most 2.5
+     - The new parts load the outputs and top plates and the gain-1 crossover fell 3.3%, from
+       91.12 to 88.15 MHz. The fitted zero also rose from 216.05 to 221.03 MHz, although the core's
+       responses were the same byte for byte, because pole_zero fits up to five gain-1 crossovers
+       and that band moved with the crossover.
+     - Not mended, and the core is not redrawn. Outside the project, a copy with the autozero
+       switches at 10 um, the noise-hold switches at 12 um, group B's short at 1.5/3 um and the
+       CMFB plate tgates at 1/2 um gave 2.488 at ff_3v6_m40 and pz_n_real_g1 1.930 at ss_3v0_m40.
+       That holds the row by 0.5% and puts the noise-hold switches near 450 ohm at ss, against
+       the plan's 200 ohm.
+   * - loop_g1 read a crossover of 87.4 MHz at tt_3v3_27, against 75.5 MHz before the change
+     - The held network had no operating point. The second CMFB pair's plates and the
+       noise-hold capacitor float in every held state at gains 1 and 4, ngspice fell back to a
+       transient operating point, and the outputs sat at 0.97 V, where no servo had acted.
+     - The noise-hold capacitor's plates are reset to VCMI outside the gain-16 PHI1, in the cell,
+       and the held network ties the second pair's plates to their refresh levels through
+       1 Gohm while that pair is off duty.
+   * - pole_zero and loop_g1 at ss_3v0_m40 again fell back to a transient operating point, with
+       the outputs at 0.45 V and a crossover 5.3% low
+     - Newton found no operating point from its own start.
+     - The held network starts the outputs at VOCM with a nodeset. The crossover then fell 3.3%,
+       as at the other corners, and the other corners' figures stayed the same to every printed
+       digit.
+   * - cm_loop found no operating point in PHI1 at ss_3v0_m40
+     - Not found. Removing any one of the new parts in turn did not help, and neither did more
+       gmin or source steps, a nodeset on CTRL and the top plates, or ties of 1 Mohm. With KLU the
+       operating point was found there, 72.9 deg, but then not at ss_3v0_125.
+     - Not mended. The bench stays on Sparse, which finds the operating point at the other three
+       corners.
+   * - The planted CMFB fault (sense capacitors ten times wide) now fails pz_n_real_g1 by a thin
+       margin, 2.008 at tt_3v3_27
+     - The first pair's sense capacitors now sit behind their plate switches, about 2.5 kohm at
+       tt, so the wide capacitors load the outputs less at the crossover.
+     - Not mended. The patch now names the first pair's capacitors.

@@ -147,6 +147,12 @@ rtiesense2n xcmfb.sense2n_out vcmi {1e9+sample*gain16*1e18}
 rtiesense2pc xcmfb.sense2p_ctl vbn {1e9+sample*gain16*1e18}
 rtiesense2nc xcmfb.sense2n_ctl vbn {1e9+sample*gain16*1e18}
 
+* Newton start on the outputs
+* With the second CMFB pair and the gain-16 switches, ngspice found no operating point at
+* ss_3v0_m40 and fell back to a transient one that left the outputs at 0.45 V, where the servos
+* had not acted. Starting the outputs at VOCM, where every servo holds them, finds it.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
 * Common-mode servo on the CMFB node
 ecm cmerr 0 vol='(v(outp)+v(outn))/2-v(vocm)'
 rcm cmerr cmfilt 1e9
