@@ -10,10 +10,10 @@ xcsp sense1p_out sense1p_ctl cap_cmim w=10u l=10u
 xcsn sense1n_out sense1n_ctl cap_cmim w=10u l=10u
 
 * Plate switches, pair 1
-* 1.5/3 um and 2 um keep the series resistance near 4 kohm at ss, a pole near 250 MHz with 0.15 pF,
-* and add about 2.4 fF to each output.
-xd1p sense1p_out OUTP SCMB SCM VDDA VSSA tgate wn=1.5u wp=3u
-xd1n sense1n_out OUTN SCMB SCM VDDA VSSA tgate wn=1.5u wp=3u
+* 1/2 um and 2 um keep the series resistance near 6 kohm at ss, a pole near 180 MHz with 0.15 pF,
+* and add under 2 fF to each output, which the gain-1 crossover needs.
+xd1p sense1p_out OUTP SCMB SCM VDDA VSSA tgate wn=1u wp=2u
+xd1n sense1n_out OUTN SCMB SCM VDDA VSSA tgate wn=1u wp=2u
 xc1p sense1p_ctl SCMB CTRL VSSA sg13_hv_nmos w=2u l=0.6u ng=1
 xc1n sense1n_ctl SCMB CTRL VSSA sg13_hv_nmos w=2u l=0.6u ng=1
 
@@ -24,8 +24,8 @@ xcs2n sense2n_out sense2n_ctl cap_cmim w=10u l=10u
 
 * Plate switches, pair 2
 * Same as pair 1
-xd2p sense2p_out OUTP SCM SCMB VDDA VSSA tgate wn=1.5u wp=3u
-xd2n sense2n_out OUTN SCM SCMB VDDA VSSA tgate wn=1.5u wp=3u
+xd2p sense2p_out OUTP SCM SCMB VDDA VSSA tgate wn=1u wp=2u
+xd2n sense2n_out OUTN SCM SCMB VDDA VSSA tgate wn=1u wp=2u
 xc2p sense2p_ctl SCM CTRL VSSA sg13_hv_nmos w=2u l=0.6u ng=1
 xc2n sense2n_ctl SCM CTRL VSSA sg13_hv_nmos w=2u l=0.6u ng=1
 

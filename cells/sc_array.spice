@@ -75,17 +75,18 @@ XF1N BN1 OUTN S2G1 S2G1B VDDA VSSA tgate wn=50u wp=125u
 XG4 BP1 BN1 S2G4 S2G4B VDDA VSSA tgate wn=37.5u wp=75u
 
 * group B bottom plate short, gain 16
-* About 1.9 kohm at ss puts 0.7 ns on B's 0.375 pF series path, far above the 4 to 5 MHz gain-16 crossover.
+* About 3.2 kohm at ss puts 1.2 ns on B's 0.375 pF series path, far above the 4 to 5 MHz gain-16 crossover.
 * Its junctions ride on the outputs through B's flip at gains 1 and 4, so it stays small.
-XSB BPB BNB S2SB S2SBB VDDA VSSA tgate wn=2.5u wp=5u
+XSB BPB BNB S2SB S2SBB VDDA VSSA tgate wn=1.5u wp=3u
 
 * autozero, gain-16 PHI1
 * TOPP feeds the OTA's inverting input, so TOPP to OUTP is the negative loop.
-* NMOS only, since both sides sit near VCMI. 16 um gives about 340 ohm at ss 125 C, which puts the pole
-* with the 4.3 pF top plate near 110 MHz, five times the autozero crossover. The two-finger device's
-* shared drain, the lighter junction, faces the output, whose budget is the tighter.
-XAZP OUTP SAZ TOPP VSSA sg13_hv_nmos w=16u l=0.6u ng=2
-XAZN OUTN SAZ TOPN VSSA sg13_hv_nmos w=16u l=0.6u ng=2
+* NMOS only, since both sides sit near VCMI. 10 um gives about 550 ohm at ss 125 C, which puts the pole
+* with the 4.3 pF top plate near 68 MHz, three times the autozero crossover. Wider switches load
+* the outputs enough to push pz_p_zero_g1 past 2.5 at ff_3v6_m40. The two-finger device's shared
+* drain, the lighter junction, faces the output, whose budget is the tighter.
+XAZP OUTP SAZ TOPP VSSA sg13_hv_nmos w=10u l=0.6u ng=2
+XAZN OUTN SAZ TOPN VSSA sg13_hv_nmos w=10u l=0.6u ng=2
 
 * output reset
 * About 700 ohm at ss equalises the outputs well within PHI1. At gains 1 and 4 it is the inverse of
@@ -96,10 +97,11 @@ XRO OUTP OUTN SRO SROB VDDA VSSA tgate wn=10u wp=30u
 * noise hold, gain-16 PHI1
 * 3.5 pF across the outputs limits the bandwidth of the autozero loop, and so the noise that the
 * offset sample holds. 48.25 um square gives 3.50 pF with the kit's area and perimeter terms.
-* NMOS only, since the outputs sit near VCMI in that phase. 20 um gives about 270 ohm at ss 125 C
-* and 140 ohm at tt, and the shared drain faces the output.
-XNHP OUTP SNH holdp VSSA sg13_hv_nmos w=20u l=0.6u ng=2
-XNHN OUTN SNH holdn VSSA sg13_hv_nmos w=20u l=0.6u ng=2
+* NMOS only, since the outputs sit near VCMI in that phase. 12 um gives about 450 ohm at ss 125 C
+* and 230 ohm at tt, the most that keeps pz_p_zero_g1 within 2.5 at ff_3v6_m40, and the shared
+* drain faces the output.
+XNHP OUTP SNH holdp VSSA sg13_hv_nmos w=12u l=0.6u ng=2
+XNHN OUTN SNH holdn VSSA sg13_hv_nmos w=12u l=0.6u ng=2
 XCH holdp holdn cap_cmim w=48.25u l=48.25u
 
 * noise hold reset

@@ -1380,3 +1380,12 @@ Failures met
      - The first pair's sense capacitors now sit behind their plate switches, about 2.5 kohm at
        tt, so the wide capacitors load the outputs less at the crossover.
      - Not mended. The patch now names the first pair's capacitors.
+   * - pz_p_zero_g1 2.508 at ff_3v6_m40 with the first sizes above
+     - As in the first entry of this table.
+     - The autozero switches went to 10 um, the noise-hold switches to 12 um, group B's short to
+       1.5/3 um and the plate tgates of both CMFB pairs to 1/2 um. ``signoff sim
+       signoff/lipfold.toml pole_zero loop_g1 --corner ff_3v6_m40,ss_3v0_m40`` on revision 73b45dc
+       with the smaller switches gave pz_p_zero_g1 2.4884 at ff_3v6_m40 and pz_n_real_g1 1.9301 at
+       ss_3v0_m40, with gain-1 crossovers of 88.82 and 78.18 MHz. The noise-hold switches are now
+       about 450 ohm at ss_3v0_125 against the plan's 200 ohm, and the autozero switch's pole with
+       the top plate about 68 MHz.
