@@ -31,15 +31,25 @@ TEMPLATE = ROOT / "scripts" / "datasheet_page.md"
 
 WHOLE_COMMAND = "make test"
 SCHEMATIC_COMMAND = "make settle-schematic"
-RELEASE = "1.0"
+RELEASE = "1.1"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NOT_IN_RUN = "not in this run"
+OWN = "the project's own"
+
+# Ranges with their design values, the feedback factors from the plan
+Range = namedtuple("Range", "gain range16 range input feedback")
+RANGES = [Range(1, "0", "0", "2 Vpp", 0.93), Range(4, "0", "1", "0.5 Vpp", 0.233),
+          Range(16, "1", "x", "0.125 Vpp", 0.056)]
+
+# Rows of the gain-16 range, by name or by the gain their about text names
+GAIN16 = re.compile(r"_g16$|\bgain[- ]16\b|\bgain (\d+, )+16\b")
 
 # Model figures, in the order the model section lists them
 MODEL_FIGURES = ["settle_model_ns", "settle_transistor_ns", "settle_error_pct", "a0_db", "gbw_mhz", "z1_mhz",
-                 "real_mhz", "damping", "slew_v_per_us", "noise_g4_mv", "sfdr_g4_db"]
+                 "real_mhz", "damping", "slew_v_per_us", "noise_g4_mv", "sfdr_g4_db", "settle_g16_model_ns",
+                 "settle_g16_transistor_ns", "settle_error_g16_pct", "noise_g16_mv"]
 
 
 # Run files
@@ -183,7 +193,7 @@ def span(low, high, unit):
     return f"{low} {unit}" if low == high else f"{low} to {high} {unit}"
 
 
-def limit_text(spec):
+def limit_text(spec, own=False):
     unit = spec.get("unit", "")
     if "min" in spec and "max" in spec:
         text = f"{number(spec['min'])} to {with_unit(spec['max'], unit)}"
@@ -191,7 +201,8 @@ def limit_text(spec):
         text = f"at least {with_unit(spec['min'], unit)}"
     else:
         text = f"at most {with_unit(spec['max'], unit)}" if "max" in spec else "none, recorded only"
-    return text + (" (stretch)" if spec.get("stretch") else "")
+    marks = ["stretch"] * bool(spec.get("stretch")) + [OWN] * own
+    return text + (f" ({', '.join(marks)})" if marks else "")
 
 
 def margin(spec, value):
@@ -314,12 +325,21 @@ def typical_corner(config):
     return typical[0]
 
 
-def row_lines(run):
+def gain16(spec):
+    return bool(GAIN16.search(spec["name"]) or GAIN16.search(spec.get("about", "")))
+
+
+def own(spec, config):
+    return spec["name"] in config.own
+
+
+# Rows of a run, all of them or those that pick holds
+def row_lines(run, pick=lambda spec: True):
     typical = typical_corner(run.config)
     rows = []
-    for spec in run.config.specs:
+    for spec in filter(pick, run.config.specs):
         entries = [entry for entry in run.entries if entry.row == spec["name"]]
-        rows.append([spec["name"], limit_text(spec), conditions_text(spec, run.config),
+        rows.append([spec["name"], limit_text(spec, own(spec, run.config)), conditions_text(spec, run.config),
                      typical_text(spec, entries, typical), worst_text(spec, entries, typical),
                      status_text(run.status.get(spec["name"])), row_label(spec, run.labels)])
     return table(["Row", "Limit", "Conditions", f"Typical, {typical}", "Worst, where", "Status", "Source"], rows)
@@ -339,6 +359,10 @@ def timing_lines(run, typical):
         ["PHI2 high", f"{number(stimulus.PHI2_RISE)} to {number(stimulus.PHI2_FALL)} ns", design],
         ["Edges at the pins", f"{number(stimulus.EDGE)} ns", design],
         ["RANGE", "registered at the rising edge of PHI1", design],
+        ["RANGE16", "registered with RANGE at the rising edge of PHI1, low after reset", design],
+        ["Autozero switches open, gain 16",
+         f"when PHI1E falls, {number(stimulus.PHI1_FALL - stimulus.PHI1E_FALL)} ns before PHI1", design],
+        ["Output reset closes, gain 16", "when PHI1 falls, after the autozero switches open", design],
         ["SAR stops tracking", f"at least {number(stimulus.SAR_EARLY)} ns before PHI2 falls at the pin",
          "requirement on the SAR, the benches use exactly this edge"],
         ["Flip switches open", hold, f"sar_hold_margin of the whole run ({run.labels.get('typ', NO_BENCH)})"]])
@@ -358,13 +382,65 @@ def settle_lines(inputs, corners):
     rows = []
     for corner in corners:
         cells = []
-        for name in ("settle_g4", "settle_g1"):
+        for name in ("settle_g4", "settle_g1", "settle_g16"):
             for entries in (inputs.schematic, inputs.whole.entries):
                 found = [entry for entry in entries if entry.row == name and entry.where == corner]
                 cells.append(with_unit(found[0].value, found[0].unit) if found else NOT_IN_RUN)
         rows.append([corner, *cells])
     return table(["Corner", "settle_g4, schematic", "settle_g4, whole run", "settle_g1, schematic",
-                  "settle_g1, whole run"], rows)
+                  "settle_g1, whole run", "settle_g16, schematic", "settle_g16, whole run"], rows)
+
+
+# One figure of a range's row, the typical one with the worst beside it where they differ
+def range_figure(run, name, typical):
+    spec = next((spec for spec in run.config.specs if spec["name"] == name), None)
+    if spec is None:
+        return f"no row {name} in the configuration, so {NOT_IN_RUN}"
+    entries = [entry for entry in run.entries if entry.row == name]
+    if not entries:
+        return f"{name} {NOT_IN_RUN}"
+    found, worst = typical_text(spec, entries, typical), worst_text(spec, entries, typical)
+    if worst != f"{typical} only" and not worst.startswith("no limit") and not found.startswith("not run"):
+        found += f", worst {worst}"
+    return f"{found} ({name})"
+
+
+# The three ranges, with the settling, noise and offset rows of each from the whole run
+def range_lines(run, typical, run_text):
+    rows, names = [], []
+    for each in RANGES:
+        cells = []
+        for quantity in ("settle", "noise", "offset"):
+            names.append(f"{quantity}_g{each.gain}")
+            cells.append(range_figure(run, names[-1], typical))
+        rows.append([each.gain, each.range16, each.range, each.input, number(each.feedback), *cells])
+    specs = [spec for name in names for spec in run.config.specs if spec["name"] == name]
+    sources = {}
+    for spec in specs:
+        sources.setdefault(row_label(spec, run.labels), []).append(spec["name"])
+    text = listed([f"{listed(rows_of)} ({label})" for label, rows_of in sources.items()])
+    return [*table(["Gain", "RANGE16", "RANGE", "Input, differential", "Feedback factor, plan",
+                    f"Settling, {typical}", f"Noise at 125 C, {typical}", f"Offset, {typical}"], rows), "",
+            f"The input ranges, gains and feedback factors are design values, the feedback factors those of "
+            f"the plan. The other figures come from {run_text}, {text}." if sources else
+            "The input ranges, gains and feedback factors are design values, the feedback factors those of "
+            "the plan. The configuration holds none of the ranges' settling, noise or offset rows."]
+
+
+# Rows of the gain-16 range, which the specification gives no limits for
+def gain16_text(run):
+    specs = [spec for spec in run.config.specs if gain16(spec)]
+    if not specs:
+        return "The configuration holds no gain-16 row, so no gain-16 figure is in this run."
+    owned = [spec["name"] for spec in specs if own(spec, run.config)]
+    locked = [spec["name"] for spec in specs if not own(spec, run.config)]
+    text = (f"The specification gives no gain-16 limits, so the project sets its own. {listed(owned)} "
+            f"{'is a row' if len(owned) == 1 else 'are rows'} of {run.config.path} beside the specification's "
+            f"included rows, and each limit says so." if owned else "")
+    if locked:
+        text += (f" {listed(locked)} {'is a row' if len(locked) == 1 else 'are rows'} of the specification's "
+                 "included file that the table lists here because it names gain 16.")
+    return text.strip()
 
 
 def model_lines(run, folder):
@@ -392,6 +468,25 @@ def offset_text(run):
             f"{with_unit(statistics.mean(values), unit)} and a sigma of {with_unit(statistics.stdev(values), unit)}. "
             f"The row offset_g4 records it from the gain_error bench of the whole run "
             f"({run.labels.get('gain_error', NO_BENCH)}) and binds nothing.")
+
+
+# Gain-16 offset with the offset sample, and the offset that it takes away
+def offset_g16_text(run, typical):
+    parts = []
+    for name, what in (("offset_g16", "The gain-16 output offset with the offset sample"),
+                       ("uncancelled_offset_g16", "The offset that the offset sample takes away, the top plates' "
+                                                  "offset at the end of the gain-16 PHI1 times the noise gain,")):
+        spec = next((spec for spec in run.config.specs if spec["name"] == name), None)
+        if spec is None:
+            parts.append(f"{what} has no row {name} in the configuration, so it is {NOT_IN_RUN}.")
+            continue
+        entries = [entry for entry in run.entries if entry.row == name]
+        found = typical_text(spec, entries, typical)
+        bound = f"against {limit_text(spec, own(spec, run.config))}" if "min" in spec or "max" in spec else \
+            "recorded without a limit"
+        parts.append(f"{what} is {found}, {bound}. It is row {name}, from the {spec['figure'].split('.')[0]} "
+                     f"bench of the whole run ({row_label(spec, run.labels)}).")
+    return " ".join(parts)
 
 
 def core_text(core, whole):
@@ -456,16 +551,21 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
     limited = [[spec["name"], ", ".join(spec["corners"]), spec.get("reason", "the configuration gives none")]
                for spec in config.specs if "corners" in spec]
     noise = []
-    for name, what in (("noise_g4", "The gain-4 output noise at 125 C"), ("sfdr_g4", "The gain-4 SFDR")):
-        for spec in (spec for spec in config.specs if spec["name"] == name):
+    for name, what in (("noise_g4", "The gain-4 output noise at 125 C"), ("sfdr_g4", "The gain-4 SFDR"),
+                       ("noise_g16", "The gain-16 output noise at 125 C")):
+        specs = [spec for spec in config.specs if spec["name"] == name]
+        if not specs:
+            noise.append(f"{what} has no row {name} in the configuration, so it is {NOT_IN_RUN}.")
+        for spec in specs:
             values = [f"{with_unit(entry.value, entry.unit)} at {entry.where}"
                       for entry in whole.entries if entry.row == name]
-            found = f"{listed(values)}, against {limit_text(spec)}, in" if values else "not in"
+            found = f"{listed(values)}, against {limit_text(spec, own(spec, config))}, in" if values else "not in"
             noise.append(f"{what} (row {name}) is {found} {run} ({row_label(spec, whole.labels)}).")
     model = model_lines(whole, run_folder / "spec" / "model")
-    if (output_folder / "model_step.png").is_file():
-        model += ["", "![Model step](model_step.png)", "", "The model's step, drawn by `make model`, "
-                  f"{committed((output_folder / 'model_step.png').relative_to(root), root)}."]
+    for name, what in (("model_step.png", "gain-4 step"), ("model_step_g16.png", "gain-16 step")):
+        if (output_folder / name).is_file():
+            model += ["", f"![Model {what}]({name})", "", f"The model's {what}, drawn by `make model`, "
+                      f"{committed((output_folder / name).relative_to(root), root)}."]
     pending = [[f"row {key.split(':')[-1]}" if ":spec:" in key else key, reason] for key, reason in inputs.pending]
     parts = {
         "release": RELEASE, "runs": table(["Run", "Command", "Revision", "Ended"], runs), "page": page,
@@ -473,7 +573,11 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
                  "made since then is not in its figures.",
         "block_diagram": readme_part("Block diagram", "```", "\n```", root),
         "ports": readme_part("Ports", r"\|", r"\n(?=## )", root), "timing": timing_lines(whole, typical),
-        "corners": corner_lines(config), "run": run, "typical": typical, "rows": row_lines(whole),
+        "corners": corner_lines(config), "run": run, "typical": typical,
+        "rows": row_lines(whole, lambda spec: not gain16(spec)), "ranges": range_lines(whole, typical, run),
+        "gain16_rows": row_lines(whole, gain16) if any(map(gain16, config.specs)) else "",
+        "gain16": gain16_text(whole), "config": config.path,
+        "offset_g16": offset_g16_text(whole, typical),
         "limited": ["These rows run at fewer corners than the others.", "",
                     *table(["Row", "Corners", "Reason"], limited)] if limited else "",
         "settle_label": label("settle_g4", NO_BENCH), "settling": settle_lines(inputs, corners), "step": step.name,

@@ -1,7 +1,7 @@
 """Source labels of the benches"""
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,6 +31,7 @@ class Config:
     benches: dict
     library: dict
     cells: list
+    own: set = field(default_factory=set)
 
     def corner(self, name):
         found = [corner for corner in self.corners if corner["name"] == name]
@@ -39,7 +40,8 @@ class Config:
         return found[0]
 
 
-# Configuration with its included files first, which signoff adds up
+# Configuration with its included files first, which signoff adds up. The rows that the file
+# itself holds are the project's own, and the rows of its included files are the specification's.
 def read_config(path, root=ROOT, seen=()):
     if path in seen:
         raise LabelError(f"{path}: included twice")
@@ -50,7 +52,8 @@ def read_config(path, root=ROOT, seen=()):
         raise LabelError(f"{path}: cannot read ({error})") from error
     includes = part.get("include", [])
     parts = [read_config(name, root, (*seen, path)) for name in ([includes] if isinstance(includes, str) else includes)]
-    config = Config(Path(path), [], [], {}, part.get("library", {}), [])
+    config = Config(Path(path), [], [], {}, part.get("library", {}), [],
+                    {spec.get("name") for spec in part.get("spec", [])})
     for other in [*parts, Config(path, part.get("corner", []), part.get("spec", []),
                                  {bench["name"]: bench for bench in part.get("bench", [])}, {}, part.get("cell", []))]:
         config.corners += other.corners

@@ -192,6 +192,109 @@ def test_figures_keep_the_digits_that_the_limit_needs():
     assert datasheet.figure(0.0039, {"max": 0.5}) == "0.0039"
 
 
+# Rows of the project's own and of gain 16
+def test_own_rows_are_those_of_the_top_file():
+    config = case_config()
+    print(f"own rows of the case: {sorted(config.own)}", file=sys.stderr)
+    assert config.own == {"supply_step", "settle_g16", "gap_excursion_g16", "offset_g16", "uncancelled_offset_g16",
+                          "noise_g16", "range_glitches", "az_phase_margin"}
+    assert labels.read_config(Path("core.toml"), CASE).own == {"coupling_mismatch"}
+    assert labels.read_config(Path("case.limits.toml"), CASE).own == \
+        {spec["name"] for spec in config.specs} - config.own
+
+
+def test_project_rows_of_gain_16_are_the_projects_own():
+    config = labels.read_config(labels.CONFIG)
+    locked = {spec["name"] for spec in labels.read_config(Path("signoff/lipfold.limits.toml")).specs}
+    found = {spec["name"] for spec in config.specs if datasheet.gain16(spec)}
+    print(f"gain-16 rows of the project: {sorted(found)}", file=sys.stderr)
+    assert {"settle_g16", "gap_excursion_g16", "convert_gain_g16", "offset_g16", "range_glitches"} <= found
+    assert found <= config.own and not config.own & locked
+    assert not {"settle_g4", "settle_g1", "cm_phase_margin", "supply_step", "sar_hold_margin"} & found
+    assert {"supply_step", "sar_hold_margin", "settle_g16"} <= config.own
+
+
+def test_gain16_rows_give_their_figures_and_marks(tmp_path):
+    whole = case_inputs(project(tmp_path)).whole
+    table = "\n".join(datasheet.row_lines(whole, datasheet.gain16))
+    print(table, file=sys.stderr)
+    assert "| settle_g16 | at most 480 ns (the project's own) | 3 corners, 3.0 to 3.6 V, -40 to 125 C | 310.5 ns | " \
+           "402.2 ns, ss_3v0_125 | met | extracted core, other blocks schematic |" in table
+    assert "| offset_g16 | -3 to 3 mV (the project's own) | tt_3v3_27 only, 3.3 V, 27 C, 4 mismatch samples, 3 sigma " \
+           "about the mean | -1.25 to 2.5 mV, mean -/+ 3 sigma of 4 samples | tt_3v3_27 only | met | " \
+           "schematic |" in table
+    assert "| uncancelled_offset_g16 | none, recorded only (stretch, the project's own) |" in table
+    assert "| noise_g16 | at most 1.5 mV rms (the project's own) | 3 corners, 3.0 to 3.6 V, 125 C (temperature set " \
+           "for the row) | 1.125 mV rms | 1.25 mV rms, ss_3v0_125 temp=125 | met | " \
+           "model, fitted to the extracted core |" \
+           in table
+    assert "| range_glitches | at most 0 (the project's own) |" in table
+    assert "| az_phase_margin | at least 60 deg (the project's own) | 3 corners, 3.0 to 3.6 V, -40 to 125 C | " \
+           "not in this run | not in this run | not measured |" in table
+    assert len(table.splitlines()) == 2 + 7
+    rest = "\n".join(datasheet.row_lines(whole, lambda spec: not datasheet.gain16(spec)))
+    assert "_g16 |" not in rest and "| range_glitches |" not in rest
+    assert "| settle_g4 | at most 250 ns | 3 corners" in rest
+    assert "| supply_step | at most 0.05 LSB (the project's own) |" in rest
+    assert "are rows of case.toml beside the specification's included rows" in datasheet.gain16_text(whole)
+
+
+def test_ranges_take_their_figures_from_the_run(tmp_path):
+    whole = case_inputs(project(tmp_path)).whole
+    lines = datasheet.range_lines(whole, "tt_3v3_27", "the run")
+    print("\n".join(lines), file=sys.stderr)
+    assert lines[3].startswith("| 4 | 0 | 1 | 0.5 Vpp | 0.233 | 75.5 ns, worst 110.2 ns, ss_3v0_125 (settle_g4) | "
+                               "no row noise_g4 in the configuration, so not in this run |")
+    assert lines[4] == "| 16 | 1 | x | 0.125 Vpp | 0.056 | 310.5 ns, worst 402.2 ns, ss_3v0_125 (settle_g16) | " \
+                       "1.125 mV rms, worst 1.25 mV rms, ss_3v0_125 temp=125 (noise_g16) | " \
+                       "-1.25 to 2.5 mV, mean -/+ 3 sigma of 4 samples (offset_g16) |"
+    assert lines[2].startswith("| 1 | 0 | 0 | 2 Vpp | 0.93 | no row settle_g1 in the configuration")
+    assert "noise_g16 (model, fitted to the extracted core) and offset_g16 (schematic)." in lines[-1]
+
+
+GAIN16_ROWS = ("settle_g16", "gap_excursion_g16", "offset_g16", "uncancelled_offset_g16", "noise_g16",
+               "range_glitches", "az_phase_margin")
+
+
+# The run's files without the gain-16 rows, and without the other rows that drop holds
+def drop_rows(root, drop=lambda line: False):
+    spec, schematic = root / "build" / "signoff" / "lipfold" / "spec", root / "build" / "settle_schematic" / "spec"
+    for path, rows in ((spec / "values.csv", lambda line: line.split(",")[0] in GAIN16_ROWS),
+                       (schematic / "values.csv", lambda line: line.split(",")[0] in GAIN16_ROWS),
+                       (spec / "table.md", lambda line: "16" in line)):
+        text = path.read_text().splitlines(keepends=True)
+        path.write_text("".join(line for line in text if not rows(line) and not drop(line)))
+
+
+def test_gain16_rows_missing_from_the_run_say_so(tmp_path):
+    root = project(tmp_path)
+    drop_rows(root)
+    inputs = case_inputs(root)
+    table = "\n".join(datasheet.row_lines(inputs.whole, datasheet.gain16))
+    print(table, file=sys.stderr)
+    for name in ("settle_g16", "gap_excursion_g16", "offset_g16", "noise_g16", "range_glitches"):
+        assert f"| {name} |" in table
+    assert table.count("| not in this run | not in this run | not in this run |") == 7
+    ranges = "\n".join(datasheet.range_lines(inputs.whole, "tt_3v3_27", "the run"))
+    assert "| settle_g16 not in this run | noise_g16 not in this run | offset_g16 not in this run |" in ranges
+    offset = datasheet.offset_g16_text(inputs.whole, "tt_3v3_27")
+    assert "offset sample is not in this run, against -3 to 3 mV (the project's own)" in offset
+
+
+def test_configuration_without_gain16_rows_says_so(tmp_path):
+    root = project(tmp_path)
+    path = root / "case.toml"
+    path.write_text(path.read_text().split("# The project's own rows")[0])
+    drop_rows(root, lambda line: "supply step" in line or "supply_step" in line)
+    whole = case_inputs(root).whole
+    print(datasheet.gain16_text(whole), file=sys.stderr)
+    assert whole.config.own == set()
+    assert datasheet.gain16_text(whole) == \
+        "The configuration holds no gain-16 row, so no gain-16 figure is in this run."
+    assert "no row settle_g16 in the configuration, so not in this run" in datasheet.range_lines(
+        whole, "tt_3v3_27", "the run")[4]
+
+
 # Garbled and missing inputs
 @pytest.mark.parametrize("line, message", [
     ("delay,tt_3v3_27,fast,ns,schematic", "not a number"),
@@ -201,10 +304,21 @@ def test_figures_keep_the_digits_that_the_limit_needs():
     ("delay,tt_3v3_275,4.5,ns,schematic", "names no corner"),
     ("latency,tt_3v3_27,4.5,ns,schematic", "not in"),
     ("delay,tt_3v3_27,4.5,us,schematic", "unit"),
+    ("settle_g16,tt_3v3_27,slow,ns,schematic", "not a number"),
+    ("settle_g16,tt_3v3_27,inf,ns,schematic", "not finite"),
+    ("settle_g16,tt_3v3_27,310.5,us,schematic", "unit"),
+    ("settle_g16,tt_3v3_27,310.5,schematic", "fields"),
+    ("noise_g16,tt_3v3_27 temp=125,1.125,mV,model", "unit"),
+    ("settle_g64,tt_3v3_27,310.5,ns,schematic", "not in"),
 ])
 def test_garbled_values_fail(tmp_path, line, message):
     path = tmp_path / "values.csv"
-    path.write_text((CASE / "values.csv").read_text().replace("delay,tt_3v3_27,4.5,ns,schematic", line, 1))
+    old = line.split(",")[0].replace("settle_g64", "settle_g16")
+    old = {"delay": "delay,tt_3v3_27,4.5,ns,schematic", "settle_g16": "settle_g16,tt_3v3_27,310.5,ns,schematic",
+           "noise_g16": "noise_g16,tt_3v3_27 temp=125,1.125,mV rms,model"}.get(old, "delay,tt_3v3_27,4.5,ns,schematic")
+    text = (CASE / "values.csv").read_text()
+    assert old in text
+    path.write_text(text.replace(old, line, 1))
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.read_values(path, case_config())
 
@@ -319,17 +433,27 @@ def test_page_names_the_release_and_its_runs(tmp_path, monkeypatch):
     print(page, file=sys.stderr)
     lines = page.splitlines()
     assert lines[0] == "# lipfold-pga datasheet"
-    assert lines[2].startswith("This is release 1.0 of the lipfold-pga IP") and "gain of 1 and a gain of 4" in lines[2]
+    assert lines[2].startswith("This is release 1.1 of the lipfold-pga IP") and "gain of 1, 4 or 16" in lines[2]
     assert "| whole run | `make test`, `signoff run case.toml` | 89883de | SIGNOFF OPEN |" in page
     assert "| drawn core's run | `make test`, `signoff run core.toml` | 89883de | SIGNOFF PASS |" in page
     assert "| schematic settling run | `make settle-schematic` | bc00ee2 with uncommitted changes |" in page
     assert "The whole run is of revision 89883de" in page
     assert "| core_gain | at least 80 dB | 2 corners, 3.0 to 3.3 V, 27 to 125 C | 92.25 dB | 88.5 dB, ss_3v0_125 " \
            "| met | extracted core |" in page
-    assert "| coupling_mismatch | at most 0.02 fF | tt_3v3_27 only, 3.3 V, 27 C | 0 fF | tt_3v3_27 only | met " \
+    assert "| coupling_mismatch | at most 0.02 fF (the project's own) | tt_3v3_27 only, 3.3 V, 27 C | 0 fF " \
+           "| tt_3v3_27 only | met " \
            "| extracted core |" in page
     assert "DRC no violation, LVS 3 devices and 4 ports match. It read the same GDS as the whole run." in page
-    assert "| tt_3v3_27 | 4.5 ns |" not in page and "| tt_3v3_27 | not in this run | not in this run |" in page
+    assert "| tt_3v3_27 | 4.5 ns |" not in page
+    assert "| tt_3v3_27 | 75.5 ns | 75.5 ns | not in this run | not in this run | 310.5 ns | 310.5 ns |" in page
+    assert "## Ranges" in page and "## Gain 16" in page
+    assert "| RANGE16 | registered with RANGE at the rising edge of PHI1, low after reset | design value |" in page
+    assert "The gain-16 output noise at 125 C (row noise_g16) is 1.125 mV rms at tt_3v3_27 temp=125, 1.25 mV rms at " \
+           "ss_3v0_125 temp=125 and 1 mV rms at ff_3v6_m40 temp=125, against at most 1.5 mV rms (the project's own), " \
+           "in the whole run of revision 89883de (model, fitted to the extracted core)." in page
+    assert "The gain-4 output noise at 125 C has no row noise_g4 in the configuration, so it is not in this run." \
+        in page
+    assert page.index("## Specification") < page.index("## Gain 16") < page.index("| settle_g16 |")
     assert "in --> core --> other --> out" in page and "| in | input | 1.0 V | input of the test case |" in page
     assert "The gate rating is a known exception" in page
     assert titles == ["Gain-4 step, no bench in the configuration, make test at 89883de",

@@ -92,3 +92,10 @@ min = 0
 unit = "ns"
 corners = ["tt_3v3_27"]
 reason = "the flow has its own corners"
+
+[[spec]]
+name = "settle_g4"
+figure = "whole.settle_g4_ns"
+max = 250
+unit = "ns"
+about = "settling at gain 4"

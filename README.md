@@ -9,12 +9,16 @@ The core, ota_main with its four boosters, is drawn in Magic from the kit's devi
 ## Block diagram
 
 ```
-VINP/VINN --[sampling tgate]--+ bottom plates              +--[flip tgate]-- VOUTP/VOUTN --> SAR
-                              | 4 x 1.00 pF cap_cmim/side  |
-                              +-- top plates --> ota_main inputs
-VCMI ----[top-plate NMOS, PHI1E]-- top plates     ota_main + 2 boost_n + 2 boost_p
-VOCM ----> cmfb_sc ----> CMFB part of the sinks    bias_gen <-- IBIAS
-PHI1 PHI1E PHI2 RANGE RST_N (VDDD) --> pga_ctrl --> level_shift x 6 --> switch gates (VDDA)
+VINP/VINN --[sampling tgates A, B, C]--+ bottom plates                   +--[flip tgates]-- VOUTP/VOUTN --> SAR
+                                       | 16 x 0.25 pF cap_cmim/side      |
+                                       | groups A 1, B 3 and C 12 units  |
+                                       +-- top plates --> ota_main inputs
+VCMI ----[top-plate NMOS, PHI1E, open at gain 16]-- top plates
+top plates --[autozero NMOS, gain-16 PHI1E]-- VOUTP/VOUTN        ota_main + 2 boost_n + 2 boost_p
+VOUTP --[NMOS]-- 3.5 pF noise-hold cap_cmim --[NMOS]-- VOUTN, gain-16 PHI1
+VOCM ----> cmfb_sc pair 1 --+--> CMFB part of the sinks           bias_gen <-- IBIAS
+VCMI ----> cmfb_sc pair 2 --+    (pair 2 on duty in the gain-16 PHI1)
+PHI1 PHI1E PHI2 RANGE RANGE16 RST_N (VDDD) --> pga_ctrl --> level_shift x 12 --> switch gates (VDDA)
 ```
 
 | Block | File | Function |
@@ -39,12 +43,13 @@ PHI1 PHI1E PHI2 RANGE RST_N (VDDD) --> pga_ctrl --> level_shift x 6 --> switch g
 | VDDD | supply | 1.08 to 1.32 V | pga_ctrl and level-shifter inputs |
 | VINP, VINN | input | VOCM +/- 0.5 V | differential input, common mode within VOCM +/- 0.1 V |
 | VOUTP, VOUTN | output | VOCM +/- 0.55 V | to the SAR sampling network, which must stop tracking at least 3 ns before PHI2 falls at the pin |
-| VCMI | input | 1.0 V | OTA input common mode, top-plate sampling level |
+| VCMI | input | 1.0 V | OTA input common mode, top-plate sampling level, output common mode in the gain-16 PHI1 |
 | VOCM | input | VDDA/2 | output common mode |
 | IBIAS | input | 10 uA into the pin | reference current, into a diode-connected NMOS |
 | PHI1, PHI1E, PHI2 | input | VDDD logic | sample, early sample and amplify phases |
-| RANGE | input | VDDD logic | 0 for gain 1, 1 for gain 4, taken at the rising edge of PHI1 |
-| RST_N | input | VDDD logic | asynchronous reset of pga_ctrl, gain 1 after reset, presets the CMFB |
+| RANGE | input | VDDD logic | 0 for gain 1, 1 for gain 4 while RANGE16 is low, taken at the rising edge of PHI1 |
+| RANGE16 | input | VDDD logic | 1 for gain 16 whatever RANGE is, taken with RANGE at the rising edge of PHI1, low after reset |
+| RST_N | input | VDDD logic | asynchronous reset of pga_ctrl, gain 1 after reset, presets both CMFB pairs |
 
 At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 is high from 490 to 995 ns. The flip switches open about 1.5 ns after PHI2 falls at the pin, through pga_ctrl and the level shifters. A SAR that is still tracking then would hold an output that the broken loop is already moving, which is why the output port carries the 3 ns requirement.
 
