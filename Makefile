@@ -64,14 +64,14 @@ typ: build layout
 sim: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim
 
-# Settling of both ranges on the schematic core, for the datasheet's comparison with the extracted core
+# Settling of the three ranges on the schematic core, for the datasheet's comparison with the extracted core
 # The revision is taken before the run and written after it, since signoff sim keeps none and wants
 # an output folder of its own.
 SETTLE_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
 settle-schematic: build
 	rm -rf build/settle_schematic
 	revision=$$(git describe --always --dirty); \
-	signoff sim $(CONFIG) settle_g4 settle_g1 --corner $(SETTLE_CORNERS) --schematic -j 2 --out build/settle_schematic && \
+	signoff sim $(CONFIG) settle_g4 settle_g1 settle_g16 --corner $(SETTLE_CORNERS) --schematic -j 2 --out build/settle_schematic && \
 	echo $$revision > build/settle_schematic/revision.txt
 
 # Settling and noise model at the four corners, each also at 125 C for the noise_g4 row, outside the

@@ -1389,3 +1389,35 @@ Failures met
        ss_3v0_m40, with gain-1 crossovers of 88.82 and 78.18 MHz. The noise-hold switches are now
        about 450 ohm at ss_3v0_125 against the plan's 200 ohm, and the autozero switch's pole with
        the top plate about 68 MHz.
+
+Datasheet for gain 16
+---------------------
+
+The writer now gives release 1.1 with its three ranges, a gain-16 section and the gain-16 step.
+It reads which rows are the project's own from the configuration, as the rows of
+signoff/lipfold.toml itself and not of the limits file that it includes. signoff refuses a key
+it does not know, so a row cannot carry its range. The writer takes a row as a gain-16 row when
+its name ends in _g16 or its about text names gain 16 ("gain 16", "gain-16" or a gain sequence
+holding 16, as range_glitches has). A later gain-16 row that names gain 16 in neither place would
+stand in the specification table instead, still marked the project's own. These were tested with
+the pytest cases only. No whole run of gain 16 was there, so doc/datasheet.md was not written
+again, and ``make settle-schematic`` with settle_g16 was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every row of the drawn core's test case was marked the project's own, core_gain too
+     - The case kept its corners and limits in core.toml itself, which includes no file, unlike
+       signoff/ota_core.toml.
+     - The case's corners and core_gain moved to core.limits.toml, which core.toml includes, so
+       core_gain is the specification's and coupling_mismatch the project's own, as in the
+       project.
+   * - The test of a run without gain-16 figures stopped with "row range_glitches has figures in
+       values.csv but no line in table.md"
+     - The test dropped the lines holding g16, and range_glitches names gain 16 only in its about
+       text, so its table line went and its figures stayed. The writer was right to stop.
+     - The test drops the gain-16 rows from values.csv by name.

@@ -43,6 +43,9 @@ Range = namedtuple("Range", "gain range16 range input feedback")
 RANGES = [Range(1, "0", "0", "2 Vpp", 0.93), Range(4, "0", "1", "0.5 Vpp", 0.233),
           Range(16, "1", "x", "0.125 Vpp", 0.056)]
 
+# Length of the gain-16 step plot, past the 480 ns of settle_g16
+STEP_G16_NS = 520
+
 # Rows of the gain-16 range, by name or by the gain their about text names
 GAIN16 = re.compile(r"_g16$|\bgain[- ]16\b|\bgain (\d+, )+16\b")
 
@@ -269,7 +272,8 @@ def status_text(status):
 
 
 # Files the writer makes itself
-OWN_OUTPUTS = ("doc/datasheet.md", "doc/datasheet_step_g4.png", "doc/datasheet_loop_g1.png")
+OWN_OUTPUTS = ("doc/datasheet.md", "doc/datasheet_step_g4.png", "doc/datasheet_step_g16.png",
+               "doc/datasheet_loop_g1.png")
 
 
 def git(*arguments, root=ROOT):
@@ -523,9 +527,15 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
     label = whole.labels.get
 
     # Plots of the whole run
+    # The gain-16 step comes from the bench of the settle_g16 row, at that row's corners.
+    settle16 = next((spec for spec in config.specs if spec["name"] == "settle_g16"), None)
+    bench16 = settle16["figure"].split(".")[0] if settle16 else None
+    corners16 = settle16.get("corners", corners) if settle16 else []
     for corner in corners:
         need(run_folder / "spec" / "settle_g4" / corner / "settle.txt", WHOLE_COMMAND)
         need(run_folder / "spec" / "loop_g1" / corner / "loop.txt", WHOLE_COMMAND)
+    for corner in corners16:
+        need(run_folder / "spec" / bench16 / corner / "settle.txt", WHOLE_COMMAND)
 
     # Revision of the page
     # The page's own outputs are left out, so that writing it again does not mark it as changed.
@@ -540,6 +550,16 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
                        f"Gain-4 step, {label('settle_g4', NO_BENCH)}, {WHOLE_COMMAND} at {inputs.revision}")
     plots.loop_corners(run_folder / "spec", corners, loop,
                        f"Gain-1 loop gain, {label('loop_g1', NO_BENCH)}, {WHOLE_COMMAND} at {inputs.revision}")
+    step16 = output_folder / "datasheet_step_g16.png"
+    if settle16:
+        plots.step_corners(run_folder / "spec", bench16, corners16, step16,
+                           f"Gain-16 step, {label(bench16, NO_BENCH)}, {WHOLE_COMMAND} at {inputs.revision}",
+                           length=STEP_G16_NS * 1e-9)
+        step16_text = [f"![Gain-16 step at every corner]({step16.name})", "",
+                       f"The gain-16 step at every corner, from the {bench16} records of the whole run of revision "
+                       f"{inputs.revision} ({label(bench16, NO_BENCH)})."]
+    else:
+        step16_text = f"The gain-16 step is {NOT_IN_RUN}, since the configuration has no settle_g16 row."
 
     # Parts of the page
     run = f"the whole run of revision {inputs.revision}"
@@ -581,6 +601,7 @@ def document(inputs, root=ROOT, run_folder=None, output_folder=None):
         "limited": ["These rows run at fewer corners than the others.", "",
                     *table(["Row", "Corners", "Reason"], limited)] if limited else "",
         "settle_label": label("settle_g4", NO_BENCH), "settling": settle_lines(inputs, corners), "step": step.name,
+        "step_g16": step16_text,
         "loop": loop.name, "loop_label": label("loop_g1", NO_BENCH), "noise": "\n\n".join(noise), "model": model,
         "offset": offset_text(whole), "core": core_text(core, whole), "core_config": core.config.path,
         "core_rows": row_lines(core), "layout_picture": committed(Path("doc/ota_core_layout.png"), root),

@@ -32,13 +32,13 @@ def step_window(bench):
 
 
 # Last step of a settle record, from the PHI2 mid-edge, with its error against the final value
-def step_record(folder, bench, corner):
+def step_record(folder, bench, corner, length=300e-9):
     path = folder / bench / corner / "settle.txt"
     print(f"reading {path}", file=sys.stderr)
     time, (value,) = measure.read_waveforms(path, 1)
     start, end = step_window(bench)
     final = np.interp(end, time, value)
-    window = (time > start - 20e-9) & (time < start + 300e-9)
+    window = (time > start - 20e-9) & (time < start + length)
     error = 100 * (value - final) / abs(final)
     return (time[window] - start) * 1e9, value[window], error[window]
 
@@ -78,10 +78,10 @@ def loop_axes(magnitude, phase):
 
 
 # One bench's step at several corners
-def step_corners(folder, bench, corners, output, title):
+def step_corners(folder, bench, corners, output, title, length=300e-9):
     figure, (full, zoom) = plt.subplots(1, 2, figsize=(WIDTH, 3.0))
     for corner in corners:
-        time, value, error = step_record(folder, bench, corner)
+        time, value, error = step_record(folder, bench, corner, length)
         full.plot(time, value, label=corner, linewidth=1)
         zoom.plot(time, error, label=corner, linewidth=1)
     step_axes(full, zoom)

@@ -1,5 +1,6 @@
 """Datasheet writer tests"""
 
+import math
 import shutil
 import subprocess
 import sys
@@ -42,7 +43,7 @@ def project(tmp_path, whole=True, schematic=True, core=True):
         shutil.copy(CASE / "table.md", spec)
         shutil.copy(CASE / "test_revision.txt", build / "test_revision.txt")
         for corner in ("tt_3v3_27", "ss_3v0_125", "ff_3v6_m40"):
-            for name in ("settle_g4/{}/settle.txt", "loop_g1/{}/loop.txt"):
+            for name in ("settle_g4/{}/settle.txt", "loop_g1/{}/loop.txt", "whole/{}/settle.txt"):
                 record = spec / name.format(corner)
                 record.parent.mkdir(parents=True, exist_ok=True)
                 record.write_text("")
@@ -281,7 +282,7 @@ def test_gain16_rows_missing_from_the_run_say_so(tmp_path):
     assert "offset sample is not in this run, against -3 to 3 mV (the project's own)" in offset
 
 
-def test_configuration_without_gain16_rows_says_so(tmp_path):
+def test_configuration_without_gain16_rows_says_so(tmp_path, monkeypatch):
     root = project(tmp_path)
     path = root / "case.toml"
     path.write_text(path.read_text().split("# The project's own rows")[0])
@@ -293,6 +294,15 @@ def test_configuration_without_gain16_rows_says_so(tmp_path):
         "The configuration holds no gain-16 row, so no gain-16 figure is in this run."
     assert "no row settle_g16 in the configuration, so not in this run" in datasheet.range_lines(
         whole, "tt_3v3_27", "the run")[4]
+    git = ["git", "-c", "user.name=case", "-c", "user.email=case@localhost"]
+    subprocess.run(["git", "init", "-q"], cwd=root, check=True)
+    subprocess.run([*git, "add", "README.md"], cwd=root, check=True)
+    subprocess.run([*git, "commit", "-q", "-m", "Case"], cwd=root, check=True)
+    monkeypatch.setattr(plots, "step_corners", lambda *arguments, **options: None)
+    monkeypatch.setattr(plots, "loop_corners", lambda *arguments: None)
+    page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
+    assert "The gain-16 step is not in this run, since the configuration has no settle_g16 row." in page
+    assert "## Gain 16\n\nThe configuration holds no gain-16 row, so no gain-16 figure is in this run.\n\n## " in page
 
 
 # Garbled and missing inputs
@@ -375,10 +385,11 @@ def test_missing_core_run_is_not_in_the_run(tmp_path):
         "\n".join(datasheet.row_lines(inputs.core))
 
 
-def test_missing_record_of_a_plot_names_make_test(tmp_path):
+@pytest.mark.parametrize("record", ["loop_g1/ss_3v0_125/loop.txt", "whole/ff_3v6_m40/settle.txt"])
+def test_missing_record_of_a_plot_names_make_test(tmp_path, record):
     root = project(tmp_path)
-    (root / "build" / "signoff" / "lipfold" / "spec" / "loop_g1" / "ss_3v0_125" / "loop.txt").unlink()
-    with pytest.raises(datasheet.DatasheetError, match="loop.txt is missing, so run `make test` first"):
+    (root / "build" / "signoff" / "lipfold" / "spec" / record).unlink()
+    with pytest.raises(datasheet.DatasheetError, match=f"{record} is missing, so run `make test` first"):
         datasheet.document(case_inputs(root), root, output_folder=tmp_path)
 
 
@@ -427,8 +438,8 @@ def test_page_names_the_release_and_its_runs(tmp_path, monkeypatch):
     subprocess.run([*git, "add", "README.md"], cwd=root, check=True)
     subprocess.run([*git, "commit", "-q", "-m", "Case"], cwd=root, check=True)
     titles = []
-    monkeypatch.setattr(plots, "step_corners", lambda *arguments: titles.append(arguments[-1]))
-    monkeypatch.setattr(plots, "loop_corners", lambda *arguments: titles.append(arguments[-1]))
+    monkeypatch.setattr(plots, "step_corners", lambda *arguments, **options: titles.append((arguments[-1], options)))
+    monkeypatch.setattr(plots, "loop_corners", lambda *arguments: titles.append((arguments[-1], {})))
     page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
     print(page, file=sys.stderr)
     lines = page.splitlines()
@@ -456,8 +467,12 @@ def test_page_names_the_release_and_its_runs(tmp_path, monkeypatch):
     assert page.index("## Specification") < page.index("## Gain 16") < page.index("| settle_g16 |")
     assert "in --> core --> other --> out" in page and "| in | input | 1.0 V | input of the test case |" in page
     assert "The gate rating is a known exception" in page
-    assert titles == ["Gain-4 step, no bench in the configuration, make test at 89883de",
-                      "Gain-1 loop gain, no bench in the configuration, make test at 89883de"]
+    assert titles == [("Gain-4 step, no bench in the configuration, make test at 89883de", {}),
+                      ("Gain-1 loop gain, no bench in the configuration, make test at 89883de", {}),
+                      ("Gain-16 step, extracted core, other blocks schematic, make test at 89883de",
+                       {"length": 520e-9})]
+    assert "The gain-16 step at every corner, from the whole records of the whole run of revision 89883de " \
+           "(extracted core, other blocks schematic)." in page
 
 
 # The page's own outputs do not mark it as changed, any other tracked file does
@@ -469,7 +484,7 @@ def test_page_revision_leaves_out_its_own_outputs(tmp_path, monkeypatch):
     subprocess.run(["git", "init", "-q"], cwd=root, check=True)
     subprocess.run([*git, "add", "README.md", "doc/datasheet.md"], cwd=root, check=True)
     subprocess.run([*git, "commit", "-q", "-m", "Case"], cwd=root, check=True)
-    monkeypatch.setattr(plots, "step_corners", lambda *arguments: None)
+    monkeypatch.setattr(plots, "step_corners", lambda *arguments, **options: None)
     monkeypatch.setattr(plots, "loop_corners", lambda *arguments: None)
     (root / "doc" / "datasheet.md").write_text("new page\n")
     page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
@@ -479,3 +494,23 @@ def test_page_revision_leaves_out_its_own_outputs(tmp_path, monkeypatch):
     (root / "README.md").write_text((root / "README.md").read_text() + "\nchanged\n")
     page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
     assert "with uncommitted changes. The whole run" in page
+
+
+# Gain-16 step plot, on a step written for the test that settles with a 50 ns time constant
+def test_gain16_step_plot_covers_its_settling(tmp_path):
+    start, end = plots.step_window("settle_g16")
+    record = tmp_path / "settle_g16" / "tt_3v3_27" / "settle.txt"
+    record.parent.mkdir(parents=True)
+    lines = []
+    for time in (index * 1e-9 for index in range(int(end * 1e9) + 2)):
+        value = -2.0 if time < start else 2.0 - 4.0 * math.exp((start - time) / 50e-9)
+        lines.append(f"{time:.9e} {value:.9e}\n")
+    record.write_text("".join(lines))
+    time, value, error = plots.step_record(tmp_path, "settle_g16", "tt_3v3_27", 520e-9)
+    print(f"gain-16 step window from {start * 1e9:g} ns: {time[0]:.1f} to {time[-1]:.1f} ns", file=sys.stderr)
+    assert time[0] < 0 and 515 < time[-1] < 520
+    assert abs(error[-1]) < 0.012
+    assert error[time.searchsorted(50.0)] == pytest.approx(-100 * 2 / math.e, rel=0.03)
+    assert plots.step_record(tmp_path, "settle_g16", "tt_3v3_27")[0][-1] < 300
+    plots.step_corners(tmp_path, "settle_g16", ["tt_3v3_27"], tmp_path / "step.png", "case", length=520e-9)
+    assert (tmp_path / "step.png").stat().st_size > 1000

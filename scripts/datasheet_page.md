@@ -66,6 +66,8 @@ The settling time runs from the 50% point of PHI2 at the pin to the last exit fr
 
 The gain-4 step at every corner, from the settle_g4 records of {run} ({settle_label}).
 
+{step_g16}
+
 ## Loop gain
 
 ![Gain-1 loop gain at every corner]({loop})
