@@ -418,7 +418,8 @@ def range_lines(run, typical, run_text):
             names.append(f"{quantity}_g{each.gain}")
             cells.append(range_figure(run, names[-1], typical))
         rows.append([each.gain, each.range16, each.range, each.input, number(each.feedback), *cells])
-    specs = [spec for name in names for spec in run.config.specs if spec["name"] == name]
+    found = {entry.row for entry in run.entries}
+    specs = [spec for name in names for spec in run.config.specs if spec["name"] == name and name in found]
     sources = {}
     for spec in specs:
         sources.setdefault(row_label(spec, run.labels), []).append(spec["name"])
@@ -428,7 +429,7 @@ def range_lines(run, typical, run_text):
             f"The input ranges, gains and feedback factors are design values, the feedback factors those of "
             f"the plan. The other figures come from {run_text}, {text}." if sources else
             "The input ranges, gains and feedback factors are design values, the feedback factors those of "
-            "the plan. The configuration holds none of the ranges' settling, noise or offset rows."]
+            "the plan. The whole run holds none of the ranges' settling, noise or offset figures."]
 
 
 # Rows of the gain-16 range, which the specification gives no limits for
@@ -478,13 +479,15 @@ def offset_text(run):
 def offset_g16_text(run, typical):
     parts = []
     for name, what in (("offset_g16", "The gain-16 output offset with the offset sample"),
-                       ("uncancelled_offset_g16", "The offset that the offset sample takes away, the top plates' "
-                                                  "offset at the end of the gain-16 PHI1 times the noise gain,")):
+                       ("uncancelled_offset_g16", "The gain-16 output offset that the offset sample takes away")):
         spec = next((spec for spec in run.config.specs if spec["name"] == name), None)
         if spec is None:
             parts.append(f"{what} has no row {name} in the configuration, so it is {NOT_IN_RUN}.")
             continue
         entries = [entry for entry in run.entries if entry.row == name]
+        if not entries:
+            parts.append(f"{what} (row {name}) is {NOT_IN_RUN}.")
+            continue
         found = typical_text(spec, entries, typical)
         bound = f"against {limit_text(spec, own(spec, run.config))}" if "min" in spec or "max" in spec else \
             "recorded without a limit"

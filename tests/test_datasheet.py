@@ -278,8 +278,11 @@ def test_gain16_rows_missing_from_the_run_say_so(tmp_path):
     assert table.count("| not in this run | not in this run | not in this run |") == 7
     ranges = "\n".join(datasheet.range_lines(inputs.whole, "tt_3v3_27", "the run"))
     assert "| settle_g16 not in this run | noise_g16 not in this run | offset_g16 not in this run |" in ranges
+    assert ranges.endswith("come from the run, settle_g4 (extracted core, other blocks schematic).")
     offset = datasheet.offset_g16_text(inputs.whole, "tt_3v3_27")
-    assert "offset sample is not in this run, against -3 to 3 mV (the project's own)" in offset
+    assert "The gain-16 output offset with the offset sample (row offset_g16) is not in this run." in offset
+    assert "The gain-16 output offset that the offset sample takes away (row uncancelled_offset_g16) is not in " \
+           "this run." in offset
 
 
 def test_configuration_without_gain16_rows_says_so(tmp_path, monkeypatch):
@@ -514,3 +517,17 @@ def test_gain16_step_plot_covers_its_settling(tmp_path):
     assert plots.step_record(tmp_path, "settle_g16", "tt_3v3_27")[0][-1] < 300
     plots.step_corners(tmp_path, "settle_g16", ["tt_3v3_27"], tmp_path / "step.png", "case", length=520e-9)
     assert (tmp_path / "step.png").stat().st_size > 1000
+
+
+# The page repeats the user guide's port table and block diagram, so both must cover the top level
+def test_readme_parts_cover_every_pin_of_the_top_level():
+    header = next(line for line in (ROOT / "cells" / "pga.spice").read_text().splitlines()
+                  if line.lower().startswith(".subckt pga "))
+    pins = header.split()[2:]
+    ports = datasheet.readme_part("Ports", r"\|", r"\n(?=## )")
+    named = {name.strip() for line in ports.splitlines()[2:] if line.startswith("| ")
+             for name in line.split("|")[1].split(",")}
+    print(f"pins of pga: {pins}, not in the port table: {sorted(set(pins) - named)}", file=sys.stderr)
+    assert "RANGE16" in pins and set(pins) <= named
+    diagram = datasheet.readme_part("Block diagram", "```", "\n```")
+    assert all(word in diagram for word in ("RANGE16", "autozero", "noise-hold", "pair 2"))
