@@ -210,7 +210,7 @@ The Python packages are listed in `requirements.txt`. make installs them with pi
 | `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal on the extracted core, prints its pair placement and the gain-4 step error and settling, and sets the nominal point beside the pole_zero bench, about six minutes a corner on two cores once the core is drawn | `doc/boost_sweep.rst` |
 | `make crossings` | runs the shortest bench of each block at the three crossing corners of `benches/crossings.toml`, on two cores unless you set `CROSSINGS_JOBS` | `doc/crossings.rst` |
 | `make model` | runs the model bench at the four corners and at 125 C and writes the model page and its step picture, about 11 minutes on two cores | `doc/model.rst` |
-| `make settle-schematic` | runs settle_g4 and settle_g1 at the four corners on the schematic core, about five minutes on two cores | `doc/datasheet.md` |
+| `make settle-schematic` | runs settle_g4, settle_g1 and settle_g16 at the four corners on the schematic core, about five minutes on two cores for the first two, with settle_g16 not yet timed there | `doc/datasheet.md` |
 | `make offset` | runs the same 40 fixed-seed mismatch samples of the core alone on the extracted and the schematic core, with the kit's whole mismatch model and with its area terms alone, about two and a half minutes on two cores | `doc/design_notes.rst` |
 
 ## Own layout rules
@@ -253,7 +253,7 @@ The circuit faults sit in blocks that stay schematic, so every bench simulates t
 
 ## Datasheet
 
-`make datasheet` writes `doc/datasheet.md` and its two plots from the last whole run that `make test` left in `build/signoff/lipfold`, with the drawn core's run in `build/signoff/ota_core` when it is there, and from the schematic settling run of `make settle-schematic` in `build/settle_schematic`. Each of the two make targets takes the revision with `git describe --always --dirty` before its runs start and writes it once they end, `make test` into `build/test_revision.txt` and `make settle-schematic` into the run's `revision.txt`. Run both first, and `make datasheet` names the one that is missing or whose revision file it cannot read. The page's text is `scripts/datasheet_page.md`. Each row gives its limit, its conditions, the typical figure, the worst figure with its corner, and which netlist made it. `scripts/source_labels.py` takes that label from the configuration, since signoff's own table calls every bench that holds an undrawn block schematic, and `make plots` uses the same labels. A figure that the run does not hold says so.
+`make datasheet` writes `doc/datasheet.md` and its three plots from the last whole run that `make test` left in `build/signoff/lipfold`, with the drawn core's run in `build/signoff/ota_core` when it is there, and from the schematic settling run of `make settle-schematic` in `build/settle_schematic`. Each of the two make targets takes the revision with `git describe --always --dirty` before its runs start and writes it once they end, `make test` into `build/test_revision.txt` and `make settle-schematic` into the run's `revision.txt`. Run both first, and `make datasheet` names the one that is missing or whose revision file it cannot read. The page's text is `scripts/datasheet_page.md`. Each row gives its limit, its conditions, the typical figure, the worst figure with its corner, and which netlist made it. `scripts/source_labels.py` takes that label from the configuration, since signoff's own table calls every bench that holds an undrawn block schematic, and `make plots` uses the same labels. It also reads which rows are the project's own, those of `signoff/lipfold.toml` itself rather than of the limits file that it includes, and the page marks each of their limits so. The gain-16 rows, whose names end in _g16 or whose about text names gain 16, stand in a section of their own. A figure that the run does not hold says so.
 
 ## Documents
 
