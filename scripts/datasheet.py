@@ -404,7 +404,7 @@ def range_figure(run, name, typical):
     if not entries:
         return f"{name} {NOT_IN_RUN}"
     found, worst = typical_text(spec, entries, typical), worst_text(spec, entries, typical)
-    if worst != f"{typical} only" and not worst.startswith("no limit") and not found.startswith("not run"):
+    if worst != f"{typical} only" and not worst.startswith("no limit"):
         found += f", worst {worst}"
     return f"{found} ({name})"
 

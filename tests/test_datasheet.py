@@ -267,6 +267,14 @@ def drop_rows(root, drop=lambda line: False):
         path.write_text("".join(line for line in text if not rows(line) and not drop(line)))
 
 
+def test_range_figure_not_run_at_the_typical_corner_gives_the_worst(tmp_path):
+    whole = case_inputs(project(tmp_path)).whole
+    whole = whole._replace(entries=[entry for entry in whole.entries if entry.corner != "tt_3v3_27"])
+    found = datasheet.range_figure(whole, "settle_g16", "tt_3v3_27")
+    print(f"settle_g16 without tt_3v3_27: {found}", file=sys.stderr)
+    assert found == "not run at tt_3v3_27, worst 402.2 ns, ss_3v0_125 (settle_g16)"
+
+
 def test_gain16_rows_missing_from_the_run_say_so(tmp_path):
     root = project(tmp_path)
     drop_rows(root)
@@ -531,3 +539,20 @@ def test_readme_parts_cover_every_pin_of_the_top_level():
     assert "RANGE16" in pins and set(pins) <= named
     diagram = datasheet.readme_part("Block diagram", "```", "\n```")
     assert all(word in diagram for word in ("RANGE16", "autozero", "noise-hold", "pair 2"))
+
+
+# A gain-16 row of the included limits file keeps the specification's limit, without the mark
+def test_gain16_row_of_the_limits_file_is_not_marked_own(tmp_path):
+    root = project(tmp_path)
+    path = root / "case.limits.toml"
+    path.write_text(path.read_text() + '\n[[spec]]\nname = "locked_g16"\nfigure = "whole.locked_ns"\nmax = 5\n'
+                    'unit = "ns"\nabout = "a locked row at gain 16"\n')
+    whole = case_inputs(root).whole
+    text = datasheet.gain16_text(whole)
+    table = "\n".join(datasheet.row_lines(whole, datasheet.gain16))
+    print(text, file=sys.stderr)
+    assert "locked_g16" not in whole.config.own
+    assert text.endswith(" locked_g16 is a row of the specification's included file that the table lists here "
+                         "because it names gain 16.")
+    assert "| locked_g16 | at most 5 ns | 3 corners" in table
+    assert "| settle_g16 | at most 480 ns (the project's own) |" in table
