@@ -1400,8 +1400,9 @@ it does not know, so a row cannot carry its range. The writer takes a row as a g
 its name ends in _g16 or its about text names gain 16 ("gain 16", "gain-16" or a gain sequence
 holding 16, as range_glitches has). A later gain-16 row that names gain 16 in neither place would
 stand in the specification table instead, still marked the project's own. These were tested with
-the pytest cases only. No whole run of gain 16 was there, so doc/datasheet.md was not written
-again, and ``make settle-schematic`` with settle_g16 was not run.
+the pytest cases, and the writer ran once on the project's configuration in a scratch copy, with
+five figures written by hand and the plots left out. No whole run of gain 16 was there, so
+doc/datasheet.md was not written again, and ``make settle-schematic`` with settle_g16 was not run.
 
 .. list-table::
    :header-rows: 1
