@@ -1,5 +1,15 @@
 # Changelog
 
+## 1.1, 2026-12-26
+
+Release 1.1 adds the gain-16 range that the specification announces, with the offset of the OTA sampled in the gain-16 sample phase.
+
+- The array has sixteen 0.25 pF units a side in three groups, so that gains 1, 4 and 16 are ratios of identical units. The total of 4.00 pF a side, and with it the sampled kT/C and the input load, is unchanged.
+- A new pin RANGE16 selects gain 16 whatever RANGE is. pga_ctrl registers it with RANGE at the rising edge of PHI1, and the lines that PHI1 or PHI1E gate use copies of those phases delayed past the registers, so that no switch line pulses on a range change.
+- In the gain-16 sample phase the OTA runs as a unity-gain buffer through autozero switches, with a 3.5 pF capacitor across the outputs to limit its noise, and the second sense pair of cmfb_sc holds the output common mode at VCMI.
+- With RANGE16 low every switch line moves as in release 1.0, and the locked rows of gains 1 and 4 keep their limits.
+- The gain-16 rows are the project's own, since the specification gives no gain-16 limits. `signoff/pending` gives those that are not met.
+
 ## 1.0, 2026-12-25
 
 The first release of lipfold-pga, with gain 1 and gain 4 by the RANGE pin.
