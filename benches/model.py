@@ -1,5 +1,6 @@
 """Settling and noise model bench"""
 
+import dataclasses
 import json
 import math
 import os
@@ -20,8 +21,10 @@ import pole_zero  # noqa: E402
 import third_order  # noqa: E402
 
 STIMULUS = ROOT / "benches" / "include" / "settle_g4_stimulus.spice"
+STIMULUS_G16 = ROOT / "benches" / "include" / "settle_g16_stimulus.spice"
 SETTLE_FRACTION = 1.2e-4
 GAIN = 4
+GAIN_G16 = 16
 
 # Output points of the finite-gain curve, over the open_loop bench's range
 GAIN_POINTS_V = (-1.1, -0.5, 0.0, 0.5, 1.1)
@@ -437,6 +440,92 @@ STEP_DECK = """* Gain-4 step, model
 .end
 """
 
+# Loop gain at gain 16
+# The Middlebrook deck of the gain-4 loop, with the switches held in the gain-16 PHI2
+LOOP_G16_DECK = """* Loop gain at gain 16, model
+.include {header}
+.include {netlist}
+.param sample=0 gain4=0 gain16=1
+.include {root}/benches/include/loop_network.spice
+.end
+"""
+
+# Capacitances and noise at gain 16
+# The gain-16 PHI2 gives the feedback capacitance, the output capacitance and the amplify-phase
+# noise as the held deck does at gain 4. The gain-16 PHI1 then gives the noise that the offset
+# sample holds: the OTA runs as a unity-gain buffer through the autozero switches, the noise
+# capacitor lies across the outputs, CMFB pair 2 is on duty and the bottom plates track the input.
+HELD_G16_DECK = """* Held network at gain 16, model
+.include {header}
+.include {netlist}
+.param sample=0 gain4=0 gain16=1
+.include {root}/benches/include/held_network.spice
+
+* Output probes
+cgroundp gatep 0 1e-30
+cgroundn gaten 0 1e-30
+ioutp 0 outp dc 0 ac 0
+ioutn 0 outn dc 0 ac 0
+
+* No .save line, because .noise gives no output with one.
+.control
+set num_threads=1
+
+* Feedback capacitance at gain 16
+* Charge put on the plates ends on the one flipped unit, so 1 A at 1 kHz gives 1/(w Cf).
+alter iz_inp ac = 0.5
+alter iz_inn ac = -0.5
+ac lin 1 1k 1k
+let feedback = v(sarp)-v(sarn)
+let feedback_f = 1/(2*pi*1e3*abs(feedback))
+echo "model_feedback_g16_f $&feedback_f"
+
+* Output capacitance with the top plates held
+alter iz_inp ac = 0
+alter iz_inn ac = 0
+alter cgroundp = 1
+alter cgroundn = 1
+alter ioutp ac = 0.5
+alter ioutn ac = -0.5
+ac lin 1 1meg 1meg
+let output = v(outp)-v(outn)
+let output_f = 1/(2*pi*1e6*abs(output))
+echo "model_output_g16_f $&output_f"
+alter cgroundp = 1e-30
+alter cgroundn = 1e-30
+alter ioutp ac = 0
+alter ioutn ac = 0
+
+* Amplify-phase noise at the SAR capacitors
+noise v(sarp,sarn) vz_inp dec 20 10 10g 1
+print all > amplify_g16_noise.txt
+
+* Offset sample, the differential top-plate noise of the gain-16 PHI1
+alterparam sample = 1
+reset
+noise v(topp,topn) vz_inp dec 20 10 10g 1
+print all > autozero_noise.txt
+.endc
+.end
+"""
+
+# Gain-16 step of the whole PGA
+# The settle_g16 bench's own run, included from the file that bench includes, so both simulate the
+# same step.
+STEP_G16_DECK = """* Gain-16 step, model
+.include {header}
+.include {netlist}
+.include {root}/cells/pga.spice
+.include {root}/benches/include/pga_fixture.spice
+.include {root}/benches/include/settle_g16_stimulus.spice
+.include {root}/benches/include/settle_g16_run.spice
+.end
+"""
+
+# Decks of the gain-16 range, the short ones and the steps
+G16_DECKS = ("loop_g16", "held_g16")
+STEPS = ("step", "step_g16")
+
 
 class BenchError(RuntimeError):
     pass
@@ -522,7 +611,14 @@ def simulate(folder, fields):
     run("device_noise", DEVICE_NOISE_DECK.format(**fields), folder, clock)
     run("held", HELD_DECK.format(sar_side=SAR_SIDE_UM, **fields), folder, clock)
 
-    # Whole PGA
+    # Gain 16
+    run("loop_g16", LOOP_G16_DECK.format(**fields), folder, clock)
+    (folder / "loop.txt").replace(folder / "loop_g16.txt")
+    run("held_g16", HELD_G16_DECK.format(**fields), folder, clock)
+
+    # Whole PGA in both ranges
+    run("step_g16", STEP_G16_DECK.format(**fields), folder, clock)
+    (folder / "settle.txt").replace(folder / "settle_g16.txt")
     run("step", STEP_DECK.format(**fields), folder, clock)
     (folder / "clock.json").write_text(json.dumps(clock, indent=1))
     return clock
@@ -556,6 +652,12 @@ def read_run(folder):
     for name in NOISY:
         data[f"noise_{name}"] = pga_model.read_noise(folder / f"{name}_noise.txt")
     data["step"] = measure.read_waveforms(folder / "settle.txt", 1)
+
+    # Gain 16
+    data["loop_g16"] = third_order.read_ac(folder / "loop_g16.txt")
+    for tag in ("feedback_g16_f", "output_g16_f"):
+        data[tag] = single(folder / "held_g16.log", f"model_{tag}")
+    data["step_g16"] = measure.read_waveforms(folder / "settle_g16.txt", 1)
     return data
 
 
@@ -614,6 +716,70 @@ def half_circuit(data, load, clamp=True, slewing=False, swept=False):
                                  fold_rest=fold_rest, gate_rest=gate_rest, **levels)
 
 
+# Charge of the SAR capacitor on the outputs when the loop closes
+# The SAR switch closes at the PHI2 pin while the reset switch still shorts the outputs, so the
+# shared charge decays through both switches until the reset opens with the switch lines.
+def sar_carry(data, output_f, feedback_f, load, delay, discharge):
+    node = output_f - data["sar_f"] - feedback_f
+    if not discharge:
+        return data["sar_f"] / load
+    resistance = data["reset_ohm"] / 2 + data["sar_switch_ohm"]
+    return data["sar_f"] / (data["sar_f"] + node) * math.exp(-delay / (resistance * (data["sar_f"] + node)))
+
+
+# Settling of the step of a stimulus, transistors and model over the same window
+def compare_step(loop, record, stimulus, gain):
+    start, final = measure.last_window(measure.read_timing(stimulus), stimulus)
+    time_s, (output,) = record
+    transistor = measure.settle_time(time_s, output, start, final, SETTLE_FRACTION)
+    before, after = stimulus_levels(stimulus)
+    model, times, trajectory = pga_model.settle(loop, gain * before, gain * after, final - start, SETTLE_FRACTION)
+    return model, transistor, (times, trajectory, time_s - start, output)
+
+
+# Gain-16 loop of the run
+# The OTA, its finite-gain curve, the half circuit and the delay are those of gain 4. The feedback
+# factor is one unit over the whole top plate, the load is the gain-16 output's less beta Cf, and
+# the gain-bandwidth at that load comes from the gain-16 loop gain. The slew input, the slew
+# current over gm, does not depend on the load.
+def predict_g16(data, fitted, static, circuit, slew_input, delay, law, discharge, half):
+    figures = {}
+    megahertz = 2e6 * math.pi
+
+    # Feedback factor, load and gain-bandwidth
+    beta = pga_model.feedback_factor(data["feedback_g16_f"], data["plate_f"])
+    load = pga_model.effective_load(data["output_g16_f"], data["feedback_g16_f"], beta)
+    frequency, response = data["loop_g16"]
+    crossover = third_order.measured_crossover(frequency, response)
+    band = tuple(ratio * crossover / (2 * math.pi) for ratio in LOOP_BAND_CROSSOVERS)
+    gain_bandwidth, residual = pga_model.fit_gain_bandwidth(frequency, response, fitted, beta, band)
+    amplifier = dataclasses.replace(fitted, GBW=gain_bandwidth)
+    carry = sar_carry(data, data["output_g16_f"], data["feedback_g16_f"], load, delay, discharge)
+    loop = pga_model.Loop(amplifier, beta, slew_input * gain_bandwidth, delay=delay, carry=carry, static=static,
+                          law=law, half=dataclasses.replace(circuit, load=load) if half else None)
+    figures.update(beta_g16=beta, load_g16_pf=load * 1e12, feedback_g16_pf=data["feedback_g16_f"] * 1e12,
+                   gbw_g16_mhz=gain_bandwidth / megahertz, loop_g16_residual=residual,
+                   crossover_g16_mhz=loop.crossover() / megahertz, crossover_g16_measured_mhz=crossover / megahertz,
+                   slew_g16_v_per_us=loop.slew * 1e-6, carry_g16=carry)
+
+    # Gain-16 step, transistors and model over the same window
+    model, transistor, trace = compare_step(loop, data["step_g16"], STIMULUS_G16, GAIN_G16)
+    figures.update(settle_g16_model_ns=model * 1e9, settle_g16_transistor_ns=transistor * 1e9,
+                   settle_error_g16_pct=100 * abs(model - transistor) / transistor,
+                   settle_error_g16_signed_pct=100 * (model - transistor) / transistor)
+
+    # Noise at gain 16
+    # Sampled kT/C of the whole top plate on one unit, the offset sample's plate noise times the
+    # noise gain, and the amplify phase at the SAR capacitors
+    ktc = pga_model.sampled_noise(data["kelvin"], data["plate_f"], data["feedback_g16_f"])
+    plate_noise, _ = data["noise_autozero"]
+    held = pga_model.held_noise(plate_noise, beta)
+    amplify, _ = data["noise_amplify_g16"]
+    figures.update(ktc_g16_mv=ktc * 1e3, autozero_plate_uv=plate_noise * 1e6, held_g16_mv=held * 1e3,
+                   amplify_g16_mv=amplify * 1e3, noise_g16_mv=pga_model.total_noise(ktc, held, amplify) * 1e3)
+    return figures, trace
+
+
 # Model of the run
 def predict(data, law="tanh", discharge=True, half=True, clamp=True, matched=False, slewing=False, swept=False,
             record=True):
@@ -630,10 +796,10 @@ def predict(data, law="tanh", discharge=True, half=True, clamp=True, matched=Fal
                    fit_residual=amplifier.residual)
 
     # Feedback factor from the capacitances, gain-bandwidth at the gain-4 load from the loop gain
-    beta = data["feedback_f"] / data["plate_f"]
+    beta = pga_model.feedback_factor(data["feedback_f"], data["plate_f"])
     band = tuple(ratio * crossover / (2 * math.pi) for ratio in LOOP_BAND_CROSSOVERS)
     gbw_g4, loop_residual = pga_model.fit_gain_bandwidth(frequency_g4, loop_g4, amplifier, beta, band)
-    load_g4 = data["output_f"] - beta * data["feedback_f"]
+    load_g4 = pga_model.effective_load(data["output_f"], data["feedback_f"], beta)
     figures.update(beta_g4=beta, gbw_g4_mhz=gbw_g4 / megahertz, loop_residual=loop_residual,
                    crossover_g4_measured_mhz=crossover / megahertz, load_g4_pf=load_g4 * 1e12,
                    plate_pf=data["plate_f"] * 1e12, feedback_pf=data["feedback_f"] * 1e12,
@@ -658,13 +824,7 @@ def predict(data, law="tanh", discharge=True, half=True, clamp=True, matched=Fal
     figures["delay_ns"] = delay * 1e9
 
     # Charge of the SAR capacitor on the outputs when the loop closes
-    # The SAR switch closes at the PHI2 pin while the reset switch still shorts the outputs, so the
-    # shared charge decays through both switches until the reset opens with the switch lines.
-    node = data["output_f"] - data["sar_f"] - data["feedback_f"]
-    carry = data["sar_f"] / load_g4
-    if discharge:
-        resistance = data["reset_ohm"] / 2 + data["sar_switch_ohm"]
-        carry = data["sar_f"] / (data["sar_f"] + node) * math.exp(-delay / (resistance * (data["sar_f"] + node)))
+    carry = sar_carry(data, data["output_f"], data["feedback_f"], load_g4, delay, discharge)
     figures["carry"] = carry
 
     # Finite gain across the output range
@@ -695,14 +855,15 @@ def predict(data, law="tanh", discharge=True, half=True, clamp=True, matched=Fal
     figures["crossover_g4_mhz"] = loop.crossover() / megahertz
 
     # Gain-4 step, transistors and model over the same window
-    start, final = measure.last_window(measure.read_timing(STIMULUS), STIMULUS)
-    time_s, (output,) = data["step"]
-    transistor = measure.settle_time(time_s, output, start, final, SETTLE_FRACTION)
-    before, after = stimulus_levels(STIMULUS)
-    model, times, trajectory = pga_model.settle(loop, GAIN * before, GAIN * after, final - start, SETTLE_FRACTION)
+    model, transistor, trace = compare_step(loop, data["step"], STIMULUS, GAIN)
     figures.update(settle_model_ns=model * 1e9, settle_transistor_ns=transistor * 1e9,
                    settle_error_pct=100 * abs(model - transistor) / transistor,
                    settle_error_signed_pct=100 * (model - transistor) / transistor)
+
+    # Gain-16 loop, step and noise
+    figures_g16, trace_g16 = predict_g16(data, fitted, static, circuit, slew_core / amplifier.GBW, delay, law,
+                                         discharge, half)
+    figures.update(figures_g16)
 
     # Noise at the SAR capacitors
     ktc = pga_model.sampled_noise(data["kelvin"], data["plate_f"], data["feedback_f"])
@@ -721,7 +882,7 @@ def predict(data, law="tanh", discharge=True, half=True, clamp=True, matched=Fal
         targets = pga_model.coherent_sine(RECORD_SAMPLES, RECORD_CYCLES, FULL_SCALE_V)
         samples = pga_model.record(loop, targets, AMPLIFY_WINDOW_S, RECORD_STEP_S)
         figures["sfdr_g4_db"] = pga_model.sfdr_db(samples, RECORD_CYCLES)
-    return figures, loop, (times, trajectory, time_s - start, output)
+    return figures, loop, dict(g4=trace, g16=trace_g16)
 
 
 def main():
@@ -749,21 +910,25 @@ def main():
 
     started = time.monotonic()
     # Attempt 3 of the design notes, the best of the recorded attempts at every corner
-    figures, loop, (times, trajectory, step_time, step_output) = predict(data, slewing=True)
+    figures, loop, traces = predict(data, slewing=True)
     clock["model"] = time.monotonic() - started
     print(f"model took {clock['model']:.1f} s", file=sys.stderr)
 
-    # Both steps for the plot
-    keep = (step_time >= 0) & (step_time <= times[-1])
-    np.savetxt(folder / "model_step.txt", np.column_stack([times, trajectory]), fmt="%.6e",
-               header="time_s model_v, from the PHI2 pin edge")
-    np.savetxt(folder / "transistor_step.txt", np.column_stack([step_time[keep], step_output[keep]]), fmt="%.6e",
-               header="time_s transistor_v, from the PHI2 pin edge")
+    # Both steps of each range for the plot
+    for name, suffix in (("g4", ""), ("g16", "_g16")):
+        times, trajectory, step_time, step_output = traces[name]
+        keep = (step_time >= 0) & (step_time <= times[-1])
+        np.savetxt(folder / f"model_step{suffix}.txt", np.column_stack([times, trajectory]), fmt="%.6e",
+                   header="time_s model_v, from the PHI2 pin edge")
+        np.savetxt(folder / f"transistor_step{suffix}.txt", np.column_stack([step_time[keep], step_output[keep]]),
+                   fmt="%.6e", header="time_s transistor_v, from the PHI2 pin edge")
 
     figures["switch_noise_min_uv"] = min(least["amplify"], least["sample"]) * 1e6
     figures["rppd_noise_min_uv"] = least["bias"] * 1e6
-    figures["deck_seconds"] = sum(value for key, value in clock.items() if key not in ("step", "model"))
+    figures["deck_seconds"] = sum(value for key, value in clock.items() if key not in STEPS + ("model",))
     figures["step_seconds"] = clock["step"]
+    figures["step_g16_seconds"] = clock["step_g16"]
+    figures["g16_deck_seconds"] = sum(clock[key] for key in G16_DECKS)
     figures["model_seconds"] = clock["model"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -382,6 +382,37 @@ def fit_gain_bandwidth(frequency_hz, response, amplifier, beta, band_hz, max_res
     return math.exp(best.x[0]), rms
 
 
+# Feedback factor from the capacitances
+# The feedback capacitor over everything on the top plate, beta = Cf / C_plate, so the cap corner
+# cancels. At gain 16 Cf is one 0.25 pF unit of the sixteen.
+def feedback_factor(feedback, plate):
+    if not (math.isfinite(feedback) and math.isfinite(plate) and 0 < feedback < plate):
+        raise ModelError(f"a feedback capacitance of {feedback!r} F needs a larger plate capacitance, "
+                         f"got {plate!r} F")
+    return feedback / plate
+
+
+# Effective load of the loop
+# The output capacitance with the top plates held holds all of Cf, of which the loop carries
+# beta Cf back to the inputs, so the load is C_out - beta Cf.
+def effective_load(output, feedback, beta):
+    load = output - beta * feedback
+    if not (math.isfinite(load) and load > 0 and 0 < beta < 1):
+        raise ModelError(f"no positive load from {output!r} F of output and {feedback!r} F of feedback "
+                         f"at a feedback factor of {beta!r}")
+    return load
+
+
+# Offset-sample noise at the output
+# The top plates keep the buffer's differential noise when the autozero switches open, and the
+# amplify phase puts that charge on Cf, so it reaches the output times the noise gain 1/beta.
+def held_noise(plate_noise, beta):
+    if not (math.isfinite(plate_noise) and plate_noise >= 0 and 0 < beta < 1):
+        raise ModelError(f"held noise needs a plate noise of zero or more and 0 < beta < 1, got "
+                         f"{plate_noise!r} V and {beta!r}")
+    return plate_noise / beta
+
+
 # Sampled kT/C at the output
 # Each top plate freezes a charge of sqrt(kT C) with C everything on that node, and the amplify
 # phase puts it on the feedback capacitor. The two sides add in power.

@@ -190,6 +190,51 @@ def test_sampled_noise_known_figure():
     assert pga_model.total_noise(3e-4, 4e-4) == pytest.approx(5e-4)
 
 
+# Gain 16
+# The planned array: 4.00 pF of units and 0.45 pF more on a top plate, one 0.25 pF unit fed back
+PLATE_G16 = 4.45e-12
+UNIT_G16 = 0.25e-12
+
+
+def test_feedback_factor_at_gain_16():
+    beta = pga_model.feedback_factor(UNIT_G16, PLATE_G16)
+    print(f"beta at gain 16 {beta:.5f}")
+    assert beta == pytest.approx(0.25 / 4.45, rel=1e-12)
+    assert pga_model.feedback_factor(2 * UNIT_G16, PLATE_G16) == pytest.approx(2 * beta, rel=1e-12)
+    for feedback, plate in ((PLATE_G16, UNIT_G16), (0.0, PLATE_G16), (UNIT_G16, float("nan"))):
+        with pytest.raises(pga_model.ModelError):
+            pga_model.feedback_factor(feedback, plate)
+
+
+def test_effective_load_takes_the_fed_back_part():
+    # 3.0 pF at the output with 0.25 pF fed back at beta 0.05 leaves 3.0 - 0.0125 pF.
+    assert pga_model.effective_load(3.0e-12, UNIT_G16, 0.05) == pytest.approx(2.9875e-12, rel=1e-12)
+    assert pga_model.effective_load(3.0e-12, 2 * UNIT_G16, 0.05) == pytest.approx(2.975e-12, rel=1e-12)
+    with pytest.raises(pga_model.ModelError):
+        pga_model.effective_load(0.01e-12, UNIT_G16, 0.05)
+    with pytest.raises(pga_model.ModelError):
+        pga_model.effective_load(3.0e-12, UNIT_G16, float("nan"))
+
+
+def test_held_noise_times_the_noise_gain():
+    # 69 uV on the top plates at beta 0.25/4.45 is 1.228 mV at the output (the review, R19).
+    beta = pga_model.feedback_factor(UNIT_G16, PLATE_G16)
+    assert pga_model.held_noise(69e-6, beta) == pytest.approx(69e-6 * 17.8, rel=1e-12)
+    assert pga_model.held_noise(69e-6, 2 * beta) == pytest.approx(69e-6 * 8.9, rel=1e-12)
+    for plate_noise, factor in ((-1e-6, beta), (float("nan"), beta), (69e-6, 1.5), (69e-6, 0.0)):
+        with pytest.raises(pga_model.ModelError):
+            pga_model.held_noise(plate_noise, factor)
+
+
+def test_gain_16_noise_of_the_plan():
+    # sqrt(2 k 398.15 K 4.45 pF) / 0.25 pF = 0.884 mV, and with 0.79 and 0.38 mV the plan's 1.245 mV
+    ktc = pga_model.sampled_noise(398.15, PLATE_G16, UNIT_G16)
+    print(f"kT/C at gain 16 {ktc * 1e3:.4f} mV")
+    assert ktc == pytest.approx(math.sqrt(2 * pga_model.BOLTZMANN * 398.15 * PLATE_G16) / UNIT_G16, rel=1e-12)
+    assert ktc == pytest.approx(0.8842e-3, rel=1e-3)
+    assert pga_model.total_noise(ktc, 0.79e-3, 0.38e-3) == pytest.approx(1.2450e-3, rel=1e-3)
+
+
 def test_gain_sigma_of_the_array():
     # One unit of 25.75 um square: 1% um / 25.75 um, times sqrt(3/4) for a side, over sqrt(2) for both
     expected = 0.01 / 25.75 * math.sqrt(3 / 4) / math.sqrt(2)
