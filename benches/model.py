@@ -68,6 +68,8 @@ NOISY = {
     "amplify": ("xarray.xf0p", "xarray.xf0n", "xarray.xg4", "xsarswp", "xsarswn"),
     "sample": ("xarray.xtp", "xarray.xtn", "xarray.xs0p", "xarray.xs1p", "xarray.xs0n", "xarray.xs1n"),
     "bias": ("xbias.xrrefn", "xbias.xrrefp"),
+    "amplify_g16": ("xarray.xf0p", "xarray.xf0n", "xarray.xg4", "xarray.xsb", "xsarswp", "xsarswn"),
+    "autozero": ("xarray.xazp", "xarray.xazn", "xarray.xnhp", "xarray.xnhn", "xarray.xs0p", "xarray.xs0n"),
 }
 THERMAL_PARTS = {"nsg13_hv_nmos": "idid", "nsg13_hv_pmos": "idid", "nr1": "body thermal noise"}
 SAR_SWITCHES = ("xsarswp", "xsarswn")
@@ -924,6 +926,7 @@ def main():
                    fmt="%.6e", header="time_s transistor_v, from the PHI2 pin edge")
 
     figures["switch_noise_min_uv"] = min(least["amplify"], least["sample"]) * 1e6
+    figures["switch_noise_min_g16_uv"] = min(least["amplify_g16"], least["autozero"]) * 1e6
     figures["rppd_noise_min_uv"] = least["bias"] * 1e6
     figures["deck_seconds"] = sum(value for key, value in clock.items() if key not in STEPS + ("model",))
     figures["step_seconds"] = clock["step"]

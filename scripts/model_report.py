@@ -38,6 +38,10 @@ ATTEMPTS = (
 PRINTED = "3"
 
 
+# Figures without which the page cannot be written
+REQUIRED = ("settle_error_pct", "noise_g4_mv", "settle_error_g16_pct", "noise_g16_mv")
+
+
 class ReportError(RuntimeError):
     pass
 
@@ -51,8 +55,9 @@ def figures(folder):
         match = FIGURE.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
-    if "settle_error_pct" not in found or "noise_g4_mv" not in found:
-        raise ReportError(f"{path}: the run printed no model figures")
+    missing = [name for name in REQUIRED if name not in found]
+    if missing:
+        raise ReportError(f"{path}: the run printed no model figures for " + ", ".join(missing))
     return found
 
 
@@ -88,7 +93,7 @@ def table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
-def plot(spec, path):
+def plot(spec, path, suffix, title, span_ns=150):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -96,19 +101,19 @@ def plot(spec, path):
 
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2", "C3")):
-        model = np.loadtxt(spec / corner / "model_step.txt")
-        transistor = np.loadtxt(spec / corner / "transistor_step.txt")
+        model = np.loadtxt(spec / corner / f"model_step{suffix}.txt")
+        transistor = np.loadtxt(spec / corner / f"transistor_step{suffix}.txt")
         axes.semilogy(transistor[:, 0] * 1e9, np.abs(transistor[:, 1] / transistor[-1, 1] - 1), color=colour,
                       linewidth=1, label=f"{corner}, transistors")
         axes.semilogy(model[:, 0] * 1e9, np.abs(model[:, 1] / model[-1, 1] - 1), "--", color=colour, linewidth=1,
                       label=f"{corner}, model")
     axes.axhline(bench.SETTLE_FRACTION, color="grey", linewidth=0.8)
     axes.set_ylim(1e-6, 3)
-    axes.set_xlim(0, 150)
+    axes.set_xlim(0, span_ns)
     axes.set_xlabel("time after PHI2 rises at the pin (ns)")
     axes.set_ylabel("error of final value")
     axes.legend(fontsize=6, ncol=2, loc="upper right")
-    axes.set_title("Gain-4 step, model (dashed) against transistors", fontsize=9)
+    axes.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -119,6 +124,7 @@ def main(argv=None):
     parser.add_argument("run", help="the --out folder of make model")
     parser.add_argument("--document", default=str(ROOT / "doc" / "model.rst"))
     parser.add_argument("--picture", default=str(ROOT / "doc" / "model_step.png"))
+    parser.add_argument("--picture-g16", default=str(ROOT / "doc" / "model_step_g16.png"))
     arguments = parser.parse_args(argv)
     spec = Path(arguments.run) / "spec" / "model"
 
@@ -147,13 +153,19 @@ def main(argv=None):
     clocks = {}
     for key in runs:
         clock = json.loads((spec / key / "clock.json").read_text())
-        clocks[key] = (sum(value for name, value in clock.items() if name != "step"), clock["step"],
+        first = sum(value for name, value in clock.items() if name not in bench.STEPS + bench.G16_DECKS)
+        clocks[key] = (first, clock["step"], sum(clock[name] for name in bench.G16_DECKS), clock["step_g16"],
                        runs[key]["model_seconds"])
 
+    made_by = revision(arguments.run)
     print(f"drawing {arguments.picture}", file=sys.stderr)
-    plot(spec, arguments.picture)
+    plot(spec, arguments.picture, "", f"Gain-4 step, model (dashed) against transistors (extracted core),\n"
+         f"{COMMAND} on revision {made_by}")
+    print(f"drawing {arguments.picture_g16}", file=sys.stderr)
+    plot(spec, arguments.picture_g16, "_g16", f"Gain-16 step, model (dashed) against transistors (extracted core),\n"
+         f"{COMMAND} on revision {made_by}", 500)
     print(f"writing {arguments.document}", file=sys.stderr)
-    Path(arguments.document).write_text(document(runs, attempts, clocks, quiet, revision(arguments.run)))
+    Path(arguments.document).write_text(document(runs, attempts, clocks, quiet, made_by))
     return 0
 
 
@@ -334,16 +346,80 @@ def document(runs, attempts, clocks, quiet, made_by):
         "the finite-gain curve alone, because every sample has settled far below the band by the end of its "
         "amplify phase.\n")
 
+    add(".. image:: model_step.png\n   :alt: Error of the gain-4 step against its final value, model and transistors, every corner\n")
+
+    gain_16(add, runs, attempts, keys, made_by)
+
     add("Cost\n----\n")
     add(f"``{COMMAND}`` runs ``signoff sim signoff/lipfold.toml model`` at the four corners with two "
-        "simulations at once. The noise_g4 row's ``at = {temp = 125}`` makes signoff run the bench once more "
+        "simulations at once. The ``at = {temp = 125}`` of the noise rows makes signoff run the bench once more "
         "at 125 C at each corner, so a whole run holds eight runs of the bench. Each run simulates its decks "
         "one after another on one thread.\n")
-    rows = [[label(key), f"{clocks[key][0]:.0f}", f"{clocks[key][1]:.0f}", f"{clocks[key][2]:.0f}"] for key in keys]
-    add(table(("Run", "Short decks (s)", "Gain-4 step (s)", "Model (s)"), rows))
-
-    add(".. image:: model_step.png\n   :alt: Error of the gain-4 step against its final value, model and transistors, every corner\n")
+    rows = [[label(key)] + [f"{value:.0f}" for value in clocks[key]] for key in keys]
+    add(table(("Run", "Gain-4 and shared decks (s)", "Gain-4 step (s)", "Gain-16 decks (s)", "Gain-16 step (s)",
+               "Model (s)"), rows))
     return "\n".join(text)
+
+
+# Section of the gain-16 range
+def gain_16(add, runs, attempts, keys, made_by):
+    add("Gain 16\n-------\n")
+    add("At gain 16 one 0.25 pF unit of the sixteen flips to the output and the other fifteen are shorted to "
+        "the other side. The model keeps the OTA of gain 4, its fit, its finite-gain curve, its half circuit "
+        "and its delay, and takes what the range changes from runs of its own in the gain-16 states of the "
+        f"held network. The figures come from ``{COMMAND}`` on revision {made_by}, on the extracted core with "
+        "the other blocks at the schematic level.\n")
+    add(table(("Parameter", "Source"), [
+        ("feedback factor beta at gain 16", "feedback capacitance (1 A at 1 kHz into the top plates in the gain-16 "
+                                            "PHI2) over the plate capacitance of gain 4, the whole top plate"),
+        ("GBW at the gain-16 load", "one-parameter fit of the gain-16 loop gain (Middlebrook .ac in the gain-16 "
+                                    "PHI2) from a tenth to three times its crossover"),
+        ("effective load at gain 16", "output capacitance in the gain-16 PHI2 with the OTA inputs grounded, less "
+                                      "beta times the feedback capacitance"),
+        ("slew rate", "the core's slew input, the slew current over gm, times the gain-16 GBW"),
+        ("SAR charge when the loop closes", "as at gain 4, with the gain-16 output node"),
+        ("sampled kT/C", "sqrt(2 kT C_plate) / C_f with the gain-16 C_f"),
+        ("offset sample", ".noise of v(topp,topn) from 10 Hz to 10 GHz in the gain-16 PHI1 (the OTA a unity-gain "
+                          "buffer through the autozero switches, the noise capacitor across the outputs, CMFB "
+                          "pair 2 on duty, the bottom plates tracking the input), times the noise gain 1/beta"),
+        ("amplify-phase noise", ".noise of v(sarp,sarn) from 10 Hz to 10 GHz in the gain-16 PHI2"),
+    ], widths=(30, 70)))
+
+    names = (("beta_g16", "beta at gain 16", 4), ("feedback_g16_pf", "feedback capacitance (pF)", 4),
+             ("load_g16_pf", "load at gain 16 (pF)", 3), ("gbw_g16_mhz", "GBW at gain 16 (MHz)", 1),
+             ("crossover_g16_mhz", "loop crossover (MHz)", 3),
+             ("crossover_g16_measured_mhz", "measured crossover (MHz)", 3),
+             ("slew_g16_v_per_us", "slew at gain 16 (V/us)", 1), ("carry_g16", "SAR charge kept", 3))
+    add(table(["Parameter"] + [label(key) for key in keys],
+              [[title] + [f"{runs[key][name]:.{digits}f}" for key in keys] for name, title, digits in names]))
+
+    worst = max(runs[key]["settle_error_g16_pct"] for key in keys)
+    add("The project's own model_settle_agreement_g16 row allows 15% between the model's gain-16 settling time "
+        "and the transistors'. The transistors' step is the settle_g16 bench's, from the run include that "
+        f"bench uses, simulated in the same run of the model bench. The largest difference of this run is "
+        f"{worst:.1f}%.\n")
+    rows = [[label(key), f"{runs[key]['settle_g16_model_ns']:.2f}", f"{runs[key]['settle_g16_transistor_ns']:.2f}",
+             f"{runs[key]['settle_error_g16_signed_pct']:+.1f}"] for key in keys]
+    add(table(("Run", "Model (ns)", "Transistors (ns)", "Difference (%)"), rows))
+    add(f"The same attempts as at gain 4, on the same runs. Attempt {PRINTED} is the model that the bench "
+        "prints.\n")
+    rows = [[label(key)] + [f"{attempts[name, key]['settle_g16_model_ns']:.2f} "
+                            f"({attempts[name, key]['settle_error_g16_signed_pct']:+.1f}%)"
+                            for name, _, _ in ATTEMPTS] for key in keys]
+    add(table(["Run"] + [f"Attempt {name} (ns)" for name, _, _ in ATTEMPTS], rows))
+    add(".. image:: model_step_g16.png\n   :alt: Error of the gain-16 step against its final value, model and "
+        "transistors, every corner\n")
+
+    hot = max(runs[corner + HOT]["noise_g16_mv"] for corner in CORNERS)
+    add("The project's own noise_g16 row allows 1.5 mV rms at the output at 125 C on every cap corner. The "
+        f"worst figure of this run is {hot:.3f} mV. The three terms add in power. Each .noise figure holds "
+        "the OTA's flicker noise, of which the offset sample cancels the part that stays from one phase to the "
+        "next, so the estimate errs high there.\n")
+    rows = [[label(key), f"{runs[key]['ktc_g16_mv']:.4f}", f"{runs[key]['autozero_plate_uv']:.2f}",
+             f"{runs[key]['held_g16_mv']:.4f}", f"{runs[key]['amplify_g16_mv']:.4f}",
+             f"{runs[key]['noise_g16_mv']:.4f}"] for key in keys]
+    add(table(("Run", "kT/C (mV)", "Top plates, PHI1 (uV)", "Offset sample (mV)", "Amplify (mV)", "Total (mV)"),
+              rows))
 
 
 if __name__ == "__main__":
