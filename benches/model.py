@@ -74,6 +74,11 @@ NOISY = {
 THERMAL_PARTS = {"nsg13_hv_nmos": "idid", "nsg13_hv_pmos": "idid", "nr1": "body thermal noise"}
 SAR_SWITCHES = ("xsarswp", "xsarswn")
 
+# Blocks of the unity-gain buffer in the gain-16 PHI1
+# Its outputs and the top plates must sit within AUTOZERO_LEVEL_V of VCMI there.
+BUFFER = ("xcore", "xbias", "xcmfb")
+AUTOZERO_LEVEL_V = 0.05
+
 # Open-loop response, gain across the output range and systematic offset
 # The response starts at 1 Hz, so its first point is the gain at the middle of the range.
 OPEN_LOOP_DECK = """* Open-loop response, model
@@ -503,8 +508,14 @@ noise v(sarp,sarn) vz_inp dec 20 10 10g 1
 print all > amplify_g16_noise.txt
 
 * Offset sample, the differential top-plate noise of the gain-16 PHI1
+* The operating point gives the common mode of the outputs and the plates, which CMFB pair 2
+* must hold at VCMI.
 alterparam sample = 1
 reset
+op
+let levels = ((v(outp)+v(outn))/2-v(vcmi))
+let plates = ((v(topp)+v(topn))/2-v(vcmi))
+echo "model_autozero_levels $&levels $&plates"
 noise v(topp,topn) vz_inp dec 20 10 10g 1
 print all > autozero_noise.txt
 .endc
@@ -659,6 +670,7 @@ def read_run(folder):
     data["loop_g16"] = third_order.read_ac(folder / "loop_g16.txt")
     for tag in ("feedback_g16_f", "output_g16_f"):
         data[tag] = single(folder / "held_g16.log", f"model_{tag}")
+    data["autozero_levels_v"] = tagged(folder / "held_g16.log", "model_autozero_levels", 1)[0]
     data["step_g16"] = measure.read_waveforms(folder / "settle_g16.txt", 1)
     return data
 
@@ -772,13 +784,22 @@ def predict_g16(data, fitted, static, circuit, slew_input, delay, law, discharge
 
     # Noise at gain 16
     # Sampled kT/C of the whole top plate on one unit, the offset sample's plate noise times the
-    # noise gain, and the amplify phase at the SAR capacitors
+    # noise gain, and the amplify phase at the SAR capacitors. The offset sample holds the buffer's
+    # noise, that of the OTA, its bias and the CMFB. The switches' thermal noise on the plates is the
+    # charge that kT/C already counts, so the figure with it is printed beside, not added.
     ktc = pga_model.sampled_noise(data["kelvin"], data["plate_f"], data["feedback_g16_f"])
-    plate_noise, _ = data["noise_autozero"]
-    held = pga_model.held_noise(plate_noise, beta)
+    if max(abs(level) for level in data["autozero_levels_v"]) > AUTOZERO_LEVEL_V:
+        raise BenchError("in the gain-16 PHI1 the outputs and plates sit {:.3g} and {:.3g} V from VCMI, "
+                         "not at it".format(*data["autozero_levels_v"]))
+    plate_noise, devices = data["noise_autozero"]
+    buffer = pga_model.instance_noise(devices, BUFFER)
+    held = pga_model.held_noise(buffer, beta)
+    held_all = pga_model.held_noise(plate_noise, beta)
     amplify, _ = data["noise_amplify_g16"]
-    figures.update(ktc_g16_mv=ktc * 1e3, autozero_plate_uv=plate_noise * 1e6, held_g16_mv=held * 1e3,
-                   amplify_g16_mv=amplify * 1e3, noise_g16_mv=pga_model.total_noise(ktc, held, amplify) * 1e3)
+    figures.update(ktc_g16_mv=ktc * 1e3, autozero_plate_uv=plate_noise * 1e6, autozero_buffer_uv=buffer * 1e6,
+                   held_g16_mv=held * 1e3, held_g16_all_mv=held_all * 1e3, amplify_g16_mv=amplify * 1e3,
+                   noise_g16_mv=pga_model.total_noise(ktc, held, amplify) * 1e3,
+                   noise_g16_all_mv=pga_model.total_noise(ktc, held_all, amplify) * 1e3)
     return figures, trace
 
 

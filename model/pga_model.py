@@ -527,6 +527,15 @@ def device_noise(parts):
     return math.sqrt(sum(value**2 for value in parts.values()))
 
 
+# Noise of the devices inside some instances, added in power
+def instance_noise(devices, instances):
+    found = [parts for name, parts in devices.items()
+             if any(name.startswith(f"n.{instance}.") for instance in instances)]
+    if not found:
+        raise NoiseFileError("no noise figure for any device of " + ", ".join(instances))
+    return math.sqrt(sum(device_noise(parts) ** 2 for parts in found))
+
+
 # Folding node and booster from the booster loop's .ac
 # A test current of 1 A goes into the folding node with the outputs held at AC ground. The
 # booster's transfer H is v(gate)/v(fold), its gain the lowest point and its unity-gain frequency

@@ -286,6 +286,17 @@ def test_read_noise_sums_parts(tmp_path):
     assert pga_model.device_noise(devices["rl"]) == pytest.approx(3.835931e-09)
 
 
+def test_instance_noise_adds_devices_in_power():
+    _, devices = pga_model.read_noise(CASES / "model_noise.txt")
+    switch = pga_model.device_noise(devices["n.xsw.nsg13_hv_nmos"])
+    resistor = pga_model.device_noise(devices["n.xr.nr1"])
+    assert pga_model.instance_noise(devices, ("xsw",)) == pytest.approx(switch, rel=1e-12)
+    assert pga_model.instance_noise(devices, ("xsw", "xr")) == pytest.approx(math.hypot(switch, resistor), rel=1e-12)
+    assert pga_model.instance_noise(devices, ("xr", "xgone")) == pytest.approx(resistor, rel=1e-12)
+    with pytest.raises(pga_model.NoiseFileError, match="xgone"):
+        pga_model.instance_noise(devices, ("xgone",))
+
+
 def test_read_noise_missing_file(tmp_path):
     with pytest.raises(pga_model.NoiseFileError):
         pga_model.read_noise(tmp_path / "none.txt")
