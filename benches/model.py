@@ -79,6 +79,9 @@ SAR_SWITCHES = ("xsarswp", "xsarswn")
 BUFFER = ("xcore", "xbias", "xcmfb")
 AUTOZERO_LEVEL_V = 0.05
 
+# Flicker parts of the kit's devices in the noise summary
+FLICKER = ("flicker", "body 1/f noise", "1overf")
+
 # Open-loop response, gain across the output range and systematic offset
 # The response starts at 1 Hz, so its first point is the gain at the middle of the range.
 OPEN_LOOP_DECK = """* Open-loop response, model
@@ -508,10 +511,13 @@ noise v(sarp,sarn) vz_inp dec 20 10 10g 1
 print all > amplify_g16_noise.txt
 
 * Offset sample, the differential top-plate noise of the gain-16 PHI1
-* The operating point gives the common mode of the outputs and the plates, which CMFB pair 2
-* must hold at VCMI.
+* The held network's CMFB servo aims at VOCM in every state, so VOCM is set to VCMI's 1.0 V for
+* this run. That moves only the common mode of the tracking bottom plates, which carries none of
+* the buffer's differential noise. The operating point gives the common mode of the outputs and the
+* plates, which must sit at VCMI.
 alterparam sample = 1
 reset
+alter vocm dc = 1.0
 op
 let levels = ((v(outp)+v(outn))/2-v(vcmi))
 let plates = ((v(topp)+v(topn))/2-v(vcmi))
@@ -795,11 +801,17 @@ def predict_g16(data, fitted, static, circuit, slew_input, delay, law, discharge
     buffer = pga_model.instance_noise(devices, BUFFER)
     held = pga_model.held_noise(buffer, beta)
     held_all = pga_model.held_noise(plate_noise, beta)
-    amplify, _ = data["noise_amplify_g16"]
+    amplify, amplify_devices = data["noise_amplify_g16"]
     figures.update(ktc_g16_mv=ktc * 1e3, autozero_plate_uv=plate_noise * 1e6, autozero_buffer_uv=buffer * 1e6,
                    held_g16_mv=held * 1e3, held_g16_all_mv=held_all * 1e3, amplify_g16_mv=amplify * 1e3,
                    noise_g16_mv=pga_model.total_noise(ktc, held, amplify) * 1e3,
                    noise_g16_all_mv=pga_model.total_noise(ktc, held_all, amplify) * 1e3)
+
+    # The same without the flicker parts, which the offset sample cancels in part
+    held_thermal = pga_model.held_noise(pga_model.instance_noise(devices, BUFFER, FLICKER), beta)
+    amplify_thermal = pga_model.instance_noise(amplify_devices, skip=FLICKER)
+    figures.update(held_g16_thermal_mv=held_thermal * 1e3, amplify_g16_thermal_mv=amplify_thermal * 1e3,
+                   noise_g16_thermal_mv=pga_model.total_noise(ktc, held_thermal, amplify_thermal) * 1e3)
     return figures, trace
 
 

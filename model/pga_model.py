@@ -527,13 +527,14 @@ def device_noise(parts):
     return math.sqrt(sum(value**2 for value in parts.values()))
 
 
-# Noise of the devices inside some instances, added in power
-def instance_noise(devices, instances):
+# Noise of the devices inside some instances, or of every device, added in power
+# The parts named in skip, such as flicker, are left out.
+def instance_noise(devices, instances=None, skip=()):
     found = [parts for name, parts in devices.items()
-             if any(name.startswith(f"n.{instance}.") for instance in instances)]
+             if instances is None or any(name.startswith(f"n.{instance}.") for instance in instances)]
     if not found:
-        raise NoiseFileError("no noise figure for any device of " + ", ".join(instances))
-    return math.sqrt(sum(device_noise(parts) ** 2 for parts in found))
+        raise NoiseFileError("no noise figure for any device of " + ", ".join(instances or ("the run",)))
+    return math.sqrt(sum(value**2 for parts in found for part, value in parts.items() if part not in skip))
 
 
 # Folding node and booster from the booster loop's .ac

@@ -296,6 +296,16 @@ def test_instance_noise_adds_devices_in_power():
     with pytest.raises(pga_model.NoiseFileError, match="xgone"):
         pga_model.instance_noise(devices, ("xgone",))
 
+    # Without its flicker part the switch keeps the rest, and every device together is the whole
+    flicker = devices["n.xsw.nsg13_hv_nmos"]["flicker"]
+    assert flicker > 0
+    assert pga_model.instance_noise(devices, ("xsw",), skip=("flicker",)) == pytest.approx(
+        math.sqrt(switch**2 - flicker**2), rel=1e-12)
+    whole = math.sqrt(sum(pga_model.device_noise(parts) ** 2 for parts in devices.values()))
+    assert pga_model.instance_noise(devices) == pytest.approx(whole, rel=1e-12)
+    with pytest.raises(pga_model.NoiseFileError):
+        pga_model.instance_noise({})
+
 
 def test_read_noise_missing_file(tmp_path):
     with pytest.raises(pga_model.NoiseFileError):
