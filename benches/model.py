@@ -37,9 +37,11 @@ SLEW_LEVELS_V = (0.2, 0.8)
 
 # Fit bands
 # The open-loop fit runs to 20 gain-4 crossovers, about the five gain-1 crossovers of pole_zero,
-# which hold the pair and the zero with room. The gain-bandwidth fit covers the gain-4 crossover.
+# which hold the pair and the zero with room. The gain-bandwidth fit covers the loop's crossover.
+# It ends at two crossovers, because the sixteen-unit array gives the gain-4 loop a phase lead
+# above that, 6.8 degrees at three crossovers, which the third-order form does not hold.
 OPEN_LOOP_BAND_CROSSOVERS = 20.0
-LOOP_BAND_CROSSOVERS = (0.1, 3.0)
+LOOP_BAND_CROSSOVERS = (0.1, 2.0)
 
 # SAR stand-in, as in the fixtures
 SAR_SIDE_UM = 36.45
