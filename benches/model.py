@@ -795,10 +795,13 @@ def predict_g16(data, fitted, static, circuit, slew_input, delay, law, discharge
     # noise gain, and the amplify phase at the SAR capacitors. The offset sample holds the buffer's
     # noise, that of the OTA, its bias and the CMFB. The switches' thermal noise on the plates is the
     # charge that kT/C already counts, so the figure with it is printed beside, not added.
-    ktc = pga_model.sampled_noise(data["kelvin"], data["plate_f"], data["feedback_g16_f"])
+    # An operating point of the gain-16 PHI1 away from VCMI leaves the noise unmeasured, and the
+    # rows that need it fail for want of their figure, while the rest of the run stands.
     if max(abs(level) for level in data["autozero_levels_v"]) > AUTOZERO_LEVEL_V:
-        raise BenchError("in the gain-16 PHI1 the outputs and plates sit {:.3g} and {:.3g} V from VCMI, "
-                         "not at it".format(*data["autozero_levels_v"]))
+        print("gain-16 noise not given: in the gain-16 PHI1 the outputs and plates sit {:.3g} and {:.3g} V "
+              "from VCMI".format(*data["autozero_levels_v"]), file=sys.stderr)
+        return figures, trace
+    ktc = pga_model.sampled_noise(data["kelvin"], data["plate_f"], data["feedback_g16_f"])
     plate_noise, devices = data["noise_autozero"]
     buffer = pga_model.instance_noise(devices, BUFFER)
     held = pga_model.held_noise(buffer, beta)

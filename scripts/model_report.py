@@ -38,8 +38,9 @@ ATTEMPTS = (
 PRINTED = "3"
 
 
-# Figures without which the page cannot be written
-REQUIRED = ("settle_error_pct", "noise_g4_mv", "settle_error_g16_pct", "noise_g16_mv")
+# Figures without which the page cannot be written, in every run and in the runs at 125 C
+REQUIRED = ("settle_error_pct", "noise_g4_mv", "settle_error_g16_pct")
+REQUIRED_HOT = ("noise_g16_mv",)
 
 
 class ReportError(RuntimeError):
@@ -55,7 +56,7 @@ def figures(folder):
         match = FIGURE.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
-    missing = [name for name in REQUIRED if name not in found]
+    missing = [name for name in REQUIRED + (REQUIRED_HOT if folder.name.endswith(HOT) else ()) if name not in found]
     if missing:
         raise ReportError(f"{path}: the run printed no model figures for " + ", ".join(missing))
     return found
@@ -210,7 +211,7 @@ def document(runs, attempts, clocks, quiet, made_by):
                                            "the plate capacitance (1 A at 1 MHz in PHI1 with the top-plate "
                                            "switches open)"),
         ("GBW at the gain-4 load", "one-parameter fit of the gain-4 loop gain (Middlebrook .ac) from a tenth "
-                                   "to three times its crossover, with the pair and zero of the open-loop fit"),
+                                   "to two times its crossover, with the pair and zero of the open-loop fit"),
         ("effective load at gain 4", "output capacitance with the OTA inputs grounded, less beta times the "
                                      "feedback capacitance"),
         ("slew rate", "0.2 to 0.8 V of a large step on the core alone, carried to the gain-4 load through "
@@ -373,7 +374,7 @@ def gain_16(add, runs, attempts, keys, made_by):
         ("feedback factor beta at gain 16", "feedback capacitance (1 A at 1 kHz into the top plates in the gain-16 "
                                             "PHI2) over the plate capacitance of gain 4, the whole top plate"),
         ("GBW at the gain-16 load", "one-parameter fit of the gain-16 loop gain (Middlebrook .ac in the gain-16 "
-                                    "PHI2) from a tenth to three times its crossover"),
+                                    "PHI2) from a tenth to two times its crossover"),
         ("effective load at gain 16", "output capacitance in the gain-16 PHI2 with the OTA inputs grounded, less "
                                       "beta times the feedback capacitance"),
         ("slew rate", "the core's slew input, the slew current over gm, times the gain-16 GBW"),
@@ -411,15 +412,25 @@ def gain_16(add, runs, attempts, keys, made_by):
         "transistors, every corner\n")
 
     hot = max(runs[corner + HOT]["noise_g16_mv"] for corner in CORNERS)
+
     add("The project's own noise_g16 row allows 1.5 mV rms at the output at 125 C on every cap corner. The "
         f"worst figure of this run is {hot:.3f} mV. The three terms add in power. Each .noise figure holds "
         "the OTA's flicker noise, of which the offset sample cancels the part that stays from one phase to the "
         "next, so the estimate errs high there.\n")
-    rows = [[label(key), f"{runs[key]['ktc_g16_mv']:.4f}", f"{runs[key]['autozero_plate_uv']:.2f}",
-             f"{runs[key]['held_g16_mv']:.4f}", f"{runs[key]['amplify_g16_mv']:.4f}",
-             f"{runs[key]['noise_g16_mv']:.4f}"] for key in keys]
-    add(table(("Run", "kT/C (mV)", "Top plates, PHI1 (uV)", "Offset sample (mV)", "Amplify (mV)", "Total (mV)"),
+    rows = [[label(key)] + [f"{runs[key][name]:.{digits}f}" for name, digits in NOISE_G16]
+            for key in keys if "noise_g16_mv" in runs[key]]
+    add(table(("Run", "kT/C (mV)", "Buffer on the plates (uV)", "Offset sample (mV)", "Amplify (mV)",
+               "Total (mV)", "All plate devices (uV)", "Total with them (mV)", "Total without flicker (mV)"),
               rows))
+    add("The offset sample counts the noise of the buffer's blocks, the OTA, its bias and the CMFB, on the top "
+        "plates. The switches' own noise on the plates is the charge that the kT/C term already counts, so "
+        "the figures with every device on the plates are given beside and not added. Runs whose gain-16 PHI1 "
+        "operating point does not hold the outputs at VCMI give no noise figure and are left out.\n")
+
+
+# Columns of the gain-16 noise table, figure and decimals
+NOISE_G16 = (("ktc_g16_mv", 4), ("autozero_buffer_uv", 2), ("held_g16_mv", 4), ("amplify_g16_mv", 4),
+             ("noise_g16_mv", 4), ("autozero_plate_uv", 2), ("noise_g16_all_mv", 4), ("noise_g16_thermal_mv", 4))
 
 
 if __name__ == "__main__":
