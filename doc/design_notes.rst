@@ -992,3 +992,166 @@ The half circuit costs each run of the bench about 50 s more than the stopped br
 the booster deck and about 35 s more for the model, most of it in the 4096-sample SFDR record
 through solve_ivp. The whole run's eight runs of the bench take about 400 core-seconds more. This is
 read from the runs' clock.json of ``make model`` on revision 1f8e164, and no whole run was made.
+
+Model at gain 16
+----------------
+
+The model bench now gives the gain-16 range as well. It keeps the OTA of gain 4, its open-loop
+fit, its finite-gain curve, its half circuit and its delay, and takes the feedback factor, the load
+and the gain-bandwidth from two decks of its own in the gain-16 states of the held network, a
+Middlebrook loop gain (loop_g16) and a held deck (held_g16). The transistors' step is the
+settle_g16 bench's run include, simulated in the same run. The figures below come from
+``signoff sim signoff/lipfold.toml model`` on copies of this branch at revision 1866ded merged with
+the array's branch, which has not yet reached its first milestone: at revision 182a971 for
+tt_3v3_27, ss_3v0_125 and the runs at 125 C, and at revision 03b0102, which starts the held
+network's outputs at VOCM, for ss_3v0_m40 and ff_3v6_m40. They are figures of the model bench, on
+the extracted core with the other blocks at the schematic level. No run of the merged branch itself
+is in these notes yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - beta
+     - Crossover (MHz)
+     - Model (ns)
+     - Transistors (ns)
+     - Difference (%)
+   * - tt_3v3_27
+     - 0.0593
+     - 5.136
+     - 287.36
+     - 288.37
+     - -0.4
+   * - tt_3v3_27 at 125 C
+     - 0.0593
+     - 4.352
+     - 337.56
+     - 342.92
+     - -1.6
+   * - ss_3v0_125
+     - 0.0596
+     - 3.905
+     - 378.01
+     - 382.36
+     - -1.1
+   * - ss_3v0_m40
+     - 0.0595
+     - 5.141
+     - 288.79
+     - 288.36
+     - +0.1
+   * - ff_3v6_m40
+     - 0.0589
+     - 6.503
+     - 225.52
+     - 229.45
+     - -1.7
+   * - ff_3v6_m40 at 125 C
+     - 0.0590
+     - 4.882
+     - 299.65
+     - 306.50
+     - -2.2
+
+The gain-16 step hardly slews, so the linear loop and every attempt of the half circuit give the
+same time within 0.5 ns. The plan's 3.6 MHz and 405 ns at ss_3v0_125 became 3.9 MHz and 382 ns. The
+OTA gives the same 1.27 mS at the output as planned, but beta is 0.0596 against 0.056 and the
+gain-16 load 3.09 pF against 3.18 pF.
+
+The noise row binds at 125 C. The terms are in mV rms at the output, the buffer's plate noise in
+uV rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - kT/C
+     - Buffer on the plates
+     - Offset sample
+     - Amplify
+     - Total
+     - Total without flicker
+   * - tt_3v3_27 at 125 C
+     - 0.861
+     - 67.8
+     - 1.143
+     - 0.543
+     - 1.530
+     - 1.441
+   * - ss_3v0_125
+     - 0.819
+     - 68.6
+     - 1.150
+     - 0.537
+     - 1.511
+     - 1.415
+   * - ff_3v6_m40 at 125 C
+     - 0.909
+     - 68.2
+     - 1.155
+     - 0.553
+     - 1.571
+     - 1.488
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The gain-4 loop's gain-bandwidth fit missed its residual, 0.0516 against at most 0.05, at
+       ss_3v0_125
+     - The sixteen-unit array gives the gain-4 loop a phase lead above its crossover, 6.8 degrees at
+       three crossovers against 6.2 with the array's first draft, which the third-order form does
+       not hold.
+     - The fit ends at two crossovers, where the residual is 0.036. The fitted gain-bandwidth moves
+       by 0.05%, from 53.20 to 53.18 MHz.
+   * - In the gain-16 PHI1 the held network held the outputs and top plates at VOCM, 0.5 V above
+       VCMI at ss_3v0_125, with the top-plate ties driven to -508 kV
+     - The held network's CMFB servo aims at VOCM in every state, and the top-plate servo's ties
+       cannot move plates that the autozero switches join to the outputs.
+     - The bench sets VOCM to VCMI's 1.0 V for the PHI1 run, which moves only the common mode of the
+       tracking bottom plates, and prints the levels. A run whose outputs or plates sit more than
+       50 mV from VCMI gives no gain-16 noise figure (8.8 mV at ss_3v0_125).
+   * - Every operating point of the held network failed over to a transient one with the array's
+       first draft, and loop_g4 took 27.1 s instead of 6.2 s
+     - The second CMFB pair's plates had no DC path while off duty.
+     - Mended on the array's side with 1 Gohm ties. With them every held deck at ss_3v0_125 finds
+       its operating point directly.
+   * - At ss_3v0_m40 every held deck fell over to a transient operating point, so the gain-4 and
+       gain-16 loop fits missed their residual (0.061 and 0.129), and at ss_3v0_m40 and ff_3v6_m40
+       the gain-16 PHI1 left the outputs 0.34 and 0.52 V below VCMI
+     - ngspice found no operating point of the held network at -40 C with the second CMFB pair, and
+       its transient fallback leaves the sub-hertz servos where they started.
+     - The array's branch now starts the outputs at VOCM, and with it both loop fits hold (0.032 and
+       0.014 at ss_3v0_m40). The gain-16 PHI1 at -40 C still has no operating point, as in the
+       array's cm_loop, so those runs give no gain-16 noise figure, which binds only at 125 C, and
+       the rest of their figures stand.
+   * - The offset sample on every device of the plates was 156.6 uV, 2.63 mV at the output, and the
+       total 2.80 mV, at ss_3v0_125
+     - The sampling switches of group C (75 uV a side) and the autozero switches (41 uV) make most
+       of it, above 1 GHz. That is the switches' thermal charge, which the kT/C term already
+       counts.
+     - The offset-sample term counts the buffer's blocks (OTA, bias, CMFB), 68.6 uV. The figure
+       with every device is printed beside it and not added.
+   * - noise_g16 misses 1.5 mV at every 125 C run, by up to 0.071 mV (ff_3v6_m40)
+     - The buffer leaves 68 uV on the plates against the plan's 44 uV. The input pair's fingers
+       give it, each with induced gate noise (9.0 uV) above its channel noise (6.7 uV), and gate
+       noise sits on the plates directly, so the noise capacitor barely limits it. One-off runs of
+       the PHI1 deck at ss_3v0_125 outside the bench, on the array's first draft, gave 70.0, 67.9 and
+       66.7 uV with 3.5, 5.3 and 7.0 pF across the outputs, and 47.9 and 54.7 uV with the .noise
+       ending at 100 MHz and 1 GHz instead of 10 GHz. The estimate also keeps the OTA's flicker
+       noise in both phases, which the offset sample cancels in part. Without flicker the total
+       is 1.415 to 1.488 mV.
+     - Not mended, since the array is not the model's part. The row is on the pending list with its
+       best figure. A larger noise capacitor does not mend it. What the sample's aperture passes
+       above 1 GHz, and a flicker term weighted by the offset sample, would each need a bench of
+       their own.
+
+The gain-16 decks cost each run of the bench 16 to 46 s for loop_g16 and held_g16 together and 77
+to 110 s for the gain-16 step, read from the runs' logs above. held_g16 took 9.5 s at ss_3v0_125
+and 27.6 to 37.6 s at the other corners, where its PHI1 operating point falls over to a transient
+one. The eight runs of a whole run hold about 1000 core-seconds more than before, 860 of them in
+the gain-16 steps.
