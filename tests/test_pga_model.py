@@ -344,6 +344,23 @@ def test_silent_switch_fails_the_bench():
         bench.thermal_noise(devices, ("xgone",))
 
 
+# Charge of the SAR capacitor when the loop closes
+def test_sar_carry_decays_through_both_switches():
+    # 2 pF of SAR against 1 pF on the output node, 200 ohm of reset half and 300 ohm of SAR switch
+    data = dict(sar_f=2e-12, reset_ohm=400.0, sar_switch_ohm=300.0)
+    output, feedback, load = 3.25e-12, 0.25e-12, 3.0e-12
+    shared = 2 / 3
+    tau = 500.0 * 3e-12
+    assert bench.sar_carry(data, output, feedback, load, 0.0, True) == pytest.approx(shared, rel=1e-12)
+    assert bench.sar_carry(data, output, feedback, load, 1e-9, True) == pytest.approx(shared * math.exp(-1e-9 / tau),
+                                                                                    rel=1e-12)
+    assert bench.sar_carry(data, output, feedback, load, 2e-9, True) == pytest.approx(
+        shared * math.exp(-2e-9 / tau), rel=1e-12)
+    assert bench.sar_carry(data, output, feedback, 4e-12, 1e-9, False) == pytest.approx(0.5, rel=1e-12)
+    with pytest.raises(KeyError):
+        bench.sar_carry(dict(sar_f=2e-12), output, feedback, load, 1e-9, True)
+
+
 # AC files of a run
 def test_read_run_missing_ac_file(tmp_path):
     with pytest.raises(third_order.AcFileError):
