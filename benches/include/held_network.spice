@@ -147,8 +147,18 @@ rtiesense2n xcmfb.sense2n_out vcmi {1e9+sample*gain16*1e18}
 rtiesense2pc xcmfb.sense2p_ctl vbn {1e9+sample*gain16*1e18}
 rtiesense2nc xcmfb.sense2n_ctl vbn {1e9+sample*gain16*1e18}
 
+* Ties of the first CMFB pair
+* In the gain-16 PHI1 the first pair is off duty and shares charge with its refresh pair, with
+* nothing but junctions to define them, so they get 1 Gohm ties to their refresh levels there, as
+* the second pair does in the other states. In every other state the ties are open.
+rtiesense1p xcmfb.sense1p_out vocm {1e9+(1-sample*gain16)*1e18}
+rtiesense1n xcmfb.sense1n_out vocm {1e9+(1-sample*gain16)*1e18}
+rtiesense1pc xcmfb.sense1p_ctl vbn {1e9+(1-sample*gain16)*1e18}
+rtiesense1nc xcmfb.sense1n_ctl vbn {1e9+(1-sample*gain16)*1e18}
+
 * Common-mode servo on the CMFB node
-ecm cmerr 0 vol='(v(outp)+v(outn))/2-v(vocm)'
+* Its target is VOCM, and VCMI in the gain-16 PHI1, where the second CMFB pair holds the outputs there.
+ecm cmerr 0 vol='(v(outp)+v(outn))/2-v(vocm)-sample*gain16*(v(vcmi)-v(vocm))'
 rcm cmerr cmfilt 1e9
 ccm cmfilt 0 1e3
 ectl ctlservo 0 vol='1.07+100*v(cmfilt)'
