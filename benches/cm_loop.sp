@@ -6,7 +6,8 @@
 * Ties on the outputs
 * In PHI1 the open SAR switch leaves the outputs with no DC path but the boosted output resistance.
 * Newton then finds no operating point at -40 C, so each gets a 1 Tohm tie to VOCM, where it sits
-* in operation.
+* in operation. In the gain-16 PHI1 the autozero loop holds the outputs at VCMI, and the tie's
+* 0.65 pA changes nothing.
 rtieop outp vocm 1e12
 rtieon outn vocm 1e12
 
@@ -26,6 +27,7 @@ bclamp ctlclamp 0 v=max(0.4,min(1.7,v(ctlservo)))
 lservo ctrl ctlclamp 1e12
 
 .save v(junction_ctrl) v(ctrl) i(vm_ctrl) i(vz_ctrl) v(outp) v(outn) v(vocm) v(vdda) v(s1) v(s2g1) v(s2g4) v(sarg)
+.save v(vcmi) v(saz) v(scm)
 
 * Middlebrook analysis at the CMFB control node
 * The break is single ended, so each ratio is taken on its own side. The voltage ratio is minus
@@ -33,10 +35,15 @@ lservo ctrl ctlclamp 1e12
 * the current into the driven side, and the loop gain is then (Tv*Ti - 1)/(Tv + Ti + 2).
 .control
 set num_threads=1
-set states = ( sample amplify amplify_g4 )
-set samples = ( 1 0 0 )
-set gains = ( 0 0 1 )
-let margins = vector(3)
+
+* Held states
+* The gain-16 PHI1 joins the outputs to the top plates through the autozero switches and puts the
+* second CMFB pair on duty, which holds the outputs at VCMI.
+set states = ( sample amplify amplify_g4 sample_g16 )
+set samples = ( 1 0 0 1 )
+set gains = ( 0 0 1 0 )
+set gains16 = ( 0 0 0 1 )
+let margins = vector(4)
 let index = 0
 foreach state $states
   let number = index + 1
@@ -45,12 +52,16 @@ foreach state $states
   * Switch state
   alterparam sample = $samples[$position]
   alterparam gain4 = $gains[$position]
+  alterparam gain16 = $gains16[$position]
   reset
   op
   let sample_level = v(s1)/v(vdda)
   let g1_level = v(s2g1)/v(vdda)
   let g4_level = v(s2g4)/v(vdda)
   let sar_level = v(sarg)/v(vdda)
+  let autozero_level = v(saz)/v(vdda)
+  let select_level = v(scm)/v(vdda)
+  let autozero_expected = $samples[$position]*$gains16[$position]
   if abs(sample_level-$samples[$position]) > 0.01 | abs(g4_level-$gains[$position]) > 0.01
     echo "error = $state: the switch lines did not take the state"
     quit 1
@@ -59,11 +70,23 @@ foreach state $states
     echo "error = $state: the switch lines did not take the state"
     quit 1
   end
-  let offset = (v(outp)+v(outn))/2-v(vocm)
+  if abs(autozero_level-autozero_expected) > 0.01 | abs(select_level-autozero_expected) > 0.01
+    echo "error = $state: the switch lines did not take the state"
+    quit 1
+  end
+
+  * Common-mode target
+  * VOCM, and VCMI in the gain-16 PHI1
+  let target = v(vocm)+autozero_expected*(v(vcmi)-v(vocm))
+  let offset = (v(outp)+v(outn))/2-target
   let offset_mv = offset*1000
   echo "{$state}_common_mode_error_mv = $&offset_mv"
   if abs(offset) > 5e-3
     echo "error = $state: the servo missed the output common mode by $&offset V"
+    quit 1
+  end
+  if abs(v(outp)-target) > 5e-3 | abs(v(outn)-target) > 5e-3
+    echo "error = $state: an output is more than 5 mV from the common-mode target"
     quit 1
   end
 
