@@ -9,6 +9,11 @@
 rtieop outp vcmi 1e12
 rtieon outn vcmi 1e12
 
+* Starting point
+* Newton found no operating point at ss_3v0_m40 from its own start, so the outputs and the OTA
+* inputs start at VCMI, where the loop holds them.
+.nodeset v(outp)=1.0 v(outn)=1.0 v(topp)=1.0 v(topn)=1.0 v(gatep)=1.0 v(gaten)=1.0
+
 * Held SAR capacitors
 * The SAR stand-in's switch is open in PHI1, so its capacitors get 1 Gohm ties, as in cm_loop.
 rholdp sarp vocm 1e9

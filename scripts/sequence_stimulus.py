@@ -66,6 +66,11 @@ LONG_PHI2_FALL = PHI2_RISE + 1000.0
 # 30 minutes.
 STARTUP_CYCLES = 8
 
+# Gain-16 common-mode drift cycles
+# Full scale at gain 16, alternating, right after reset, so the second CMFB pair starts from its
+# preset.
+DRIFT_CYCLES = 20
+
 # Range codes of the sequences, as the levels of the RANGE and RANGE16 pins
 # Gain 16 holds RANGE low, since RANGE16 high selects it whatever RANGE is.
 GAIN_1, GAIN_4, GAIN_16 = 0, 1, 2
@@ -84,6 +89,7 @@ SEQUENCES = {
     "settle_g1": ([(0, -1.0), (0, 1.0)], True),
     "settle_g4": ([(1, -0.25), (1, 0.25)], True),
     "settle_g16": ([(GAIN_16, -0.0625), (GAIN_16, 0.0625)], True),
+    "cm_drift_g16": ([(GAIN_16, 0.0625), (GAIN_16, -0.0625)] * (DRIFT_CYCLES // 2), False),
     "startup": ([(0, 1.0), (0, -1.0)] * (STARTUP_CYCLES // 2), False),
     "startup_tied": ([(0, 1.0), (0, -1.0)] * (STARTUP_CYCLES // 2), False),
 }

@@ -148,13 +148,14 @@ rtiesense2pc xcmfb.sense2p_ctl vbn {1e9+sample*gain16*1e18}
 rtiesense2nc xcmfb.sense2n_ctl vbn {1e9+sample*gain16*1e18}
 
 * Ties of the first CMFB pair
-* In the gain-16 PHI1 the first pair is off duty and shares charge with its refresh pair, with
-* nothing but junctions to define them, so they get 1 Gohm ties to their refresh levels there, as
-* the second pair does in the other states. In every other state the ties are open.
-rtiesense1p xcmfb.sense1p_out vocm {1e9+(1-sample*gain16)*1e18}
-rtiesense1n xcmfb.sense1n_out vocm {1e9+(1-sample*gain16)*1e18}
-rtiesense1pc xcmfb.sense1p_ctl vbn {1e9+(1-sample*gain16)*1e18}
-rtiesense1nc xcmfb.sense1n_ctl vbn {1e9+(1-sample*gain16)*1e18}
+* In the gain-16 PHI1 the first pair is off duty, cut off at both plates, and Newton finds no
+* operating point with its plates left to junctions. 1 Gohm ties across its plate switches give it
+* one there, and open in every other state. Each tie lies across a switch, so it adds no new position to
+* the matrix, which the first release's states need to keep their convergence.
+rtiesense1p xcmfb.sense1p_out outp {1e9+(1-sample*gain16)*1e18}
+rtiesense1n xcmfb.sense1n_out outn {1e9+(1-sample*gain16)*1e18}
+rtiesense1pc xcmfb.sense1p_ctl drive_ctrl {1e9+(1-sample*gain16)*1e18}
+rtiesense1nc xcmfb.sense1n_ctl drive_ctrl {1e9+(1-sample*gain16)*1e18}
 
 * Common-mode servo on the CMFB node
 * Its target is VOCM, and VCMI in the gain-16 PHI1, where the second CMFB pair holds the outputs there.
