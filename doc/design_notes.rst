@@ -1123,3 +1123,136 @@ Failures and fixes
    * - The first release's logic bench outputs give no figure any more
      - The bench must now show that it checked the lines against the first release as well.
      - The old cases stay in the tests as outputs that must fail.
+
+Gain-16 loop benches
+--------------------
+
+Three benches judge the loops of the gain-16 range. They all simulate the extracted core, with the
+other blocks at the schematic level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Bench
+     - Row
+     - What it does
+   * - az_loop
+     - az_phase_margin, at least 60 deg, project row
+     - Middlebrook break at the OTA inputs in the held gain-16 PHI1, where the OTA runs as a
+       unity-gain buffer through the autozero switches with the noise-hold capacitor across the
+       outputs. It stops with an error line unless the autozero, noise-hold and second-pair lines
+       are high, the top-plate, reset and amplify lines low, and both outputs within 5 mV of VCMI.
+   * - cm_loop
+     - cm_phase_margin (locked), the lowest of its states
+     - The first release's three states and the gain-16 PHI1 (sample_g16), where the second CMFB
+       pair holds the outputs at VCMI. Each state's crossover and margin are printed. In
+       sample_g16 the state check compares the common mode with VCMI and also reads the autozero
+       and pair-select lines. Each output must be within 5 mV of the state's target.
+   * - cm_drift_g16
+     - cm_drift_g16, at most 10 mV, ss_3v0_125 and ff_3v6_m40, project row
+     - 20 gain-16 cycles right after reset, with full-scale inputs of +62.5 mV and -62.5 mV in
+       turn. The deck reads the output common mode 2 ns before PHI1E falls and at the sample
+       instant, 2 ns before the SAR stand-in opens, and prints both for each cycle. The figure is
+       the largest distance of either phase's value from that phase's first value. Each phase
+       must end nearer its own target (VCMI in PHI1, VOCM in PHI2) than the other one, or the
+       deck stops, since a range that never took would give no drift.
+
+The held network's common-mode servo aims at VCMI in the gain-16 PHI1 and at VOCM otherwise. Its
+first CMFB pair, off duty in that state, gets 1 Gohm ties across its plate switches there.
+
+Runs and figures
+~~~~~~~~~~~~~~~~
+
+Each run was ``signoff sim signoff/lipfold.toml BENCH --corner C`` on the content of revision
+eb28b82, extracted core with the other blocks schematic. Two other simulations of another worktree
+shared the machine, so the times are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Bench
+     - Corner
+     - Result
+   * - az_loop
+     - tt_3v3_27
+     - 91.2 deg at 21.2 MHz, 6 s
+   * - az_loop
+     - ss_3v0_125
+     - 92.4 deg at 15.9 MHz, 6 s
+   * - az_loop
+     - ss_3v0_m40
+     - 92.0 deg at 20.9 MHz, 9 s
+   * - az_loop
+     - ff_3v6_m40
+     - 90.4 deg at 27.4 MHz, 8 s
+   * - cm_loop, sample_g16
+     - tt_3v3_27
+     - 91.1 deg at 4.59 MHz (the bench's figure 74.9 deg from PHI1 at gain 1 and 4), 20 s
+   * - cm_loop, sample_g16
+     - ss_3v0_125
+     - 92.0 deg at 3.39 MHz (figure 70.8 deg), 19 s
+   * - cm_loop, sample_g16
+     - ff_3v6_m40
+     - 90.6 deg at 5.81 MHz (figure 77.6 deg), 22 s
+   * - cm_loop
+     - ss_3v0_m40
+     - no figure, the first release's PHI1 state finds a false operating point (below)
+   * - cm_drift_g16
+     - ss_3v0_125
+     - 65.7 mV, missed, 702 s
+   * - cm_drift_g16
+     - ff_3v6_m40
+     - 194.8 mV, missed, 875 s
+
+The first release's three states of cm_loop kept their crossovers and margins to the printed
+digits at tt_3v3_27, ss_3v0_125 and ff_3v6_m40, against the same bench on revision 186c27f.
+
+The gain-16 PHI1 state alone, in a scratch copy of cm_loop with the starting point that az_loop
+uses, gave 91.7 deg at 4.83 MHz at ss_3v0_m40.
+
+The output common mode of cm_drift_g16 settles geometrically, by about a quarter of the remaining
+step a cycle, from its first value to a steady one, which it reaches within about 12 cycles and then
+holds within 0.5 mV. The PHI1 value goes from 0.979 V to 0.913 V at ss_3v0_125 and from 0.934 V to
+0.740 V at ff_3v6_m40, against VCMI = 1.0 V. The PHI2 value goes from 1.537 V to 1.572 V (VOCM
+1.5 V) and from 1.847 V to 1.977 V (VOCM 1.8 V). The row is on the pending list.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The output common mode of 20 gain-16 cycles moves 65.7 mV from its first value at
+       ss_3v0_125 and 194.8 mV at ff_3v6_m40, against at most 10 mV. It ends 87 mV and 260 mV
+       below VCMI in PHI1, where the NMOS output stack is short of room (design review, R17).
+     - Not isolated. The drift is a settling from the preset levels to a steady offset in each
+       phase, at the rate that the refresh capacitors share charge with the sense pairs.
+     - Not fixed in this part, since the CMFB cell is not the benches' to change. The row is on
+       the pending list.
+   * - az_loop found no operating point at ss_3v0_m40
+     - Newton started the outputs and OTA inputs far from VCMI, where the unity-gain loop holds
+       them.
+     - The deck sets its starting point at VCMI on the outputs, the top plates and the OTA inputs.
+   * - With 1 Gohm ties from the first pair's plates to VOCM and VBN, cm_loop found no operating
+       point in the first release's PHI1 at ss_3v0_125, which it had found before
+     - The ties added new positions to the matrix, and the first release's operating point
+       seems to converge only along its old path. A tie of 1 Tohm failed the same way, and so did the
+       output-side ties alone.
+     - The ties lie across the pair's plate switches, to the outputs and the control node, which
+       adds no position, and open outside the gain-16 PHI1. The first release's figures came back
+       to the printed digits.
+   * - A starting point for every state of cm_loop, the outputs at the state's target, broke
+       the first release's PHI1 at ss_3v0_125
+     - The first release's states converge only from their own start.
+     - cm_loop has no starting point, so sample_g16 at ss_3v0_m40 has no operating point either.
+   * - cm_loop stops at ss_3v0_m40 in the first release's PHI1 state with the outputs 0.97 V
+       below VOCM, the same on revision 186c27f before these benches
+     - A false operating point, cause not found. The release 1.0 whole run gave 75.9 deg there, and
+       no revision between was run at that corner in this part.
+     - Not fixed. cm_phase_margin has no figure at ss_3v0_m40.
