@@ -1205,6 +1205,9 @@ shared the machine, so the times are upper bounds.
    * - cm_drift_g16
      - ff_3v6_m40
      - 194.8 mV, missed, 875 s
+   * - cm_drift_g16
+     - tt_3v3_27 (outside the row's corners)
+     - 113.3 mV, missed, 772 s
 
 The first release's three states of cm_loop kept their crossovers and margins to the printed
 digits at tt_3v3_27, ss_3v0_125 and ff_3v6_m40, against the same bench on revision 186c27f.
@@ -1216,7 +1219,19 @@ The output common mode of cm_drift_g16 settles geometrically, by about a quarter
 step a cycle, from its first value to a steady one, which it reaches within about 12 cycles and then
 holds within 0.5 mV. The PHI1 value goes from 0.979 V to 0.913 V at ss_3v0_125 and from 0.934 V to
 0.740 V at ff_3v6_m40, against VCMI = 1.0 V. The PHI2 value goes from 1.537 V to 1.572 V (VOCM
-1.5 V) and from 1.847 V to 1.977 V (VOCM 1.8 V). The row is on the pending list.
+1.5 V) and from 1.847 V to 1.977 V (VOCM 1.8 V). At tt_3v3_27 it goes from 0.957 V to 0.844 V in
+PHI1 and from 1.679 V to 1.755 V in PHI2. The row is on the pending list.
+
+A scratch copy of the deck that also saved the control node and the CMFB plates ran 4 cycles at
+ff_3v6_m40. The control node stayed at 1.047 V in both phases (VBN 1.068 V), and each refresh pair
+reached its level, VCMI - VBN = -0.068 V and VOCM - VBN = 0.732 V. The second pair, though, moved
+away from its level in every PHI1 that it spent on duty, from -0.068 V to -0.113 V in the first,
+from -0.109 V to -0.164 V in the second and from -0.143 V to -0.201 V in the third, and sharing in
+PHI2 gave back only about a fifth of the distance. The first pair moved the other way in PHI2.
+Each pair thus loses about 50 mV of its voltage as it goes on duty across the outputs' step
+between VOCM and VCMI, and the output common mode follows the pair's voltage, since the control
+node does not move. The junctions on the pair's plates, or the order in which its two plate
+switches close, are the likely path. No run has tested either.
 
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
@@ -1231,8 +1246,10 @@ Failures and fixes
    * - The output common mode of 20 gain-16 cycles moves 65.7 mV from its first value at
        ss_3v0_125 and 194.8 mV at ff_3v6_m40, against at most 10 mV. It ends 87 mV and 260 mV
        below VCMI in PHI1, where the NMOS output stack is short of room (design review, R17).
-     - Not isolated. The drift is a settling from the preset levels to a steady offset in each
-       phase, at the rate that the refresh capacitors share charge with the sense pairs.
+     - Each sense pair loses about 50 mV of its voltage as it goes on duty across the outputs'
+       step between VOCM and VCMI (diagnostic run above), and its refresh pair gives back a fifth
+       of the distance a cycle, so the common mode settles to a steady offset. The path of that
+       charge is not isolated.
      - Not fixed in this part, since the CMFB cell is not the benches' to change. The row is on
        the pending list.
    * - az_loop found no operating point at ss_3v0_m40
