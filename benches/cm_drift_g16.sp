@@ -23,6 +23,9 @@ set num_threads=1
 tran 0.1n $&stop_time 0 2n uic
 let common = (v(voutp)+v(voutn))/2
 let period = cycle_2-cycle_1
+
+* Cycles, as DRIFT_CYCLES in scripts/sequence_stimulus.py
+* A reading past the record's end fails its meas, so a shorter record stops the deck.
 let count = 20
 
 * Phase ends

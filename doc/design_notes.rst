@@ -1198,7 +1198,7 @@ shared the machine, so the times are upper bounds.
      - 90.6 deg at 5.81 MHz (figure 77.6 deg), 22 s
    * - cm_loop
      - ss_3v0_m40
-     - no figure, the first release's PHI1 state finds a false operating point (below)
+     - no figure, the first release's PHI1 state finds no operating point (below), 213 s
    * - cm_drift_g16
      - ss_3v0_125
      - 65.7 mV, missed, 702 s
@@ -1268,8 +1268,10 @@ Failures and fixes
        the first release's PHI1 at ss_3v0_125
      - The first release's states converge only from their own start.
      - cm_loop has no starting point, so sample_g16 at ss_3v0_m40 has no operating point either.
-   * - cm_loop stops at ss_3v0_m40 in the first release's PHI1 state with the outputs 0.97 V
-       below VOCM, the same on revision 186c27f before these benches
-     - A false operating point, cause not found. The release 1.0 whole run gave 75.9 deg there, and
+       A starting point on the outputs alone broke ss_3v0_125 the same way.
+   * - cm_loop stops at ss_3v0_m40 in the first release's PHI1 state. On revision 186c27f, before
+       these benches, it found an operating point with the outputs 0.97 V below VOCM. With the
+       changed held network it finds none.
+     - A false operating point, and then none, cause not found. The release 1.0 whole run gave 75.9 deg there, and
        no revision between was run at that corner in this part.
      - Not fixed. cm_phase_margin has no figure at ss_3v0_m40.

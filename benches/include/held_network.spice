@@ -150,15 +150,15 @@ rtiesense2nc xcmfb.sense2n_ctl vbn {1e9+sample*gain16*1e18}
 * Ties of the first CMFB pair
 * In the gain-16 PHI1 the first pair is off duty, cut off at both plates, and Newton finds no
 * operating point with its plates left to junctions. 1 Gohm ties across its plate switches give it
-* one there, and open in every other state. Each tie lies across a switch, so it adds no new position to
-* the matrix, which the first release's states need to keep their convergence.
+* one there, and open in every other state. Each tie lies across a switch, so it adds no new
+* position to the matrix, which the first release's states need to keep their convergence.
 rtiesense1p xcmfb.sense1p_out outp {1e9+(1-sample*gain16)*1e18}
 rtiesense1n xcmfb.sense1n_out outn {1e9+(1-sample*gain16)*1e18}
 rtiesense1pc xcmfb.sense1p_ctl drive_ctrl {1e9+(1-sample*gain16)*1e18}
 rtiesense1nc xcmfb.sense1n_ctl drive_ctrl {1e9+(1-sample*gain16)*1e18}
 
 * Common-mode servo on the CMFB node
-* Its target is VOCM, and VCMI in the gain-16 PHI1, where the second CMFB pair holds the outputs there.
+* Its target is VOCM, and VCMI in the gain-16 PHI1, where the second CMFB pair holds the outputs.
 ecm cmerr 0 vol='(v(outp)+v(outn))/2-v(vocm)-sample*gain16*(v(vcmi)-v(vocm))'
 rcm cmerr cmfilt 1e9
 ccm cmfilt 0 1e3
