@@ -29,6 +29,13 @@ lservo ctrl ctlclamp 1e12
 .save v(junction_ctrl) v(ctrl) i(vm_ctrl) i(vz_ctrl) v(outp) v(outn) v(vocm) v(vdda) v(s1) v(s2g1) v(s2g4) v(sarg)
 .save v(vcmi) v(saz) v(scm)
 
+* Shunts on every node
+* The CMFB pairs and the noise-hold capacitor leave plates that only junctions tie down while their
+* switches are open. At ss_3v0_m40 Newton then found a false operating point in the first release's
+* PHI1, with the outputs 0.97 V below VOCM. 1 Tohm from every node to ground gives it the right one
+* and moves no crossover by more than the printed digits.
+.options rshunt=1e12
+
 * Middlebrook analysis at the CMFB control node
 * The break is single ended, so each ratio is taken on its own side. The voltage ratio is minus
 * the driving side over the driven side, the current ratio the current into the driving side over

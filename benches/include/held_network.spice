@@ -170,11 +170,3 @@ rtiesense1p xcmfb.sense1p_out outp {1e9+(1-sample*gain16)*1e18}
 rtiesense1n xcmfb.sense1n_out outn {1e9+(1-sample*gain16)*1e18}
 rtiesense1pc xcmfb.sense1p_ctl drive_ctrl {1e9+(1-sample*gain16)*1e18}
 rtiesense1nc xcmfb.sense1n_ctl drive_ctrl {1e9+(1-sample*gain16)*1e18}
-
-* Common-mode servo on the CMFB node
-* Its target is VOCM, and VCMI in the gain-16 PHI1, where the second CMFB pair holds the outputs.
-ecm cmerr 0 vol='(v(outp)+v(outn))/2-v(vocm)-sample*gain16*(v(vcmi)-v(vocm))'
-rcm cmerr cmfilt 1e9
-ccm cmfilt 0 1e3
-ectl ctlservo 0 vol='1.07+100*v(cmfilt)'
-rctl ctrl ctlservo 1e12
