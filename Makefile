@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 GENERATED := cells/pga_ctrl.spice $(wildcard benches/include/*_stimulus.spice) $(wildcard benches/include/*_sequence.csv)
 
-.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot model crossings offset pytest signoff plots datasheet pending test clean logic flow
+.PHONY: all packages build layout lvs pex layout-picture check-generated typ sim settle-schematic boost-sweep boost-sweep-plot model crossings offset pytest signoff plots datasheet pending test clean logic flow range-glitches
 
 all: build
 
@@ -25,6 +25,7 @@ $(PACKAGES): requirements.txt
 build: $(PACKAGES)
 	$(PYTHON) scripts/synth_pga_ctrl.py
 	$(PYTHON) scripts/sequence_stimulus.py
+	$(PYTHON) benches/range_glitches.py write
 
 # Drawn core
 # Magic runs the layout script and writes build/layout/ota_core.gds. A Tcl error leaves no GDS,
@@ -63,14 +64,14 @@ typ: build layout
 sim: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim
 
-# Settling of both ranges on the schematic core, for the datasheet's comparison with the extracted core
+# Settling of the three ranges on the schematic core, for the datasheet's comparison with the extracted core
 # The revision is taken before the run and written after it, since signoff sim keeps none and wants
 # an output folder of its own.
 SETTLE_CORNERS ?= tt_3v3_27,ss_3v0_125,ss_3v0_m40,ff_3v6_m40
 settle-schematic: build
 	rm -rf build/settle_schematic
 	revision=$$(git describe --always --dirty); \
-	signoff sim $(CONFIG) settle_g4 settle_g1 --corner $(SETTLE_CORNERS) --schematic -j 2 --out build/settle_schematic && \
+	signoff sim $(CONFIG) settle_g4 settle_g1 settle_g16 --corner $(SETTLE_CORNERS) --schematic -j 2 --out build/settle_schematic && \
 	echo $$revision > build/settle_schematic/revision.txt
 
 # Settling and noise model at the four corners, each also at 125 C for the noise_g4 row, outside the
@@ -164,3 +165,7 @@ logic:
 # Phase control through the stock OpenROAD flow, with its slacks and route violations
 flow:
 	signoff sim $(CONFIG) flow --corner tt_3v3_27 --out build/flow
+
+# Range-change pulses on the transistor-level phase control and its level shifters, one corner
+range-glitches: build
+	signoff sim $(CONFIG) range_glitches --corner $(or $(CORNER),tt_3v3_27) --out build/range_glitches

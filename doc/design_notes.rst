@@ -992,3 +992,750 @@ The half circuit costs each run of the bench about 50 s more than the stopped br
 the booster deck and about 35 s more for the model, most of it in the 4096-sample SFDR record
 through solve_ivp. The whole run's eight runs of the bench take about 400 core-seconds more. This is
 read from the runs' clock.json of ``make model`` on revision 1f8e164, and no whole run was made.
+
+Phase control for gain 16
+-------------------------
+
+pga_ctrl registers RANGE16 with RANGE at the rising edge of PHI1 and drives six more lines for the
+gain-16 range: amplify_b, short_b, autozero, noise_hold, cm_select and output_reset. The lines that
+PHI1 or PHI1E gate (sample_early, autozero, noise_hold, cm_select and output_reset) rise on the same
+edge that loads the range registers. Each is therefore ANDed with a copy of its phase delayed past
+the registers' clock-to-output, so that it rises late and still falls on time.
+
+Late phase copies
+~~~~~~~~~~~~~~~~~
+
+Each copy is three sg13g2_dlygate4sd3_1 that the RTL instances by name. You find them as
+phi1_delay_first to phi1_delay_third and phi1e_delay_first to phi1e_delay_third in the synthesised
+netlist cells/pga_ctrl.spice and in the flow's final netlist. The synthesis script stops if one is
+missing, and so does the flow script. The flow marks them untouchable, which keeps buffer removal
+and timing repair off them, and releases them only while the clock tree is built.
+
+The table gives the delays from OpenSTA on the Yosys netlist with the kit's Liberty, 1 ns edges at
+the pins and 5 fF on each output, without wires. They were read while the delay was chosen, on the
+netlist of revision 9156420.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Delay from the PHI1 pin
+     - slow cells, 1.08 V, 125 C
+     - fast cells, 1.32 V, -40 C
+   * - Range register, clock to output
+     - 0.59 ns
+     - 0.29 ns
+   * - Two delay gates
+     - 1.42 ns
+     - 0.65 ns
+   * - Three delay gates (chosen)
+     - 1.99 ns
+     - 0.90 ns
+
+Two gates would have left 0.06 ns between the fast corner's copy and the slow corner's clock to
+output. Three give a copy later than the registers' output at each cell corner, even against the
+other corner's register. On the transistors the gain-16 lines rise 1.2 ns after sample at
+tt_3v3_27 and 1.9 ns after it at ss_3v0_125, at the logic outputs of the range_glitches runs below.
+
+The flow asks each copy to rise 0.2 ns after each register output has settled, as a data check
+with the copy as the reference edge. PHI1E is declared a clock for it, rising with PHI1 as the
+architecture's phase timing has it. A PHI1E that rose earlier than PHI1 would take its lead off
+this margin. The check is the worst setup path of the routed design at the fast corner.
+
+Runs and figures
+~~~~~~~~~~~~~~~~
+
+The logic and flow figures come from revision 9156420 and again, the same, from revision 4e53804.
+The range_glitches figures come from revision bc3956f. Each run was
+``signoff sim signoff/lipfold.toml BENCH --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench, corner
+     - Result
+   * - logic, tt_3v3_27 (no analog corner)
+     - failures 0 and reset_unknown 0. The self-checking bench made 51,492 checks on the RTL and as
+       many on the kit-cell netlist, 31,412 of them also against the first release's lines. The
+       reset test took 6560 samples of 32 copies, 28 of which showed an unknown output before the
+       reset.
+   * - logic with the planted fault (range registers on the falling PHI1 edge)
+     - failures 167,436, run by hand on a patched copy
+   * - flow (slow and fast cell corners, 5% derate)
+     - setup slack 0.247 ns (fast corner, the data check of the PHI1 copy against the RANGE16
+       register), hold slack 4.595 ns, 0 route violations. At the slow corner the PHI1 copy rises
+       2.16 ns after the pin and the RANGE16 register's output settles at 1.13 ns, a check slack of
+       0.83 ns. The flow took 75 s.
+   * - range_glitches, tt_3v3_27, ss_3v0_125, ss_3v0_m40 and ff_3v6_m40
+     - 0 pulses at all four, on the 12 logic outputs and 24 switch lines, about 150 to 160 s of
+       one core each at tt_3v3_27 and ss_3v0_125
+   * - range_glitches, plain phase copies, tt_3v3_27 and ss_3v0_125
+     - 10 pulses at both, run by hand on a scratch copy, all on the logic side
+
+The range_glitches bench runs the transistor-level pga_ctrl (the kit's standard-cell SPICE) with a
+level_shift on each line and 30 fF of wire on each switch line (20 fF on S1E and S1EB). Its record
+starts in the reset and runs a gain 4, 16, 1, 16, 4 sequence at 1 MS/s. RANGE16 rises during PHI2
+for the changes into gain 16, and the changes out of gain 16 end 2 ns and 1 ns before the PHI1
+edge starts. benches/range_glitches.py takes the expected edges of every line from the line
+equations and the pins. It counts a pulse for each excursion across half the supply that is no
+expected edge, and for each excursion under 2 ns wide. An expected edge that never comes ends the
+bench with no figure.
+
+With plain copies in place of the late ones, each change into gain 16 pulses sample_early and each
+change out of it pulses autozero, noise_hold, cm_select and output_reset, for about 0.2 ns at the
+logic outputs (2 pulses on each of five lines). The level shifters' latches filter these pulses,
+so the switch lines stay still at both corners. The bench therefore judges the logic outputs as
+well as the switch lines.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the plain phase copies of the first RANGE16 netlist, sample_early, autozero,
+       noise_hold, cm_select and output_reset pulse for about 0.2 ns at each change into or out of
+       gain 16 (10 pulses at tt_3v3_27 and ss_3v0_125)
+     - These lines rise on the PHI1 edge that loads the range registers, so the old range shows
+       for the registers' clock-to-output.
+     - Each line is ANDed with a copy of its phase delayed by three kit delay gates.
+   * - The clock tree stage stopped with ODB-0370, "Attempt to disconnect term A of dont_touch
+       instance phi1_delay_first"
+     - The clock tree splits the PHI1 net, which feeds the first delay gate as well as the
+       registers.
+     - The gates are released before the clock tree and kept again after it, before timing repair.
+   * - A minimum delay to the copies' output pins drew "is not a valid endpoint" at every stage,
+       and its bound, the slow corner's clock-to-output, left out the clock tree, which brings the
+       registers' clock 0.74 ns after the pin at the slow corner
+     - A fixed bound can't follow the clock tree's latency, which differs at each corner.
+     - Data checks take each copy as the reference edge of each register output, at each corner.
+   * - The range_glitches count first stopped with "waveform time does not rise step by step"
+     - ngspice printed several steps at one breakpoint under one seven-digit time.
+     - The count keeps the last step at a repeated time.
+   * - The switch lines alone showed no pulse with the plain copies
+     - The level shifter's latch needs a longer pulse than the 0.2 ns glitch to flip.
+     - The bench judges the logic outputs at half VDDD as well as the switch lines.
+   * - The first release's logic bench outputs give no figure any more
+     - The bench must now show that it checked the lines against the first release as well.
+     - The old cases stay in the tests as outputs that must fail.
+
+
+Gain-16 array and CMFB
+----------------------
+
+This section covers the sixteen-unit array, the second CMFB pair and the RANGE16 plumbing of the
+gain-16 work. Every figure here is from ``signoff sim`` on the extracted core with the other blocks
+schematic, unless it says otherwise. The figures after the change are from revision 182a971 with
+the Newton start of the held network added, which changed only the ss_3v0_m40 figures below. The
+figures before it are from revision 39f5642, run from a clean copy of that revision.
+
+Sizes
+~~~~~
+
+The kit's cap_cmim has 1.5 fF/um2 of area and 0.04 fF/um of perimeter, so a 12.86 um square gives
+250.1 fF and sixteen of them 4.00 pF, as the four 25.75 um units did. The plan's 12.87 um gives
+250.5 fF. The switches of each group follow its capacitance, so the groups that flip together at
+gain 1 and gain 4 keep the first release's total widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Device
+     - Size
+     - Reason
+   * - Autozero switches, TOPP to VOUTP and TOPN to VOUTN
+     - NMOS 16/0.6 um, two fingers
+     - About 340 ohm at ss 125 C. With the 4.3 pF top plate its pole sits near 110 MHz, five times
+       the autozero crossover.
+   * - Noise-hold capacitor and its two switches
+     - 48.25 um square (3.50 pF), NMOS 20/0.6 um
+     - About 270 ohm at ss 125 C and 140 ohm at tt, near the plan's 200 ohm
+   * - Noise-hold reset, each plate to VCMI on SNHB
+     - NMOS 1/0.6 um
+     - Holds the capacitor's plates at VCMI outside the gain-16 PHI1, so it joins the outputs with
+       no charge and the held network has an operating point
+   * - Group B short (gain 16)
+     - tgate 2.5/5 um
+     - About 1.9 kohm at ss, 0.7 ns on B's 0.375 pF series path
+   * - CMFB plate switches, both pairs
+     - tgate 1.5/3 um at the outputs, NMOS 2/0.6 um at CTRL
+     - A pole near 250 MHz with 0.15 pF, 2.2 fF on each output
+
+Parasitic budget
+~~~~~~~~~~~~~~~~
+
+The junction figures come from a deck of each added device alone, off and biased as in the gain-1
+PHI2, read with a 1 MHz .ac at the tt_3v3_27 and ss_3v0_125 models. That deck ran outside the
+project with ngspice. The wire figures are estimates and stand in cells/pga.spice and the held
+network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Load added by gain 16
+     - Node
+     - tt_3v3_27
+     - ss_3v0_125
+   * - Autozero switch, source side
+     - top plate
+     - 9.1 fF
+     - 9.5 fF
+   * - Top-plate wiring of 16 units and the autozero route
+     - top plate
+     - 20 fF
+     - 20 fF
+   * - Total against 70 fF
+     - top plate
+     - 29.1 fF
+     - 29.5 fF
+   * - Autozero switch, drain side
+     - output
+     - 6.6 fF
+     - 6.9 fF
+   * - Noise-hold switch, drain side
+     - output
+     - 8.3 fF
+     - 8.6 fF
+   * - CMFB plate switches of both pairs
+     - output
+     - 4.4 fF
+     - 4.7 fF
+   * - Group B short, through B's flip at gains 1 and 4
+     - output
+     - 3.6 fF
+     - 3.8 fF
+   * - Flip and sampling switches split into groups A and B
+     - output
+     - 4.5 fF
+     - 5.1 fF
+   * - Output wiring to the new switches and the second pair
+     - output
+     - 8 fF
+     - 8 fF
+   * - Total against 40 fF
+     - output
+     - 35.4 fF
+     - 37.1 fF
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/lipfold.toml pole_zero loop_g1`` at the four corners and
+``signoff sim benches/crossings.toml pole_zero loop_g1`` at the three crossings gave these. The
+gain-1 crossover is pole_zero's, and each cell gives the first release's figure, then the new one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Crossover g1, MHz
+     - pz_n_real_g1
+     - pz_n_zero_g1
+     - pz_p_real_g1
+     - pz_p_zero_g1
+     - phase_margin_g1, deg
+   * - tt_3v3_27
+     - 75.52, 73.11
+     - 1.884, 1.939
+     - 1.770, 1.869
+     - 1.774, 1.827
+     - 1.971, 2.076
+     - 90.8, 91.4
+   * - ss_3v0_125
+     - 61.64, 59.81
+     - 1.820, 1.869
+     - 1.589, 1.671
+     - 1.809, 1.860
+     - 1.595, 1.673
+     - 94.2, 95.3
+   * - ss_3v0_m40
+     - 80.01, 77.35
+     - 1.893, 1.951
+     - 1.731, 1.827
+     - 1.682, 1.736
+     - 2.123, 2.237
+     - 94.6, 95.3
+   * - ff_3v6_m40
+     - 91.12, 88.15
+     - 1.868, 1.922
+     - 1.909, 2.021
+     - 1.699, 1.751
+     - 2.371, **2.508**
+     - 88.7, 89.2
+   * - ff_3v0_125
+     - 69.42, 67.19
+     - 1.792, 1.844
+     - 1.653, 1.749
+     - 1.837, 1.893
+     - 1.669, 1.761
+     - 89.9, 90.7
+   * - ss_bcs_3v0_125
+     - 69.09, 66.85
+     - 1.748, 1.800
+     - 1.541, 1.629
+     - 1.816, 1.871
+     - 1.528, 1.612
+     - 92.0, 93.1
+   * - ff_wcs_3v0_125
+     - 61.82, 59.98
+     - 1.871, 1.929
+     - 1.707, 1.760
+     - 1.835, 1.891
+     - 1.744, 1.797
+     - 91.6, 92.5
+
+The gain-1 crossover fell by 3.0 to 3.3% at every corner, within the 5.5% that the plan allows
+for pz_n_real_g1, which stays at 1.951 or less. pz_p_zero_g1 at ff_3v6_m40 rose from 2.371 to
+2.508 and leaves its window, which ends at 2.5. The figures of the other pz rows stay in their
+windows. The gain-4 crossover fell by 2.1 to 2.3%.
+
+``signoff sim signoff/lipfold.toml settle_g1 settle_g4 --corner tt_3v3_27`` gave settle_g1
+94.15 ns against 90.9 ns and settle_g4 76.1 ns against 75.4 ns in the first release's whole run.
+``signoff sim signoff/lipfold.toml cm_loop`` gave cm_phase_margin 74.9 deg at tt_3v3_27 (77.2 deg
+in the first release), 70.8 deg at ss_3v0_125 and 77.6 deg at ff_3v6_m40, and found no operating
+point at ss_3v0_m40. boost_loops at tt_3v3_27 and ss_3v0_m40 gave 49.0 and 51.0 deg for the NMOS
+boosters and 52.0 and 51.4 deg for the PMOS ones.
+
+Gain-16 settling
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/lipfold.toml settle_g16`` on revision 182a971 gave these. The gap excursion
+is the largest move of the differential output from PHI1E falling to PHI2 rising, over both gaps
+of the record. Each output also moves on its own by the common-mode step from VCMI toward VOCM, as
+the first CMFB pair takes over, and the bench prints that move beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - settle_g16 (at most 480 ns)
+     - gap_excursion_g16 (at most 0.1 V)
+     - Each output's move in the gap
+   * - tt_3v3_27
+     - 288.4 ns
+     - 8.8 mV
+     - 0.41 V
+   * - ss_3v0_125
+     - 382.4 ns
+     - 10.9 mV
+     - 0.24 V
+   * - ff_3v6_m40
+     - 229.5 ns
+     - 6.0 mV
+     - 0.55 V
+
+At tt_3v3_27 both outputs dip together to about 0.63 V for a fraction of a nanosecond when PHI1
+falls, on the bottom-plate kick, while the reset holds them together.
+
+Failures met
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - pz_p_zero_g1 2.508 at ff_3v6_m40, against at most 2.5
+     - The new parts load the outputs and top plates and the gain-1 crossover fell 3.3%, from
+       91.12 to 88.15 MHz. The fitted zero also rose from 216.05 to 221.03 MHz, although the core's
+       responses were the same byte for byte, because pole_zero fits up to five gain-1 crossovers
+       and that band moved with the crossover.
+     - Not mended, and the core is not redrawn. Outside the project, a copy with the autozero
+       switches at 10 um, the noise-hold switches at 12 um, group B's short at 1.5/3 um and the
+       CMFB plate tgates at 1/2 um gave 2.488 at ff_3v6_m40 and pz_n_real_g1 1.930 at ss_3v0_m40.
+       That holds the row by 0.5% and puts the noise-hold switches near 450 ohm at ss, against
+       the plan's 200 ohm.
+   * - loop_g1 read a crossover of 87.4 MHz at tt_3v3_27, against 75.5 MHz before the change
+     - The held network had no operating point. The second CMFB pair's plates and the
+       noise-hold capacitor float in every held state at gains 1 and 4, ngspice fell back to a
+       transient operating point, and the outputs sat at 0.97 V, where no servo had acted.
+     - The noise-hold capacitor's plates are reset to VCMI outside the gain-16 PHI1, in the cell,
+       and the held network ties the second pair's plates to their refresh levels through
+       1 Gohm while that pair is off duty.
+   * - pole_zero and loop_g1 at ss_3v0_m40 again fell back to a transient operating point, with
+       the outputs at 0.45 V and a crossover 5.3% low
+     - Newton found no operating point from its own start.
+     - The held network starts the outputs at VOCM with a nodeset. The crossover then fell 3.3%,
+       as at the other corners, and the other corners' figures stayed the same to every printed
+       digit.
+   * - cm_loop found no operating point in PHI1 at ss_3v0_m40
+     - Not found. Removing any one of the new parts in turn did not help, and neither did more
+       gmin or source steps, a nodeset on CTRL and the top plates, or ties of 1 Mohm. With KLU the
+       operating point was found there, 72.9 deg, but then not at ss_3v0_125.
+     - Not mended. The bench stays on Sparse, which finds the operating point at the other three
+       corners.
+   * - The planted CMFB fault (sense capacitors ten times wide) now fails pz_n_real_g1 by a thin
+       margin, 2.008 at tt_3v3_27
+     - The first pair's sense capacitors now sit behind their plate switches, about 2.5 kohm at
+       tt, so the wide capacitors load the outputs less at the crossover.
+     - Not mended. The patch now names the first pair's capacitors.
+   * - pz_p_zero_g1 2.508 at ff_3v6_m40 with the first sizes above
+     - As in the first entry of this table.
+     - The autozero switches went to 10 um, the noise-hold switches to 12 um, group B's short to
+       1.5/3 um and the plate tgates of both CMFB pairs to 1/2 um. ``signoff sim
+       signoff/lipfold.toml pole_zero loop_g1 --corner ff_3v6_m40,ss_3v0_m40`` on revision 73b45dc
+       with the smaller switches gave pz_p_zero_g1 2.4884 at ff_3v6_m40 and pz_n_real_g1 1.9301 at
+       ss_3v0_m40, with gain-1 crossovers of 88.82 and 78.18 MHz. The noise-hold switches are now
+       about 450 ohm at ss_3v0_125 against the plan's 200 ohm, and the autozero switch's pole with
+       the top plate about 68 MHz.
+
+Datasheet for gain 16
+---------------------
+
+The writer now gives release 1.1 with its three ranges, a gain-16 section and the gain-16 step.
+It reads which rows are the project's own from the configuration, as the rows of
+signoff/lipfold.toml itself and not of the limits file that it includes. signoff refuses a key
+it does not know, so a row cannot carry its range. The writer takes a row as a gain-16 row when
+its name ends in _g16 or its about text names gain 16 ("gain 16", "gain-16" or a gain sequence
+holding 16, as range_glitches has). A later gain-16 row that names gain 16 in neither place would
+stand in the specification table instead, still marked the project's own. These were tested with
+the pytest cases, and the writer ran once on the project's configuration in a scratch copy, with
+five figures written by hand and the plots left out. No whole run of gain 16 was there, so
+doc/datasheet.md was not written again, and ``make settle-schematic`` with settle_g16 was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every row of the drawn core's test case was marked the project's own, core_gain too
+     - The case kept its corners and limits in core.toml itself, which includes no file, unlike
+       signoff/ota_core.toml.
+     - The case's corners and core_gain moved to core.limits.toml, which core.toml includes, so
+       core_gain is the specification's and coupling_mismatch the project's own, as in the
+       project.
+   * - The test of a run without gain-16 figures stopped with "row range_glitches has figures in
+       values.csv but no line in table.md"
+     - The test dropped the lines holding g16, and range_glitches names gain 16 only in its about
+       text, so its table line went and its figures stayed. The writer was right to stop.
+     - The test drops the gain-16 rows from values.csv by name.
+
+
+Model at gain 16
+----------------
+
+The model bench now gives the gain-16 range as well. It keeps the OTA of gain 4, its open-loop
+fit, its finite-gain curve, its half circuit and its delay, and takes the feedback factor, the load
+and the gain-bandwidth from two decks of its own in the gain-16 states of the held network, a
+Middlebrook loop gain (loop_g16) and a held deck (held_g16). The transistors' step is the
+settle_g16 bench's run include, simulated in the same run. The figures below come from
+``signoff sim signoff/lipfold.toml model`` on copies of this branch at revision 1866ded merged with
+the array's branch, which has not yet reached its first milestone: at revision 182a971 for
+tt_3v3_27, ss_3v0_125 and the runs at 125 C, and at revision 03b0102, which starts the held
+network's outputs at VOCM, for ss_3v0_m40 and ff_3v6_m40. They are figures of the model bench, on
+the extracted core with the other blocks at the schematic level. No run of the merged branch itself
+is in these notes yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - beta
+     - Crossover (MHz)
+     - Model (ns)
+     - Transistors (ns)
+     - Difference (%)
+   * - tt_3v3_27
+     - 0.0593
+     - 5.136
+     - 287.36
+     - 288.37
+     - -0.4
+   * - tt_3v3_27 at 125 C
+     - 0.0593
+     - 4.352
+     - 337.56
+     - 342.92
+     - -1.6
+   * - ss_3v0_125
+     - 0.0596
+     - 3.905
+     - 378.01
+     - 382.36
+     - -1.1
+   * - ss_3v0_m40
+     - 0.0595
+     - 5.141
+     - 288.79
+     - 288.36
+     - +0.1
+   * - ff_3v6_m40
+     - 0.0589
+     - 6.503
+     - 225.52
+     - 229.45
+     - -1.7
+   * - ff_3v6_m40 at 125 C
+     - 0.0590
+     - 4.882
+     - 299.65
+     - 306.50
+     - -2.2
+
+The gain-16 step hardly slews, so the linear loop and every attempt of the half circuit give the
+same time within 0.5 ns. The plan's 3.6 MHz and 405 ns at ss_3v0_125 became 3.9 MHz and 382 ns. The
+OTA gives the same 1.27 mS at the output as planned, but beta is 0.0596 against 0.056 and the
+gain-16 load 3.09 pF against 3.18 pF.
+
+The noise row binds at 125 C. The terms are in mV rms at the output, the buffer's plate noise in
+uV rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - kT/C
+     - Buffer on the plates
+     - Offset sample
+     - Amplify
+     - Total
+     - Total without flicker
+   * - tt_3v3_27 at 125 C
+     - 0.861
+     - 67.8
+     - 1.143
+     - 0.543
+     - 1.530
+     - 1.441
+   * - ss_3v0_125
+     - 0.819
+     - 68.6
+     - 1.150
+     - 0.537
+     - 1.511
+     - 1.415
+   * - ff_3v6_m40 at 125 C
+     - 0.909
+     - 68.2
+     - 1.155
+     - 0.553
+     - 1.571
+     - 1.488
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The gain-4 loop's gain-bandwidth fit missed its residual, 0.0516 against at most 0.05, at
+       ss_3v0_125
+     - The sixteen-unit array gives the gain-4 loop a phase lead above its crossover, 6.8 degrees at
+       three crossovers against 6.2 with the array's first draft, which the third-order form does
+       not hold.
+     - The fit ends at two crossovers, where the residual is 0.036. The fitted gain-bandwidth moves
+       by 0.05%, from 53.20 to 53.18 MHz.
+   * - In the gain-16 PHI1 the held network held the outputs and top plates at VOCM, 0.5 V above
+       VCMI at ss_3v0_125, with the top-plate ties driven to -508 kV
+     - The held network's CMFB servo aims at VOCM in every state, and the top-plate servo's ties
+       cannot move plates that the autozero switches join to the outputs.
+     - The bench sets VOCM to VCMI's 1.0 V for the PHI1 run, which moves only the common mode of the
+       tracking bottom plates, and prints the levels. A run whose outputs or plates sit more than
+       50 mV from VCMI gives no gain-16 noise figure (8.8 mV at ss_3v0_125).
+   * - Every operating point of the held network failed over to a transient one with the array's
+       first draft, and loop_g4 took 27.1 s instead of 6.2 s
+     - The second CMFB pair's plates had no DC path while off duty.
+     - Mended on the array's side with 1 Gohm ties. With them every held deck at ss_3v0_125 finds
+       its operating point directly.
+   * - At ss_3v0_m40 every held deck fell over to a transient operating point, so the gain-4 and
+       gain-16 loop fits missed their residual (0.061 and 0.129), and at ss_3v0_m40 and ff_3v6_m40
+       the gain-16 PHI1 left the outputs 0.34 and 0.52 V below VCMI
+     - ngspice found no operating point of the held network at -40 C with the second CMFB pair, and
+       its transient fallback leaves the sub-hertz servos where they started.
+     - The array's branch now starts the outputs at VOCM, and with it both loop fits hold (0.032 and
+       0.014 at ss_3v0_m40). The gain-16 PHI1 at -40 C still has no operating point, as in the
+       array's cm_loop, so those runs give no gain-16 noise figure, which binds only at 125 C, and
+       the rest of their figures stand.
+   * - The offset sample on every device of the plates was 156.6 uV, 2.63 mV at the output, and the
+       total 2.80 mV, at ss_3v0_125
+     - The sampling switches of group C (75 uV a side) and the autozero switches (41 uV) make most
+       of it, above 1 GHz. That is the switches' thermal charge, which the kT/C term already
+       counts.
+     - The offset-sample term counts the buffer's blocks (OTA, bias, CMFB), 68.6 uV. The figure
+       with every device is printed beside it and not added.
+   * - noise_g16 misses 1.5 mV at every 125 C run, by up to 0.071 mV (ff_3v6_m40)
+     - The buffer leaves 68 uV on the plates against the plan's 44 uV. The input pair's fingers
+       give it, each with induced gate noise (9.0 uV) above its channel noise (6.7 uV), and gate
+       noise sits on the plates directly, so the noise capacitor barely limits it. One-off runs of
+       the PHI1 deck at ss_3v0_125 outside the bench, on the array's first draft, gave 70.0, 67.9 and
+       66.7 uV with 3.5, 5.3 and 7.0 pF across the outputs, and 47.9 and 54.7 uV with the .noise
+       ending at 100 MHz and 1 GHz instead of 10 GHz. The estimate also keeps the OTA's flicker
+       noise in both phases, which the offset sample cancels in part. Without flicker the total
+       is 1.415 to 1.488 mV.
+     - Not mended, since the array is not the model's part. The row is on the pending list with its
+       best figure. A larger noise capacitor does not mend it. What the sample's aperture passes
+       above 1 GHz, and a flicker term weighted by the offset sample, would each need a bench of
+       their own.
+
+The gain-16 decks cost each run of the bench 16 to 46 s for loop_g16 and held_g16 together and 77
+to 110 s for the gain-16 step, read from the runs' logs above. held_g16 took 9.5 s at ss_3v0_125
+and 27.6 to 37.6 s at the other corners, where its PHI1 operating point falls over to a transient
+one. The eight runs of a whole run hold about 1000 core-seconds more than before, 860 of them in
+the gain-16 steps.
+
+
+Gain-16 loop benches
+--------------------
+
+Three benches judge the loops of the gain-16 range. They all simulate the extracted core, with the
+other blocks at the schematic level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Bench
+     - Row
+     - What it does
+   * - az_loop
+     - az_phase_margin, at least 60 deg, project row
+     - Middlebrook break at the OTA inputs in the held gain-16 PHI1, where the OTA runs as a
+       unity-gain buffer through the autozero switches with the noise-hold capacitor across the
+       outputs. It stops with an error line unless the autozero, noise-hold and second-pair lines
+       are high, the top-plate, reset and amplify lines low, and both outputs within 5 mV of VCMI.
+   * - cm_loop
+     - cm_phase_margin (locked), the lowest of its states
+     - The first release's three states and the gain-16 PHI1 (sample_g16), where the second CMFB
+       pair holds the outputs at VCMI. Each state's crossover and margin are printed. In
+       sample_g16 the state check compares the common mode with VCMI and also reads the autozero
+       and pair-select lines. Each output must be within 5 mV of the state's target.
+   * - cm_drift_g16
+     - cm_drift_g16, at most 10 mV, ss_3v0_125 and ff_3v6_m40, project row
+     - 20 gain-16 cycles right after reset, with full-scale inputs of +62.5 mV and -62.5 mV in
+       turn. The deck reads the output common mode 2 ns before PHI1E falls and at the sample
+       instant, 2 ns before the SAR stand-in opens, and prints both for each cycle. The figure is
+       the largest distance of either phase's value from that phase's first value. Each phase
+       must end nearer its own target (VCMI in PHI1, VOCM in PHI2) than the other one, or the
+       deck stops, since a range that never took would give no drift.
+
+The held network's common-mode servo aims at VCMI in the gain-16 PHI1 and at VOCM otherwise. Its
+first CMFB pair, off duty in that state, gets 1 Gohm ties across its plate switches there.
+
+Runs and figures
+~~~~~~~~~~~~~~~~
+
+Each run was ``signoff sim signoff/lipfold.toml BENCH --corner C`` on the content of revision
+eb28b82, extracted core with the other blocks schematic. Two other simulations of another worktree
+shared the machine, so the times are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Bench
+     - Corner
+     - Result
+   * - az_loop
+     - tt_3v3_27
+     - 91.2 deg at 21.2 MHz, 6 s
+   * - az_loop
+     - ss_3v0_125
+     - 92.4 deg at 15.9 MHz, 6 s
+   * - az_loop
+     - ss_3v0_m40
+     - 92.0 deg at 20.9 MHz, 9 s
+   * - az_loop
+     - ff_3v6_m40
+     - 90.4 deg at 27.4 MHz, 8 s
+   * - cm_loop, sample_g16
+     - tt_3v3_27
+     - 91.1 deg at 4.59 MHz (the bench's figure 74.9 deg from PHI1 at gain 1 and 4), 20 s
+   * - cm_loop, sample_g16
+     - ss_3v0_125
+     - 92.0 deg at 3.39 MHz (figure 70.8 deg), 19 s
+   * - cm_loop, sample_g16
+     - ff_3v6_m40
+     - 90.6 deg at 5.81 MHz (figure 77.6 deg), 22 s
+   * - cm_loop
+     - ss_3v0_m40
+     - no figure, the first release's PHI1 state finds no operating point (below), 213 s
+   * - cm_drift_g16
+     - ss_3v0_125
+     - 65.7 mV, missed, 702 s
+   * - cm_drift_g16
+     - ff_3v6_m40
+     - 194.8 mV, missed, 875 s
+   * - cm_drift_g16
+     - tt_3v3_27 (outside the row's corners)
+     - 113.3 mV, missed, 772 s
+
+The first release's three states of cm_loop kept their crossovers and margins to the printed
+digits at tt_3v3_27, ss_3v0_125 and ff_3v6_m40, against the same bench on revision 186c27f.
+
+The gain-16 PHI1 state alone, in a scratch copy of cm_loop with the starting point that az_loop
+uses, gave 91.7 deg at 4.83 MHz at ss_3v0_m40.
+
+The output common mode of cm_drift_g16 settles geometrically, by about a quarter of the remaining
+step a cycle, from its first value to a steady one, which it reaches within about 12 cycles and then
+holds within 0.5 mV. The PHI1 value goes from 0.979 V to 0.913 V at ss_3v0_125 and from 0.934 V to
+0.740 V at ff_3v6_m40, against VCMI = 1.0 V. The PHI2 value goes from 1.537 V to 1.572 V (VOCM
+1.5 V) and from 1.847 V to 1.977 V (VOCM 1.8 V). At tt_3v3_27 it goes from 0.957 V to 0.844 V in
+PHI1 and from 1.679 V to 1.755 V in PHI2. The row is on the pending list.
+
+A scratch copy of the deck that also saved the control node and the CMFB plates ran 4 cycles at
+ff_3v6_m40. The control node stayed at 1.047 V in both phases (VBN 1.068 V), and each refresh pair
+reached its level, VCMI - VBN = -0.068 V and VOCM - VBN = 0.732 V. The second pair, though, moved
+away from its level in every PHI1 that it spent on duty, from -0.068 V to -0.113 V in the first,
+from -0.109 V to -0.164 V in the second and from -0.143 V to -0.201 V in the third, and sharing in
+PHI2 gave back only about a fifth of the distance. The first pair moved the other way in PHI2.
+Each pair thus loses about 50 mV of its voltage as it goes on duty across the outputs' step
+between VOCM and VCMI, and the output common mode follows the pair's voltage, since the control
+node does not move. The junctions on the pair's plates, or the order in which its two plate
+switches close, are the likely path. No run has tested either.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The output common mode of 20 gain-16 cycles moves 65.7 mV from its first value at
+       ss_3v0_125 and 194.8 mV at ff_3v6_m40, against at most 10 mV. It ends 87 mV and 260 mV
+       below VCMI in PHI1, where the NMOS output stack is short of room (design review, R17).
+     - Each sense pair loses about 50 mV of its voltage as it goes on duty across the outputs'
+       step between VOCM and VCMI (diagnostic run above), and its refresh pair gives back a fifth
+       of the distance a cycle, so the common mode settles to a steady offset. The path of that
+       charge is not isolated.
+     - Not fixed in this part, since the CMFB cell is not the benches' to change. The row is on
+       the pending list.
+   * - az_loop found no operating point at ss_3v0_m40
+     - Newton started the outputs and OTA inputs far from VCMI, where the unity-gain loop holds
+       them.
+     - The deck sets its starting point at VCMI on the outputs, the top plates and the OTA inputs.
+   * - With 1 Gohm ties from the first pair's plates to VOCM and VBN, cm_loop found no operating
+       point in the first release's PHI1 at ss_3v0_125, which it had found before
+     - The ties added new positions to the matrix, and the first release's operating point
+       seems to converge only along its old path. A tie of 1 Tohm failed the same way, and so did the
+       output-side ties alone.
+     - The ties lie across the pair's plate switches, to the outputs and the control node, which
+       adds no position, and open outside the gain-16 PHI1. The first release's figures came back
+       to the printed digits.
+   * - A starting point for every state of cm_loop, the outputs at the state's target, broke
+       the first release's PHI1 at ss_3v0_125
+     - The first release's states converge only from their own start.
+     - cm_loop has no starting point, so sample_g16 at ss_3v0_m40 has no operating point either.
+       A starting point on the outputs alone broke ss_3v0_125 the same way.
+   * - cm_loop stops at ss_3v0_m40 in the first release's PHI1 state. On revision 186c27f, before
+       these benches, it found an operating point with the outputs 0.97 V below VOCM. With the
+       changed held network it finds none.
+     - A false operating point, and then none, cause not found. The release 1.0 whole run gave 75.9 deg there, and
+       no revision between was run at that corner in this part.
+     - Not fixed. cm_phase_margin has no figure at ss_3v0_m40.

@@ -3,6 +3,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -15,8 +16,9 @@ OUTPUT = REPO / "cells" / "pga_ctrl.spice"
 TOP = "pga_ctrl"
 
 PORTS = (
-    "phi1", "phi1e", "phi2", "range_sel", "rst_n",
-    "sample", "sample_early", "amplify", "amplify_g1", "amplify_g4", "preset",
+    "phi1", "phi1e", "phi2", "range_sel", "range16_sel", "rst_n",
+    "sample", "sample_early", "amplify", "amplify_g1", "amplify_g4", "amplify_b", "short_b",
+    "autozero", "noise_hold", "cm_select", "output_reset", "preset",
 )
 SUPPLY = {"VDD": "VDDD", "VSS": "VSS"}
 
@@ -37,8 +39,9 @@ def kit_paths():
 
 def yosys_script(liberty, netlist_json):
     return "\n".join([
-        f"read_slang {SOURCE}",
+        # The kit's cells come first, since the RTL instances some of them by name
         f"read_liberty -lib {liberty}",
+        f"read_slang {SOURCE}",
         f"synth -top {TOP} -flatten",
         f"dfflibmap -liberty {liberty}",
         f"abc -liberty {liberty}",
@@ -147,6 +150,24 @@ def check_outputs(module):
             sys.exit(f"error: output {name} is driven by {driver}, not {OUTPUT_BUFFER}")
 
 
+def instanced_cells():
+    """Kit cells that the RTL instances by name, as {instance: cell}"""
+    pattern = re.compile(r"^\s*(?:\(\*.*?\*\)\s*)?(sg13g2_\w+)\s+(\w+)\s*\(", re.M)
+    return {instance: kind for kind, instance in pattern.findall(SOURCE.read_text())}
+
+
+def check_kept(module):
+    """Every kit cell that the RTL instances by name is still in the netlist"""
+    wanted = instanced_cells()
+    if not wanted:
+        sys.exit(f"error: {SOURCE.name} instances no kit cell, the late phase copies are missing")
+    for instance, kind in sorted(wanted.items()):
+        cell = module["cells"].get(instance)
+        if cell is None or cell["type"] != kind:
+            sys.exit(f"error: synthesis dropped {kind} {instance}")
+        print(f"synth:   kept {kind} {instance}", flush=True)
+
+
 def write_subcircuit(lines):
     text = [
         f"* {TOP} standard-cell netlist",
@@ -179,6 +200,8 @@ def main():
     # Cells
     print("synth: checking output buffers", flush=True)
     check_outputs(module)
+    print("synth: checking the hand-placed cells", flush=True)
+    check_kept(module)
     cell_ports = kit_cell_ports(spice)
     lines = instance_lines(module, cell_ports)
     counts = Counter(cell["type"] for cell in module["cells"].values())

@@ -1,5 +1,6 @@
 """Datasheet writer tests"""
 
+import math
 import shutil
 import subprocess
 import sys
@@ -42,7 +43,7 @@ def project(tmp_path, whole=True, schematic=True, core=True):
         shutil.copy(CASE / "table.md", spec)
         shutil.copy(CASE / "test_revision.txt", build / "test_revision.txt")
         for corner in ("tt_3v3_27", "ss_3v0_125", "ff_3v6_m40"):
-            for name in ("settle_g4/{}/settle.txt", "loop_g1/{}/loop.txt"):
+            for name in ("settle_g4/{}/settle.txt", "loop_g1/{}/loop.txt", "whole/{}/settle.txt"):
                 record = spec / name.format(corner)
                 record.parent.mkdir(parents=True, exist_ok=True)
                 record.write_text("")
@@ -112,7 +113,7 @@ def test_labels_of_the_project_configurations():
     found = labels.bench_labels(labels.read_config(labels.CONFIG))
     print(f"project labels: {found}", file=sys.stderr)
     named = {"headroom": labels.SCHEMATIC, "own_rules": labels.DRAWN_GDS, "model": labels.MODEL_EXTRACTED,
-             "logic": labels.NAMED["logic"], "flow": labels.NAMED["flow"]}
+             "logic": labels.NAMED["logic"], "flow": labels.NAMED["flow"], "range_glitches": labels.SCHEMATIC}
     assert "supply_step" in found
     assert found == {name: named.get(name, labels.EXTRACTED) for name in found}
     core = labels.bench_labels(labels.read_config(Path("signoff/ota_core.toml")))
@@ -192,6 +193,129 @@ def test_figures_keep_the_digits_that_the_limit_needs():
     assert datasheet.figure(0.0039, {"max": 0.5}) == "0.0039"
 
 
+# Rows of the project's own and of gain 16
+def test_own_rows_are_those_of_the_top_file():
+    config = case_config()
+    print(f"own rows of the case: {sorted(config.own)}", file=sys.stderr)
+    assert config.own == {"supply_step", "settle_g16", "gap_excursion_g16", "offset_g16", "uncancelled_offset_g16",
+                          "noise_g16", "range_glitches", "az_phase_margin"}
+    assert labels.read_config(Path("core.toml"), CASE).own == {"coupling_mismatch"}
+    assert labels.read_config(Path("case.limits.toml"), CASE).own == \
+        {spec["name"] for spec in config.specs} - config.own
+
+
+def test_project_rows_of_gain_16_are_the_projects_own():
+    config = labels.read_config(labels.CONFIG)
+    locked = {spec["name"] for spec in labels.read_config(Path("signoff/lipfold.limits.toml")).specs}
+    found = {spec["name"] for spec in config.specs if datasheet.gain16(spec)}
+    print(f"gain-16 rows of the project: {sorted(found)}", file=sys.stderr)
+    assert {"settle_g16", "gap_excursion_g16", "convert_gain_g16", "offset_g16", "range_glitches"} <= found
+    assert found <= config.own and not config.own & locked
+    assert not {"settle_g4", "settle_g1", "cm_phase_margin", "supply_step", "sar_hold_margin"} & found
+    assert {"supply_step", "sar_hold_margin", "settle_g16"} <= config.own
+
+
+def test_gain16_rows_give_their_figures_and_marks(tmp_path):
+    whole = case_inputs(project(tmp_path)).whole
+    table = "\n".join(datasheet.row_lines(whole, datasheet.gain16))
+    print(table, file=sys.stderr)
+    assert "| settle_g16 | at most 480 ns (the project's own) | 3 corners, 3.0 to 3.6 V, -40 to 125 C | 310.5 ns | " \
+           "402.2 ns, ss_3v0_125 | met | extracted core, other blocks schematic |" in table
+    assert "| offset_g16 | -3 to 3 mV (the project's own) | tt_3v3_27 only, 3.3 V, 27 C, 4 mismatch samples, 3 sigma " \
+           "about the mean | -1.25 to 2.5 mV, mean -/+ 3 sigma of 4 samples | tt_3v3_27 only | met | " \
+           "schematic |" in table
+    assert "| uncancelled_offset_g16 | none, recorded only (stretch, the project's own) |" in table
+    assert "| noise_g16 | at most 1.5 mV rms (the project's own) | 3 corners, 3.0 to 3.6 V, 125 C (temperature set " \
+           "for the row) | 1.125 mV rms | 1.25 mV rms, ss_3v0_125 temp=125 | met | " \
+           "model, fitted to the extracted core |" \
+           in table
+    assert "| range_glitches | at most 0 (the project's own) |" in table
+    assert "| az_phase_margin | at least 60 deg (the project's own) | 3 corners, 3.0 to 3.6 V, -40 to 125 C | " \
+           "not in this run | not in this run | not measured |" in table
+    assert len(table.splitlines()) == 2 + 7
+    rest = "\n".join(datasheet.row_lines(whole, lambda spec: not datasheet.gain16(spec)))
+    assert "_g16 |" not in rest and "| range_glitches |" not in rest
+    assert "| settle_g4 | at most 250 ns | 3 corners" in rest
+    assert "| supply_step | at most 0.05 LSB (the project's own) |" in rest
+    assert "are rows of case.toml beside the specification's included rows" in datasheet.gain16_text(whole)
+
+
+def test_ranges_take_their_figures_from_the_run(tmp_path):
+    whole = case_inputs(project(tmp_path)).whole
+    lines = datasheet.range_lines(whole, "tt_3v3_27", "the run")
+    print("\n".join(lines), file=sys.stderr)
+    assert lines[3].startswith("| 4 | 0 | 1 | 0.5 Vpp | 0.233 | 75.5 ns, worst 110.2 ns, ss_3v0_125 (settle_g4) | "
+                               "no row noise_g4 in the configuration, so not in this run |")
+    assert lines[4] == "| 16 | 1 | x | 0.125 Vpp | 0.056 | 310.5 ns, worst 402.2 ns, ss_3v0_125 (settle_g16) | " \
+                       "1.125 mV rms, worst 1.25 mV rms, ss_3v0_125 temp=125 (noise_g16) | " \
+                       "-1.25 to 2.5 mV, mean -/+ 3 sigma of 4 samples (offset_g16) |"
+    assert lines[2].startswith("| 1 | 0 | 0 | 2 Vpp | 0.93 | no row settle_g1 in the configuration")
+    assert "noise_g16 (model, fitted to the extracted core) and offset_g16 (schematic)." in lines[-1]
+
+
+GAIN16_ROWS = ("settle_g16", "gap_excursion_g16", "offset_g16", "uncancelled_offset_g16", "noise_g16",
+               "range_glitches", "az_phase_margin")
+
+
+# The run's files without the gain-16 rows, and without the other rows that drop holds
+def drop_rows(root, drop=lambda line: False):
+    spec, schematic = root / "build" / "signoff" / "lipfold" / "spec", root / "build" / "settle_schematic" / "spec"
+    for path, rows in ((spec / "values.csv", lambda line: line.split(",")[0] in GAIN16_ROWS),
+                       (schematic / "values.csv", lambda line: line.split(",")[0] in GAIN16_ROWS),
+                       (spec / "table.md", lambda line: "16" in line)):
+        text = path.read_text().splitlines(keepends=True)
+        path.write_text("".join(line for line in text if not rows(line) and not drop(line)))
+
+
+def test_range_figure_not_run_at_the_typical_corner_gives_the_worst(tmp_path):
+    whole = case_inputs(project(tmp_path)).whole
+    whole = whole._replace(entries=[entry for entry in whole.entries if entry.corner != "tt_3v3_27"])
+    found = datasheet.range_figure(whole, "settle_g16", "tt_3v3_27")
+    print(f"settle_g16 without tt_3v3_27: {found}", file=sys.stderr)
+    assert found == "not run at tt_3v3_27, worst 402.2 ns, ss_3v0_125 (settle_g16)"
+
+
+def test_gain16_rows_missing_from_the_run_say_so(tmp_path):
+    root = project(tmp_path)
+    drop_rows(root)
+    inputs = case_inputs(root)
+    table = "\n".join(datasheet.row_lines(inputs.whole, datasheet.gain16))
+    print(table, file=sys.stderr)
+    for name in ("settle_g16", "gap_excursion_g16", "offset_g16", "noise_g16", "range_glitches"):
+        assert f"| {name} |" in table
+    assert table.count("| not in this run | not in this run | not in this run |") == 7
+    ranges = "\n".join(datasheet.range_lines(inputs.whole, "tt_3v3_27", "the run"))
+    assert "| settle_g16 not in this run | noise_g16 not in this run | offset_g16 not in this run |" in ranges
+    assert ranges.endswith("come from the run, settle_g4 (extracted core, other blocks schematic).")
+    offset = datasheet.offset_g16_text(inputs.whole, "tt_3v3_27")
+    assert "The gain-16 output offset with the offset sample (row offset_g16) is not in this run." in offset
+    assert "The gain-16 output offset that the offset sample takes away (row uncancelled_offset_g16) is not in " \
+           "this run." in offset
+
+
+def test_configuration_without_gain16_rows_says_so(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    path = root / "case.toml"
+    path.write_text(path.read_text().split("# The project's own rows")[0])
+    drop_rows(root, lambda line: "supply step" in line or "supply_step" in line)
+    whole = case_inputs(root).whole
+    print(datasheet.gain16_text(whole), file=sys.stderr)
+    assert whole.config.own == set()
+    assert datasheet.gain16_text(whole) == \
+        "The configuration holds no gain-16 row, so no gain-16 figure is in this run."
+    assert "no row settle_g16 in the configuration, so not in this run" in datasheet.range_lines(
+        whole, "tt_3v3_27", "the run")[4]
+    git = ["git", "-c", "user.name=case", "-c", "user.email=case@localhost"]
+    subprocess.run(["git", "init", "-q"], cwd=root, check=True)
+    subprocess.run([*git, "add", "README.md"], cwd=root, check=True)
+    subprocess.run([*git, "commit", "-q", "-m", "Case"], cwd=root, check=True)
+    monkeypatch.setattr(plots, "step_corners", lambda *arguments, **options: None)
+    monkeypatch.setattr(plots, "loop_corners", lambda *arguments: None)
+    page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
+    assert "The gain-16 step is not in this run, since the configuration has no settle_g16 row." in page
+    assert "## Gain 16\n\nThe configuration holds no gain-16 row, so no gain-16 figure is in this run.\n\n## " in page
+
+
 # Garbled and missing inputs
 @pytest.mark.parametrize("line, message", [
     ("delay,tt_3v3_27,fast,ns,schematic", "not a number"),
@@ -201,10 +325,21 @@ def test_figures_keep_the_digits_that_the_limit_needs():
     ("delay,tt_3v3_275,4.5,ns,schematic", "names no corner"),
     ("latency,tt_3v3_27,4.5,ns,schematic", "not in"),
     ("delay,tt_3v3_27,4.5,us,schematic", "unit"),
+    ("settle_g16,tt_3v3_27,slow,ns,schematic", "not a number"),
+    ("settle_g16,tt_3v3_27,inf,ns,schematic", "not finite"),
+    ("settle_g16,tt_3v3_27,310.5,us,schematic", "unit"),
+    ("settle_g16,tt_3v3_27,310.5,schematic", "fields"),
+    ("noise_g16,tt_3v3_27 temp=125,1.125,mV,model", "unit"),
+    ("settle_g64,tt_3v3_27,310.5,ns,schematic", "not in"),
 ])
 def test_garbled_values_fail(tmp_path, line, message):
     path = tmp_path / "values.csv"
-    path.write_text((CASE / "values.csv").read_text().replace("delay,tt_3v3_27,4.5,ns,schematic", line, 1))
+    old = line.split(",")[0].replace("settle_g64", "settle_g16")
+    old = {"delay": "delay,tt_3v3_27,4.5,ns,schematic", "settle_g16": "settle_g16,tt_3v3_27,310.5,ns,schematic",
+           "noise_g16": "noise_g16,tt_3v3_27 temp=125,1.125,mV rms,model"}.get(old, "delay,tt_3v3_27,4.5,ns,schematic")
+    text = (CASE / "values.csv").read_text()
+    assert old in text
+    path.write_text(text.replace(old, line, 1))
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.read_values(path, case_config())
 
@@ -261,10 +396,11 @@ def test_missing_core_run_is_not_in_the_run(tmp_path):
         "\n".join(datasheet.row_lines(inputs.core))
 
 
-def test_missing_record_of_a_plot_names_make_test(tmp_path):
+@pytest.mark.parametrize("record", ["loop_g1/ss_3v0_125/loop.txt", "whole/ff_3v6_m40/settle.txt"])
+def test_missing_record_of_a_plot_names_make_test(tmp_path, record):
     root = project(tmp_path)
-    (root / "build" / "signoff" / "lipfold" / "spec" / "loop_g1" / "ss_3v0_125" / "loop.txt").unlink()
-    with pytest.raises(datasheet.DatasheetError, match="loop.txt is missing, so run `make test` first"):
+    (root / "build" / "signoff" / "lipfold" / "spec" / record).unlink()
+    with pytest.raises(datasheet.DatasheetError, match=f"{record} is missing, so run `make test` first"):
         datasheet.document(case_inputs(root), root, output_folder=tmp_path)
 
 
@@ -313,27 +449,41 @@ def test_page_names_the_release_and_its_runs(tmp_path, monkeypatch):
     subprocess.run([*git, "add", "README.md"], cwd=root, check=True)
     subprocess.run([*git, "commit", "-q", "-m", "Case"], cwd=root, check=True)
     titles = []
-    monkeypatch.setattr(plots, "step_corners", lambda *arguments: titles.append(arguments[-1]))
-    monkeypatch.setattr(plots, "loop_corners", lambda *arguments: titles.append(arguments[-1]))
+    monkeypatch.setattr(plots, "step_corners", lambda *arguments, **options: titles.append((arguments[-1], options)))
+    monkeypatch.setattr(plots, "loop_corners", lambda *arguments: titles.append((arguments[-1], {})))
     page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
     print(page, file=sys.stderr)
     lines = page.splitlines()
     assert lines[0] == "# lipfold-pga datasheet"
-    assert lines[2].startswith("This is release 1.0 of the lipfold-pga IP") and "gain of 1 and a gain of 4" in lines[2]
+    assert lines[2].startswith("This is release 1.1 of the lipfold-pga IP") and "gain of 1, 4 or 16" in lines[2]
     assert "| whole run | `make test`, `signoff run case.toml` | 89883de | SIGNOFF OPEN |" in page
     assert "| drawn core's run | `make test`, `signoff run core.toml` | 89883de | SIGNOFF PASS |" in page
     assert "| schematic settling run | `make settle-schematic` | bc00ee2 with uncommitted changes |" in page
     assert "The whole run is of revision 89883de" in page
     assert "| core_gain | at least 80 dB | 2 corners, 3.0 to 3.3 V, 27 to 125 C | 92.25 dB | 88.5 dB, ss_3v0_125 " \
            "| met | extracted core |" in page
-    assert "| coupling_mismatch | at most 0.02 fF | tt_3v3_27 only, 3.3 V, 27 C | 0 fF | tt_3v3_27 only | met " \
+    assert "| coupling_mismatch | at most 0.02 fF (the project's own) | tt_3v3_27 only, 3.3 V, 27 C | 0 fF " \
+           "| tt_3v3_27 only | met " \
            "| extracted core |" in page
     assert "DRC no violation, LVS 3 devices and 4 ports match. It read the same GDS as the whole run." in page
-    assert "| tt_3v3_27 | 4.5 ns |" not in page and "| tt_3v3_27 | not in this run | not in this run |" in page
+    assert "| tt_3v3_27 | 4.5 ns |" not in page
+    assert "| tt_3v3_27 | 75.5 ns | 75.5 ns | not in this run | not in this run | 310.5 ns | 310.5 ns |" in page
+    assert "## Ranges" in page and "## Gain 16" in page
+    assert "| RANGE16 | registered with RANGE at the rising edge of PHI1, low after reset | design value |" in page
+    assert "The gain-16 output noise at 125 C (row noise_g16) is 1.125 mV rms at tt_3v3_27 temp=125, 1.25 mV rms at " \
+           "ss_3v0_125 temp=125 and 1 mV rms at ff_3v6_m40 temp=125, against at most 1.5 mV rms (the project's own), " \
+           "in the whole run of revision 89883de (model, fitted to the extracted core)." in page
+    assert "The gain-4 output noise at 125 C has no row noise_g4 in the configuration, so it is not in this run." \
+        in page
+    assert page.index("## Specification") < page.index("## Gain 16") < page.index("| settle_g16 |")
     assert "in --> core --> other --> out" in page and "| in | input | 1.0 V | input of the test case |" in page
     assert "The gate rating is a known exception" in page
-    assert titles == ["Gain-4 step, no bench in the configuration, make test at 89883de",
-                      "Gain-1 loop gain, no bench in the configuration, make test at 89883de"]
+    assert titles == [("Gain-4 step, no bench in the configuration, make test at 89883de", {}),
+                      ("Gain-1 loop gain, no bench in the configuration, make test at 89883de", {}),
+                      ("Gain-16 step, extracted core, other blocks schematic, make test at 89883de",
+                       {"length": 520e-9})]
+    assert "The gain-16 step at every corner, from the whole records of the whole run of revision 89883de " \
+           "(extracted core, other blocks schematic)." in page
 
 
 # The page's own outputs do not mark it as changed, any other tracked file does
@@ -345,7 +495,7 @@ def test_page_revision_leaves_out_its_own_outputs(tmp_path, monkeypatch):
     subprocess.run(["git", "init", "-q"], cwd=root, check=True)
     subprocess.run([*git, "add", "README.md", "doc/datasheet.md"], cwd=root, check=True)
     subprocess.run([*git, "commit", "-q", "-m", "Case"], cwd=root, check=True)
-    monkeypatch.setattr(plots, "step_corners", lambda *arguments: None)
+    monkeypatch.setattr(plots, "step_corners", lambda *arguments, **options: None)
     monkeypatch.setattr(plots, "loop_corners", lambda *arguments: None)
     (root / "doc" / "datasheet.md").write_text("new page\n")
     page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
@@ -355,3 +505,54 @@ def test_page_revision_leaves_out_its_own_outputs(tmp_path, monkeypatch):
     (root / "README.md").write_text((root / "README.md").read_text() + "\nchanged\n")
     page = datasheet.document(case_inputs(root), root, output_folder=tmp_path)
     assert "with uncommitted changes. The whole run" in page
+
+
+# Gain-16 step plot, on a step written for the test that settles with a 50 ns time constant
+def test_gain16_step_plot_covers_its_settling(tmp_path):
+    start, end = plots.step_window("settle_g16")
+    record = tmp_path / "settle_g16" / "tt_3v3_27" / "settle.txt"
+    record.parent.mkdir(parents=True)
+    lines = []
+    for time in (index * 1e-9 for index in range(int(end * 1e9) + 2)):
+        value = -2.0 if time < start else 2.0 - 4.0 * math.exp((start - time) / 50e-9)
+        lines.append(f"{time:.9e} {value:.9e}\n")
+    record.write_text("".join(lines))
+    time, value, error = plots.step_record(tmp_path, "settle_g16", "tt_3v3_27", 520e-9)
+    print(f"gain-16 step window from {start * 1e9:g} ns: {time[0]:.1f} to {time[-1]:.1f} ns", file=sys.stderr)
+    assert time[0] < 0 and 515 < time[-1] < 520
+    assert abs(error[-1]) < 0.012
+    assert error[time.searchsorted(50.0)] == pytest.approx(-100 * 2 / math.e, rel=0.03)
+    assert plots.step_record(tmp_path, "settle_g16", "tt_3v3_27")[0][-1] < 300
+    plots.step_corners(tmp_path, "settle_g16", ["tt_3v3_27"], tmp_path / "step.png", "case", length=520e-9)
+    assert (tmp_path / "step.png").stat().st_size > 1000
+
+
+# The page repeats the user guide's port table and block diagram, so both must cover the top level
+def test_readme_parts_cover_every_pin_of_the_top_level():
+    header = next(line for line in (ROOT / "cells" / "pga.spice").read_text().splitlines()
+                  if line.lower().startswith(".subckt pga "))
+    pins = header.split()[2:]
+    ports = datasheet.readme_part("Ports", r"\|", r"\n(?=## )")
+    named = {name.strip() for line in ports.splitlines()[2:] if line.startswith("| ")
+             for name in line.split("|")[1].split(",")}
+    print(f"pins of pga: {pins}, not in the port table: {sorted(set(pins) - named)}", file=sys.stderr)
+    assert "RANGE16" in pins and set(pins) <= named
+    diagram = datasheet.readme_part("Block diagram", "```", "\n```")
+    assert all(word in diagram for word in ("RANGE16", "autozero", "noise-hold", "pair 2"))
+
+
+# A gain-16 row of the included limits file keeps the specification's limit, without the mark
+def test_gain16_row_of_the_limits_file_is_not_marked_own(tmp_path):
+    root = project(tmp_path)
+    path = root / "case.limits.toml"
+    path.write_text(path.read_text() + '\n[[spec]]\nname = "locked_g16"\nfigure = "whole.locked_ns"\nmax = 5\n'
+                    'unit = "ns"\nabout = "a locked row at gain 16"\n')
+    whole = case_inputs(root).whole
+    text = datasheet.gain16_text(whole)
+    table = "\n".join(datasheet.row_lines(whole, datasheet.gain16))
+    print(text, file=sys.stderr)
+    assert "locked_g16" not in whole.config.own
+    assert text.endswith(" locked_g16 is a row of the specification's included file that the table lists here "
+                         "because it names gain 16.")
+    assert "| locked_g16 | at most 5 ns | 3 corners" in table
+    assert "| settle_g16 | at most 480 ns (the project's own) |" in table

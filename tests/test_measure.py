@@ -179,6 +179,60 @@ def test_sequence_command_recovers_gain_and_residual(tmp_path):
     assert float(figures["residual_g4_lsb"]) == pytest.approx(0.0, abs=1e-3)
 
 
+def sequence_run(folder, rows, gains, offset=0.002):
+    table = folder / "sequence.csv"
+    table.write_text("# written by the test\nsample_ns,range,input_v\n" + "".join(f"{t},{r},{v}\n" for t, r, v in rows))
+    time = np.arange(0, (len(rows) + 1) * 1000e-9, 1e-9)
+    value = np.zeros_like(time)
+    for instant, level, entry in rows:
+        value[np.abs(time - instant * 1e-9) < 400e-9] = gains[level] * entry + offset
+    write_table(folder / "output.txt", zip(time, value))
+    command = [sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", "--table", str(table)]
+    return subprocess.run(command, cwd=folder, env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
+def test_sequence_command_reads_gain_16_apart(tmp_path):
+    inputs = [-1, 1, 0.5, -0.25, 0.25, 0.1, -0.0625, 0.0625, 0.03]
+    rows = [(1000 + 1000 * index, index // 3, value) for index, value in enumerate(inputs)]
+    result = sequence_run(tmp_path, rows, {0: 1.0, 1: 4.0, 2: 16.0})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_g16"]) == pytest.approx(16.0, abs=1e-4)
+    assert float(figures["gain_g4"]) == pytest.approx(4.0, abs=1e-6)
+    assert float(figures["offset_g16_mv"]) == pytest.approx(2.0, abs=1e-3)
+
+
+def test_sequence_gain_16_residual_stays_out_of_the_first_ranges(tmp_path):
+    inputs = [-1, 1, 0.5, -0.25, 0.25, 0.1, -0.0625, 0.0625, 0.03]
+    rows = [(1000 + 1000 * index, index // 3, value) for index, value in enumerate(inputs)]
+    result = sequence_run(tmp_path, rows, {0: 1.0, 1: 4.0, 2: 15.0 + 1.0})
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    table = tmp_path / "sequence.csv"
+    lines = table.read_text().splitlines()
+    lines[-1] = lines[-1].rsplit(",", 1)[0] + ",0.0301"
+    table.write_text("\n".join(lines) + "\n")
+    moved = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "sequence", "--table", str(table)],
+                           cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    shifted = dict(line.split(" = ") for line in moved.stdout.splitlines())
+    assert float(shifted["residual_g16_lsb"]) > 0.5
+    assert float(shifted["residual_lsb"]) == pytest.approx(float(figures["residual_lsb"]), abs=1e-4)
+
+
+def test_sequence_with_unknown_range_code_fails(tmp_path):
+    rows = [(1000 + 1000 * index, code, value)
+            for index, (code, value) in enumerate([(0, -1), (0, 1), (0, 0.5), (1, -0.25), (1, 0.25), (1, 0.1), (3, 0.01)])]
+    result = sequence_run(tmp_path, rows, {0: 1.0, 1: 4.0, 3: 16.0})
+    assert result.returncode != 0
+    assert "unknown range code 3" in result.stderr
+
+
+def test_sequence_with_two_gain_16_samples_fails(tmp_path):
+    inputs = [-1, 1, 0.5, -0.25, 0.25, 0.1, -0.0625, 0.0625]
+    rows = [(1000 + 1000 * index, min(index // 3, 2), value) for index, value in enumerate(inputs)]
+    result = sequence_run(tmp_path, rows, {0: 1.0, 1: 4.0, 2: 16.0})
+    assert result.returncode != 0
+
+
 def test_sequence_table_without_header_fails(tmp_path):
     table = tmp_path / "sequence.csv"
     table.write_text("1000,0,1\n")
@@ -284,3 +338,74 @@ def test_startup_record_shorter_than_its_table_fails(tmp_path):
     result, figures = startup_run(tmp_path)
     assert result.returncode != 0
     assert "settle_us" not in figures
+
+
+# Gap excursion on known records
+# Each output steps 0.6 V in common mode inside both gaps, as the CMFB moves it from VCMI toward
+# VOCM, and carries a differential bump of known height in each gap and a larger one outside.
+GAP_TIME = np.linspace(0, 2e-6, 20001)
+
+
+def bump(time, centre, height, width=2e-9):
+    return height * np.clip(1 - np.abs(time - centre) / width, 0, None)
+
+
+def gap_record(first, second):
+    common = 1.0 + 0.6 * np.clip((GAP_TIME - 484e-9) / 4e-9, 0, 1) - 0.6 * np.clip((GAP_TIME - 900e-9) / 4e-9, 0, 1)
+    common += 0.6 * np.clip((GAP_TIME - 1484e-9) / 4e-9, 0, 1)
+    differential = bump(GAP_TIME, 486e-9, first) + bump(GAP_TIME, 1486e-9, second) + bump(GAP_TIME, 700e-9, 1.0)
+    return common + differential / 2, common - differential / 2
+
+
+def gap_run(folder, stimulus=CASES / "gap_stimulus.spice"):
+    command = [sys.executable, str(ROOT / "benches" / "measure.py"), "gap", "--stimulus", str(stimulus)]
+    result = subprocess.run(command, cwd=ROOT, env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    return result, dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
+def test_excursion_finds_a_known_bump_and_ignores_one_outside():
+    value = 0.2 + bump(GAP_TIME, 486e-9, 0.05) + bump(GAP_TIME, 700e-9, 1.0)
+    assert measure.excursion(GAP_TIME, value, 482.5e-9, 490.5e-9) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_excursion_of_a_falling_bump_is_positive():
+    value = 0.2 - bump(GAP_TIME, 486e-9, 0.07)
+    assert measure.excursion(GAP_TIME, value, 482.5e-9, 490.5e-9) == pytest.approx(0.07, rel=1e-3)
+
+
+def test_excursion_window_outside_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(GAP_TIME, np.zeros_like(GAP_TIME), 1.99e-6, 2.1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.08), (0.08, 0.03), (-0.08, 0.03)])
+def test_gap_command_takes_the_worst_differential_gap(tmp_path, first, second):
+    plus, minus = gap_record(first, second)
+    write_table(tmp_path / "gap.txt", zip(GAP_TIME, plus, GAP_TIME, minus))
+    result, figures = gap_run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(figures["gap_excursion_v"]) == pytest.approx(0.08, rel=1e-3)
+    assert float(figures["gap_output_p_v"]) == pytest.approx(0.6, rel=1e-2)
+    assert float(figures["gap_output_n_v"]) == pytest.approx(0.6, rel=1e-2)
+
+
+@pytest.mark.parametrize("text", [None, "garbled"])
+def test_gap_command_fails_on_a_missing_or_unparsed_file(tmp_path, text):
+    if text:
+        plus, minus = gap_record(0.03, 0.08)
+        write_table(tmp_path / "gap.txt", zip(GAP_TIME, plus, GAP_TIME, minus))
+        with (tmp_path / "gap.txt").open("a") as handle:
+            handle.write(text + "\n")
+    result, figures = gap_run(tmp_path)
+    assert result.returncode != 0
+    assert "gap_excursion_v" not in figures
+
+
+def test_gap_command_fails_without_gap_timing(tmp_path):
+    plus, minus = gap_record(0.03, 0.08)
+    write_table(tmp_path / "gap.txt", zip(GAP_TIME, plus, GAP_TIME, minus))
+    stimulus = tmp_path / "stimulus.spice"
+    write_stimulus(stimulus, START, FINAL)
+    result, figures = gap_run(tmp_path, stimulus)
+    assert result.returncode != 0
+    assert "no phi1e_fall_N timing" in result.stderr

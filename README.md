@@ -1,20 +1,24 @@
 # lipfold-pga
 
-This is release 1.0 of the lipfold-pga IP, with gain 1 and gain 4. `CHANGELOG.md` gives what the release holds, and `signoff/pending` what it leaves open.
+This is release 1.1 of the lipfold-pga IP, with gain 1, gain 4 and gain 16. `CHANGELOG.md` gives what each release holds, and `signoff/pending` what this one leaves open.
 
-lipfold-pga is a fully differential switched-capacitor programmable-gain amplifier on IHP SG13G2. It drives the input of a 12-bit SAR ADC at 1 MS/s with a gain of 1 (2 Vpp input) or 4 (0.5 Vpp input), chosen by the RANGE pin, and settles to 0.012% of a 2 Vpp output step within 250 ns from VDDA = 3.0 to 3.6 V and -40 to 125 C. A bottom-plate-sampled flip-around array of four 1.00 pF cap_cmim units per side feeds a PMOS-input folded-cascode OTA. Its NMOS and PMOS cascodes are gain-boosted, and each booster is placed for settling rather than for phase margin, so that its doublet merges with the cascode-node pole into a complex pair with a damping near 0.7, a real part near 1.8 times the gain-1 loop crossover and a zero near twice it.
+lipfold-pga is a fully differential switched-capacitor programmable-gain amplifier on IHP SG13G2. It drives the input of a 12-bit SAR ADC at 1 MS/s with a gain of 1 (2 Vpp input) or 4 (0.5 Vpp input), chosen by the RANGE pin, and settles to 0.012% of a 2 Vpp output step within 250 ns from VDDA = 3.0 to 3.6 V and -40 to 125 C. The RANGE16 pin adds gain 16 (0.125 Vpp input), which samples the OTA's offset in its sample phase and settles within the 1 MS/s amplify phase. A bottom-plate-sampled flip-around array of sixteen 0.25 pF cap_cmim units per side feeds a PMOS-input folded-cascode OTA. Its NMOS and PMOS cascodes are gain-boosted, and each booster is placed for settling rather than for phase margin, so that its doublet merges with the cascode-node pole into a complex pair with a damping near 0.7, a real part near 1.8 times the gain-1 loop crossover and a zero near twice it.
 
 The core, ota_main with its four boosters, is drawn in Magic from the kit's device generators and passes the kit's DRC and LVS, and every bench of the whole PGA simulates its extracted netlist. The other blocks are at the schematic level. Every block is a hand-written SPICE subcircuit in `cells/`, the layout script is in `layout/`, the phase logic is synthesisable SystemVerilog in `rtl/`, and the benches in `benches/` are plain ngspice decks.
 
 ## Block diagram
 
 ```
-VINP/VINN --[sampling tgate]--+ bottom plates              +--[flip tgate]-- VOUTP/VOUTN --> SAR
-                              | 4 x 1.00 pF cap_cmim/side  |
-                              +-- top plates --> ota_main inputs
-VCMI ----[top-plate NMOS, PHI1E]-- top plates     ota_main + 2 boost_n + 2 boost_p
-VOCM ----> cmfb_sc ----> CMFB part of the sinks    bias_gen <-- IBIAS
-PHI1 PHI1E PHI2 RANGE RST_N (VDDD) --> pga_ctrl --> level_shift x 6 --> switch gates (VDDA)
+VINP/VINN --[sampling tgates A, B, C]--+ bottom plates                   +--[flip tgates]-- VOUTP/VOUTN --> SAR
+                                       | 16 x 0.25 pF cap_cmim/side      |
+                                       | groups A 1, B 3 and C 12 units  |
+                                       +-- top plates --> ota_main inputs
+VCMI ----[top-plate NMOS, PHI1E, open at gain 16]-- top plates
+top plates --[autozero NMOS, gain-16 PHI1E]-- VOUTP/VOUTN        ota_main + 2 boost_n + 2 boost_p
+VOUTP --[NMOS]-- 3.5 pF noise-hold cap_cmim --[NMOS]-- VOUTN, gain-16 PHI1
+VOCM ----> cmfb_sc pair 1 --+--> CMFB part of the sinks           bias_gen <-- IBIAS
+VCMI ----> cmfb_sc pair 2 --+    (pair 2 on duty in the gain-16 PHI1)
+PHI1 PHI1E PHI2 RANGE RANGE16 RST_N (VDDD) --> pga_ctrl --> level_shift x 12 --> switch gates (VDDA)
 ```
 
 | Block | File | Function |
@@ -23,12 +27,12 @@ PHI1 PHI1E PHI2 RANGE RST_N (VDDD) --> pga_ctrl --> level_shift x 6 --> switch g
 | ota_main | cells/ota_main.spice, layout/ota_main.tcl | PMOS-input folded cascode, cascode gates and source nodes brought out to the boosters |
 | boost_n | cells/boost_n.spice, layout/boost_n.tcl | PMOS-input folded-cascode booster for an NMOS cascode |
 | boost_p | cells/boost_p.spice, layout/boost_p.tcl | NMOS-input folded-cascode booster for a PMOS cascode |
-| cmfb_sc | cells/cmfb_sc.spice | switched-capacitor CMFB, preset while RST_N is low |
+| cmfb_sc | cells/cmfb_sc.spice | switched-capacitor CMFB with two sense pairs, one toward VOCM and one toward VCMI for the gain-16 PHI1, each refreshed while off duty and preset while RST_N is low |
 | bias_gen | cells/bias_gen.spice | cascode bias and booster set points from the 10 uA bench current |
-| sc_array | cells/sc_array.spice | capacitor units, sampling, top-plate, flip, gain-4 short and output reset switches (the reset is held until PHI2 rises) |
+| sc_array | cells/sc_array.spice | sixteen units a side in groups A, B and C with their sampling, flip and short switches, the top-plate, autozero and output reset switches (the reset is held until PHI2 rises), and the noise-hold capacitor |
 | tgate | cells/tgate.spice | transmission gate |
 | level_shift | cells/level_shift.spice | VDDD to VDDA shifter and driver with both polarities |
-| pga_ctrl | rtl/pga_ctrl.sv, cells/pga_ctrl.spice | registers RANGE at the rising edge of PHI1, gates the phases (netlist generated by Yosys) |
+| pga_ctrl | rtl/pga_ctrl.sv, cells/pga_ctrl.spice | registers RANGE and RANGE16 at the rising edge of PHI1, gates the phases, with delayed copies of PHI1 and PHI1E for the gain-16 lines (netlist generated by Yosys) |
 | pga | cells/pga.spice | top level, wiring and estimated wire loads outside the drawn core |
 
 ## Ports
@@ -39,12 +43,13 @@ PHI1 PHI1E PHI2 RANGE RST_N (VDDD) --> pga_ctrl --> level_shift x 6 --> switch g
 | VDDD | supply | 1.08 to 1.32 V | pga_ctrl and level-shifter inputs |
 | VINP, VINN | input | VOCM +/- 0.5 V | differential input, common mode within VOCM +/- 0.1 V |
 | VOUTP, VOUTN | output | VOCM +/- 0.55 V | to the SAR sampling network, which must stop tracking at least 3 ns before PHI2 falls at the pin |
-| VCMI | input | 1.0 V | OTA input common mode, top-plate sampling level |
+| VCMI | input | 1.0 V | OTA input common mode, top-plate sampling level, output common mode in the gain-16 PHI1 |
 | VOCM | input | VDDA/2 | output common mode |
 | IBIAS | input | 10 uA into the pin | reference current, into a diode-connected NMOS |
 | PHI1, PHI1E, PHI2 | input | VDDD logic | sample, early sample and amplify phases |
-| RANGE | input | VDDD logic | 0 for gain 1, 1 for gain 4, taken at the rising edge of PHI1 |
-| RST_N | input | VDDD logic | asynchronous reset of pga_ctrl, gain 1 after reset, presets the CMFB |
+| RANGE | input | VDDD logic | 0 for gain 1, 1 for gain 4 while RANGE16 is low, taken at the rising edge of PHI1 |
+| RANGE16 | input | VDDD logic | 1 for gain 16 whatever RANGE is, taken with RANGE at the rising edge of PHI1, low after reset |
+| RST_N | input | VDDD logic | asynchronous reset of pga_ctrl, gain 1 after reset, presets both CMFB pairs |
 
 At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 is high from 490 to 995 ns. The flip switches open about 1.5 ns after PHI2 falls at the pin, through pga_ctrl and the level shifters. A SAR that is still tracking then would hold an output that the broken loop is already moving, which is why the output port carries the 3 ns requirement.
 
@@ -205,7 +210,7 @@ The Python packages are listed in `requirements.txt`. make installs them with pi
 | `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal on the extracted core, prints its pair placement and the gain-4 step error and settling, and sets the nominal point beside the pole_zero bench, about six minutes a corner on two cores once the core is drawn | `doc/boost_sweep.rst` |
 | `make crossings` | runs the shortest bench of each block at the three crossing corners of `benches/crossings.toml`, on two cores unless you set `CROSSINGS_JOBS` | `doc/crossings.rst` |
 | `make model` | runs the model bench at the four corners and at 125 C and writes the model page and its step picture, about 11 minutes on two cores | `doc/model.rst` |
-| `make settle-schematic` | runs settle_g4 and settle_g1 at the four corners on the schematic core, about five minutes on two cores | `doc/datasheet.md` |
+| `make settle-schematic` | runs settle_g4, settle_g1 and settle_g16 at the four corners on the schematic core, about five minutes on two cores for the first two, with settle_g16 not yet timed there | `doc/datasheet.md` |
 | `make offset` | runs the same 40 fixed-seed mismatch samples of the core alone on the extracted and the schematic core, with the kit's whole mismatch model and with its area terms alone, about two and a half minutes on two cores | `doc/design_notes.rst` |
 
 ## Own layout rules
@@ -248,7 +253,7 @@ The circuit faults sit in blocks that stay schematic, so every bench simulates t
 
 ## Datasheet
 
-`make datasheet` writes `doc/datasheet.md` and its two plots from the last whole run that `make test` left in `build/signoff/lipfold`, with the drawn core's run in `build/signoff/ota_core` when it is there, and from the schematic settling run of `make settle-schematic` in `build/settle_schematic`. Each of the two make targets takes the revision with `git describe --always --dirty` before its runs start and writes it once they end, `make test` into `build/test_revision.txt` and `make settle-schematic` into the run's `revision.txt`. Run both first, and `make datasheet` names the one that is missing or whose revision file it cannot read. The page's text is `scripts/datasheet_page.md`. Each row gives its limit, its conditions, the typical figure, the worst figure with its corner, and which netlist made it. `scripts/source_labels.py` takes that label from the configuration, since signoff's own table calls every bench that holds an undrawn block schematic, and `make plots` uses the same labels. A figure that the run does not hold says so.
+`make datasheet` writes `doc/datasheet.md` and its three plots from the last whole run that `make test` left in `build/signoff/lipfold`, with the drawn core's run in `build/signoff/ota_core` when it is there, and from the schematic settling run of `make settle-schematic` in `build/settle_schematic`. Each of the two make targets takes the revision with `git describe --always --dirty` before its runs start and writes it once they end, `make test` into `build/test_revision.txt` and `make settle-schematic` into the run's `revision.txt`. Run both first, and `make datasheet` names the one that is missing or whose revision file it cannot read. The page's text is `scripts/datasheet_page.md`. Each row gives its limit, its conditions, the typical figure, the worst figure with its corner, and which netlist made it. `scripts/source_labels.py` takes that label from the configuration, since signoff's own table calls every bench that holds an undrawn block schematic, and `make plots` uses the same labels. It also reads which rows are the project's own, those of `signoff/lipfold.toml` itself rather than of the limits file that it includes, and the page marks each of their limits so. The gain-16 rows, whose names end in _g16 or whose about text names gain 16, stand in a section of their own. A figure that the run does not hold says so.
 
 ## Documents
 
