@@ -1739,3 +1739,120 @@ Failures and fixes
      - A false operating point, and then none, cause not found. The release 1.0 whole run gave 75.9 deg there, and
        no revision between was run at that corner in this part.
      - Not fixed. cm_phase_margin has no figure at ss_3v0_m40.
+
+Gain-16 integration
+-------------------
+
+This section covers what was met while the parts of the gain-16 work came together on one
+branch. Unless a line names another run, the figures come from ``signoff sim`` on the extracted
+core with the other blocks schematic.
+
+Simulation cost
+~~~~~~~~~~~~~~~
+
+The same settle_g4 deck at tt_3v3_27 took 54 s on revision 8cb04ae, release 1.0, and 104 s on
+revision 60acaf4, with the gain-16 parts in place and RANGE16 held low. ngspice's ``rusage`` on
+both decks, run one after the other on a quiet machine, gave the table below. The time goes into
+loading the devices at each Newton iteration, not into more steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Accepted steps
+     - Newton iterations
+     - Circuit equations
+     - Load time
+     - Load time an iteration
+   * - Release 1.0
+     - 5336
+     - 22,466
+     - 3669
+     - 44.6 s
+     - 1.98 ms
+   * - Gain 16
+     - 6009
+     - 26,367
+     - 5492
+     - 97.4 s
+     - 3.70 ms
+   * - Gain 16, six new level shifters replaced by sources
+     - 5849
+     - 25,684
+     -
+     - 76.2 s
+     - 2.97 ms
+
+The six new level shifters, 24 transistors each, take 0.73 ms of the 1.72 ms added an iteration.
+Most of the rest is pga_ctrl, which went from 10 kit cells with about 70 transistors to 31 cells
+with about 216, among them the two flip-flops, the six delay gates of the late phase copies and the
+twelve output buffers. Every transient bench of the whole PGA pays this, at every range.
+
+Failures met
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After the array, the loop benches and the model were brought together, every run of
+       cm_loop and az_loop stopped with "device already exists" on the common-mode servo
+     - Both branches had changed the held network around the servo, and the merge kept the
+       servo twice.
+     - The second copy was removed. Both benches then ran at the four corners.
+   * - cm_loop found a false operating point in the first release's PHI1 at ss_3v0_m40, with the
+       outputs 0.97 V below VOCM, so the locked cm_phase_margin row had no figure there
+     - The CMFB pairs and the noise-hold capacitor leave plates that only junctions tie down
+       while their switches are open, and Newton settled on the wrong solution.
+     - cm_loop puts 1 Tohm from every node to ground (``.options rshunt=1e12``). At
+       ss_3v0_m40 the PHI1 margin is then 69.7 deg at 78.1 MHz, and at ss_3v0_125 67.4 deg,
+       where the same deck without the shunts gave 70.8 deg before the CMFB plate switches were
+       made smaller. ``signoff sim signoff/lipfold.toml cm_loop az_loop`` at the four corners on
+       revision 7da2718 gave cm_phase_margin 67.4 to 75.7 deg and az_phase_margin 91.0 to
+       93.7 deg.
+   * - The planted fault with the first CMFB pair's sense capacitors ten times wide no longer
+       moved pz_n_real_g1 past 2.0 at tt_3v3_27 (1.934)
+     - The pair now sits behind its plate switches, about 6 kohm at ss, which hide most of the
+       wide capacitors from the outputs at the crossover.
+     - None needed for the fault to stand. With the patch on a copy of revision 7da2718,
+       pole_zero gave 2.016 at ff_3v6_m40, so the fault is still caught, by 0.8%.
+
+Change from release 1.0
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows of gains 1 and 4 ran again at every corner on the sixteen-unit array in the whole run of
+``.ci/run`` on revision 7441236. Release 1.0's figures are those of its whole run on
+revision 25f1813. Both are on the extracted core with the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Row
+     - Release 1.0
+     - This release
+   * - settle_g1
+     - 90.94 (tt_3v3_27), 93.44 (ss_3v0_125), 80.15 (ss_3v0_m40) and 71.01 ns (ff_3v6_m40)
+     - 94.0 ns (tt_3v3_27), 94.9 ns (ss_3v0_125), 82.2 ns (ss_3v0_m40), 73.9 ns (ff_3v6_m40)
+   * - settle_g4
+     - 75.43 (tt_3v3_27), 110.27 (ss_3v0_125), 67.36 (ss_3v0_m40) and 54.13 ns (ff_3v6_m40)
+     - 75.7 ns (tt_3v3_27), 111.8 ns (ss_3v0_125), 69.4 ns (ss_3v0_m40), 54.6 ns (ff_3v6_m40)
+   * - gain_error_g4, 40 samples at tt_3v3_27
+     - +0.0016% mean, 3 sigma -0.069 to +0.072%
+     - 0.0035% mean, 3 sigma -0.0839 to 0.0910%
+   * - typ, tt_3v3_27
+     - residual 0.004 LSB, gains 1.00000 and 3.99998
+     - residual 0.0036 LSB, gains 1.00000 and 3.99998
+   * - convert_residual
+     - 0.003 LSB at tt_3v3_27, 0.012 LSB at ff_3v6_m40
+     - 0.0025 LSB (tt_3v3_27), 0.0041 LSB (ss_3v0_125), 0.0067 LSB (ss_3v0_m40), 0.0102 LSB (ff_3v6_m40)
+   * - convert_gain_g1, convert_gain_g4
+     - 1.00000 and 3.99998 at tt_3v3_27, at worst 0.99999 (ss_3v0_m40) and 3.99991 (ff_3v6_m40)
+     - 1.00000 (tt_3v3_27), 1.00000 (ss_3v0_125), 0.99999 (ss_3v0_m40), 1.00000 (ff_3v6_m40), and 3.99998 (tt_3v3_27), 4.00000 (ss_3v0_125), 3.99996 (ss_3v0_m40), 3.99991 (ff_3v6_m40)
+
+The gain-16 rows of the same run: gain_error_g16 -0.0140% mean, 3 sigma -0.1767 to 0.1488%, offset_g16 -0.066 mV mean, sigma 0.466 mV, 3 sigma -1.463 to 1.330 mV,
+convert_gain_g16 15.9996 (tt_3v3_27), 16.0001 (ss_3v0_125), 15.9992 (ss_3v0_m40), 15.9985 (ff_3v6_m40) and convert_residual_g16 0.0022 LSB (tt_3v3_27), 0.0058 LSB (ss_3v0_125), 0.0001 LSB (ss_3v0_m40), 0.0106 LSB (ff_3v6_m40).
+

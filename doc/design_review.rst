@@ -319,3 +319,63 @@ names another netlist. The release run is the whole ``.ci/run`` on a clean clone
        without the width and length terms. The kit spreads width and length by 3 nm an instance,
        which the extraction draws once a finger. The datasheet quotes the extracted core's
        offset, 5.3 mV sigma at the output in the release run.
+
+Review of the gain-16 plan
+--------------------------
+
+A review of the plan's last section, the gain-16 range with the offset sample, found the seven
+cases below before any of it was built. Each stands with its fix, the run that covers it and the
+result, on the extracted core with the other blocks schematic unless a cell names another
+netlist. The whole run is ``.ci/run`` on a clean clone of revision 7441236.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 18 30
+
+   * - Finding
+     - Fix
+     - Covered by
+     - Result
+   * - R16. The plan drove the gain-1 and gain-4 output reset from PHI1, while the first release
+       holds it from the fall of PHI2 to the rise of the next PHI2.
+     - With RANGE16 low every line moves as in the first release. The reset line is not PHI2 and
+       not (RANGE16 and PHI1), and sample_early is PHI1E while RANGE16 is low.
+     - logic_bench with its check against the first release's lines, and settle_g1, settle_g4,
+       typ and convert at every corner
+     - logic_bench 0 failures, with its checks against the first release's lines. settle_g1 94.0 ns (tt_3v3_27), 94.9 ns (ss_3v0_125), 82.2 ns (ss_3v0_m40), 73.9 ns (ff_3v6_m40), settle_g4 75.7 ns (tt_3v3_27), 111.8 ns (ss_3v0_125), 69.4 ns (ss_3v0_m40), 54.6 ns (ff_3v6_m40). typ residual 0.0036 LSB with gains 1.00000 and 3.99998. convert_residual 0.0025 LSB (tt_3v3_27), 0.0041 LSB (ss_3v0_125), 0.0067 LSB (ss_3v0_m40), 0.0102 LSB (ff_3v6_m40).
+   * - R17. At gain 16 no loop would be closed for 8 to 9.5 ns between the autozero switches
+       opening and the flip closing, and a 20 mV kick would rail the outputs.
+     - The output reset closes on the fall of PHI1 and holds until PHI2 rises, 3 ns after the
+       autozero switches open on PHI1E.
+     - gap_excursion_g16 and settle_g16 at every corner, with the outputs, booster outputs and
+       top plates saved
+     - gap_excursion_g16 0.0093 V (tt_3v3_27), 0.0118 V (ss_3v0_125), 0.0143 V (ss_3v0_m40), 0.0065 V (ff_3v6_m40), and settle_g16 287.7 ns (tt_3v3_27), 382.4 ns (ss_3v0_125), 288.1 ns (ss_3v0_m40), 228.5 ns (ff_3v6_m40), against at most 0.1 V and 480 ns.
+   * - R18. A CMFB sense pair taken off the outputs keeps its charge with nothing to refresh it,
+       and the second pair has no charge at the first gain-16 sample.
+     - Each pair has switches at both plates and its own refresh pair, charged in the phase it is
+       on duty and shared while it is off. RST_N presets both pairs.
+     - cm_drift_g16 at ss_3v0_125 and ff_3v6_m40, and convert_gain_g16, whose first gain-16 sample
+       follows one gain-4 sample after reset
+     - convert_gain_g16 15.9996 (tt_3v3_27), 16.0001 (ss_3v0_125), 15.9992 (ss_3v0_m40), 15.9985 (ff_3v6_m40). cm_drift_g16 49.9 mV (ss_3v0_125), 149.4 mV (ff_3v6_m40), missed: the common mode settles from the preset to a steady offset over about 12 cycles, and the row is on the pending list.
+   * - R19. The offset sample holds the unity-gain buffer's wideband noise, which puts the gain-16
+       noise over 1.5 mV.
+     - A cap_cmim of 3.5 pF across the outputs through two NMOS switches in the gain-16 PHI1.
+     - noise_g16 in the model bench, with the offset-sample term from a .noise of the gain-16
+       PHI1 state, at 125 C on every corner
+     - noise_g16 1.554 mV (tt_3v3_27 at 125 C), 1.536 mV (ss_3v0_125 at 125 C), 1.536 mV (ss_3v0_m40 at 125 C), 1.593 mV (ff_3v6_m40 at 125 C), missed at every corner. The buffer's plate noise is mostly the input pair's gate noise, which the capacitor barely limits, and the row is on the pending list.
+   * - R20. What the gain-16 range adds loads the top plates and outputs at every gain, and at
+       0.45 pF the gain-1 crossover would fall 7.8%, out of the pz_n_real_g1 window.
+     - A budget of 70 fF a top plate and 40 fF an output for the new parts.
+     - pole_zero and loop_g1 at the four corners and the three crossings, before and after the
+       array
+     - The new parts load a top plate with about 29 fF and an output with about 35 fF before the switches were made smaller. pz_n_real_g1 1.921 (tt_3v3_27), 1.851 (ss_3v0_125), 1.930 (ss_3v0_m40), 1.907 (ff_3v6_m40), pz_p_zero_g1 2.058 (tt_3v3_27), 1.622 (ss_3v0_125), 2.213 (ss_3v0_m40), 2.488 (ff_3v6_m40).
+   * - R21. "The output of the opposite polarity" read against the array's nets is a positive loop.
+     - The autozero switches join TOPP to VOUTP and TOPN to VOUTN.
+     - az_phase_margin at every corner, and the planted fault with the switches crossed
+     - az_phase_margin 92.1 deg (tt_3v3_27), 93.7 deg (ss_3v0_125), 93.0 deg (ss_3v0_m40), 91.0 deg (ff_3v6_m40). With the switches crossed the outputs latch and az_loop stops, which signoff does not count as a caught fault, so that case is a listed miss on the pending list.
+   * - R22. The new lines gated by PHI1 or PHI1E rise on the edge that loads the range register,
+       so the old range could pulse a line for the flop's clock-to-output delay.
+     - Those lines are gated by copies of PHI1 and PHI1E delayed by three kit delay gates.
+     - range_glitches on the transistor-level logic netlist with its level shifters, at every
+       corner, and the flow's check of each copy against each register output
+     - range_glitches 0 (tt_3v3_27), 0 (ss_3v0_125), 0 (ss_3v0_m40), 0 (ff_3v6_m40) pulses. With plain phase copies five lines pulse for about 0.2 ns at each change into or out of gain 16 on the logic outputs. The flow's setup slack, which holds each copy's check, is 0.247 ns.

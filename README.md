@@ -53,60 +53,86 @@ PHI1 PHI1E PHI2 RANGE RANGE16 RST_N (VDDD) --> pga_ctrl --> level_shift x 12 -->
 
 At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 is high from 490 to 995 ns. The flip switches open about 1.5 ns after PHI2 falls at the pin, through pga_ctrl and the level shifters. A SAR that is still tracking then would hold an output that the broken loop is already moving, which is why the output port carries the 3 ns requirement.
 
+## Ranges
+
+RANGE and RANGE16 are taken at the rising edge of PHI1, so a sample never changes range between its phases. Gain 16 samples the OTA's offset in its sample phase, and its settling row is the project's own, at most 480 ns from PHI2 at the pin, since the specification gives no gain-16 limits and the gain-1 crossover's OTA leaves it about 300 ns at gain 16.
+
+| Range | RANGE16 | RANGE | Input, differential | Gain | Feedback factor (design) | Settling, every corner | Noise at 125 C | Output offset |
+|---|---|---|---|---|---|---|---|---|
+| gain 1 | 0 | 0 | 2 Vpp | 1 | 0.93 | 94.0 ns (tt_3v3_27), 94.9 ns (ss_3v0_125), 82.2 ns (ss_3v0_m40), 73.9 ns (ff_3v6_m40) | no row | not sampled |
+| gain 4 | 0 | 1 | 0.5 Vpp | 4 | 0.233 | 75.7 ns (tt_3v3_27), 111.8 ns (ss_3v0_125), 69.4 ns (ss_3v0_m40), 54.6 ns (ff_3v6_m40) | see noise_g4 in the results | sigma 5.20 mV, -11.15 to 8.97 mV, untrimmed |
+| gain 16 | 1 | either | 0.125 Vpp | 16 | 0.056 | 287.7 ns (tt_3v3_27), 382.4 ns (ss_3v0_125), 288.1 ns (ss_3v0_m40), 228.5 ns (ff_3v6_m40) | 1.554 mV (tt_3v3_27 at 125 C), 1.536 mV (ss_3v0_125 at 125 C), 1.536 mV (ss_3v0_m40 at 125 C), 1.593 mV (ff_3v6_m40 at 125 C) | -0.066 mV mean, sigma 0.466 mV, 3 sigma -1.463 to 1.330 mV |
+
+The figures come from the whole run of revision 7441236 (extracted core, noise from the model bench).
+
 ## Results
 
-The figures below come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision 25f1813, the release 1.0, with the verdict SIGNOFF OPEN. That `.ci/run` took 19 minutes 25 seconds of wall time on 8 cores, and its `signoff run signoff/ota_core.toml` ended SIGNOFF PASS. Every bench that instances the core simulates the extracted netlist of the drawn core, with the other blocks at the schematic level. signoff's own table calls such a figure schematic, because its bench also holds undrawn blocks. The headroom rows run on the schematic cells of the core, because they read device probes that extraction renumbers, and own_lu_b and own_wide_space measure the core's GDS. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. What is missed is listed in `signoff/pending`.
+The figures below come from the whole `signoff run signoff/lipfold.toml` that `.ci/run` started on a clean clone of revision 7441236, release 1.1, with the verdict SIGNOFF OPEN. That `.ci/run` took 55 minutes 46 seconds of wall time on 8 cores, and its `signoff run signoff/ota_core.toml` ended SIGNOFF PASS. Every bench that instances the core simulates the extracted netlist of the drawn core, with the other blocks at the schematic level. signoff's own table calls such a figure schematic, because its bench also holds undrawn blocks. The headroom rows run on the schematic cells of the core, because they read device probes that extraction renumbers, and own_lu_b and own_wide_space measure the core's GDS. The table gives the typical figure and the worst one of the configuration's four corners, with its corner. Rows marked as the project's own are not in the specification, which gives no gain-16 limits. What is missed is listed in `signoff/pending`.
 
 | Row | Limit | tt_3v3_27 | Worst, corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| settle_g4 | at most 250 ns | 75.4 ns | 110.3 ns, ss_3v0_125 | settle_g4 | extracted core |
-| settle_g4_fast (stretch) | at most 125 ns | 75.4 ns | 110.3 ns, ss_3v0_125 | settle_g4 | extracted core |
-| settle_g1 | at most 250 ns | 90.9 ns | 93.4 ns, ss_3v0_125 | settle_g1 | extracted core |
+| settle_g4 | at most 250 ns | 75.7 ns | 111.8 ns, ss_3v0_125 | settle_g4 | extracted core |
+| settle_g1 | at most 250 ns | 94.0 ns | 94.9 ns, ss_3v0_125 | settle_g1 | extracted core |
+| settle_g16 (project row) | at most 480 ns | 287.7 ns | 382.4 ns, ss_3v0_125 | settle_g16 | extracted core |
+| gap_excursion_g16 (project row) | at most 0.1 V | 0.0093 V | 0.0143 V, ss_3v0_m40 | settle_g16 | extracted core |
 | dc_gain | at least 84 dB | 122.1 dB | 118.1 dB, ss_3v0_125 | open_loop | extracted core |
 | headroom | at least 0.1 V | 0.160 V | 0.115 V, ss_3v0_m40 | headroom | schematic |
-| headroom_mismatch | at least 0.1 V, 10 samples | 0.132 V least of 10 | tt_3v3_27 only | headroom | schematic |
-| phase_margin_g1 | at least 60 deg | 90.8 deg at 75.5 MHz | 88.7 deg, ff_3v6_m40 | loop_g1 | extracted core |
+| phase_margin_g1 | at least 60 deg | 91.6 deg | 89.3 deg, ff_3v6_m40 | loop_g1 | extracted core |
 | boost_n_phase_margin | at least 45 deg | 49.0 deg | 46.9 deg, ff_3v6_m40 | boost_loops | extracted core |
 | boost_p_phase_margin | at least 45 deg | 52.0 deg | 49.0 deg, ff_3v6_m40 | boost_loops | extracted core |
-| cm_phase_margin | at least 45 deg | 77.2 deg (PHI1), 90.3 deg (PHI2) | 75.9 deg, ss_3v0_m40 | cm_loop | extracted core |
-| pz_n_damping | 0.6 to 0.9 | 0.75 | 0.72 to 0.78 over the corners | pole_zero | extracted core |
-| pz_n_real_g1 | 1.2 to 2.0 | 1.88 | 1.82 to 1.89 over the corners | pole_zero | extracted core |
-| pz_n_zero_g1 | 1.5 to 2.5 | 1.77 | 1.59, ss_3v0_125 | pole_zero | extracted core |
-| pz_n_real_g4 | at least 3 | 8.3 | 7.9, ff_3v6_m40 | pole_zero | extracted core |
-| pz_p_damping | 0.6 to 0.9 | 0.69 | 0.62, ff_3v6_m40 | pole_zero | extracted core |
-| pz_p_real_g1 | 1.2 to 2.0 | 1.77 | 1.68 to 1.81 over the corners | pole_zero | extracted core |
-| pz_p_zero_g1 | 1.5 to 2.5 | 1.97 | 1.60, ss_3v0_125 | pole_zero | extracted core |
-| pz_p_real_g4 | at least 3 | 7.8 | 7.2, ff_3v6_m40 | pole_zero | extracted core |
-| convert_residual | at most 0.5 LSB | 0.003 LSB | 0.012 LSB, ff_3v6_m40 | convert | extracted core |
-| convert_gain_g1, convert_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.00000, 3.99998 | 0.99999 (ss_3v0_m40), 3.99991 (ff_3v6_m40) | convert | extracted core |
-| switch_excursion | at most 0.1 V | 0.051 V | 0.055 V, ff_3v6_m40 | convert | extracted core |
-| supply_step (project row) | at most 0.05 LSB | 0.0029 LSB | 0.0041 LSB, ss_3v0_125 | supply_step | extracted core |
-| startup | at most 20 us | 1.49 us | 1.49 us at every corner | startup | extracted core |
-| startup_tied (project row, RST_N tied high) | at most 20 us | 1.49 us | 1.49 us at every corner | startup_tied | extracted core |
-| gain_error_g4 | within +/-0.1% (3 sigma of 40 samples) | -0.069% to +0.072% | tt_3v3_27 only | gain_error | extracted core |
-| power_g1, power_g4 | at most 12 mW | 4.00 mW, 4.00 mW | tt_3v3_27 only | power | extracted core |
-| typ_residual | at most 0.5 LSB | 0.004 LSB | tt_3v3_27 only | typ | extracted core |
-| typ_gain_g1, typ_gain_g4 | 0.99 to 1.01, 3.96 to 4.04 | 1.00000, 3.99998 | tt_3v3_27 only | typ | extracted core |
-| sar_hold_margin | at least 0 ns | 4.23 ns | tt_3v3_27 only | typ | extracted core |
-| own_lu_b, own_wide_space | 0 | 0, 0 | tt_3v3_27 only | own_rules | drawn core's GDS |
-| model_settle_agreement | at most 15% | 17.8% | 33.6%, ss_3v0_m40, missed (pending) | model | model against extracted core |
-| noise_g4, at 125 C | at most 0.35 mV rms | 0.301 mV | 0.316 mV, ff_3v6_m40 | model | estimate from .noise, extracted core |
-| sfdr_g4 (stretch) | at least 80 dB | 141.2 dB | 137.1 dB, ff_3v6_m40 | model | model |
+| cm_phase_margin, four states | at least 45 deg | 72.3 deg | 67.4 deg, ss_3v0_125 | cm_loop | extracted core |
+| az_phase_margin (project row) | at least 60 deg | 92.1 deg | 91.0 deg, ff_3v6_m40 | az_loop | extracted core |
+| pz_n_damping | 0.6 to 0.9 | 0.744 | 0.714 , ff_3v6_m40 | pole_zero | extracted core |
+| pz_n_real_g1 | 1.2 to 2.0 | 1.921 | 1.930 , ss_3v0_m40 | pole_zero | extracted core |
+| pz_n_zero_g1 | 1.5 to 2.5 | 1.852 | 1.615 , ss_3v0_125 | pole_zero | extracted core |
+| pz_n_real_g4 | at least 3 | 8.44 | 8.00 , ff_3v6_m40 | pole_zero | extracted core |
+| pz_p_damping | 0.6 to 0.9 | 0.685 | 0.617 , ff_3v6_m40 | pole_zero | extracted core |
+| pz_p_real_g1 | 1.2 to 2.0 | 1.810 | 1.839 , ss_3v0_125 | pole_zero | extracted core |
+| pz_p_zero_g1 | 1.5 to 2.5 | 2.058 | 2.488 , ff_3v6_m40 | pole_zero | extracted core |
+| pz_p_real_g4 | at least 3 | 7.96 | 7.28 , ff_3v6_m40 | pole_zero | extracted core |
+| convert_residual | at most 0.5 LSB | 0.0025 LSB | 0.0102 LSB, ff_3v6_m40 | convert | extracted core |
+| convert_gain_g1 | 0.99 to 1.01 | 1.00000 | 0.99999 , ss_3v0_m40 | convert | extracted core |
+| convert_gain_g4 | 3.96 to 4.04 | 3.99998 | 3.99991 , ff_3v6_m40 | convert | extracted core |
+| convert_gain_g16 (project row) | 15.92 to 16.08 | 15.9996 | 15.9985 , ff_3v6_m40 | convert | extracted core |
+| convert_residual_g16 (project row) | at most 0.5 LSB | 0.0022 LSB | 0.0106 LSB, ff_3v6_m40 | convert | extracted core |
+| switch_excursion | at most 0.1 V | 0.052 V | 0.056 V, ff_3v6_m40 | convert | extracted core |
+| supply_step (project row) | at most 0.05 LSB | 0.0020 LSB | 0.0041 LSB, ss_3v0_125 | supply_step | extracted core |
+| startup | at most 20 us | 1.49 us | 1.49 us, tt_3v3_27 | startup | extracted core |
+| startup_tied (project row) | at most 20 us | 1.49 us | 1.49 us, tt_3v3_27 | startup_tied | extracted core |
+| cm_drift_g16 (project row) | at most 10 mV | not at this corner | 149.4 mV, ff_3v6_m40, missed (pending) | cm_drift_g16 | extracted core |
+| range_glitches (project row) | 0 pulses | 0 | 0 , tt_3v3_27 | range_glitches | transistor-level pga_ctrl and level shifters |
+| power_g1 | at most 12 mW | 4.02 mW | 4.02 mW, tt_3v3_27 | power | extracted core |
+| power_g4 | at most 12 mW | 4.01 mW | 4.01 mW, tt_3v3_27 | power | extracted core |
+| power_g16 (project row) | at most 12 mW | 4.04 mW | 4.04 mW, tt_3v3_27 | power | extracted core |
+| typ_residual | at most 0.5 LSB | 0.0036 LSB | 0.0036 LSB, tt_3v3_27 | typ | extracted core |
+| typ_gain_g1 | 0.99 to 1.01 | 1.00000 | 1.00000 , tt_3v3_27 | typ | extracted core |
+| typ_gain_g4 | 3.96 to 4.04 | 3.99998 | 3.99998 , tt_3v3_27 | typ | extracted core |
+| sar_hold_margin | at least 0 ns | 4.18 ns | 4.18 ns, tt_3v3_27 | typ | extracted core |
+| model_settle_agreement | at most 15% | 19.4 % | 31.8 %, ss_3v0_m40, missed (pending) | model | model against extracted core |
+| model_settle_agreement_g16 (project row) | at most 15% | 0.6 % | 1.9 %, ff_3v6_m40 | model | model against extracted core |
+| noise_g4, at 125 C | at most 0.35 mV rms | not at this corner | 0.317 mV, ff_3v6_m40 at 125 C | model | estimate from .noise, extracted core |
+| noise_g16, at 125 C (project row) | at most 1.5 mV rms | not at this corner | 1.593 mV, ff_3v6_m40 at 125 C, missed (pending) | model | estimate from .noise, extracted core |
+| sfdr_g4 (stretch) | at least 80 dB | 141.1 dB | 137.0 dB, ff_3v6_m40 | model | model |
+| gain_error_g4 | within +/-0.1%, 3 sigma of 40 samples | -0.0839 to 0.0910 % | tt_3v3_27 only | gain_error | extracted core |
+| gain_error_g16 (project row) | within +/-0.3%, 3 sigma of 40 samples | -0.1767 to 0.1488 % | tt_3v3_27 only | gain_error | extracted core |
+| offset_g16 (project row) | within +/-3 mV, 3 sigma of 40 samples | -1.463 to 1.330 mV | tt_3v3_27 only | gain_error | extracted core |
+| headroom_mismatch | at least 0.1 V, 10 samples | 0.132 V least of 10 | tt_3v3_27 only | headroom | schematic |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | no analog corner | logic | RTL and kit-cell netlist |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 1.137 ns, 5.040 ns | slow and fast cell corners | flow | routed pga_ctrl |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.247 ns, 4.595 ns | slow and fast cell corners | flow | routed pga_ctrl |
 | flow_route | 0 violations | 0 | no analog corner | flow | routed pga_ctrl |
-| ota_core_dc_gain (signoff/ota_core.toml) | at least 84 dB | 124.6 dB | 117.7 dB, ss_3v0_125 | ota_core_gain | extracted core alone |
-| core_coupling_mismatch (signoff/ota_core.toml, project row) | at most 0.02 fF | 0.0078 fF | the same, no corner bears on it | core_coupling | extracted core alone |
+| own_lu_b, own_wide_space | 0 | 0, 0 | tt_3v3_27 only | own_rules | drawn core's GDS |
 
-The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover, which is 75.5 MHz at tt_3v3_27, and 17.1 MHz at gain 4. The design notes compare the settling figures with those of the schematic at each corner. With RST_N tied high from power-up, so that the CMFB preset never happens, the PGA starts as fast as with the reset released. Both startup figures are the bench's first sample, 1.49 us after VDDA reaches 90%, so the PGA is settled before the bench first looks. The startup records have eight cycles, which judge a start up to about 5.5 us, so a later start would fail the bench although the row allows 20 us. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV (4% of full scale) into its 2 pF when it opens. Its mean over the 40 samples is +0.0016%, where the core drawn with unequal input couplings gave -0.016%. The untrimmed output offset of the 40 gain-error samples, (plus + minus)/2 at gain 4, is -9.8 to +15.1 mV with a sigma of 5.3 mV, which the row offset_g4 records without a bound. The schematic core gives about twice that sigma, because the kit spreads the width and length of each instance by 3 nm whatever its size, which a schematic device of many fingers takes once and the extraction once a finger (`make offset` and the design notes). The datasheet quotes the extracted core's figure. The supply_step row steps VDDA by 100 mV during PHI2 at gain 4 and compares the held sample with the same run without the step. The gain-4 noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench adds the sampled kT/C to the amplify-phase .noise at 125 C, 0.316 mV rms at worst (ff_3v6_m40) against 0.35 mV. The model's gain-4 settling misses the transistors' by up to 33.6% at the cold corners, as the section on the model explains, and that row stays on the pending list. The largest switch-line voltage is 3.69 V at VDDA = 3.6 V, above the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5), which stays a known exception on the pending list.
+The pole_zero rows give each pair's real part and zero as multiples of the measured gain-1 loop crossover. The new array's switches and wiring lowered that crossover by about 3%, which moved pz_p_zero_g1 to 2.488 (ff_3v6_m40) and pz_n_real_g1 up to the values above, and the design notes give the change of every rerun row from release 1.0. The gain error is read at the output pins 2 ns before the SAR stand-in opens, because the stand-in tgate itself injects about 40 mV into its 2 pF when it opens. The untrimmed gain-4 output offset of the 40 gain-error samples has a sigma 5.20 mV, -11.15 to 8.97 mV, which the row offset_g4 records without a bound. At gain 16 the offset sample leaves an output offset of -0.066 mV mean, sigma 0.466 mV, 3 sigma -1.463 to 1.330 mV, while the offset that the top plates hold at the end of PHI1, times the noise gain of 17.8, would have been sigma 21.98 mV, -47.50 to 37.66 mV. The noise rows are estimates, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench adds the sampled kT/C to the .noise of the amplify phase and, at gain 16, of the offset sample, at 125 C. noise_g16 misses 1.5 mV at every corner and stays on the pending list with the model's gain-4 settling, the output common mode's drift at gain 16 and the crossed-autozero fault, which the loop bench stops on rather than fails. The largest switch-line voltage exceeds the 3.3 V gate rating of the SG13G2 Process Specification (sections 2.4 and 2.5) at VDDA = 3.6 V, which stays a known exception on the pending list.
 
-At the three crossings, ff at 3.0 V and 125 C, ss transistors with bcs passives and ff transistors with wcs passives, every row of those benches was met on the extracted core of revision 41fb1e1 (see `doc/crossings.rst`), before the input routes were mirrored. On the mirrored core, pole_zero alone at ss_bcs_3v0_125 gives pz_n_zero_g1 1.54 and pz_p_zero_g1 1.53 against at least 1.5, from `signoff sim benches/crossings.toml pole_zero --corner ss_bcs_3v0_125` on revision 6537094. The other benches were not run again at the crossings.
+The whole run now takes 55 minutes 46 seconds, against 20 minutes for release 1.0, which is more than the 30 minutes that CI should take. Every transient bench of the whole PGA costs about twice as much a simulated microsecond as before, because the six new level shifters and the larger pga_ctrl nearly double the devices that ngspice loads at each Newton iteration (design notes, section Gain-16 integration), and the gain-error, convert, typ and power sequences gained gain-16 cycles. No row's bench was shortened to win the time back.
+
+At the three crossings the pole_zero and loop_g1 rows were met with the new array before it was made final (design notes, section Gain-16 array and CMFB). The other benches were not run at the crossings for this release.
 
 ![Full-scale step at tt_3v3_27, extracted core](doc/step.png)
 
 ![Loop gain at tt_3v3_27, extracted core](doc/loop_gain.png)
 
-The two plots were drawn by `make plots` from the whole run of `.ci/run` on revision 25f1813, on the extracted core with the other blocks schematic.
+The two plots were drawn by `make plots` from the whole run of `.ci/run` on revision 25f1813, release 1.0, on the extracted core with the other blocks schematic, and were not drawn again for this release.
 
 ## Drawn core
 
@@ -188,6 +214,8 @@ The command bench `model` (`benches/model.py`) takes every parameter from simula
 
 These figures come from `make model` on revision f8996be (the model's runs, extracted core), whose circuits and model are those of the release run on revision 25f1813, and the settling figures agree with that run's. The model predicts a slower gain-4 step than the transistors at the cold and typical corners, by 17.8% at tt_3v3_27, 33.6% at ss_3v0_m40 and 29.5% at ff_3v6_m40, while it agrees within 5.3% at ss_3v0_125 and within 5.7% at 125 C. Once the slew has ended, the model's error and the transistors' fall at the same rate. At the end of the slew the transistors' output passes its final value. At ss_3v0_m40 the model's folding node falls to 0.06 V, below the 0.17 V where the transistors' sinks leave saturation, and its cascode comes back at 24 ns with 130 uA, 3 ns early and too hard, so its output falls back. The half circuit holds neither the sinks' saturation nor a large-signal output conductance of the cascode. The row stays on the pending list after the recorded attempts that the design notes give. The SFDR comes from the finite-gain curve alone, because every sample has settled far inside the band by the end of its amplify phase, and the record holds no charge injection, switch nonlinearity or noise. The model has no mismatch samples, so its offset is only the systematic one, under a microvolt. The untrimmed offset is the gain_error run's, in the results above.
 
+At gain 16 the model takes the feedback factor, the load and the gain-bandwidth from two decks of its own in the gain-16 states of the held network, and the transistors' step from the settle_g16 bench's run. The gain-16 step hardly slews, so the model agrees with the transistors within 0.6 % (tt_3v3_27), 1.6 % (ss_3v0_125), 0.2 % (ss_3v0_m40), 1.9 % (ff_3v6_m40) in the whole run of revision 7441236, where the gain-4 step still misses by 19.4 % (tt_3v3_27), 5.6 % (ss_3v0_125), 31.8 % (ss_3v0_m40), 30.5 % (ff_3v6_m40). Its noise adds the offset sample's term, from a .noise of the top plates in the gain-16 PHI1 referred to the output through the noise gain. The page below was written by `make model` on release 1.0 and holds no gain-16 figures, because the run of `make model` on revision 4e5bb73 lost two of its eight runs to signoff's 30-minute limit while the whole run loaded the machine.
+
 `make model` runs the bench at the four corners and at 125 C on two cores, in about 18 minutes, and writes `doc/model.rst` with the parameters of every run and `doc/model_step.png`, the error of the model's gain-4 step and the transistors' against their final values at each corner. It fails only when a run gives no figures, and a missed row shows on the page.
 
 ![Error of the gain-4 step against its final value, model and transistors, every corner](doc/model_step.png)
@@ -200,7 +228,7 @@ The Python packages are listed in `requirements.txt`. make installs them with pi
 
 | Command | What it does |
 |---|---|
-| `make typ` | runs the whole PGA at 27 C and 3.3 V in both ranges, driven at 1 MS/s by full-scale and small steps with a RANGE change during PHI2 |
+| `make typ` | runs the whole PGA at 27 C and 3.3 V in the three ranges, driven at 1 MS/s by full-scale and small steps, with a RANGE change and a RANGE16 change during PHI2 |
 | `make test` | checks that the generated files match their generators, runs pytest, draws the core, runs `signoff run signoff/ota_core.toml` and `signoff run signoff/lipfold.toml` whole and prints `signoff/pending` |
 
 `make sim BENCH=settle_g4 CORNER=ss_3v0_125` runs one bench at one corner while you work, into `build/sim`, and `make typ` writes into `build/typ`, so neither overwrites the last whole run. `make layout` draws the core into `build/layout/ota_core.gds`, `make lvs` runs the kit's DRC and LVS on it, `make pex` writes its extracted netlist to `build/extracted/ota_core.spice` with `signoff extract`, and `make layout-picture` redraws `doc/ota_core_layout.png`. `make plots` draws the step and loop-gain plots in `doc/` from the last whole run, after `make test`. `make logic` and `make flow` run the logic benches and the OpenROAD flow of pga_ctrl alone, and `make datasheet` writes the datasheet. Five more targets run outside the whole run and outside CI.
@@ -209,8 +237,8 @@ The Python packages are listed in `requirements.txt`. make installs them with pi
 |---|---|---|
 | `make boost-sweep CORNER=ss_3v0_125` | sweeps each booster's bias from half to twice nominal on the extracted core, prints its pair placement and the gain-4 step error and settling, and sets the nominal point beside the pole_zero bench, about six minutes a corner on two cores once the core is drawn | `doc/boost_sweep.rst` |
 | `make crossings` | runs the shortest bench of each block at the three crossing corners of `benches/crossings.toml`, on two cores unless you set `CROSSINGS_JOBS` | `doc/crossings.rst` |
-| `make model` | runs the model bench at the four corners and at 125 C and writes the model page and its step picture, about 11 minutes on two cores | `doc/model.rst` |
-| `make settle-schematic` | runs settle_g4, settle_g1 and settle_g16 at the four corners on the schematic core, about five minutes on two cores for the first two, with settle_g16 not yet timed there | `doc/datasheet.md` |
+| `make model` | runs the model bench at the four corners and at 125 C and writes the model page and its step picture, about 20 minutes on two cores with the gain-16 decks | `doc/model.rst` |
+| `make settle-schematic` | runs settle_g4, settle_g1 and settle_g16 at the four corners on the schematic core, about 15 minutes on two cores at low priority beside a whole run, on revision 4e5bb73 | `doc/datasheet.md` |
 | `make offset` | runs the same 40 fixed-seed mismatch samples of the core alone on the extracted and the schematic core, with the kit's whole mismatch model and with its area terms alone, about two and a half minutes on two cores | `doc/design_notes.rst` |
 
 ## Own layout rules
@@ -226,17 +254,18 @@ Its tests draw small layouts with known answers at test time. The bench own_rule
 
 ## Phase control logic and flow
 
-pga_ctrl is checked three ways outside the analog benches. The bench `logic` runs a self-checking SystemVerilog bench against a reference model of pga_ctrl, and a reset test that counts unknown outputs, both in Icarus Verilog (`iverilog -g2012`). Each runs on the RTL and on the netlist that Yosys makes on the kit's standard cells, and the counts of both are added. The self-checking bench checks every output just after each change and just before the next, in every phase. It changes RANGE before, during and exactly on the PHI1 rise, asserts and releases RST_N in each phase, and runs seeded random cycles. The bench `flow` takes `rtl/pga_ctrl.sv` through the kit's stock OpenROAD flow with `scripts/flow_pga_ctrl.py` and the design folder `flow/pga_ctrl`, on one thread. It then reads the final timing at the slow corner (1.08 V, 125 C) and at the fast corner (1.32 V, -40 C) one at a time, each with a 5% derate. The constraints hold the phase paths through pga_ctrl to 2 ns, which leaves the level shifters 1 ns of the 3 ns that the phase path may take.
+pga_ctrl is checked four ways outside the analog benches. The bench `logic` runs a self-checking SystemVerilog bench against a reference model of pga_ctrl, and a reset test that counts unknown outputs, both in Icarus Verilog (`iverilog -g2012`). Each runs on the RTL and on the netlist that Yosys makes on the kit's standard cells, and the counts of both are added. The self-checking bench checks every output just after each change and just before the next, in every phase and in the three ranges. It changes RANGE and RANGE16 before, during and exactly on the PHI1 rise, asserts and releases RST_N in each phase, and runs seeded random cycles. Whenever the registered RANGE16 is low it also checks every line against the first release's line, written apart from the reference model. The bench `flow` takes `rtl/pga_ctrl.sv` through the kit's stock OpenROAD flow with `scripts/flow_pga_ctrl.py` and the design folder `flow/pga_ctrl`, on one thread. It then reads the final timing at the slow corner (1.08 V, 125 C) and at the fast corner (1.32 V, -40 C) one at a time, each with a 5% derate. The constraints hold the phase paths through pga_ctrl to 2 ns, which leaves the level shifters 1 ns of the 3 ns that the phase path may take.
+
+The lines that PHI1 or PHI1E gate at gain 16 (sample_early, autozero, noise_hold, cm_select and output_reset) rise on the same edge that loads the range registers. Each is therefore gated by its phase and by a copy of it delayed by three sg13g2_dlygate4sd3_1 cells, about 2 ns at the slow cell corner against the registers' 0.59 ns clock-to-output, so a line rises late and falls on time. The flow keeps the delay gates and checks at each corner that each copy rises after each register output. The bench `range_glitches` runs the generated netlist of kit cells at transistor level with a level shifter on every line, through a gain 4, 16, 1, 16, 4 sequence that starts right after reset, and counts every crossing of half its supply that is not one of a line's expected edges, on the twelve logic outputs and the 24 switch lines. With plain copies in place of the delayed ones, five lines pulse for about 0.2 ns at each change into or out of gain 16, which the logic outputs show and the level shifters filter.
 
 | Row | Limit | Figure | From |
 |---|---|---|---|
-| logic_bench | 0 failures | 0 of 48,554 checks on each netlist | RTL and netlist of kit cells, zero delay |
-| logic_reset | 0 unknown outputs | 0 | RTL and netlist of kit cells, zero delay |
-| flow_setup_slack | at least 0 ns | 1.137 ns, slow corner | routed layout with extracted parasitics |
-| flow_hold_slack | at least 0 ns | 5.040 ns, fast corner | routed layout with extracted parasitics |
-| flow_route | 0 violations | 0 | detailed router |
+| logic_bench | 0 failures | 0 | RTL and netlist of kit cells, zero delay |
+| flow_setup_slack | at least 0 ns | 0.247 ns, slow corner | routed layout with extracted parasitics |
+| flow_hold_slack | at least 0 ns | 4.595 ns, fast corner | routed layout with extracted parasitics |
+| range_glitches (project row) | 0 pulses | 0 (tt_3v3_27), 0 (ss_3v0_125), 0 (ss_3v0_m40), 0 (ff_3v6_m40) | transistor-level pga_ctrl and level shifters |
 
-These figures come from `signoff sim signoff/lipfold.toml logic --corner tt_3v3_27` and the same command for flow, on the revision that added them. The flow takes about a minute. Its own `make lvs` fails as installed and is not run. The layout of the flow is a check of the logic's timing and routing only. The simulated netlist `cells/pga_ctrl.spice` comes from `scripts/synth_pga_ctrl.py`, which buffers every output with sg13g2_buf_2, while the flow leaves sample_early as a wire from its pin and uses its own port buffers.
+These figures come from the whole run of revision 7441236. The flow's own `make lvs` fails as installed and is not run. The layout of the flow is a check of the logic's timing and routing only. The simulated netlist `cells/pga_ctrl.spice` comes from `scripts/synth_pga_ctrl.py`, which buffers every output with sg13g2_buf_2 and keeps the named delay gates.
 
 ## Planted faults
 
@@ -246,10 +275,11 @@ Each fault is a patch in `tests/faults/` whose first lines say that it is a deli
 |---|---|---|---|
 | One input-pair finger drawn on the wrong side of the common-centroid quad | drawn core, layout script | LVS, in `signoff/ota_core.toml` | LVS fails |
 | Set-point resistor of the NMOS boosters at a quarter of its length | bias_gen | headroom | -0.10 to -0.06 V at the four corners, against at least 0.1 V |
-| CMFB sense capacitors ten times too wide | cmfb_sc | pz_n_real_g1 | 2.70 at tt_3v3_27, against at most 2.0 |
+| Sense capacitors of the first CMFB pair ten times too wide | cmfb_sc | pz_n_real_g1 | 2.016 at ff_3v6_m40, against at most 2.0, and 1.934 at tt_3v3_27 |
+| Autozero switches crossed, TOPP to VOUTN and TOPN to VOUTP | sc_array | az_phase_margin | the outputs latch 0.94 V below and 2.18 V above VCMI at tt_3v3_27, so az_loop stops with no margin |
 | Range register clocked on the falling edge of PHI1 | pga_ctrl | logic_bench | 31,384 failures |
 
-The circuit faults sit in blocks that stay schematic, so every bench simulates them. The set-point fault moves the open-loop gain that the model fits, from 122 to 108 dB at tt_3v3_27, although dc_gain stays above its 84 dB. The headroom and logic figures come from `signoff run signoff/lipfold.toml --only faults`, stopped once the three fault runs had ended, and the pz figure from `signoff sim` of pole_zero at tt_3v3_27 with the patch applied.
+The circuit faults sit in blocks that stay schematic, so every bench simulates them. The set-point fault moves the open-loop gain that the model fits, from 122 to 108 dB at tt_3v3_27, although dc_gain stays above its 84 dB. The headroom and logic figures come from `signoff run signoff/lipfold.toml --only faults` on release 1.0, stopped once the three fault runs had ended. The CMFB and autozero figures come from `signoff sim` of pole_zero and az_loop with each patch applied to a copy of revision 7da2718. The first CMFB pair now sits behind its plate switches, which hide most of the wide capacitors from the outputs, so that fault is caught only at ff_3v6_m40, by 0.8%. The crossed autozero switches close the positive loop that design review R21 names.
 
 ## Datasheet
 
