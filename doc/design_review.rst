@@ -2,13 +2,14 @@ Design review
 =============
 
 The design review of the plan found ten faults before any circuit was drawn, and a second
-reading of the plan added one timing case. A second review, of the corner work, found five more
-(R11 to R15). Each finding below is in the project's own words, with the fix, the bench that
-covers it and its result (schematic). Unless a cell names another run, the figures come from
-one run of the block benches at the configuration's four corners and the three crossings (the
-seven-corner command in ``doc/crossings.rst``) and from ``signoff sim signoff/lipfold.toml BENCH
---corner tt_3v3_27`` for the rows held at tt only, on revision 92865c3, whose circuits are those
-of this revision. Whatever misses is listed in ``signoff/pending``.
+reading of the plan added one timing case (S1). A reading of the documents added one load case
+(S2). A second review, of the corner work, found five more (R11 to R15). Each finding below is
+in the project's own words, with the fix, the bench that covers it and its result (schematic).
+Unless a cell names another run, the figures come from one run of the block benches at the
+configuration's four corners and the three crossings (the seven-corner command in
+``doc/crossings.rst``) and from ``signoff sim signoff/lipfold.toml BENCH --corner tt_3v3_27``
+for the rows held at tt only, on revision 92865c3, whose circuits are those of this revision.
+Whatever misses is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +130,13 @@ of this revision. Whatever misses is listed in ``signoff/pending``.
        as the configuration's row sar_hold_margin.
      - typ (sar_hold_margin_ns), every closed-loop bench
      - 4.23 ns margin at tt, and at least 3.84 ns in the convert bench at every corner (ff_3v6_m40)
+   * - S2
+     - Without a SAR load on the outputs in PHI2 the gain-1 phase margin falls below 60 degrees,
+       and no document named it.
+     - minor
+     - The port and timing tables name 2 pF a side tracking in PHI2.
+     - loop_g1
+     - documents only
 
 Second review
 -------------

@@ -46,6 +46,10 @@ RANGES = [Range(1, "0", "0", "2 Vpp", 0.93), Range(4, "0", "1", "0.5 Vpp", 0.233
 # Length of the gain-16 step plot, past the 480 ns of settle_g16
 STEP_G16_NS = 520
 
+# SAR load of every closed-loop bench, and the rows whose figures hold only with it
+SAR_LOAD = "2 pF"
+LOADED = {"phase_margin_g1": f"with the {SAR_LOAD} SAR load tracking in PHI2"}
+
 # Rows of the gain-16 range, by name or by the gain their about text names
 GAIN16 = re.compile(r"_g16$|\bgain[- ]16\b|\bgain (\d+, )+16\b")
 
@@ -223,6 +227,7 @@ def conditions_text(spec, config):
     text += f", {span(volts(min(supplies)), volts(max(supplies)), 'V')}"
     text += f", {span(number(min(temps)), number(max(temps)), 'C')}"
     text += " (temperature set for the row)" if "temp" in spec.get("at", {}) else ""
+    text += f", {LOADED[spec['name']]}" if spec["name"] in LOADED else ""
     if "samples" in spec:
         statistic = spec.get("statistic")
         text += f", {spec['samples']} mismatch samples, "
@@ -367,6 +372,9 @@ def timing_lines(run, typical):
         ["Autozero switches open, gain 16",
          f"when PHI1E falls, {number(stimulus.PHI1_FALL - stimulus.PHI1E_FALL)} ns before PHI1", design],
         ["Output reset closes, gain 16", "when PHI1 falls, after the autozero switches open", design],
+        ["SAR starts tracking",
+         f"from the rise of PHI2 at the pin, {SAR_LOAD} a side, holding the last sample until then",
+         "requirement on the SAR, the load of every closed-loop bench"],
         ["SAR stops tracking", f"at least {number(stimulus.SAR_EARLY)} ns before PHI2 falls at the pin",
          "requirement on the SAR, the benches use exactly this edge"],
         ["Flip switches open", hold, f"sar_hold_margin of the whole run ({run.labels.get('typ', NO_BENCH)})"]])

@@ -556,3 +556,18 @@ def test_gain16_row_of_the_limits_file_is_not_marked_own(tmp_path):
                          "because it names gain 16.")
     assert "| locked_g16 | at most 5 ns | 3 corners" in table
     assert "| settle_g16 | at most 480 ns (the project's own) |" in table
+
+
+# The SAR load that the gain-1 phase margin holds with, in the timing table and the row's conditions
+def test_sar_load_is_named_in_timing_and_phase_margin_conditions(tmp_path):
+    whole = case_inputs(project(tmp_path)).whole
+    timing = "\n".join(datasheet.timing_lines(whole, "tt_3v3_27"))
+    print(timing, file=sys.stderr)
+    assert "| SAR starts tracking | from the rise of PHI2 at the pin, 2 pF a side, holding the last sample until " \
+           "then | requirement on the SAR, the load of every closed-loop bench |" in timing
+    assert timing.index("| SAR starts tracking |") < timing.index("| SAR stops tracking |")
+    config = labels.read_config(labels.CONFIG)
+    conditions = {spec["name"]: datasheet.conditions_text(spec, config) for spec in config.specs}
+    print(f"phase_margin_g1 conditions: {conditions['phase_margin_g1']}", file=sys.stderr)
+    assert conditions["phase_margin_g1"].endswith(", with the 2 pF SAR load tracking in PHI2")
+    assert [name for name, text in conditions.items() if "SAR load" in text] == ["phase_margin_g1"]

@@ -42,7 +42,7 @@ PHI1 PHI1E PHI2 RANGE RANGE16 RST_N (VDDD) --> pga_ctrl --> level_shift x 12 -->
 | VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and ground |
 | VDDD | supply | 1.08 to 1.32 V | pga_ctrl and level-shifter inputs |
 | VINP, VINN | input | VOCM +/- 0.5 V | differential input, common mode within VOCM +/- 0.1 V |
-| VOUTP, VOUTN | output | VOCM +/- 0.55 V | to the SAR sampling network, which must stop tracking at least 3 ns before PHI2 falls at the pin |
+| VOUTP, VOUTN | output | VOCM +/- 0.55 V | to the SAR sampling network, 2 pF a side behind its switch, which must track from the rise of PHI2 at the pin until at least 3 ns before PHI2 falls |
 | VCMI | input | 1.0 V | OTA input common mode, top-plate sampling level, output common mode in the gain-16 PHI1 |
 | VOCM | input | VDDA/2 | output common mode |
 | IBIAS | input | 10 uA into the pin | reference current, into a diode-connected NMOS |
@@ -50,6 +50,8 @@ PHI1 PHI1E PHI2 RANGE RANGE16 RST_N (VDDD) --> pga_ctrl --> level_shift x 12 -->
 | RANGE | input | VDDD logic | 0 for gain 1, 1 for gain 4 while RANGE16 is low, taken at the rising edge of PHI1 |
 | RANGE16 | input | VDDD logic | 1 for gain 16 whatever RANGE is, taken with RANGE at the rising edge of PHI1, low after reset |
 | RST_N | input | VDDD logic | asynchronous reset of pga_ctrl, gain 1 after reset, presets both CMFB pairs |
+
+The settling figures and phase_margin_g1 hold with the SAR load of the VOUTP and VOUTN row, for a SAR that holds its last sample when it starts to track, and without that load on the outputs in PHI2 the gain-1 loop's phase margin falls below the specification's 60 degrees.
 
 At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 is high from 490 to 995 ns. The flip switches open about 1.5 ns after PHI2 falls at the pin, through pga_ctrl and the level shifters. A SAR that is still tracking then would hold an output that the broken loop is already moving, which is why the output port carries the 3 ns requirement.
 

@@ -16,7 +16,7 @@ Every figure on this page comes from one of these runs. Each table and paragraph
 | drawn core's run | `make test`, `signoff run signoff/ota_core.toml` | 7441236 | SIGNOFF PASS |
 | schematic settling run | `make settle-schematic` | 4e5bb73 | no verdict, a simulation |
 
-`make datasheet` wrote this page at revision 7441236.
+`make datasheet` wrote this page at revision 7441236. The SAR load in its Ports and Timing tables and in the conditions of phase_margin_g1 was written into it afterwards by the writer's own table functions, with no new run.
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ The levels are design values, not simulated limits.
 | VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and ground |
 | VDDD | supply | 1.08 to 1.32 V | pga_ctrl and level-shifter inputs |
 | VINP, VINN | input | VOCM +/- 0.5 V | differential input, common mode within VOCM +/- 0.1 V |
-| VOUTP, VOUTN | output | VOCM +/- 0.55 V | to the SAR sampling network, which must stop tracking at least 3 ns before PHI2 falls at the pin |
+| VOUTP, VOUTN | output | VOCM +/- 0.55 V | to the SAR sampling network, 2 pF a side behind its switch, which must track from the rise of PHI2 at the pin until at least 3 ns before PHI2 falls |
 | VCMI | input | 1.0 V | OTA input common mode, top-plate sampling level, output common mode in the gain-16 PHI1 |
 | VOCM | input | VDDA/2 | output common mode |
 | IBIAS | input | 10 uA into the pin | reference current, into a diode-connected NMOS |
@@ -50,6 +50,8 @@ The levels are design values, not simulated limits.
 | RANGE | input | VDDD logic | 0 for gain 1, 1 for gain 4 while RANGE16 is low, taken at the rising edge of PHI1 |
 | RANGE16 | input | VDDD logic | 1 for gain 16 whatever RANGE is, taken with RANGE at the rising edge of PHI1, low after reset |
 | RST_N | input | VDDD logic | asynchronous reset of pga_ctrl, gain 1 after reset, presets both CMFB pairs |
+
+The settling figures and phase_margin_g1 hold with the SAR load of the VOUTP and VOUTN row, for a SAR that holds its last sample when it starts to track, and without that load on the outputs in PHI2 the gain-1 loop's phase margin falls below the specification's 60 degrees.
 
 At 1 MS/s PHI1 is high from 0 to 485 ns, PHI1E falls 3 ns before PHI1, and PHI2 is high from 490 to 995 ns. The flip switches open about 1.5 ns after PHI2 falls at the pin, through pga_ctrl and the level shifters. A SAR that is still tracking then would hold an output that the broken loop is already moving, which is why the output port carries the 3 ns requirement.
 
@@ -80,6 +82,7 @@ The phases come from the benches' stimulus, and a RANGE or RANGE16 change during
 | RANGE16 | registered with RANGE at the rising edge of PHI1, low after reset | design value |
 | Autozero switches open, gain 16 | when PHI1E falls, 3 ns before PHI1 | design value |
 | Output reset closes, gain 16 | when PHI1 falls, after the autozero switches open | design value |
+| SAR starts tracking | from the rise of PHI2 at the pin, 2 pF a side, holding the last sample until then | requirement on the SAR, the load of every closed-loop bench |
 | SAR stops tracking | at least 3 ns before PHI2 falls at the pin | requirement on the SAR, the benches use exactly this edge |
 | Flip switches open | 4.18 ns after the SAR stand-in opens at tt_3v3_27, so 1.18 ns after PHI2 falls at the pin | sar_hold_margin of the whole run (extracted core, other blocks schematic) |
 
@@ -104,7 +107,7 @@ These are the rows of the configuration signoff/lipfold.toml with their figures 
 | settle_g1 | at most 250 ns | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 94.01 ns | 94.93 ns, ss_3v0_125 | met | extracted core, other blocks schematic |
 | settle_g4_fast | at most 125 ns (stretch) | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 75.71 ns | 111.8 ns, ss_3v0_125 | met (stretch) | extracted core, other blocks schematic |
 | dc_gain | at least 84 dB | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 122.1 dB | 118.1 dB, ss_3v0_125 | met | extracted core, other blocks schematic |
-| phase_margin_g1 | at least 60 deg | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 91.65 deg | 89.27 deg, ff_3v6_m40 | met | extracted core, other blocks schematic |
+| phase_margin_g1 | at least 60 deg | 4 corners, 3.0 to 3.6 V, -40 to 125 C, with the 2 pF SAR load tracking in PHI2 | 91.65 deg | 89.27 deg, ff_3v6_m40 | met | extracted core, other blocks schematic |
 | boost_n_phase_margin | at least 45 deg | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 49 deg | 46.86 deg, ff_3v6_m40 | met | extracted core, other blocks schematic |
 | boost_p_phase_margin | at least 45 deg | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 51.96 deg | 49.01 deg, ff_3v6_m40 | met | extracted core, other blocks schematic |
 | cm_phase_margin | at least 45 deg | 4 corners, 3.0 to 3.6 V, -40 to 125 C | 72.3 deg | 67.37 deg, ss_3v0_125 | met | extracted core, other blocks schematic |
