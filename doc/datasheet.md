@@ -12,11 +12,11 @@ Every figure on this page comes from one of these runs. Each table and paragraph
 
 | Run | Command | Revision | Ended |
 |---|---|---|---|
-| whole run | `make test`, `signoff run signoff/lipfold.toml` | 7441236 | SIGNOFF OPEN |
-| drawn core's run | `make test`, `signoff run signoff/ota_core.toml` | 7441236 | SIGNOFF PASS |
-| schematic settling run | `make settle-schematic` | 4e5bb73 | no verdict, a simulation |
+| whole run | `make test`, `signoff run signoff/lipfold.toml` | 19218c7 | SIGNOFF OPEN |
+| drawn core's run | `make test`, `signoff run signoff/ota_core.toml` | 19218c7 | SIGNOFF PASS |
+| schematic settling run | `make settle-schematic` | 19218c7 | no verdict, a simulation |
 
-`make datasheet` wrote this page at revision 7441236. The SAR load in its Ports and Timing tables and in the conditions of phase_margin_g1 was written into it afterwards by the writer's own table functions, with no new run.
+`make datasheet` wrote this page at revision 19218c7.
 
 ## Block diagram
 
@@ -65,7 +65,7 @@ RANGE16 high chooses gain 16 whatever RANGE is. Both pins are registered at the 
 | 4 | 0 | 1 | 0.5 Vpp | 0.233 | 75.71 ns, worst 111.8 ns, ss_3v0_125 (settle_g4) | 0.3023 mV rms, worst 0.3168 mV rms, ff_3v6_m40 temp=125 (noise_g4) | -11.15 to 8.966 mV over 40 samples (offset_g4) |
 | 16 | 1 | x | 0.125 Vpp | 0.056 | 287.7 ns, worst 382.4 ns, ss_3v0_125 (settle_g16) | 1.5543 mV rms, worst 1.5928 mV rms, ff_3v6_m40 temp=125 (noise_g16) | -1.463 to 1.33 mV, mean -/+ 3 sigma of 40 samples (offset_g16) |
 
-The input ranges, gains and feedback factors are design values, the feedback factors those of the plan. The other figures come from the whole run of revision 7441236, settle_g1, settle_g4, offset_g4, settle_g16 and offset_g16 (extracted core, other blocks schematic) and noise_g4 and noise_g16 (model, fitted to the extracted core).
+The input ranges, gains and feedback factors are design values, the feedback factors those of the plan. The other figures come from the whole run of revision 19218c7, settle_g1, settle_g4, offset_g4, settle_g16 and offset_g16 (extracted core, other blocks schematic) and noise_g4 and noise_g16 (model, fitted to the extracted core).
 
 ## Timing
 
@@ -99,7 +99,7 @@ Every corner sets the process of the MOS devices and of the passives, the suppli
 
 ## Specification
 
-These are the rows of the configuration signoff/lipfold.toml with their figures from the whole run of revision 7441236, apart from the gain-16 rows, which the next section gives. A limit marked the project's own is one that the project sets in that file beside the specification's rows, which it includes unchanged. The typical figure is at tt_3v3_27, and the worst is the one nearest the limit. The source says which netlist made the figure. signoff's own table calls a figure schematic when any block is, though a bench that holds the drawn core simulates its extracted netlist.
+These are the rows of the configuration signoff/lipfold.toml with their figures from the whole run of revision 19218c7, apart from the gain-16 rows, which the next section gives. A limit marked the project's own is one that the project sets in that file beside the specification's rows, which it includes unchanged. The typical figure is at tt_3v3_27, and the worst is the one nearest the limit. The source says which netlist made the figure. signoff's own table calls a figure schematic when any block is, though a bench that holds the drawn core simulates its extracted netlist.
 
 | Row | Limit | Conditions | Typical, tt_3v3_27 | Worst, where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -195,7 +195,7 @@ The specification gives no gain-16 limits, so the project sets its own. range_gl
 
 ## Settling
 
-The settling time runs from the 50% point of PHI2 at the pin to the last exit from the 0.012% band around the final value, which is read at the end of an amplify phase lengthened to 1 us. The table sets settle_g4, settle_g1 and settle_g16 of the schematic settling run (schematic) beside those of the whole run of revision 7441236 (extracted core, other blocks schematic).
+The settling time runs from the 50% point of PHI2 at the pin to the last exit from the 0.012% band around the final value, which is read at the end of an amplify phase lengthened to 1 us. The table sets settle_g4, settle_g1 and settle_g16 of the schematic settling run (schematic) beside those of the whole run of revision 19218c7 (extracted core, other blocks schematic).
 
 | Corner | settle_g4, schematic | settle_g4, whole run | settle_g1, schematic | settle_g1, whole run | settle_g16, schematic | settle_g16, whole run |
 |---|---|---|---|---|---|---|
@@ -206,27 +206,27 @@ The settling time runs from the 50% point of PHI2 at the pin to the last exit fr
 
 ![Gain-4 step at every corner](datasheet_step_g4.png)
 
-The gain-4 step at every corner, from the settle_g4 records of the whole run of revision 7441236 (extracted core, other blocks schematic).
+The gain-4 step at every corner, from the settle_g4 records of the whole run of revision 19218c7 (extracted core, other blocks schematic).
 
 ![Gain-16 step at every corner](datasheet_step_g16.png)
 
-The gain-16 step at every corner, from the settle_g16 records of the whole run of revision 7441236 (extracted core, other blocks schematic).
+The gain-16 step at every corner, from the settle_g16 records of the whole run of revision 19218c7 (extracted core, other blocks schematic).
 
 ## Loop gain
 
 ![Gain-1 loop gain at every corner](datasheet_loop_g1.png)
 
-The gain-1 loop gain at every corner, from the loop_g1 records of the whole run of revision 7441236 (extracted core, other blocks schematic).
+The gain-1 loop gain at every corner, from the loop_g1 records of the whole run of revision 19218c7 (extracted core, other blocks schematic).
 
 ## Noise and SFDR
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the gain-4 and gain-16 noise are estimates. Each adds the sampled kT/C to the amplify-phase noise from a .noise run, and ignores how the switching folds noise. The gain-16 estimate also adds the noise that the offset sample holds, from a .noise run of the gain-16 sample phase with the noise-hold capacitor across the outputs.
 
-The gain-4 output noise at 125 C (row noise_g4) is 0.3023 mV rms at tt_3v3_27 temp=125, 0.2899 mV rms at ss_3v0_125 temp=125, 0.2899 mV rms at ss_3v0_m40 temp=125 and 0.3168 mV rms at ff_3v6_m40 temp=125, against at most 0.35 mV rms, in the whole run of revision 7441236 (model, fitted to the extracted core).
+The gain-4 output noise at 125 C (row noise_g4) is 0.3023 mV rms at tt_3v3_27 temp=125, 0.2899 mV rms at ss_3v0_125 temp=125, 0.2899 mV rms at ss_3v0_m40 temp=125 and 0.3168 mV rms at ff_3v6_m40 temp=125, against at most 0.35 mV rms, in the whole run of revision 19218c7 (model, fitted to the extracted core).
 
-The gain-4 SFDR (row sfdr_g4) is 141.1 dB at tt_3v3_27, 139.6 dB at ss_3v0_125, 145.8 dB at ss_3v0_m40 and 137 dB at ff_3v6_m40, against at least 80 dB (stretch), in the whole run of revision 7441236 (model, fitted to the extracted core).
+The gain-4 SFDR (row sfdr_g4) is 141.1 dB at tt_3v3_27, 139.6 dB at ss_3v0_125, 145.8 dB at ss_3v0_m40 and 137 dB at ff_3v6_m40, against at least 80 dB (stretch), in the whole run of revision 19218c7 (model, fitted to the extracted core).
 
-The gain-16 output noise at 125 C (row noise_g16) is 1.554 mV rms at tt_3v3_27 temp=125, 1.536 mV rms at ss_3v0_125 temp=125, 1.536 mV rms at ss_3v0_m40 temp=125 and 1.593 mV rms at ff_3v6_m40 temp=125, against at most 1.5 mV rms (the project's own), in the whole run of revision 7441236 (model, fitted to the extracted core).
+The gain-16 output noise at 125 C (row noise_g16) is 1.554 mV rms at tt_3v3_27 temp=125, 1.536 mV rms at ss_3v0_125 temp=125, 1.536 mV rms at ss_3v0_m40 temp=125 and 1.593 mV rms at ff_3v6_m40 temp=125, against at most 1.5 mV rms (the project's own), in the whole run of revision 19218c7 (model, fitted to the extracted core).
 
 ## Model
 
@@ -269,7 +269,7 @@ The model bench (`python3 benches/model.py`, model, fitted to the extracted core
 | crossover_g16_mhz | 5.162 | 3.923 | 5.165 | 6.538 |
 | crossover_g4_measured_mhz | 16.79 | 12.82 | 16.86 | 21.18 |
 | crossover_g4_mhz | 16.8 | 12.82 | 16.86 | 21.2 |
-| deck_seconds | 108.1 | 60.17 | 93.89 | 121.2 |
+| deck_seconds | 114.2 | 63.37 | 96.58 | 130.3 |
 | delay_ns | 1.242 | 1.94 | 1.579 | 0.8641 |
 | feedback_g16_pf | 0.2501 | 0.275 | 0.2749 | 0.2253 |
 | feedback_pf | 1.001 | 1.1 | 1.099 | 0.9011 |
@@ -277,7 +277,7 @@ The model bench (`python3 benches/model.py`, model, fitted to the extracted core
 | fold_leak_us | 75.62 | 64.8 | 72.27 | 87.9 |
 | fold_pf | 0.4428 | 0.4698 | 0.4677 | 0.4174 |
 | fold_rest_v | 0.5598 | 0.6517 | 0.5406 | 0.4986 |
-| g16_deck_seconds | 40.47 | 15.22 | 25.93 | 43.55 |
+| g16_deck_seconds | 42.76 | 15.45 | 26.3 | 48.94 |
 | gain_sigma_pct | 0.02378 | 0.02378 | 0.02378 | 0.02378 |
 | gate_high_v | 3.234 | 2.921 | 2.94 | 3.54 |
 | gate_low_v | 0.05033 | 0.06268 | 0.04375 | 0.04279 |
@@ -298,7 +298,7 @@ The model bench (`python3 benches/model.py`, model, fitted to the extracted core
 | load_g4_pf | 3.513 | 3.795 | 3.793 | 3.23 |
 | loop_g16_residual | 0.01115 | 0.01843 | 0.01601 | 0.006506 |
 | loop_residual | 0.02151 | 0.03765 | 0.03507 | 0.01309 |
-| model_seconds | 54.3 | 54.42 | 55.86 | 60.09 |
+| model_seconds | 65.37 | 63.23 | 71.77 | 65.64 |
 | noise_g16_all_mv | not printed | 2.861 | 2.002 | not printed |
 | noise_g16_thermal_mv | not printed | 1.442 | 1.039 | not printed |
 | offset_systematic_mv | 3.274e-8 | 6.222e-8 | 5.03e-8 | -6.211e-8 |
@@ -310,8 +310,8 @@ The model bench (`python3 benches/model.py`, model, fitted to the extracted core
 | sink_ua | 317.9 | 308.9 | 314.6 | 331.2 |
 | slew_core_v_per_us | 129.7 | 114.3 | 117 | 150.2 |
 | slew_g16_v_per_us | 114.6 | 102.5 | 104.8 | 130.5 |
-| step_g16_seconds | 109.7 | 94.79 | 111.4 | 116.6 |
-| step_seconds | 102.5 | 97.62 | 107.5 | 117.4 |
+| step_g16_seconds | 119.6 | 108.9 | 129.5 | 153.2 |
+| step_seconds | 115.2 | 105.9 | 134.1 | 143.2 |
 | switch_noise_min_g16_uv | 0.01049 | 0.2082 | 0.0008933 | 0.0005269 |
 | switch_noise_min_uv | 4.523 | 5.874 | 3.495 | 3.744 |
 | tail_ua | 423.8 | 412 | 418.7 | 441.2 |
@@ -356,5 +356,6 @@ These items stand on the pending list, which every whole run prints.
 | row noise_g16 | missed after three recorded sizes of the noise-hold capacitor (3.5, 5.3 and 7 pF gave 70.0, 67.9 and 66.7 uV on the top plates): the model's estimate at 125 C is 1.536 mV at ss_3v0_125 (signoff sim model on revision 7da2718, extracted core with the other blocks schematic) against 1.5 mV. The buffer leaves about 68 uV on the top plates against the plan's 44 uV, mostly the input pair's gate noise, which sits on the plates directly and which the capacitor barely limits, and the estimate still counts the flicker noise that the offset sample cancels in part (the design notes, section Model at gain 16) |
 | row cm_drift_g16 | missed, one design run and no fix tried: after reset the output common mode settles over about 12 gain-16 cycles from the CMFB preset to a steady offset and stays there, 65.7 mV from its first value at ss_3v0_125 and 194.8 mV at ff_3v6_m40 (signoff sim cm_drift_g16 on revision e7a1231, extracted core with the other blocks schematic). The steady PHI1 common mode lies 87 and 260 mV below VCMI and the PHI2 one 72 and 177 mV above VOCM. Each CMFB sense pair loses about 50 mV of its voltage as it goes on duty across the outputs' step between VOCM and VCMI, in proportion to that step, and the path of that charge is not isolated (the design notes, section Gain-16 loop benches) |
 | lipfold:faults:autozero_switches_crossed | listed miss: with the autozero switches crossed, az_loop finds the outputs latched 0.94 V below and 2.18 V above VCMI and stops with an error line, so az_phase_margin gives no value instead of a failing one, which signoff does not count as caught (whole run of .ci/run on revision 4e5bb73). The bench stops on a state it cannot measure by design, and a figure that would fail the row under a latched loop is not built |
+| ci_time | missed, no fix tried: the whole .ci/run takes 3598 s on 8 cores on a clean clone of revision 892f4ca, against the specification's aim of 30 minutes. The gain-16 parts, the six new level shifters and the larger pga_ctrl, nearly double the load time of each Newton iteration in every transient bench of the whole PGA, and the gain-error, convert, typ and power sequences gained gain-16 cycles (the design notes, section Gain-16 integration, Simulation cost). No bench was shortened to win the time back |
 
 The gate rating is a known exception and is not fixed. The level-shifter and driver stages that swing a gate rail to rail see more than the kit's 3.3 V gate rating for thick-oxide devices. The largest swing of any switch line, gate_voltage_max_v of the convert bench in the whole run (extracted core, other blocks schematic), is 3.383 V at tt_3v3_27, 3.075 V at ss_3v0_125, 3.085 V at ss_3v0_m40 and 3.688 V at ff_3v6_m40.
