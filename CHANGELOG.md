@@ -9,6 +9,7 @@ Release 1.1 adds the gain-16 range that the specification announces, with the of
 - In the gain-16 sample phase the OTA runs as a unity-gain buffer through autozero switches, with a 3.5 pF capacitor across the outputs to limit its noise, and the second sense pair of cmfb_sc holds the output common mode at VCMI.
 - With RANGE16 low every switch line moves as in release 1.0, and the locked rows of gains 1 and 4 keep their limits.
 - The gain-16 rows are the project's own, since the specification gives no gain-16 limits. `signoff/pending` gives those that are not met.
+- The port and timing tables name the SAR load that the settling figures and the gain-1 phase margin hold with, 2 pF a side that tracks from the rise of PHI2 and holds its last sample until then. Without it the gain-1 loop's phase margin falls below 60 degrees.
 
 ## 1.0, 2026-12-25
 
